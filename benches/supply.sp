@@ -1,0 +1,55 @@
+* sample_buffer quiescent supply current
+*==============================================================================
+* supply.sp  idle supply current from a settled transient
+*==============================================================================
+.include spice/sample_buffer.spice
+
+.option method=gear reltol=1e-4
+
+*------------------------------------------------------------------------------
+* supply, bias and enable
+*------------------------------------------------------------------------------
+* The bias source has its own supply to keep its current out of i(vdd).
+vdd     vdd     0       {vdd}
+vbench  bench   0       {vdd}
+ibias   bench   ibias   dc 10u
+rbias   bench   ibias   10meg
+cbias   bench   ibias   0.5p
+ven     enable  0       {vdd}
+ren     enable  en      1k
+
+*------------------------------------------------------------------------------
+* buffer, input and load
+*------------------------------------------------------------------------------
+xdut    vdd 0 inp out out en ibias sample_buffer
+
+vsig    vsrc    0       {vdd/2}
+rsig    vsrc    inp     1k
+xload   out     0       cap_cmim  w=36.4u  l=36.4u
+
+*------------------------------------------------------------------------------
+* transient
+*------------------------------------------------------------------------------
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save i(vdd)
+
+tran 10n 5u 0 20n
+
+strcmp idle $curplot const
+if $idle = 0
+  echo Error: the transient did not run
+  quit 1
+end
+if time[length(time) - 1] < 4.999u
+  echo Error: the transient stopped before 5 us
+  quit 1
+end
+
+let idd = -i(vdd)
+wrdata supply.dat idd
+.endc
+
+.end

@@ -1,0 +1,138 @@
+*==============================================================================
+* bias_network.spice  Reference, enable, supply replicas, back-end bias
+*==============================================================================
+* Units: an nbias NMOS w=5u l=1u ng=2 and a pbias PMOS w=10u l=1u ng=2 each
+* carry 10 uA. Each replica copies a main pair where it carries half its tail
+* current and an auxiliary pair where it carries 15 %, because the summed
+* gm is flattest with the auxiliary pair that far off as the main pair comes
+* on. Copies sit in wells and on tail copies as the real devices do.
+.subckt bias_network vdd vss en ibias enb nbias pbias ncasc pcasc psum nab pab
++ nshift pshift
+
+*------------------------------------------------------------------------------
+* Enable
+*------------------------------------------------------------------------------
+XENP   enb  en  vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
+XENN   enb  en  vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+
+*------------------------------------------------------------------------------
+* Reference
+*------------------------------------------------------------------------------
+XREF   ibias ibias vss vss sg13_hv_nmos w=5u  l=1u  ng=2   $ nbias unit, takes the 10 uA reference
+XRSW   nbias en    ibias vss sg13_hv_nmos w=2u  l=0.5u ng=1 $ passes the gate line, carries no current
+XRDV   ibias enb   vss   vss sg13_hv_nmos w=2u  l=0.5u ng=1 $ diverts ibias when disabled
+XRNO   nbias enb   vss   vss sg13_hv_nmos w=2u  l=0.5u ng=1
+XPRC   pbias nbias vss   vss sg13_hv_nmos w=4.3u l=1u ng=2 
+XPRD   pbias pbias vdd   vdd sg13_hv_pmos w=10u l=1u  ng=2   $ pbias unit
+XPOF   pbias en    vdd   vdd sg13_hv_pmos w=2u  l=0.5u ng=1
+
+*------------------------------------------------------------------------------
+* P-side replica: shift = VDD - V_offP(aux P) - V_onN(main N) - V_SG(follower)
+*------------------------------------------------------------------------------
+* top: two aux P copies under a tail copy, then a third copy as a flipped
+* follower, so that node ptop sits one tail drop and one V_SG below VDD
+XPTA   pa_q   pbias  vdd    vdd    sg13_hv_pmos w=10u l=1u  ng=2  $ tail copy, 1/6
+XPDA1  pa_m   pa_m   pa_q   pa_q   sg13_hv_pmos w=18u l=0.5u ng=4 $ aux P copy, 1/3 of a pair device
+XPDA2  pa_g   pa_g   pa_m   pa_m   sg13_hv_pmos w=18u l=0.5u ng=4
+XPSA   pa_g   nbias  vss    vss    sg13_hv_nmos w=0.75u l=1u ng=1 $ 1.5 uA, 15 % of the tail copy
+XPXA   pa_c   pa_g   ptop   ptop   sg13_hv_pmos w=18u l=0.5u ng=4 $ source sits where XPDA2 has its source
+XPCA   pa_c   nbias  vss    vss    sg13_hv_nmos w=0.75u l=1u ng=1
+XPLA   pa_s   pa_c   pa_f   pa_f   sg13_hv_pmos w=10u l=1u  ng=2  $ lifts the shunt gate above the loop node
+XPLS   pa_s   en     vss    vss    sg13_hv_nmos w=2u  l=0.5u ng=1
+XPLB   pa_f   pbias  vdd    vdd    sg13_hv_pmos w=5u  l=1u  ng=1
+XPSH   ptop   pa_f   vdd    vdd    sg13_hv_pmos w=32u l=2u  ng=4  $ shunt, I_rep + 5 uA
+XPFO   pa_f   en     vdd    vdd    sg13_hv_pmos w=2u  l=0.5u ng=1
+XPMA   ptop   pa_c   cap_cmim w=18.2u l=18.2u                      $ 0.5 pF Miller, splits the poles of this three-node loop
+
+* replica resistor
+XPRR   ptop   pbot   vss    rppd   w=1u  l=115u                   $ same strip as the shift resistors
+
+* bottom: main N copy on a tail copy, then a follower copy as a flipped follower
+XNTB   pb_q   nbias  vss    vss    sg13_hv_nmos w=5u  l=1u  ng=2  $ tail copy, 1/6
+XNDB   pb_d   pb_d   pb_q   vss    sg13_hv_nmos w=16u l=1.5u ng=2 $ main N copy, 1/3, at 5 uA or half the tail
+XNSB   pb_d   pbias  vdd    vdd    sg13_hv_pmos w=5u  l=1u  ng=1  $ 5 uA
+XPFB   nshift pb_d   pbot   pbot   sg13_hv_pmos w=120u l=1u ng=12 $ copy of the P follower at its 15 uA
+XPCB   nshift nbias  vss    vss    sg13_hv_nmos w=7.5u l=1u ng=3
+XPIB   pbot   pbias  vdd    vdd    sg13_hv_pmos w=15u l=1u  ng=3  $ returns the follower current, so the shunt carries I_rep
+XNSH   pbot   nshift vss    vss    sg13_hv_nmos w=16u l=4u  ng=4  $ shunt and shift mirror master
+XNOF   nshift enb    vss    vss    sg13_hv_nmos w=2u  l=0.5u ng=1
+XPCC   nshift   vss    cap_cmim w=5u l=5u                            $ 38 fF, loop compensation
+
+*------------------------------------------------------------------------------
+* N-side replica: shift = VDD - V_onP(main P) - V_offN(aux N) - V_GS(follower)
+*------------------------------------------------------------------------------
+* top: main P copy on a tail copy, then an isolated follower copy as a
+* flipped follower
+XPTC   nc_q   pbias  vdd    vdd    sg13_hv_pmos w=10u l=1u  ng=2  $ tail copy, 1/6
+XPDC   nc_d   nc_d   nc_q   nc_q   sg13_hv_pmos w=32u l=1u  ng=4  $ main P copy, 1/3, at 5 uA or half the tail
+XNSC   nc_d   nbias  vss    vss    sg13_hv_nmos w=2.5u l=1u ng=1
+XNFC   pshift nc_d   ntop   ntop   sg13_hv_nmos w=60u l=1u  ng=6  $ copy of the N follower at its 15 uA
+XNBC   ntop   vdd    vss    isolbox w=66u l=8u
+XPIC   pshift pbias  vdd    vdd    sg13_hv_pmos w=15u l=1u  ng=3
+XNIC   ntop   nbias  vss    vss    sg13_hv_nmos w=7.5u l=1u ng=3  $ returns the follower current
+XPSC   ntop   pshift vdd    vdd    sg13_hv_pmos w=32u l=4u  ng=4  $ shunt and shift mirror master
+XPOC   pshift en     vdd    vdd    sg13_hv_pmos w=2u  l=0.5u ng=1
+XNCC   pshift   vdd    cap_cmim w=5u l=5u
+
+* replica resistor
+XNRR   ntop   nbot   vss    rppd   w=1u  l=115u
+
+* bottom: two aux N copies on a tail copy, then a third copy as a flipped
+* follower with a level shift to its shunt
+XNTD   nd_q   nbias  vss    vss    sg13_hv_nmos w=5u  l=1u  ng=2  $ tail copy, 1/6
+XNDD1  nd_m   nd_m   nd_q   vss    sg13_hv_nmos w=10u l=1u  ng=2 $ aux N copy, 1/3 of a pair device
+XNDD2  nd_g   nd_g   nd_m   vss    sg13_hv_nmos w=10u l=1u  ng=2
+XPSD   nd_g   pbias  vdd    vdd    sg13_hv_pmos w=1.5u l=1u ng=1  $ 1.5 uA, 15 % of the tail copy
+XNXD   nd_c   nd_g   nbot   vss    sg13_hv_nmos w=10u l=1u  ng=2 $ source sits where XNDD2 has its source
+XPCD   nd_c   pbias  vdd    vdd    sg13_hv_pmos w=1.5u l=1u ng=1
+XNLD   nd_s   nd_c   nd_e   vss    sg13_hv_nmos w=5u  l=1u  ng=1  $ drops the shunt gate below the loop node
+XNLS   nd_s   enb    vdd    vdd    sg13_hv_pmos w=4u  l=0.5u ng=1
+XNLB   nd_e   nbias  vss    vss    sg13_hv_nmos w=2.5u l=1u ng=1
+XNSD   nbot   nd_e   vss    vss    sg13_hv_nmos w=16u l=2u  ng=4  $ shunt, I_rep + 5 uA
+XNOD   nd_e   enb    vss    vss    sg13_hv_nmos w=2u  l=0.5u ng=1
+XNMD   nbot   nd_c   cap_cmim w=18.2u l=18.2u                      $ 0.5 pF Miller
+
+*------------------------------------------------------------------------------
+* Back-end bias
+*------------------------------------------------------------------------------
+* The nbias copies here sit at lower drain voltage than the reference diode
+* and give about 9.4 uA, which the PMOS ratios take into account.
+* psum, 9.5:1 reference of the top sources
+XMBB1   bb_psum_n   nbias     vss         vss  sg13_hv_nmos  w=5u     l=1u    ng=2    $ one nbias unit, 9.4 uA at its low V_DS
+XMBB2   bb_psum_c   ncasc     bb_psum_n   vss  sg13_hv_nmos  w=5u     l=0.5u
+XMBB3   psum        en        bb_psum_c   vss  sg13_hv_nmos  w=5u     l=0.5u
+XMBB4   bb_psum_s   psum      vdd         vdd  sg13_hv_pmos  w=14u    l=2u    ng=2    $ 2 of the 23 fingers of XM1, XM2
+XMBB5   psum        pcasc     bb_psum_s   vdd  sg13_hv_pmos  w=10u    l=0.5u          $ gives XMBB4 the V_DS of the top sources
+XMBB6   psum        en        vdd         vdd  sg13_hv_pmos  w=2u     l=0.5u
+
+* pcasc
+XMBB7   bb_pcasc_n  nbias     vss         vss  sg13_hv_nmos  w=5u     l=1u    ng=2
+XMBB8   bb_pcasc_c  ncasc     bb_pcasc_n  vss  sg13_hv_nmos  w=5u     l=0.5u
+XMBB9   pcasc       en        bb_pcasc_c  vss  sg13_hv_nmos  w=5u     l=0.5u
+XMBB10  bb_pcasc_s  pcasc     vdd         vdd  sg13_hv_pmos  w=4.5u   l=2u            $ triode drop sets about 0.35 V across the top sources
+XMBB11  pcasc       pcasc     bb_pcasc_s  vdd  sg13_hv_pmos  w=10u    l=0.5u          $ density of the top cascodes at 110 uA
+XMBB12  pcasc       en        vdd         vdd  sg13_hv_pmos  w=2u     l=0.5u
+
+* ncasc
+XMBB13  bb_ncasc_p  pbias     vdd         vdd  sg13_hv_pmos  w=10u    l=1u    ng=2    $ one pbias unit, 10 uA
+XMBB14  ncasc       enb       bb_ncasc_p  vdd  sg13_hv_pmos  w=10u    l=0.5u
+XMBB15  ncasc       ncasc     bb_ncasc_s  vss  sg13_hv_nmos  w=8u     l=1u            $ density of the bottom cascodes at 125 uA
+XMBB16  bb_ncasc_s  ncasc     vss         vss  sg13_hv_nmos  w=1.5u   l=2u            $ triode drop sets the bottom-source V_DS
+XMBB17  ncasc       enb       vss         vss  sg13_hv_nmos  w=2u     l=0.5u
+
+* nab, replica stack of the class-AB loop
+XMBB18  bb_nab_p    pbias     vdd         vdd  sg13_hv_pmos  w=10u    l=1u    ng=2
+XMBB19  nab         enb       bb_nab_p    vdd  sg13_hv_pmos  w=10u    l=0.5u
+XMBB20  nab         nab       bb_nab_s    vss  sg13_hv_nmos  w=40u    l=0.5u  ng=4    $ 4 of the 12 fingers of the class-AB NMOS
+XMBB21  bb_nab_s    bb_nab_s  vss         vss  sg13_hv_nmos  w=10.8u  l=1u    ng=2    $ 1/22 of the output NMOS, sets Iq
+XMBB22  nab         enb       vss         vss  sg13_hv_nmos  w=2u     l=0.5u
+
+* pab, replica stack of the class-AB loop
+XMBB23  bb_pab_n    nbias     vss         vss  sg13_hv_nmos  w=5u     l=1u    ng=2
+XMBB24  bb_pab_c    ncasc     bb_pab_n    vss  sg13_hv_nmos  w=5u     l=0.5u
+XMBB25  pab         en        bb_pab_c    vss  sg13_hv_nmos  w=5u     l=0.5u
+XMBB26  bb_pab_s    bb_pab_s  vdd         vdd  sg13_hv_pmos  w=12.2u  l=0.5u  ng=2    $ 1/22 of the output PMOS, sets Iq
+XMBB27  pab         pab       bb_pab_s    vdd  sg13_hv_pmos  w=40u    l=0.5u  ng=4    $ 4 of the 12 fingers of the class-AB PMOS
+XMBB28  pab         en        vdd         vdd  sg13_hv_pmos  w=2u     l=0.5u
+
+.ends bias_network

@@ -1,0 +1,109 @@
+*==============================================================================
+* input_stage.spice  Four-pair constant-gm input with level shifts
+*==============================================================================
+* Side a carries the inn gates and side b the inp gates. The N-type pairs pull
+* from sum_pa/sum_pb, the P-type pairs push into sum_na/sum_nb.
+* Wire load: 10 fF a node (about 60 um of Metal2 and its vias), drawn as
+* cap_cmim w=2.6u l=2.6u.
+.subckt input_stage vdd vss inp inn nbias pbias nshift pshift
++ sum_pa sum_pb sum_na sum_nb
+
+*------------------------------------------------------------------------------
+* Main N pair
+*------------------------------------------------------------------------------
+XMNA   sum_pa inn    tail_mn vss sg13_hv_nmos w=48u l=1.5u ng=6  $ 72 um2 for offset, gm/Id near 11 at 30 uA
+XMNB   sum_pb inp    tail_mn vss sg13_hv_nmos w=48u l=1.5u ng=6
+XMNT   tail_mn nbias vss     vss sg13_hv_nmos w=30u l=1u   ng=12 $ six nbias units, 60 uA, V_DSsat near 0.2 V
+
+*------------------------------------------------------------------------------
+* Main P pair
+*------------------------------------------------------------------------------
+XMPA   sum_na inn    tail_mp tail_mp sg13_hv_pmos w=96u l=1u ng=12 $ own well on the tail node, 96 um2 for offset
+XMPB   sum_nb inp    tail_mp tail_mp sg13_hv_pmos w=96u l=1u ng=12
+XMPT   tail_mp pbias vdd     vdd     sg13_hv_pmos w=60u l=1u ng=12 $ six pbias units, 60 uA
+
+*------------------------------------------------------------------------------
+* Auxiliary P pair, gates shifted up
+*------------------------------------------------------------------------------
+XAPA   sum_na gate_pa tail_ap tail_ap sg13_hv_pmos w=54u l=0.5u ng=12 $ same gm as the main N pair, 66 fF gate
+XAPB   sum_nb gate_pb tail_ap tail_ap sg13_hv_pmos w=54u l=0.5u ng=12
+XAPT   tail_ap pbias  vdd     vdd     sg13_hv_pmos w=60u l=1u   ng=12
+
+*------------------------------------------------------------------------------
+* Auxiliary N pair, gates shifted down
+*------------------------------------------------------------------------------
+XANA   sum_pa gate_na tail_an vss sg13_hv_nmos w=30u l=1u ng=6  $ same gm as the main P pair
+XANB   sum_pb gate_nb tail_an vss sg13_hv_nmos w=30u l=1u ng=6
+XANT   tail_an nbias  vss     vss sg13_hv_nmos w=30u l=1u   ng=12
+
+*------------------------------------------------------------------------------
+* P-side shift chains (inn to gate_pa, inp to gate_pb)
+*------------------------------------------------------------------------------
+* followers
+XFPA   vss    inn    follow_pa follow_pa sg13_hv_pmos w=120u l=1u ng=12 $ own well on the source, weak inversion at 15 uA
+XFPB   vss    inp    follow_pb follow_pb sg13_hv_pmos w=120u l=1u ng=12
+XIFPA  follow_pa pbias vdd vdd sg13_hv_pmos w=15u l=1u ng=3          $ 15 uA, recharges the follower node after a clipped step
+XIFPB  follow_pb pbias vdd vdd sg13_hv_pmos w=15u l=1u ng=3
+
+* shift resistors, bypassed from the input
+* The bypass spans follower and resistor, so the follower's own pole stays
+* out of the auxiliary pair's path near the unity-gain frequency.
+XRPA   gate_pa follow_pa vss rppd w=1u l=115u                        $ 30 kohm, same strip as the replica resistor
+XRPB   gate_pb follow_pb vss rppd w=1u l=115u
+XCPA   gate_pa inn       cap_cmim w=23u l=23u                        $ 0.8 pF, about six times the auxiliary gate load
+XCPB   gate_pb inp       cap_cmim w=23u l=23u
+
+* shift current sinks, copies of the replica shunt
+XSNPA  follow_pa nshift vss vss sg13_hv_nmos w=16u l=4u ng=4           $ long L, drains move with the input
+XSNPB  follow_pb nshift vss vss sg13_hv_nmos w=16u l=4u ng=4
+XSNPD  pshift_loc nshift vss vss sg13_hv_nmos w=16u l=4u ng=4          $ feeds the local PMOS mirror
+
+* shift current sources, local PMOS mirror
+XSPPD  pshift_loc pshift_loc vdd vdd sg13_hv_pmos w=32u l=4u ng=4
+XSPPA  gate_pa pshift_loc vdd vdd sg13_hv_pmos w=32u l=4u ng=4
+XSPPB  gate_pb pshift_loc vdd vdd sg13_hv_pmos w=32u l=4u ng=4
+
+*------------------------------------------------------------------------------
+* N-side shift chains (inn to gate_na, inp to gate_nb)
+*------------------------------------------------------------------------------
+* followers, isolated with the p-well on the source
+XFNA   vdd    inn    follow_na follow_na sg13_hv_nmos w=60u l=1u ng=6 $ weak inversion at 15 uA
+XFNB   vdd    inp    follow_nb follow_nb sg13_hv_nmos w=60u l=1u ng=6
+XBNA   follow_na vdd vss isolbox w=66u l=8u
+XBNB   follow_nb vdd vss isolbox w=66u l=8u
+XIFNA  follow_na nbias vss vss sg13_hv_nmos w=7.5u l=1u ng=3         $ 15 uA
+XIFNB  follow_nb nbias vss vss sg13_hv_nmos w=7.5u l=1u ng=3
+
+* shift resistors, bypassed from the input
+XRNA   follow_na gate_na vss rppd w=1u l=115u
+XRNB   follow_nb gate_nb vss rppd w=1u l=115u
+XCNA   inn       gate_na cap_cmim w=20u l=20u                        $ 0.6 pF, about six times the auxiliary gate load
+XCNB   inp       gate_nb cap_cmim w=20u l=20u
+
+* shift current sources, copies of the replica shunt
+XSPNA  follow_na pshift vdd vdd sg13_hv_pmos w=32u l=4u ng=4
+XSPNB  follow_nb pshift vdd vdd sg13_hv_pmos w=32u l=4u ng=4
+XSPND  nshift_loc pshift vdd vdd sg13_hv_pmos w=32u l=4u ng=4         $ feeds the local NMOS mirror
+
+* shift current sinks, local NMOS mirror
+XSNND  nshift_loc nshift_loc vss vss sg13_hv_nmos w=16u l=4u ng=4
+XSNNA  gate_na nshift_loc vss vss sg13_hv_nmos w=16u l=4u ng=4
+XSNNB  gate_nb nshift_loc vss vss sg13_hv_nmos w=16u l=4u ng=4
+
+*------------------------------------------------------------------------------
+* Wire loads
+*------------------------------------------------------------------------------
+XWT1   tail_mn   vss cap_cmim w=2.6u l=2.6u
+XWT2   tail_mp   vss cap_cmim w=2.6u l=2.6u
+XWT3   tail_ap   vss cap_cmim w=2.6u l=2.6u
+XWT4   tail_an   vss cap_cmim w=2.6u l=2.6u
+XWF1   follow_pa vss cap_cmim w=2.6u l=2.6u
+XWF2   follow_pb vss cap_cmim w=2.6u l=2.6u
+XWF3   follow_na vss cap_cmim w=2.6u l=2.6u
+XWF4   follow_nb vss cap_cmim w=2.6u l=2.6u
+XWG1   gate_pa   vss cap_cmim w=2.6u l=2.6u
+XWG2   gate_pb   vss cap_cmim w=2.6u l=2.6u
+XWG3   gate_na   vss cap_cmim w=2.6u l=2.6u
+XWG4   gate_nb   vss cap_cmim w=2.6u l=2.6u
+
+.ends input_stage

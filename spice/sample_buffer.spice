@@ -1,0 +1,17 @@
+*==============================================================================
+* sample_buffer.spice  Rail-to-rail unity-gain sample buffer, top level
+*==============================================================================
+.subckt sample_buffer vdd vss inp inn out en ibias
+
+x1  vdd vss en ibias enb nbias pbias ncasc pcasc psum nab pab nshift pshift
++   bias_network
+x2  vdd vss inp inn nbias pbias nshift pshift sum_pa sum_pb sum_na sum_nb
++   input_stage
+x3  vdd vss sum_pa sum_pb sum_na sum_nb psum pcasc ncasc nab pab gate_p gate_n
++   summing_stage
+x4  vdd vss gate_p gate_n nab pab en enb out
++   output_stage
+x5  out gate_p gate_n
++   compensation
+
+.ends sample_buffer

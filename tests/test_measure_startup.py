@@ -1,0 +1,101 @@
+# ==============================================================================
+# test_measure_startup.py  Start-up from supply and enable, power-down
+# ==============================================================================
+
+import math
+import unittest
+
+import numpy as np
+
+from measure import MeasureError
+from measure import startup
+
+VDD     = 3.3
+RAMP    = (0.1e-6, 1.1e-6)
+DISABLE = 10e-6
+ENABLE  = 15e-6
+STOP    = 25e-6
+EDGE    = 1e-9
+PD_VOUT = 0.02
+PD_IDD  = 0.4e-6
+
+
+def record(tau_supply, tau_enable, enable=True, disable=True, settled_value=0.0, again=None):
+    t = np.arange(0, STOP + 1e-13, 1e-9)
+
+    # supply ramp and enable
+    vdd = np.interp(t, [0, RAMP[0], RAMP[1], STOP], [0, 0, VDD, VDD])
+    corners, levels = [0, RAMP[0], RAMP[1]], [0, 0, VDD]
+    if disable:
+        corners, levels = corners + [DISABLE, DISABLE + EDGE], levels + [VDD, 0]
+        if enable:
+            corners, levels = corners + [ENABLE, ENABLE + EDGE], levels + [0, VDD]
+            if again:
+                corners, levels = corners + [again, again + EDGE], levels + [VDD, 0]
+    en = np.interp(t, corners + [STOP], levels + [levels[-1]])
+    vsrc = vdd / 2
+
+    # output and supply current, reacting right at the en crossings
+    ramp_end = RAMP[0] + 0.999 * (RAMP[1] - RAMP[0])
+    off, on = DISABLE + EDGE / 2, ENABLE + EDGE / 2
+    vout = np.zeros_like(t)
+    idd = np.full_like(t, 0.9e-3)
+
+    running = t > ramp_end
+    vout[running] = VDD / 2 * (1 - np.exp(-(t[running] - ramp_end) / tau_supply))
+    if disable:
+        at_off = VDD / 2 * (1 - math.exp(-(off - ramp_end) / tau_supply))
+        low = t > off
+        vout[low] = PD_VOUT + (at_off - PD_VOUT) * np.exp(-(t[low] - off) / 50e-9)
+        idd[t > off + 100e-9] = PD_IDD
+        idd[(t > off + 100e-9) & (t < 13.5e-6)] += 1e-6
+    if disable and enable:
+        high = t > on
+        target = VDD / 2 + settled_value
+        vout[high] = target + (PD_VOUT - target) * np.exp(-(t[high] - on) / tau_enable)
+        idd[high] = 0.9e-3
+    return t, vdd, en, vsrc, vout, idd
+
+
+class Startup(unittest.TestCase):
+
+    def check(self, tau_supply, tau_enable):
+        report = startup.measure(*record(tau_supply, tau_enable))
+        figures = report.figures
+        supply_us = tau_supply * math.log(VDD / 2 / 1e-3) * 1e6
+        enable_us = tau_enable * math.log((VDD / 2 - PD_VOUT) / 1e-3) * 1e6
+        self.assertAlmostEqual(figures["startup_supply_us"], supply_us, delta=1e-3)
+        self.assertAlmostEqual(figures["startup_enable_us"], enable_us, delta=1e-3)
+        self.assertAlmostEqual(figures["startup_us"], max(supply_us, enable_us), delta=1e-3)
+        self.assertAlmostEqual(figures["pd_current_ua"], PD_IDD * 1e6, delta=1e-6)
+        self.assertAlmostEqual(figures["pd_vout_v"], PD_VOUT, delta=1e-6)
+        self.assertEqual(report.warnings, [])
+
+    def test_supply_slower(self):
+        self.check(0.15e-6, 0.1e-6)
+
+    def test_enable_slower(self):
+        self.check(0.08e-6, 0.2e-6)
+
+    def test_not_settled_after_enable(self):
+        report = startup.measure(*record(0.1e-6, 0.1e-6, settled_value=5e-3))
+        self.assertAlmostEqual(report.figures["startup_enable_us"], (STOP - ENABLE - EDGE / 2) * 1e6,
+                               delta=1e-6)
+        self.assertEqual(report.figures["startup_us"], report.figures["startup_enable_us"])
+        self.assertEqual(report.warnings, ["not settled"])
+
+    def test_enable_window_ends_at_next_disable(self):
+        report = startup.measure(*record(0.1e-6, 0.1e-6, settled_value=5e-3, again=20e-6))
+        self.assertAlmostEqual(report.figures["startup_enable_us"], 20 - 15.0005, delta=1e-6)
+
+    def test_no_low_period(self):
+        with self.assertRaisesRegex(MeasureError, "never low"):
+            startup.measure(*record(0.1e-6, 0.1e-6, disable=False))
+
+    def test_no_enable_edge(self):
+        with self.assertRaisesRegex(MeasureError, "never rises again"):
+            startup.measure(*record(0.1e-6, 0.1e-6, enable=False))
+
+
+if __name__ == "__main__":
+    unittest.main()
