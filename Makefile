@@ -49,7 +49,7 @@ gm: deps
 	signoff sim $(CONFIG) gm --corner tt
 
 headroom: deps
-	signoff sim $(CONFIG) headroom --corner tt --schematic
+	signoff sim $(CONFIG) headroom --corner tt
 
 clean:
 	rm -rf build

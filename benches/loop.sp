@@ -46,6 +46,15 @@ let k = 0
 while k < points
   let level = 0.2 + 0.05*k
   alter vsig dc = $&level
+
+  * A failed operating point falls back silently, so check the follower first.
+  op
+  let error = abs(v(out) - level)
+  if error > 0.01
+    echo Error: the follower sits at $&v(out) V with the input at $&level V
+    quit 1
+  end
+
   ac dec 20 10 1g
 
   strcmp idle $curplot const

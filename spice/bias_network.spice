@@ -54,7 +54,7 @@ XNSB   pb_d   pbias  vdd    vdd    sg13_hv_pmos w=5u  l=1u  ng=1  $ 5 uA
 XPFB   nshift pb_d   pbot   pbot   sg13_hv_pmos w=120u l=1u ng=12 $ copy of the P follower at its 15 uA
 XPCB   nshift nbias  vss    vss    sg13_hv_nmos w=7.5u l=1u ng=3
 XPIB   pbot   pbias  vdd    vdd    sg13_hv_pmos w=15u l=1u  ng=3  $ returns the follower current, so the shunt carries I_rep
-XNSH   pbot   nshift vss    vss    sg13_hv_nmos w=16u l=4u  ng=4  $ shunt and shift mirror master
+XNSH   pbot   nshift vss    vss    sg13_hv_nmos w=24u l=2u  ng=4  $ shunt and shift mirror master
 XNOF   nshift enb    vss    vss    sg13_hv_nmos w=2u  l=0.5u ng=1
 XPCC   nshift   vss    cap_cmim w=5u l=5u                            $ 38 fF, loop compensation
 
@@ -70,7 +70,7 @@ XNFC   pshift nc_d   ntop   ntop   sg13_hv_nmos w=60u l=1u  ng=6  $ copy of the 
 XNBC   ntop   vdd    vss    isolbox w=66u l=8u
 XPIC   pshift pbias  vdd    vdd    sg13_hv_pmos w=15u l=1u  ng=3
 XNIC   ntop   nbias  vss    vss    sg13_hv_nmos w=7.5u l=1u ng=3  $ returns the follower current
-XPSC   ntop   pshift vdd    vdd    sg13_hv_pmos w=32u l=4u  ng=4  $ shunt and shift mirror master
+XPSC   ntop   pshift vdd    vdd    sg13_hv_pmos w=48u l=2u  ng=8  $ shunt and shift mirror master
 XPOC   pshift en     vdd    vdd    sg13_hv_pmos w=2u  l=0.5u ng=1
 XNCC   pshift   vdd    cap_cmim w=5u l=5u
 

@@ -54,14 +54,14 @@ XCPA   gate_pa inn       cap_cmim w=23u l=23u                        $ 0.8 pF, a
 XCPB   gate_pb inp       cap_cmim w=23u l=23u
 
 * shift current sinks, copies of the replica shunt
-XSNPA  follow_pa nshift vss vss sg13_hv_nmos w=16u l=4u ng=4           $ long L, drains move with the input
-XSNPB  follow_pb nshift vss vss sg13_hv_nmos w=16u l=4u ng=4
-XSNPD  pshift_loc nshift vss vss sg13_hv_nmos w=16u l=4u ng=4          $ feeds the local PMOS mirror
+XSNPA  follow_pa nshift vss vss sg13_hv_nmos w=24u l=2u ng=4           $ wide, so the replica shunt keeps its follower copy saturated at ff_hot
+XSNPB  follow_pb nshift vss vss sg13_hv_nmos w=24u l=2u ng=4
+XSNPD  pshift_loc nshift vss vss sg13_hv_nmos w=24u l=2u ng=4          $ feeds the local PMOS mirror
 
 * shift current sources, local PMOS mirror
-XSPPD  pshift_loc pshift_loc vdd vdd sg13_hv_pmos w=32u l=4u ng=4
-XSPPA  gate_pa pshift_loc vdd vdd sg13_hv_pmos w=32u l=4u ng=4
-XSPPB  gate_pb pshift_loc vdd vdd sg13_hv_pmos w=32u l=4u ng=4
+XSPPD  pshift_loc pshift_loc vdd vdd sg13_hv_pmos w=48u l=2u ng=8
+XSPPA  gate_pa pshift_loc vdd vdd sg13_hv_pmos w=48u l=2u ng=8
+XSPPB  gate_pb pshift_loc vdd vdd sg13_hv_pmos w=48u l=2u ng=8
 
 *------------------------------------------------------------------------------
 * N-side shift chains (inn to gate_na, inp to gate_nb)
@@ -81,14 +81,14 @@ XCNA   inn       gate_na cap_cmim w=20u l=20u                        $ 0.6 pF, a
 XCNB   inp       gate_nb cap_cmim w=20u l=20u
 
 * shift current sources, copies of the replica shunt
-XSPNA  follow_na pshift vdd vdd sg13_hv_pmos w=32u l=4u ng=4
-XSPNB  follow_nb pshift vdd vdd sg13_hv_pmos w=32u l=4u ng=4
-XSPND  nshift_loc pshift vdd vdd sg13_hv_pmos w=32u l=4u ng=4         $ feeds the local NMOS mirror
+XSPNA  follow_na pshift vdd vdd sg13_hv_pmos w=48u l=2u ng=8
+XSPNB  follow_nb pshift vdd vdd sg13_hv_pmos w=48u l=2u ng=8
+XSPND  nshift_loc pshift vdd vdd sg13_hv_pmos w=48u l=2u ng=8         $ feeds the local NMOS mirror
 
 * shift current sinks, local NMOS mirror
-XSNND  nshift_loc nshift_loc vss vss sg13_hv_nmos w=16u l=4u ng=4
-XSNNA  gate_na nshift_loc vss vss sg13_hv_nmos w=16u l=4u ng=4
-XSNNB  gate_nb nshift_loc vss vss sg13_hv_nmos w=16u l=4u ng=4
+XSNND  nshift_loc nshift_loc vss vss sg13_hv_nmos w=24u l=2u ng=4
+XSNNA  gate_na nshift_loc vss vss sg13_hv_nmos w=24u l=2u ng=4
+XSNNB  gate_nb nshift_loc vss vss sg13_hv_nmos w=24u l=2u ng=4
 
 *------------------------------------------------------------------------------
 * Wire loads
