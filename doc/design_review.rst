@@ -1,0 +1,180 @@
+===========================================
+Sample buffer: design review record
+===========================================
+
+1 Scope
+=======
+
+The plan of the buffer was reviewed before design work by reviewers who had no
+part in it, and again later from the plan and the specification alone. Each
+finding below has a failing case, a severity, the fix or the reason for none,
+and the run that covers it. Figures come from the schematic (no block is drawn
+yet) in the sign-off run of this revision (``signoff run
+signoff/sample_buffer.toml``, all five corners) or in the single-bench runs
+named in the last column (``signoff sim signoff/sample_buffer.toml BENCH
+--corner CORNER``).
+
+2 Findings on the plan
+======================
+
+The following table lists the findings of the first review (R1 to R10).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R1
+     - Two shift chains for four auxiliary gates leave one gate unshifted, so
+       near 0.5 V the auxiliary P pair is fully steered and gm halves up to the
+       switch-over.
+     - serious
+     - Four chains, one a gate, each side's shift current formed once and
+       mirrored to its two chains.
+     - readout bench at tt over twelve levels from 0.2 V to 3.1 V: 0.83 mV;
+       gm bench at tt: lowest gm 0.673 mS against 0.710 mS at mid-rail,
+       no dip flagged.
+   * - R2
+     - Follower body effect is not cancelled, so the auxiliary N pair turns
+       on about 0.3 V late.
+     - serious
+     - PMOS followers and their copies in own n-wells on the source; NMOS
+       followers and their copy isolated (isolbox) with the p-well on the
+       source; followers in weak inversion (15 uA).
+     - gm bench: follower V_GS minus its copy at the switch-over, P side
+       3.7 mV and N side -4.5 mV at tt, within 9 mV at every corner.
+   * - R3
+     - Shift resistor and auxiliary gate form a pole near the unity-gain
+       frequency in half the gm near each rail.
+     - serious
+     - Bypass cap_cmim from the input pin to each auxiliary gate (0.8 pF P
+       side, 0.6 pF N side), rppd body tied to vss in the schematic. See
+       section 4 for why the bypass spans the follower too.
+     - gm bench: auxiliary gate response at 100 MHz -0.89 dB (P) and
+       -1.05 dB (N) at tt, no worse than -1.15 dB at any corner; step
+       bench settles in 98 ns at worst (ss_hot, falling).
+   * - R4
+     - Replica diodes at a fixed overdrive move with the replica current, so
+       the switch-overs miss by about 95 mV each way over the corners.
+     - serious
+     - Replaced by fixed-current copies of each pair and its tail (section 4),
+       so no replica device follows the replica current.
+     - gm bench at every corner: switch-over gaps from -4.6 to 53.1 mV (low)
+       and -39.7 to -88.4 mV (high). The offset from the 30 mV tolerance is
+       open (R8).
+   * - R5
+     - The summing stack has no headroom under the output gates at ff_hot.
+     - serious
+     - Top sources at V_ov 0.27 V and 322 um2, cascodes near 0.16 V.
+     - headroom bench: lowest V_DS - V_DSsat of any summing device at 0.2 V
+       and VDD - 0.2 V is 50.7 mV at tt and 42.9 mV at ss_cold (XM10);
+       lowest DC gain 94.8 dB at tt.
+   * - R6
+     - Offset split understated, length mismatch not counted.
+     - minor
+     - Pairs at L of 1 um or more (main N 1.5 um), summing sources 322 um2 and
+       bottom mirror 81 um2.
+     - offset bench, 40 fixed-seed samples at tt: sigma 1.45 mV. A run with
+       mismatch in the summing stage alone was not made.
+   * - R7
+     - Second pole and phase margin lines disagree at the rails.
+     - minor
+     - Phase margin judged at every common-mode point.
+     - loop bench: lowest phase margin 60.8 deg at ff_cold, 68.9 deg at tt.
+   * - R8
+     - A 60 mV switch-over tolerance does not fit the ripple budget.
+     - minor
+     - Tolerance 30 mV, held as two rows of the configuration.
+     - Not met: 26.5 mV and -60.5 mV at tt, listed in signoff/pending
+       (doc/notes/07).
+   * - R9
+     - Shift-chain mismatch is an offset near the rails that the mid-rail row
+       never sees.
+     - minor
+     - Shift current formed once a side and mirrored to both chains.
+     - Offset runs at 0.3 V and VDD - 0.3 V have not been made yet.
+   * - R10
+     - Power-down incomplete: gate_p pulled up only through an NMOS, replica
+       branch not switched.
+     - minor
+     - en on output_stage with a PMOS pull-up, pull-downs and series switches
+       in every bias, replica and level-shift branch.
+     - startup bench: 0.03 to 0.05 uA with en low at every corner; the output
+       floats and holds 1.4 to 1.7 V on the load.
+
+3 Findings of the second review
+===============================
+
+The second review worked three cases through the plan without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - C1
+     - Weak-inversion replica diodes hold neither the pair overdrive nor the
+       tail's V_DSsat, so at ss_cold they drop 0.2 to 0.4 V too much, and a
+       resistor rescaled for tt leaves the shift about 0.1 V wrong with
+       opposite signs at ss_cold and ff_hot.
+     - serious
+     - Held for the plan. The replica branch is built from copies of each
+       pair on a copy of its tail, at a fixed current, so it holds both terms
+       at every corner (section 4).
+     - gm bench: the gaps move by 17 mV (low) and 28 mV (high) between tt and
+       ff_hot, and by 24 mV and 10 mV between tt and ss_cold. The fixed part
+       of the gap is R8.
+   * - C2
+     - The fallback for the N-side followers (a grounded-body copy held at the
+       switch-over level) needs a negative shift current at ss_cold.
+     - serious
+     - Held for the plan. There is no fallback: the N followers and their
+       copy are isolated NMOS. Taking one isolated follower through DRC, LVS
+       and extracted simulation waits for the layout and is listed in
+       signoff/pending.
+     - gm bench: N follower against its copy within 6.7 mV at every corner.
+   * - C3
+     - A readout walk in small steps never applies a full-range step, so a
+       buffer that slews slowly passes.
+     - serious
+     - Held for the plan. The twelve levels are fixed (0.2, VDD - 0.2, 0.2,
+       1.4, VDD - 0.7, 0.9, VDD - 0.2, 0.5, VDD - 1.3, VDD - 0.2, 0.2,
+       VDD / 2) and the error is judged by magnitude after each edge.
+     - readout bench: this case found the slow recovery of clipped shift
+       chains (doc/notes/05), 94 mV before and 0.83 mV after the fix at tt,
+       2.6 mV at ff_hot.
+
+4 Changes to the plan
+=====================
+
+The design departs from the plan in the points below. They answer the
+findings above and have had no separate review yet.
+
+* **Replica branch.** Each side has one branch across the supply: a
+  diode-connected stack of pair and tail copies at the top, the rppd replica
+  resistor, and a diode-connected stack at the bottom. The stacks run at a
+  fixed current, and flipped followers hold their outer ends while the
+  resistor carries the replica current. The copy of the follower sits in the
+  branch instead of being subtracted as a separate junction current, which is
+  equivalent and saves a mirror. The shunt of the flipped follower is the
+  master of the shift-current mirror.
+* **Switch-over point.** The main pairs are copied where they carry half
+  their tail current and the auxiliary pairs where they carry 15 %, because
+  the summed gm is flattest there (doc/notes/06). The gm bench measures the
+  gaps with the same shares.
+* **Bypass.** The bypass capacitor runs from the input pin to the auxiliary
+  gate, spanning follower and resistor, so the follower's own pole stays out
+  of the signal path (doc/notes/04).
+* **Ports.** nsum is dropped from bias_network and summing_stage, because the
+  bottom sources of the summing stage form a mirror driven from side a.
+* **Currents.** Supply current is 1.0 mA at tt against the plan's 0.9 mA:
+  top summing sources at 108 uA (doc/notes/08), followers at 15 uA and shift
+  currents near 36 uA (doc/notes/05).

@@ -1,0 +1,89 @@
+# triad-follower
+
+A rail-to-rail unity-gain sample buffer for the column readout of a CMOS image sensor, in IHP SG13G2 sg13_hv MOS at 3.3 V. It drives a 2 pF sampling capacitor with a unity-gain bandwidth above 30 MHz that stays flat while the pixel level walks from one rail to the other. The input stage has four pairs: main N and P pairs, and auxiliary P and N pairs whose gates are shifted up and down by a source follower and an rppd resistor. The resistor current is mirrored from a supply replica branch, so each switch-over tracks supply, threshold and temperature. All four pairs feed a folded-cascode summing stage that drives a class-AB output stage, with Miller compensation through nulling resistors.
+
+## 1 Block diagram
+
+```
+              en     ibias
+               |       |
+        +------v-------v-------------------------------------------+
+        | bias_network: reference, enable, P and N supply replicas,|
+        |               back-end bias                              |
+        +--+--------------+-----------------+------------------+---+
+     nbias |pbias   nshift|pshift    psum pcasc ncasc     nab|pab
+           v              v                 v                  v
+ inp --+-> input_stage ---------> summing_stage ---------> output_stage --+--> out
+ inn --+   main N, main P pairs   sum_pa  folded cascode  gate_p class-AB |
+           aux P (shifted up)     sum_pb  floating source gate_n pair     |
+           aux N (shifted down)   sum_na  bottom mirror                   |
+           four shift chains      sum_nb                                  |
+                                           ^       ^                      |
+                                    gate_p |       | gate_n               |
+                                        compensation: 2 x 1 pF + rppd <---+
+```
+
+The follower is made outside the cell by tying inn to out. Ports of the top level, spice/sample_buffer.spice, are listed in the following table.
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 3.0 to 3.6 V |
+| inp | input | pixel level, 0.2 V to VDD - 0.2 V |
+| inn | input | inverting input, tied to out for the follower |
+| out | output | drives the 2 pF sampling capacitor |
+| en | input | active high at CMOS levels; low opens every branch and floats out |
+| ibias | input | 10 uA reference current, sunk by the cell |
+
+## 2 Results
+
+The table below is spec/table.md of the sign-off run of this revision (`signoff run signoff/sample_buffer.toml`, five corners, 40 mismatch samples for the offset). Every figure comes from the schematic: no block is drawn yet, so nothing is from an extracted layout or from the model. Rows that are missed stand in signoff/pending with their reason.
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| Unity-gain bandwidth, lowest over the common-mode sweep, 2 pF load | at least 30 | 39.036 | MHz | ss_hot | met on the schematic |
+| Bandwidth flatness over the sweep, (max / min - 1) | at most 30 | 36.654 | % | ff_cold | missed on the schematic |
+| Phase margin, lowest over the common-mode sweep | at least 55 | 60.81 | deg | ff_cold | met on the schematic |
+| Open-loop DC gain, lowest over the common-mode sweep | at least 90 | 94.811 | dB | tt | met on the schematic (stretch) |
+| Settling within 1 mV after the rising step | at most 100 | 70.439 | ns | ss_hot | met on the schematic |
+| Settling within 1 mV after the falling step | at most 100 | 98.211 | ns | ss_hot | met on the schematic |
+| Input offset sigma at mid-rail, before any trim | at most 4 | 1.4514 | mV | tt, sigma of 40 samples | met on the schematic |
+| Quiescent supply current at 3.3 V and 27 C | at most 1.2 | 1.0006 | mA | tt | met on the schematic |
+| Follower THD, 2.6 Vpp at 1 MHz | at most -60 | -58.09 | dBc | tt | missed on the schematic (stretch) |
+| Sampled-level error of the whole buffer over rail-to-rail pixel levels, 200 ns after each edge | at most 2 | 0.83394 | mV | tt | met on the schematic |
+| Sampled-level error of the whole buffer over rail-to-rail pixel levels, 200 ns after each edge | at most 5 | 2.6437 | mV | ff_hot | met on the schematic |
+| Time from supply ramp end or enable edge to output within 1 mV of the input | at most 2 | 0.60191 | us | ss_cold | met on the schematic |
+| Model 0.1% settling time against the transistors, relative error | at most 15 |  | % |  | not measured |
+| Input gm never falls below half its mid-rail value | at most 0 | 0 |  | tt | met on the schematic |
+| Auxiliary P turn-off against main N turn-on | at least -30, at most 30 | 53.051 | mV | ss_hot | missed on the schematic |
+| Auxiliary N turn-on against main P turn-off | at least -30, at most 30 | -88.385 | mV | ff_hot | missed on the schematic |
+| V_DS - V_DSsat of every summing device at 0.2 V and VDD - 0.2 V | at least 0 | 42.868 | mV | ss_cold | met on the schematic |
+| Supply current with en low | at most 1 | 0.052774 | uA | ff_hot | met on the schematic |
+
+The last four rows are the project's own: the gm dip flag, the switch-over gaps of the auxiliary pairs (30 mV tolerance) and the saturation margin of the summing stage come from the gm and headroom benches, and the power-down current from the start-up bench. doc/design_review.rst records the review findings and the runs that cover them, and doc/notes/ keeps each design failure met on the way with its cause and fix.
+
+## 3 Set-up
+
+The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with NumPy, and `signoff`, the sign-off command installed on the machine. Two commands do the rest:
+
+```
+make bench     # main function: readout bench at the typical corner
+make check     # measurement tests, then signoff run on every configuration
+```
+
+`make check` is what CI (.ci/run) calls. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make check` prints. While designing, one bench at one corner runs with `signoff sim signoff/sample_buffer.toml BENCH --corner tt`. `make gm` and `make headroom` run the design benches at tt.
+
+## 4 Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one hand-written subcircuit a block and the top level |
+| benches/ | plain ngspice decks, one a bench |
+| measure/ | Python measurements that turn bench data into figures |
+| tests/ | tests of the measurements |
+| signoff/ | configuration, locked limits and the pending list |
+| doc/ | design review record and design notes |
+
+## 5 References
+
+- M. M. Dezyani, Design and Simulation of a Low-Power Rail-to-Rail Constant-Gm Amplifier (MSc thesis, in Persian), Shahrood University of Technology, 2021, sections 1.2, 2.2, 3.2 and 3.3.
+- J. Tahmasebi, Design and Simulation of a Low-Voltage Operational Amplifier with High Bandwidth and High Gain (MSc thesis, in Persian), Shahid Beheshti University, 2010, section 2.2.
