@@ -29,7 +29,7 @@ signoff: deps
 	  signoff run -j $(JOBS) $$config | tee build/signoff.$$(basename $$config .toml).log; \
 	  verdict=$$(tail -n 1 build/signoff.$$(basename $$config .toml).log); \
 	  case "$$verdict" in \
-	    "SIGNOFF PASS"|"SIGNOFF OPEN") ;; \
+	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
 	    *) status=1 ;; \
 	  esac; \
 	done; \

@@ -22,7 +22,7 @@ XREF   ibias ibias vss vss sg13_hv_nmos w=5u  l=1u  ng=2   $ nbias unit, takes t
 XRSW   nbias en    ibias vss sg13_hv_nmos w=2u  l=0.5u ng=1 $ passes the gate line, carries no current
 XRDV   ibias enb   vss   vss sg13_hv_nmos w=2u  l=0.5u ng=1 $ diverts ibias when disabled
 XRNO   nbias enb   vss   vss sg13_hv_nmos w=2u  l=0.5u ng=1
-XPRC   pbias nbias vss   vss sg13_hv_nmos w=4.3u l=1u ng=2 
+XPRC   pbias nbias vss   vss sg13_hv_nmos w=4.3u l=1u ng=2  $ narrowed, its drain sits 1.6 V above the diode's
 XPRD   pbias pbias vdd   vdd sg13_hv_pmos w=10u l=1u  ng=2   $ pbias unit
 XPOF   pbias en    vdd   vdd sg13_hv_pmos w=2u  l=0.5u ng=1
 
@@ -40,7 +40,7 @@ XPCA   pa_c   nbias  vss    vss    sg13_hv_nmos w=0.75u l=1u ng=1
 XPLA   pa_s   pa_c   pa_f   pa_f   sg13_hv_pmos w=10u l=1u  ng=2  $ lifts the shunt gate above the loop node
 XPLS   pa_s   en     vss    vss    sg13_hv_nmos w=2u  l=0.5u ng=1
 XPLB   pa_f   pbias  vdd    vdd    sg13_hv_pmos w=5u  l=1u  ng=1
-XPSH   ptop   pa_f   vdd    vdd    sg13_hv_pmos w=32u l=2u  ng=4  $ shunt, I_rep + 5 uA
+XPSH   ptop   pa_f   vdd    vdd    sg13_hv_pmos w=32u l=2u  ng=4  $ shunt, I_rep + 1.5 uA
 XPFO   pa_f   en     vdd    vdd    sg13_hv_pmos w=2u  l=0.5u ng=1
 XPMA   ptop   pa_c   cap_cmim w=18.2u l=18.2u                      $ 0.5 pF Miller, splits the poles of this three-node loop
 
@@ -56,7 +56,7 @@ XPCB   nshift nbias  vss    vss    sg13_hv_nmos w=7.5u l=1u ng=3
 XPIB   pbot   pbias  vdd    vdd    sg13_hv_pmos w=15u l=1u  ng=3  $ returns the follower current, so the shunt carries I_rep
 XNSH   pbot   nshift vss    vss    sg13_hv_nmos w=24u l=2u  ng=4  $ shunt and shift mirror master
 XNOF   nshift enb    vss    vss    sg13_hv_nmos w=2u  l=0.5u ng=1
-XPCC   nshift   vss    cap_cmim w=5u l=5u                            $ 38 fF, loop compensation
+XPCC   nshift vss    cap_cmim w=5u l=5u                              $ 38 fF, loop compensation
 
 *------------------------------------------------------------------------------
 * N-side replica: shift = VDD - V_onP(main P) - V_offN(aux N) - V_GS(follower)
@@ -72,7 +72,7 @@ XPIC   pshift pbias  vdd    vdd    sg13_hv_pmos w=15u l=1u  ng=3
 XNIC   ntop   nbias  vss    vss    sg13_hv_nmos w=7.5u l=1u ng=3  $ returns the follower current
 XPSC   ntop   pshift vdd    vdd    sg13_hv_pmos w=48u l=2u  ng=8  $ shunt and shift mirror master
 XPOC   pshift en     vdd    vdd    sg13_hv_pmos w=2u  l=0.5u ng=1
-XNCC   pshift   vdd    cap_cmim w=5u l=5u
+XNCC   pshift vdd    cap_cmim w=5u l=5u
 
 * replica resistor
 XNRR   ntop   nbot   vss    rppd   w=1u  l=115u
@@ -88,7 +88,7 @@ XPCD   nd_c   pbias  vdd    vdd    sg13_hv_pmos w=1.5u l=1u ng=1
 XNLD   nd_s   nd_c   nd_e   vss    sg13_hv_nmos w=5u  l=1u  ng=1  $ drops the shunt gate below the loop node
 XNLS   nd_s   enb    vdd    vdd    sg13_hv_pmos w=4u  l=0.5u ng=1
 XNLB   nd_e   nbias  vss    vss    sg13_hv_nmos w=2.5u l=1u ng=1
-XNSD   nbot   nd_e   vss    vss    sg13_hv_nmos w=16u l=2u  ng=4  $ shunt, I_rep + 5 uA
+XNSD   nbot   nd_e   vss    vss    sg13_hv_nmos w=16u l=2u  ng=4  $ shunt, I_rep + 1.5 uA
 XNOD   nd_e   enb    vss    vss    sg13_hv_nmos w=2u  l=0.5u ng=1
 XNMD   nbot   nd_c   cap_cmim w=18.2u l=18.2u                      $ 0.5 pF Miller
 
@@ -97,7 +97,7 @@ XNMD   nbot   nd_c   cap_cmim w=18.2u l=18.2u                      $ 0.5 pF Mill
 *------------------------------------------------------------------------------
 * The nbias copies here sit at lower drain voltage than the reference diode
 * and give about 9.4 uA, which the PMOS ratios take into account.
-* psum, 9.5:1 reference of the top sources
+* psum, 11.5:1 reference of the top sources
 XMBB1   bb_psum_n   nbias     vss         vss  sg13_hv_nmos  w=5u     l=1u    ng=2    $ one nbias unit, 9.4 uA at its low V_DS
 XMBB2   bb_psum_c   ncasc     bb_psum_n   vss  sg13_hv_nmos  w=5u     l=0.5u
 XMBB3   psum        en        bb_psum_c   vss  sg13_hv_nmos  w=5u     l=0.5u
@@ -134,5 +134,24 @@ XMBB25  pab         en        bb_pab_c    vss  sg13_hv_nmos  w=5u     l=0.5u
 XMBB26  bb_pab_s    bb_pab_s  vdd         vdd  sg13_hv_pmos  w=12.2u  l=0.5u  ng=2    $ 1/22 of the output PMOS, sets Iq
 XMBB27  pab         pab       bb_pab_s    vdd  sg13_hv_pmos  w=40u    l=0.5u  ng=4    $ 4 of the 12 fingers of the class-AB PMOS
 XMBB28  pab         en        vdd         vdd  sg13_hv_pmos  w=2u     l=0.5u
+
+*------------------------------------------------------------------------------
+* Wire loads
+*------------------------------------------------------------------------------
+* 10 fF a line (about 60 um of Metal2 and its vias), drawn as cap_cmim
+* w=2.6u l=2.6u. The gate lines run farther and get 20 fF.
+XWB1   nbias  vss    cap_cmim w=3.7u l=3.7u
+XWB2   pbias  vss    cap_cmim w=3.7u l=3.7u
+XWB3   nshift vss    cap_cmim w=3.7u l=3.7u
+XWB4   pshift vss    cap_cmim w=3.7u l=3.7u
+XWB5   psum   vss    cap_cmim w=3.7u l=3.7u
+XWB6   pcasc  vss    cap_cmim w=3.7u l=3.7u
+XWB7   ncasc  vss    cap_cmim w=3.7u l=3.7u
+XWB8   nab    vss    cap_cmim w=3.7u l=3.7u
+XWB9   pab    vss    cap_cmim w=3.7u l=3.7u
+XWR1   ptop   vss    cap_cmim w=2.6u l=2.6u
+XWR2   pbot   vss    cap_cmim w=2.6u l=2.6u
+XWR3   ntop   vss    cap_cmim w=2.6u l=2.6u
+XWR4   nbot   vss    cap_cmim w=2.6u l=2.6u
 
 .ends bias_network

@@ -25,14 +25,14 @@ XMPT   tail_mp pbias vdd     vdd     sg13_hv_pmos w=60u l=1u ng=12 $ six pbias u
 *------------------------------------------------------------------------------
 * Auxiliary P pair, gates shifted up
 *------------------------------------------------------------------------------
-XAPA   sum_na gate_pa tail_ap tail_ap sg13_hv_pmos w=54u l=0.5u ng=12 $ same gm as the main N pair, 66 fF gate
+XAPA   sum_na gate_pa tail_ap tail_ap sg13_hv_pmos w=54u l=0.5u ng=12 $ gm a little above the main N pair, offsets the back end droop near ground
 XAPB   sum_nb gate_pb tail_ap tail_ap sg13_hv_pmos w=54u l=0.5u ng=12
 XAPT   tail_ap pbias  vdd     vdd     sg13_hv_pmos w=60u l=1u   ng=12
 
 *------------------------------------------------------------------------------
 * Auxiliary N pair, gates shifted down
 *------------------------------------------------------------------------------
-XANA   sum_pa gate_na tail_an vss sg13_hv_nmos w=30u l=1u ng=6  $ same gm as the main P pair
+XANA   sum_pa gate_na tail_an vss sg13_hv_nmos w=30u l=1u ng=6  $ gm a little above the main P pair, offsets the back end droop near VDD
 XANB   sum_pb gate_nb tail_an vss sg13_hv_nmos w=30u l=1u ng=6
 XANT   tail_an nbias  vss     vss sg13_hv_nmos w=30u l=1u   ng=12
 
