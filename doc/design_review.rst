@@ -9,7 +9,7 @@ The plan of the buffer was reviewed before design work by reviewers who had no
 part in it, and again later from the plan and the specification alone. Each
 finding below has a failing case, a severity, the fix or the reason for none,
 and the run that covers it. Figures come from the schematic (no block is drawn
-yet) in the sign-off run of this revision (``signoff run
+yet) in the CI run of this revision (``signoff run
 signoff/sample_buffer.toml``, all five corners) or in the single-bench runs
 named in the last column (``signoff sim signoff/sample_buffer.toml BENCH
 --corner CORNER``).
@@ -78,13 +78,13 @@ The following table lists the findings of the first review (R1 to R10).
      - minor
      - Pairs at L of 1 um or more (main N 1.5 um), summing sources 322 um2 and
        bottom mirror 81 um2.
-     - offset bench, 40 fixed-seed samples at tt: sigma 1.45 mV. A run with
+     - offset bench, 40 fixed-seed samples at tt: sigma 1.78 mV. A run with
        mismatch in the summing stage alone was not made.
    * - R7
      - Second pole and phase margin lines disagree at the rails.
      - minor
      - Phase margin judged at every common-mode point.
-     - loop bench: lowest phase margin 60.8 deg at ff_cold, 68.9 deg at tt.
+     - loop bench: lowest phase margin 60.9 deg at ff_cold, 69.0 deg at tt.
    * - R8
      - A 60 mV switch-over tolerance does not fit the ripple budget.
      - minor
