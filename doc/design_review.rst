@@ -5,10 +5,10 @@ Sample buffer: design review record
 1 Scope
 =======
 
-The plan of the buffer was reviewed before design work by reviewers who had no
-part in it, and again later from the plan and the specification alone. Each
-finding below has a failing case, a severity, the fix or the reason for none,
-and the run that covers it. Figures come from the schematic (no block is drawn
+Two reviews of the plan precede the design. The first gave findings R1 to R10
+and the second the cases C1 to C3, both worked from the plan and the
+specification without simulation. Each finding below has a failing case, a
+severity, the fix or the reason for none, and the run that covers it. Figures come from the schematic (no block is drawn
 yet) in the CI run of this revision (``signoff run
 signoff/sample_buffer.toml``, all five corners) or in the single-bench runs
 named in the last column (``signoff sim signoff/sample_buffer.toml BENCH
