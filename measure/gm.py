@@ -13,6 +13,7 @@ from measure.waves import check_scale, crossings
 DIP_SHARE   = 0.5
 MIN_ROWS    = 5
 FOLLOWERS   = ("vgs_fp", "vgs_cp", "vgs_fn", "vgs_cn")
+PAIRS       = ("i_mn", "i_an", "i_mp", "i_ap")
 RESPONSE_AT = 100e6
 
 
@@ -24,21 +25,29 @@ def switch_point(vcm, current, level, rising, centre, name):
     return points[np.argmin(np.abs(points - centre))]
 
 
-def measure(vcm, gm_n, gm_p, i_n, i_p, vdd, aux_share=0.5):
+def measure(vcm, gm_n, gm_p, i_mn, i_an, i_mp, i_ap, vdd, aux_share=0.5):
     gm_total = gm_n + gm_p
     mid = int(np.argmin(np.abs(vcm - 0.5 * vdd)))
     if gm_total.min() <= 0:
         raise MeasureError(f"total gm not positive at vcm {vcm[np.argmin(gm_total)]:.4g} V")
-    current_n, current_p = i_n[mid], i_p[mid]
-    if current_n <= 0 or current_p <= 0:
-        raise MeasureError("pair currents at mid-rail must be positive")
+    main_n, main_p = i_mn[mid], i_mp[mid]
+    if main_n <= 0 or main_p <= 0:
+        raise MeasureError("main pair currents at mid-rail must be positive")
+    # An auxiliary pair carries its whole tail current at its own end of the sweep.
+    full_ap, full_an = i_ap[0], i_an[-1]
+    if full_ap < 0.5 * main_p:
+        raise MeasureError("auxiliary P pair is not on at the low end of the sweep")
+    if full_an < 0.5 * main_n:
+        raise MeasureError("auxiliary N pair is not on at the high end of the sweep")
 
+    # Each pair is judged by its own current: the summed N or P current would
+    # count the main tail's rise with drain voltage as auxiliary current.
     low, high, centre = slice(0, mid + 1), slice(mid, None), vcm[mid]
-    low_main  = switch_point(vcm[low],  i_n[low],  0.5 * current_n, True,  centre, "main N turn-on")
+    low_main  = switch_point(vcm[low],  i_mn[low],  0.5 * main_n, True,  centre, "main N turn-on")
     # An auxiliary pair is placed at aux_share of its tail current where the main pair reaches half.
-    low_aux   = switch_point(vcm[low],  i_p[low],  (1 + aux_share) * current_p, False, centre, "auxiliary P turn-off")
-    high_main = switch_point(vcm[high], i_p[high], 0.5 * current_p, False, centre, "main P turn-off")
-    high_aux  = switch_point(vcm[high], i_n[high], (1 + aux_share) * current_n, True,  centre, "auxiliary N turn-on")
+    low_aux   = switch_point(vcm[low],  i_ap[low],  aux_share * full_ap, False, centre, "auxiliary P turn-off")
+    high_main = switch_point(vcm[high], i_mp[high], 0.5 * main_p, False, centre, "main P turn-off")
+    high_aux  = switch_point(vcm[high], i_an[high], aux_share * full_an, True,  centre, "auxiliary N turn-on")
 
     return {
         "gm_mid_ms":          gm_total[mid] * 1e3,
@@ -82,8 +91,9 @@ def response(frequency, magnitude, at=RESPONSE_AT):
 def run(folder, vdd, aux_share=0.5, with_followers=False, with_response=False):
     table = read_table(os.path.join(folder, "gm.dat"), MIN_ROWS)
     vcm = check_scale(table, "vcm", strict=True)
-    columns = [table.column(name) for name in ("gm_n", "gm_p", "i_n", "i_p")]
-    figures = measure(vcm, *columns, vdd, aux_share)
+    gm_n, gm_p = table.column("gm_n"), table.column("gm_p")
+    pairs = [table.column(name) for name in PAIRS]
+    figures = measure(vcm, gm_n, gm_p, *pairs, vdd, aux_share)
 
     if with_followers:
         figures.update(followers(vcm, figures, *[table.column(name) for name in FOLLOWERS]))
@@ -95,8 +105,7 @@ def run(folder, vdd, aux_share=0.5, with_followers=False, with_response=False):
         figures["aux_n_response_db"] = response(frequency, sweep.column("aux_n"))
 
     # summary for plots
-    gm_n, gm_p, i_n, i_p = columns
     write_csv(os.path.join(folder, "gm_summary.csv"),
-              ["vcm", "gm_n_ms", "gm_p_ms", "gm_total_ms", "i_n_ua", "i_p_ua"],
-              [vcm, gm_n * 1e3, gm_p * 1e3, (gm_n + gm_p) * 1e3, i_n * 1e6, i_p * 1e6])
+              ["vcm", "gm_n_ms", "gm_p_ms", "gm_total_ms"] + [name + "_ua" for name in PAIRS],
+              [vcm, gm_n * 1e3, gm_p * 1e3, (gm_n + gm_p) * 1e3] + [pair * 1e6 for pair in pairs])
     return Report(figures=figures)

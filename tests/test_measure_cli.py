@@ -59,7 +59,7 @@ class CommandLine(unittest.TestCase):
         self.assertEqual(result.stderr, "")
 
     def test_folder_and_supply_from_environment(self):
-        self.write("gm.dat", ["vcm", "gm_n", "gm_p", "i_n", "i_p"], [VCM, *shaped_gm([]), *currents()])
+        self.write("gm.dat", ["vcm", "gm_n", "gm_p", "i_mn", "i_an", "i_mp", "i_ap"], [VCM, *shaped_gm([]), *currents()])
         result = self.measure("gm", env={"SIGNOFF_DIR": self.dir, "SIGNOFF_VDD": "3.3"})
         self.assertEqual(result.returncode, 0, result.stderr)
         figures = self.figures(result.stdout)
@@ -111,12 +111,12 @@ class CommandLine(unittest.TestCase):
         self.assertEqual(result.stdout, "")
 
     def test_failed_crossing_prints_nothing(self):
-        self.write("gm.dat", ["vcm", "gm_n", "gm_p", "i_n", "i_p"],
+        self.write("gm.dat", ["vcm", "gm_n", "gm_p", "i_mn", "i_an", "i_mp", "i_ap"],
                    [VCM, *shaped_gm([]), *currents(n_aux_on=5.0)])
         result = self.measure("gm", "--dir", self.dir, "--vdd", "3.3")
         self.assertNotEqual(result.returncode, 0)
         self.assertEqual(result.stdout, "")
-        self.assertIn("auxiliary N turn-on not found", result.stderr)
+        self.assertIn("auxiliary N pair is not on", result.stderr)
 
     def test_loop_without_supply(self):
         result = self.measure("loop", "--dir", self.dir)

@@ -30,10 +30,14 @@ def turn_on(vcm, centre):
     return 1 / (1 + np.exp(-(vcm - centre) / 0.03))
 
 
-def currents(vcm=VCM, n_aux_on=N_AUX_ON):
-    i_n = I_PAIR * (turn_on(vcm, N_MAIN_ON) + turn_on(vcm, n_aux_on))
-    i_p = I_PAIR * (turn_on(-vcm, -P_MAIN_OFF) + turn_on(-vcm, -P_AUX_OFF))
-    return i_n, i_p
+def currents(vcm=VCM, n_aux_on=N_AUX_ON, p_aux_off=P_AUX_OFF, drift=0.0):
+    # main N, auxiliary N, main P, auxiliary P; drift is the main tails'
+    # relative current rise per volt of drain voltage away from mid-rail
+    i_mn = I_PAIR * turn_on(vcm, N_MAIN_ON) * (1 + drift * (vcm - 1.65))
+    i_an = I_PAIR * turn_on(vcm, n_aux_on)
+    i_mp = I_PAIR * turn_on(-vcm, -P_MAIN_OFF) * (1 - drift * (vcm - 1.65))
+    i_ap = I_PAIR * turn_on(-vcm, -p_aux_off)
+    return i_mn, i_an, i_mp, i_ap
 
 
 def shaped_gm(features):
@@ -56,10 +60,36 @@ class SwitchOver(unittest.TestCase):
         self.assertAlmostEqual(figures["switch_high_gap_mv"], 107, delta=2)
 
     def test_glitch_near_rail_ignored(self):
-        i_n, i_p = currents()
-        i_n += 0.8 * I_PAIR * np.exp(-((VCM - 0.4) / 0.02) ** 2)
-        figures = gm.measure(VCM, *shaped_gm([]), i_n, i_p, VDD)
+        i_mn, i_an, i_mp, i_ap = currents()
+        i_mn += 0.8 * I_PAIR * np.exp(-((VCM - 0.4) / 0.02) ** 2)
+        figures = gm.measure(VCM, *shaped_gm([]), i_mn, i_an, i_mp, i_ap, VDD)
         self.assertAlmostEqual(figures["switch_low_main_v"], N_MAIN_ON, delta=1e-3)
+
+    def test_overlapping_pairs_on_the_low_side(self):
+        # auxiliary P off before the main N pair is on: negative low gap
+        figures = gm.measure(VCM, *shaped_gm([]), *currents(p_aux_off=0.70), VDD)
+        self.assertAlmostEqual(figures["switch_low_gap_mv"], -103, delta=2)
+
+    def test_main_tail_drift_not_counted_as_auxiliary(self):
+        # A main pair whose current rises 10 % a volt moves its own half point
+        # but not the auxiliary 15 % points; summed with its auxiliary pair it
+        # would move them by tens of mV.
+        gm_n, gm_p = shaped_gm([])
+        plain = gm.measure(VCM, gm_n, gm_p, *currents(), VDD, aux_share=0.15)
+        drifting = gm.measure(VCM, gm_n, gm_p, *currents(drift=0.1), VDD, aux_share=0.15)
+        for name in ("switch_low_aux_v", "switch_high_aux_v"):
+            self.assertAlmostEqual(drifting[name], plain[name], delta=1e-3)
+        self.assertGreater(abs(drifting["switch_low_main_v"] - plain["switch_low_main_v"]), 3e-3)
+
+    def test_auxiliary_pair_off_at_its_rail(self):
+        gm_n, gm_p = shaped_gm([])
+        with self.assertRaisesRegex(MeasureError, "auxiliary P pair is not on"):
+            gm.measure(VCM, gm_n, gm_p, *currents(p_aux_off=-5.0), VDD)
+
+    def test_auxiliary_pair_on_everywhere(self):
+        gm_n, gm_p = shaped_gm([])
+        with self.assertRaisesRegex(MeasureError, "auxiliary N turn-on not found"):
+            gm.measure(VCM, gm_n, gm_p, *currents(n_aux_on=-5.0), VDD)
 
     def test_overlapping_pairs_give_negative_gap(self):
         gm_n, gm_p = shaped_gm([])
@@ -68,7 +98,7 @@ class SwitchOver(unittest.TestCase):
 
     def test_missing_auxiliary_turn_on(self):
         gm_n, gm_p = shaped_gm([])
-        with self.assertRaisesRegex(MeasureError, "auxiliary N turn-on not found"):
+        with self.assertRaisesRegex(MeasureError, "auxiliary N pair is not on"):
             gm.measure(VCM, gm_n, gm_p, *currents(n_aux_on=5.0), VDD)
 
 
@@ -153,7 +183,7 @@ class Flatness(unittest.TestCase):
 class Files(unittest.TestCase):
 
     def test_summary_and_order(self):
-        names = ["vcm", "gm_n", "gm_p", "i_n", "i_p"]
+        names = ["vcm", "gm_n", "gm_p", "i_mn", "i_an", "i_mp", "i_ap"]
         columns = [VCM, *shaped_gm([]), *currents()]
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "gm.dat")
@@ -168,7 +198,7 @@ class Files(unittest.TestCase):
                 gm.run(folder, VDD)
 
     def test_follower_columns_and_response_file_required(self):
-        names = ["vcm", "gm_n", "gm_p", "i_n", "i_p"]
+        names = ["vcm", "gm_n", "gm_p", "i_mn", "i_an", "i_mp", "i_ap"]
         columns = [VCM, *shaped_gm([]), *currents()]
         with tempfile.TemporaryDirectory() as folder:
             write_wrdata(os.path.join(folder, "gm.dat"), names, columns)
