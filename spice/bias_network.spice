@@ -6,8 +6,15 @@
 * current and an auxiliary pair where it carries 15 %, because the summed
 * gm is flattest with the auxiliary pair that far off as the main pair comes
 * on. Copies sit in wells and on tail copies as the real devices do.
+* Each copy stack runs on one whole nbias or pbias finger (about 5.2 to
+* 5.9 uA at its drain voltage; a narrower device gave 45 % more than its
+* width ratio), and its copy and tail copy are sized to the real device's
+* current density at that point, read at tt. The diode copies sit near 0.7 V
+* of V_DS against 2.5 to 3.3 V on the pairs and followers, so each is made
+* wider than that density by the factor that lowers its V_GS as much as
+* drain-induced barrier lowering lowers the real device's (doc/notes/07).
 .subckt bias_network vdd vss en ibias enb nbias pbias ncasc pcasc psum nab pab
-+ nshift pshift
++ nshift pshift plift ndrop
 
 *------------------------------------------------------------------------------
 * Enable
@@ -31,30 +38,30 @@ XPOF   pbias en    vdd   vdd sg13_hv_pmos w=2u  l=0.5u ng=1
 *------------------------------------------------------------------------------
 * top: two aux P copies under a tail copy, then a third copy as a flipped
 * follower, so that node ptop sits one tail drop and one V_SG below VDD
-XPTA   pa_q   pbias  vdd    vdd    sg13_hv_pmos w=10u l=1u  ng=2  $ tail copy, 1/6
-XPDA1  pa_m   pa_m   pa_q   pa_q   sg13_hv_pmos w=18u l=0.5u ng=4 $ aux P copy, 1/3 of a pair device
-XPDA2  pa_g   pa_g   pa_m   pa_m   sg13_hv_pmos w=18u l=0.5u ng=4
-XPSA   pa_g   nbias  vss    vss    sg13_hv_nmos w=0.75u l=1u ng=1 $ 1.5 uA, 15 % of the tail copy
-XPXA   pa_c   pa_g   ptop   ptop   sg13_hv_pmos w=18u l=0.5u ng=4 $ source sits where XPDA2 has its source
-XPCA   pa_c   nbias  vss    vss    sg13_hv_nmos w=0.75u l=1u ng=1
-XPLA   pa_s   pa_c   pa_f   pa_f   sg13_hv_pmos w=10u l=1u  ng=2  $ lifts the shunt gate above the loop node
+XPTA   pa_q   pbias  vdd    vdd    sg13_hv_pmos w=36.5u l=1u ng=6 $ tail copy at the tail's density at 15 %
+XPDA1  pa_m   pa_m   pa_q   pa_q   sg13_hv_pmos w=87.5u l=0.5u ng=12 $ 66u at the pair's density at 15 %, 1.33x for V_DS
+XPDA2  pa_g   pa_g   pa_m   pa_m   sg13_hv_pmos w=66u l=0.5u ng=12 $ level shift for the flipped follower, at the pair's density
+XPSA   pa_g   nbias  vss    vss    sg13_hv_nmos w=2.5u l=1u ng=1 $ one nbias finger, 5.6 uA, sets the stack current
+XPXA   pa_c   pa_g   ptop   ptop   sg13_hv_pmos w=16.5u l=0.5u ng=3 $ XPDA2's density on XPCA's 1.4 uA, so ptop sits at pa_m
+XPCA   pa_c   nbias  vss    vss    sg13_hv_nmos w=2.5u l=4u ng=1  $ long, 1.4 uA: the lift sources carry it and XSCPA/B take it back
+XPLA   pa_s   pa_c   plift  plift  sg13_hv_pmos w=10u l=1u  ng=2  $ lifts the shunt gate above the loop node
 XPLS   pa_s   en     vss    vss    sg13_hv_nmos w=2u  l=0.5u ng=1
-XPLB   pa_f   pbias  vdd    vdd    sg13_hv_pmos w=5u  l=1u  ng=1
-XPSH   ptop   pa_f   vdd    vdd    sg13_hv_pmos w=32u l=2u  ng=4  $ shunt, I_rep + 1.5 uA
-XPFO   pa_f   en     vdd    vdd    sg13_hv_pmos w=2u  l=0.5u ng=1
+XPLB   plift  pbias  vdd    vdd    sg13_hv_pmos w=5u  l=1u  ng=1
+XPSH   ptop   plift  vdd    vdd    sg13_hv_pmos w=32u l=2u  ng=4  $ shunt, I_rep + I(XPCA), and master of the P-side lift sources
+XPFO   plift  en     vdd    vdd    sg13_hv_pmos w=2u  l=0.5u ng=1
 XPMA   ptop   pa_c   cap_cmim w=18.2u l=18.2u                      $ 0.5 pF Miller, splits the poles of this three-node loop
 
 * replica resistor
 XPRR   ptop   pbot   vss    rppd   w=1u  l=115u                   $ same strip as the shift resistors
 
 * bottom: main N copy on a tail copy, then a follower copy as a flipped follower
-XNTB   pb_q   nbias  vss    vss    sg13_hv_nmos w=5u  l=1u  ng=2  $ tail copy, 1/6
-XNDB   pb_d   pb_d   pb_q   vss    sg13_hv_nmos w=16u l=1.5u ng=2 $ main N copy, 1/3, at 5 uA or half the tail
-XNSB   pb_d   pbias  vdd    vdd    sg13_hv_pmos w=5u  l=1u  ng=1  $ 5 uA
+XNTB   pb_q   nbias  vss    vss    sg13_hv_nmos w=5.2u l=1u ng=2  $ tail copy at the tail's density at half current
+XNDB   pb_d   pb_d   pb_q   vss    sg13_hv_nmos w=19.4u l=1.5u ng=2 $ 16.5u at the pair's density at half current, 1.18x for V_DS
+XNSB   pb_d   pbias  vdd    vdd    sg13_hv_pmos w=5u  l=1u  ng=1  $ one pbias finger, 5.3 uA
 XPFB   nshift pb_d   pbot   pbot   sg13_hv_pmos w=120u l=1u ng=12 $ copy of the P follower at its 15 uA
 XPCB   nshift nbias  vss    vss    sg13_hv_nmos w=7.5u l=1u ng=3
 XPIB   pbot   pbias  vdd    vdd    sg13_hv_pmos w=15u l=1u  ng=3  $ returns the follower current, so the shunt carries I_rep
-XNSH   pbot   nshift vss    vss    sg13_hv_nmos w=24u l=2u  ng=4  $ shunt and shift mirror master
+XNSH   pbot   nshift vss    vss    sg13_hv_nmos w=24u l=2u  ng=4  $ shunt, master of the P-side follower sinks
 XNOF   nshift enb    vss    vss    sg13_hv_nmos w=2u  l=0.5u ng=1
 XPCC   nshift vss    cap_cmim w=5u l=5u                              $ 38 fF, loop compensation
 
@@ -63,14 +70,14 @@ XPCC   nshift vss    cap_cmim w=5u l=5u                              $ 38 fF, lo
 *------------------------------------------------------------------------------
 * top: main P copy on a tail copy, then an isolated follower copy as a
 * flipped follower
-XPTC   nc_q   pbias  vdd    vdd    sg13_hv_pmos w=10u l=1u  ng=2  $ tail copy, 1/6
-XPDC   nc_d   nc_d   nc_q   nc_q   sg13_hv_pmos w=32u l=1u  ng=4  $ main P copy, 1/3, at 5 uA or half the tail
-XNSC   nc_d   nbias  vss    vss    sg13_hv_nmos w=2.5u l=1u ng=1
-XNFC   pshift nc_d   ntop   ntop   sg13_hv_nmos w=60u l=1u  ng=6  $ copy of the N follower at its 15 uA
-XNBC   ntop   vdd    vss    isolbox w=66u l=8u
+XPTC   nc_q   pbias  vdd    vdd    sg13_hv_pmos w=11.3u l=1u ng=2 $ tail copy at the tail's density at half current
+XPDC   nc_d   nc_d   nc_q   nc_q   sg13_hv_pmos w=37.7u l=1u  ng=4  $ 36u at the pair's density at half current, 1.05x for V_DS
+XNSC   nc_d   nbias  vss    vss    sg13_hv_nmos w=2.5u l=1u ng=1  $ one nbias finger, 5.9 uA
+XNFC   pshift nc_d   ntop   ntop   sg13_hv_nmos w=70u l=1u  ng=6  $ copy of the N follower at its 15 uA, 1.17x for its 1 V less V_DS
+XNBC   ntop   vdd    vss    isolbox w=77u l=8u                   $ scaled with XNFC
 XPIC   pshift pbias  vdd    vdd    sg13_hv_pmos w=15u l=1u  ng=3
 XNIC   ntop   nbias  vss    vss    sg13_hv_nmos w=7.5u l=1u ng=3  $ returns the follower current
-XPSC   ntop   pshift vdd    vdd    sg13_hv_pmos w=48u l=2u  ng=8  $ shunt and shift mirror master
+XPSC   ntop   pshift vdd    vdd    sg13_hv_pmos w=48u l=2u  ng=8  $ shunt, master of the N-side follower sources
 XPOC   pshift en     vdd    vdd    sg13_hv_pmos w=2u  l=0.5u ng=1
 XNCC   pshift vdd    cap_cmim w=5u l=5u
 
@@ -79,17 +86,17 @@ XNRR   ntop   nbot   vss    rppd   w=1u  l=115u
 
 * bottom: two aux N copies on a tail copy, then a third copy as a flipped
 * follower with a level shift to its shunt
-XNTD   nd_q   nbias  vss    vss    sg13_hv_nmos w=5u  l=1u  ng=2  $ tail copy, 1/6
-XNDD1  nd_m   nd_m   nd_q   vss    sg13_hv_nmos w=10u l=1u  ng=2 $ aux N copy, 1/3 of a pair device
-XNDD2  nd_g   nd_g   nd_m   vss    sg13_hv_nmos w=10u l=1u  ng=2
-XPSD   nd_g   pbias  vdd    vdd    sg13_hv_pmos w=1.5u l=1u ng=1  $ 1.5 uA, 15 % of the tail copy
-XNXD   nd_c   nd_g   nbot   vss    sg13_hv_nmos w=10u l=1u  ng=2 $ source sits where XNDD2 has its source
-XPCD   nd_c   pbias  vdd    vdd    sg13_hv_pmos w=1.5u l=1u ng=1
-XNLD   nd_s   nd_c   nd_e   vss    sg13_hv_nmos w=5u  l=1u  ng=1  $ drops the shunt gate below the loop node
+XNTD   nd_q   nbias  vss    vss    sg13_hv_nmos w=18u l=1u  ng=6  $ tail copy at the tail's density at 15 %
+XNDD1  nd_m   nd_m   nd_q   vss    sg13_hv_nmos w=58u l=1u  ng=6 $ 36u at the pair's density at 15 %, 1.61x for V_DS
+XNDD2  nd_g   nd_g   nd_m   vss    sg13_hv_nmos w=36u l=1u  ng=6 $ level shift for the flipped follower, at the pair's density
+XPSD   nd_g   pbias  vdd    vdd    sg13_hv_pmos w=5u  l=1u  ng=1  $ one pbias finger, 5.2 uA, sets the stack current
+XNXD   nd_c   nd_g   nbot   vss    sg13_hv_nmos w=7.3u l=1u ng=1 $ XNDD2's density on XPCD's 1.1 uA, so nbot sits at nd_m
+XPCD   nd_c   pbias  vdd    vdd    sg13_hv_pmos w=5u  l=4u  ng=1  $ long, 1.1 uA: the drop sinks carry it and XSCNA/B give it back
+XNLD   nd_s   nd_c   ndrop  vss    sg13_hv_nmos w=5u  l=1u  ng=1  $ drops the shunt gate below the loop node
 XNLS   nd_s   enb    vdd    vdd    sg13_hv_pmos w=4u  l=0.5u ng=1
-XNLB   nd_e   nbias  vss    vss    sg13_hv_nmos w=2.5u l=1u ng=1
-XNSD   nbot   nd_e   vss    vss    sg13_hv_nmos w=16u l=2u  ng=4  $ shunt, I_rep + 1.5 uA
-XNOD   nd_e   enb    vss    vss    sg13_hv_nmos w=2u  l=0.5u ng=1
+XNLB   ndrop  nbias  vss    vss    sg13_hv_nmos w=2.5u l=1u ng=1
+XNSD   nbot   ndrop  vss    vss    sg13_hv_nmos w=16u l=2u  ng=4  $ shunt, I_rep + I(XPCD), and master of the N-side drop sinks
+XNOD   ndrop  enb    vss    vss    sg13_hv_nmos w=2u  l=0.5u ng=1
 XNMD   nbot   nd_c   cap_cmim w=18.2u l=18.2u                      $ 0.5 pF Miller
 
 *------------------------------------------------------------------------------
@@ -144,6 +151,8 @@ XWB1   nbias  vss    cap_cmim w=3.7u l=3.7u
 XWB2   pbias  vss    cap_cmim w=3.7u l=3.7u
 XWB3   nshift vss    cap_cmim w=3.7u l=3.7u
 XWB4   pshift vss    cap_cmim w=3.7u l=3.7u
+XWB10  plift  vss    cap_cmim w=3.7u l=3.7u
+XWB11  ndrop  vss    cap_cmim w=3.7u l=3.7u
 XWB5   psum   vss    cap_cmim w=3.7u l=3.7u
 XWB6   pcasc  vss    cap_cmim w=3.7u l=3.7u
 XWB7   ncasc  vss    cap_cmim w=3.7u l=3.7u

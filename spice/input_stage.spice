@@ -5,7 +5,7 @@
 * from sum_pa/sum_pb, the P-type pairs push into sum_na/sum_nb.
 * Wire load: 10 fF a node (about 60 um of Metal2 and its vias), drawn as
 * cap_cmim w=2.6u l=2.6u.
-.subckt input_stage vdd vss inp inn nbias pbias nshift pshift
+.subckt input_stage vdd vss inp inn nbias pbias nshift pshift plift ndrop
 + sum_pa sum_pb sum_na sum_nb
 
 *------------------------------------------------------------------------------
@@ -56,12 +56,14 @@ XCPB   gate_pb inp       cap_cmim w=23u l=23u
 * shift current sinks, copies of the replica shunt
 XSNPA  follow_pa nshift vss vss sg13_hv_nmos w=24u l=2u ng=4           $ wide, so the replica shunt keeps its follower copy saturated at ff_hot
 XSNPB  follow_pb nshift vss vss sg13_hv_nmos w=24u l=2u ng=4
-XSNPD  pshift_loc nshift vss vss sg13_hv_nmos w=24u l=2u ng=4          $ feeds the local PMOS mirror
 
-* shift current sources, local PMOS mirror
-XSPPD  pshift_loc pshift_loc vdd vdd sg13_hv_pmos w=48u l=2u ng=8
-XSPPA  gate_pa pshift_loc vdd vdd sg13_hv_pmos w=48u l=2u ng=8
-XSPPB  gate_pb pshift_loc vdd vdd sg13_hv_pmos w=48u l=2u ng=8
+* shift current sources, copies of the replica's top shunt XPSH, whose drain
+* sits where these drains sit at the switch-over (VDD - V_offP); each source
+* gives I_rep + I(XPCA), and a copy of XPCA takes the second term back out
+XSPPA  gate_pa plift vdd vdd sg13_hv_pmos w=32u l=2u ng=4
+XSPPB  gate_pb plift vdd vdd sg13_hv_pmos w=32u l=2u ng=4
+XSCPA  gate_pa nbias vss vss sg13_hv_nmos w=2.5u l=4u ng=1            $ as XPCA
+XSCPB  gate_pb nbias vss vss sg13_hv_nmos w=2.5u l=4u ng=1
 
 *------------------------------------------------------------------------------
 * N-side shift chains (inn to gate_na, inp to gate_nb)
@@ -83,12 +85,14 @@ XCNB   inp       gate_nb cap_cmim w=20u l=20u
 * shift current sources, copies of the replica shunt
 XSPNA  follow_na pshift vdd vdd sg13_hv_pmos w=48u l=2u ng=8
 XSPNB  follow_nb pshift vdd vdd sg13_hv_pmos w=48u l=2u ng=8
-XSPND  nshift_loc pshift vdd vdd sg13_hv_pmos w=48u l=2u ng=8         $ feeds the local NMOS mirror
 
-* shift current sinks, local NMOS mirror
-XSNND  nshift_loc nshift_loc vss vss sg13_hv_nmos w=24u l=2u ng=4
-XSNNA  gate_na nshift_loc vss vss sg13_hv_nmos w=24u l=2u ng=4
-XSNNB  gate_nb nshift_loc vss vss sg13_hv_nmos w=24u l=2u ng=4
+* shift current sinks, copies of the replica's bottom shunt XNSD, whose drain
+* sits where these drains sit at the switch-over (V_offN); each sink takes
+* I_rep + I(XPCD), and a copy of XPCD gives the second term back
+XSNNA  gate_na ndrop vss vss sg13_hv_nmos w=16u l=2u ng=4
+XSNNB  gate_nb ndrop vss vss sg13_hv_nmos w=16u l=2u ng=4
+XSCNA  gate_na pbias vdd vdd sg13_hv_pmos w=5u l=4u ng=1              $ as XPCD
+XSCNB  gate_nb pbias vdd vdd sg13_hv_pmos w=5u l=4u ng=1
 
 *------------------------------------------------------------------------------
 * Wire loads

@@ -3,9 +3,9 @@
 *==============================================================================
 .subckt sample_buffer vdd vss inp inn out en ibias
 
-x1  vdd vss en ibias enb nbias pbias ncasc pcasc psum nab pab nshift pshift
+x1  vdd vss en ibias enb nbias pbias ncasc pcasc psum nab pab nshift pshift plift ndrop
 +   bias_network
-x2  vdd vss inp inn nbias pbias nshift pshift sum_pa sum_pb sum_na sum_nb
+x2  vdd vss inp inn nbias pbias nshift pshift plift ndrop sum_pa sum_pb sum_na sum_nb
 +   input_stage
 x3  vdd vss sum_pa sum_pb sum_na sum_nb psum pcasc ncasc nab pab gate_p gate_n
 +   summing_stage
