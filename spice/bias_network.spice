@@ -47,12 +47,12 @@ XPCA   pa_c   nbias  vss    vss    sg13_hv_nmos w=2.5u l=4u ng=1  $ long, 1.4 uA
 XPLA   pa_s   pa_c   plift  plift  sg13_hv_pmos w=10u l=1u  ng=2  $ lifts the shunt gate above the loop node
 XPLS   pa_s   en     vss    vss    sg13_hv_nmos w=2u  l=0.5u ng=1
 XPLB   plift  pbias  vdd    vdd    sg13_hv_pmos w=5u  l=1u  ng=1
-XPSH   ptop   plift  vdd    vdd    sg13_hv_pmos w=32u l=2u  ng=4  $ shunt, I_rep + I(XPCA), and master of the P-side lift sources
+XPSH   ptop   plift  vdd    vdd    sg13_hv_pmos w=48u l=2u  ng=6  $ shunt, I_rep + I(XPCA), and master of the P-side lift sources
 XPFO   plift  en     vdd    vdd    sg13_hv_pmos w=2u  l=0.5u ng=1
 XPMA   ptop   pa_c   cap_cmim w=18.2u l=18.2u                      $ 0.5 pF Miller, splits the poles of this three-node loop
 
 * replica resistor
-XPRR   ptop   pbot   vss    rppd   w=1u  l=115u                   $ same strip as the shift resistors
+XPRR   ptop   pbot   vss    rppd   w=1u  l=76.5u                   $ same strip as the shift resistors
 
 * bottom: main N copy on a tail copy, then a follower copy as a flipped follower
 XNTB   pb_q   nbias  vss    vss    sg13_hv_nmos w=5.2u l=1u ng=2  $ tail copy at the tail's density at half current
@@ -61,7 +61,7 @@ XNSB   pb_d   pbias  vdd    vdd    sg13_hv_pmos w=5u  l=1u  ng=1  $ one pbias fi
 XPFB   nshift pb_d   pbot   pbot   sg13_hv_pmos w=120u l=1u ng=12 $ copy of the P follower at its 15 uA
 XPCB   nshift nbias  vss    vss    sg13_hv_nmos w=7.5u l=1u ng=3
 XPIB   pbot   pbias  vdd    vdd    sg13_hv_pmos w=15u l=1u  ng=3  $ returns the follower current, so the shunt carries I_rep
-XNSH   pbot   nshift vss    vss    sg13_hv_nmos w=24u l=2u  ng=4  $ shunt, master of the P-side follower sinks
+XNSH   pbot   nshift vss    vss    sg13_hv_nmos w=36u l=2u  ng=6  $ shunt, master of the P-side follower sinks
 XNOF   nshift enb    vss    vss    sg13_hv_nmos w=2u  l=0.5u ng=1
 XPCC   nshift vss    cap_cmim w=5u l=5u                              $ 38 fF, loop compensation
 
@@ -77,12 +77,12 @@ XNFC   pshift nc_d   ntop   ntop   sg13_hv_nmos w=70u l=1u  ng=6  $ copy of the 
 XNBC   ntop   vdd    vss    isolbox w=77u l=8u                   $ scaled with XNFC
 XPIC   pshift pbias  vdd    vdd    sg13_hv_pmos w=15u l=1u  ng=3
 XNIC   ntop   nbias  vss    vss    sg13_hv_nmos w=7.5u l=1u ng=3  $ returns the follower current
-XPSC   ntop   pshift vdd    vdd    sg13_hv_pmos w=48u l=2u  ng=8  $ shunt, master of the N-side follower sources
+XPSC   ntop   pshift vdd    vdd    sg13_hv_pmos w=72u l=2u  ng=12  $ shunt, master of the N-side follower sources
 XPOC   pshift en     vdd    vdd    sg13_hv_pmos w=2u  l=0.5u ng=1
 XNCC   pshift vdd    cap_cmim w=5u l=5u
 
 * replica resistor
-XNRR   ntop   nbot   vss    rppd   w=1u  l=115u
+XNRR   ntop   nbot   vss    rppd   w=1u  l=76.5u
 
 * bottom: two aux N copies on a tail copy, then a third copy as a flipped
 * follower with a level shift to its shunt
@@ -95,7 +95,7 @@ XPCD   nd_c   pbias  vdd    vdd    sg13_hv_pmos w=5u  l=4u  ng=1  $ long, 1.1 uA
 XNLD   nd_s   nd_c   ndrop  vss    sg13_hv_nmos w=5u  l=1u  ng=1  $ drops the shunt gate below the loop node
 XNLS   nd_s   enb    vdd    vdd    sg13_hv_pmos w=4u  l=0.5u ng=1
 XNLB   ndrop  nbias  vss    vss    sg13_hv_nmos w=2.5u l=1u ng=1
-XNSD   nbot   ndrop  vss    vss    sg13_hv_nmos w=16u l=2u  ng=4  $ shunt, I_rep + I(XPCD), and master of the N-side drop sinks
+XNSD   nbot   ndrop  vss    vss    sg13_hv_nmos w=24u l=2u  ng=6  $ shunt, I_rep + I(XPCD), and master of the N-side drop sinks
 XNOD   ndrop  enb    vss    vss    sg13_hv_nmos w=2u  l=0.5u ng=1
 XNMD   nbot   nd_c   cap_cmim w=18.2u l=18.2u                      $ 0.5 pF Miller
 

@@ -48,20 +48,20 @@ XIFPB  follow_pb pbias vdd vdd sg13_hv_pmos w=15u l=1u ng=3
 * shift resistors, bypassed from the input
 * The bypass spans follower and resistor, so the follower's own pole stays
 * out of the auxiliary pair's path near the unity-gain frequency.
-XRPA   gate_pa follow_pa vss rppd w=1u l=115u                        $ 30 kohm, same strip as the replica resistor
-XRPB   gate_pb follow_pb vss rppd w=1u l=115u
+XRPA   gate_pa follow_pa vss rppd w=1u l=76.5u                       $ 20 kohm, same strip as the replica resistor; R times the bypass sets the recovery after a clipped step
+XRPB   gate_pb follow_pb vss rppd w=1u l=76.5u
 XCPA   gate_pa inn       cap_cmim w=23u l=23u                        $ 0.8 pF, about six times the auxiliary gate load
 XCPB   gate_pb inp       cap_cmim w=23u l=23u
 
 * shift current sinks, copies of the replica shunt
-XSNPA  follow_pa nshift vss vss sg13_hv_nmos w=24u l=2u ng=4           $ wide, so the replica shunt keeps its follower copy saturated at ff_hot
-XSNPB  follow_pb nshift vss vss sg13_hv_nmos w=24u l=2u ng=4
+XSNPA  follow_pa nshift vss vss sg13_hv_nmos w=36u l=2u ng=6           $ wide, so the replica shunt keeps its follower copy saturated at ff_hot
+XSNPB  follow_pb nshift vss vss sg13_hv_nmos w=36u l=2u ng=6
 
 * shift current sources, copies of the replica's top shunt XPSH, whose drain
 * sits where these drains sit at the switch-over (VDD - V_offP); each source
 * gives I_rep + I(XPCA), and a copy of XPCA takes the second term back out
-XSPPA  gate_pa plift vdd vdd sg13_hv_pmos w=32u l=2u ng=4
-XSPPB  gate_pb plift vdd vdd sg13_hv_pmos w=32u l=2u ng=4
+XSPPA  gate_pa plift vdd vdd sg13_hv_pmos w=48u l=2u ng=6
+XSPPB  gate_pb plift vdd vdd sg13_hv_pmos w=48u l=2u ng=6
 XSCPA  gate_pa nbias vss vss sg13_hv_nmos w=2.5u l=4u ng=1            $ as XPCA
 XSCPB  gate_pb nbias vss vss sg13_hv_nmos w=2.5u l=4u ng=1
 
@@ -77,20 +77,20 @@ XIFNA  follow_na nbias vss vss sg13_hv_nmos w=7.5u l=1u ng=3         $ 15 uA
 XIFNB  follow_nb nbias vss vss sg13_hv_nmos w=7.5u l=1u ng=3
 
 * shift resistors, bypassed from the input
-XRNA   follow_na gate_na vss rppd w=1u l=115u
-XRNB   follow_nb gate_nb vss rppd w=1u l=115u
+XRNA   follow_na gate_na vss rppd w=1u l=76.5u
+XRNB   follow_nb gate_nb vss rppd w=1u l=76.5u
 XCNA   inn       gate_na cap_cmim w=20u l=20u                        $ 0.6 pF, about six times the auxiliary gate load
 XCNB   inp       gate_nb cap_cmim w=20u l=20u
 
 * shift current sources, copies of the replica shunt
-XSPNA  follow_na pshift vdd vdd sg13_hv_pmos w=48u l=2u ng=8
-XSPNB  follow_nb pshift vdd vdd sg13_hv_pmos w=48u l=2u ng=8
+XSPNA  follow_na pshift vdd vdd sg13_hv_pmos w=72u l=2u ng=12
+XSPNB  follow_nb pshift vdd vdd sg13_hv_pmos w=72u l=2u ng=12
 
 * shift current sinks, copies of the replica's bottom shunt XNSD, whose drain
 * sits where these drains sit at the switch-over (V_offN); each sink takes
 * I_rep + I(XPCD), and a copy of XPCD gives the second term back
-XSNNA  gate_na ndrop vss vss sg13_hv_nmos w=16u l=2u ng=4
-XSNNB  gate_nb ndrop vss vss sg13_hv_nmos w=16u l=2u ng=4
+XSNNA  gate_na ndrop vss vss sg13_hv_nmos w=24u l=2u ng=6
+XSNNB  gate_nb ndrop vss vss sg13_hv_nmos w=24u l=2u ng=6
 XSCNA  gate_na pbias vdd vdd sg13_hv_pmos w=5u l=4u ng=1              $ as XPCD
 XSCNB  gate_nb pbias vdd vdd sg13_hv_pmos w=5u l=4u ng=1
 
