@@ -87,10 +87,10 @@ XNRR   ntop   nbot   vss    rppd   w=1u  l=76.5u
 * bottom: two aux N copies on a tail copy, then a third copy as a flipped
 * follower with a level shift to its shunt
 XNTD   nd_q   nbias  vss    vss    sg13_hv_nmos w=18u l=1u  ng=6  $ tail copy at the tail's density at 15 %
-XNDD1  nd_m   nd_m   nd_q   vss    sg13_hv_nmos w=58u l=1u  ng=6 $ 36u at the pair's density at 15 %, 1.61x for V_DS
-XNDD2  nd_g   nd_g   nd_m   vss    sg13_hv_nmos w=36u l=1u  ng=6 $ level shift for the flipped follower, at the pair's density
+XNDD1  nd_m   nd_m   nd_q   vss    sg13_hv_nmos w=96.7u l=1u ng=10 $ 60u at the pair's density at 15 %, 1.61x for V_DS
+XNDD2  nd_g   nd_g   nd_m   vss    sg13_hv_nmos w=60u l=1u  ng=10 $ level shift for the flipped follower, at the pair's density
 XPSD   nd_g   pbias  vdd    vdd    sg13_hv_pmos w=5u  l=1u  ng=1  $ one pbias finger, 5.2 uA, sets the stack current
-XNXD   nd_c   nd_g   nbot   vss    sg13_hv_nmos w=7.3u l=1u ng=1 $ XNDD2's density on XPCD's 1.1 uA, so nbot sits at nd_m
+XNXD   nd_c   nd_g   nbot   vss    sg13_hv_nmos w=12.2u l=1u ng=2 $ XNDD2's density on XPCD's 1.1 uA, so nbot sits at nd_m
 XPCD   nd_c   pbias  vdd    vdd    sg13_hv_pmos w=5u  l=4u  ng=1  $ long, 1.1 uA: the drop sinks carry it and XSCNA/B give it back
 XNLD   nd_s   nd_c   ndrop  vss    sg13_hv_nmos w=5u  l=1u  ng=1  $ drops the shunt gate below the loop node
 XNLS   nd_s   enb    vdd    vdd    sg13_hv_pmos w=4u  l=0.5u ng=1
@@ -104,11 +104,11 @@ XNMD   nbot   nd_c   cap_cmim w=18.2u l=18.2u                      $ 0.5 pF Mill
 *------------------------------------------------------------------------------
 * The nbias copies here sit at lower drain voltage than the reference diode
 * and give about 9.4 uA, which the PMOS ratios take into account.
-* psum, 11.5:1 reference of the top sources
+* psum, 14:1 reference of the top sources
 XMBB1   bb_psum_n   nbias     vss         vss  sg13_hv_nmos  w=5u     l=1u    ng=2    $ one nbias unit, 9.4 uA at its low V_DS
 XMBB2   bb_psum_c   ncasc     bb_psum_n   vss  sg13_hv_nmos  w=5u     l=0.5u
 XMBB3   psum        en        bb_psum_c   vss  sg13_hv_nmos  w=5u     l=0.5u
-XMBB4   bb_psum_s   psum      vdd         vdd  sg13_hv_pmos  w=14u    l=2u    ng=2    $ 2 of the 23 fingers of XM1, XM2
+XMBB4   bb_psum_s   psum      vdd         vdd  sg13_hv_pmos  w=14u    l=2u    ng=2    $ 2 of the 28 fingers of XM1, XM2
 XMBB5   psum        pcasc     bb_psum_s   vdd  sg13_hv_pmos  w=10u    l=0.5u          $ gives XMBB4 the V_DS of the top sources
 XMBB6   psum        en        vdd         vdd  sg13_hv_pmos  w=2u     l=0.5u
 

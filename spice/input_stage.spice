@@ -32,8 +32,8 @@ XAPT   tail_ap pbias  vdd     vdd     sg13_hv_pmos w=60u l=1u   ng=12
 *------------------------------------------------------------------------------
 * Auxiliary N pair, gates shifted down
 *------------------------------------------------------------------------------
-XANA   sum_pa gate_na tail_an vss sg13_hv_nmos w=30u l=1u ng=6  $ gm a little above the main P pair, offsets the back end droop near VDD
-XANB   sum_pb gate_nb tail_an vss sg13_hv_nmos w=30u l=1u ng=6
+XANA   sum_pa gate_na tail_an vss sg13_hv_nmos w=50u l=1u ng=10 $ gm above the main P pair, offsets the back end droop near VDD (ff corners)
+XANB   sum_pb gate_nb tail_an vss sg13_hv_nmos w=50u l=1u ng=10
 XANT   tail_an nbias  vss     vss sg13_hv_nmos w=30u l=1u   ng=12
 
 *------------------------------------------------------------------------------

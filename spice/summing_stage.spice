@@ -5,8 +5,8 @@
 + gate_p gate_n
 
 * top current sources
-XM1   sum_pa    psum    vdd       vdd       sg13_hv_pmos  w=161u  l=2u    ng=23  $ 108 uA at V_ov 0.27 V, 322 um2 for offset
-XM2   sum_pb    psum    vdd       vdd       sg13_hv_pmos  w=161u  l=2u    ng=23
+XM1   sum_pa    psum    vdd       vdd       sg13_hv_pmos  w=196u  l=2u    ng=28  $ 131 uA at V_ov 0.27 V, so the top cascodes keep about 65 uA near VDD; 392 um2 for offset
+XM2   sum_pb    psum    vdd       vdd       sg13_hv_pmos  w=196u  l=2u    ng=28
 
 * top cascodes
 XM3   float_hi  pcasc   sum_pa    vdd       sg13_hv_pmos  w=120u  l=0.5u  ng=12  $ V_DSsat 0.16 V at 90 uA
