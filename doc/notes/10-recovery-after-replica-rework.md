@@ -2,7 +2,7 @@
 
 After the replica rework of note 07 (commit 406b8f3), `signoff sim signoff/sample_buffer.toml step --corner ss_hot` gave a falling settling time of 109 ns against 98 ns before, and the readout bench at ff_hot 4.7 mV against 2.6 mV.
 
-Cause: the tail of each step is the recovery of the shift chain on the inp side. A chain that was clipped at a rail holds too little voltage on its bypass capacitor, and the current that recharges it flows through the 1 kohm source resistance of the bench, so the input of the buffer itself is off by R_s C dV/dt. Probing the step at ss_hot showed the auxiliary P gate recovering with a time constant of about 37 ns in both designs, and an excursion about 1.5 times larger after the rework, because the shift now has its correct, larger value at ss_hot (the old one was short by tens of mV). Holding the replica lines (plift, ndrop, nshift, pshift) with 100 pF in a scratch copy changed the readout error by under 1 %, so the disturbance of those lines is not the cause.
+Cause: the tail of each step is the recovery of the shift chain on the inp side. A chain that was clipped at a rail holds too little voltage on its bypass capacitor, and the current that recharges it flows through the 1 kohm source resistance of the bench, so the input of the buffer itself is off by R_s C dV/dt. Probing the step at ss_hot showed the auxiliary P gate recovering with a time constant of about 37 ns in both designs, and an excursion about 1.5 times larger after the rework, because the shift now has its correct, larger value at ss_hot (the old one was short by tens of mV). Holding the replica lines (plift, ndrop, nshift, pshift) with 100 pF in a scratch copy of the readout deck at ff_hot moved the output 100 ns after the worst edge by at most 7 mV of its 245 mV error, so the disturbance of those lines is not the cause.
 
 Runs on the way (scratch worktrees, one bench at one corner):
 

@@ -7,7 +7,7 @@ Cause: at ff_cold the bandwidth runs from 61 MHz at VDD - 0.2 V to 83 MHz near 2
 Attempts (scratch copies of the loop deck at a few common modes, then the loop bench):
 
 1. Bypass capacitors doubled and a bottom mirror of 36 um2 at the same W/L: 26.6 % at ff_cold, but the step and readout benches failed by far (note 10). Rejected.
-2. The faster mirror alone: phase margin 65 to 70 deg and 34.2 % at ff_cold, but it raised the bandwidth at mid-rail more than near the rails, and ss_cold went from 25.8 % to 30.9 %. Rejected; the mirror is back at 54u/1.5u.
+2. The faster mirror alone: phase margin 65 to 70 deg and 34.2 % at ff_cold, but it raised the bandwidth at mid-rail more than near the rails, and the loop bench at ss_cold gave 30.9 % with it against 29.6 % without. Rejected; the mirror is back at 54u/1.5u.
 3. Main and auxiliary tails at L = 2 um and the same W/L: less tail current, bandwidth lower everywhere, 31 % at ff_cold. Rejected.
 4. Auxiliary N pair 30 um to 50 um (its replica copies scaled alike) and top sources 108 uA to 131 uA (28 fingers). Kept.
 
