@@ -62,7 +62,9 @@ The following table lists the findings of the first review (R1 to R10).
        the switch-overs miss by about 95 mV each way over the corners.
      - serious
      - Replaced by fixed-current copies of each pair and its tail (section 4),
-       so no replica device follows the replica current.
+       so no replica device follows the replica current; copies sized for
+       their lower V_DS, and shift currents copied from the shunts at the
+       chain devices' drain voltages (doc/notes/07).
      - gm bench at every corner: switch-over gaps from -4.6 to 53.1 mV (low)
        and -39.7 to -88.4 mV (high). The offset from the 30 mV tolerance is
        open (R8).
@@ -164,8 +166,17 @@ findings above and have had no separate review yet.
   fixed current, and flipped followers hold their outer ends while the
   resistor carries the replica current. The copy of the follower sits in the
   branch instead of being subtracted as a separate junction current, which is
-  equivalent and saves a mirror. The shunt of the flipped follower is the
-  master of the shift-current mirror.
+  equivalent and saves a mirror. Each copy stack runs on one whole nbias or
+  pbias finger, and each diode copy is made wider than its real device's
+  density by the factor that makes up for its lower V_DS (doc/notes/07).
+* **Shift currents.** The plan forms each side's shift current once and
+  mirrors it. Here each chain device copies the replica shunt whose drain
+  sits where its own drain sits at the switch-over: the follower sinks and
+  sources copy the shunts at pbot and ntop (lines nshift, pshift), the lift
+  sources of the P-side gates copy the top shunt at ptop (line plift) and the
+  drop sinks of the N-side gates the bottom shunt at nbot (line ndrop). A
+  local mirror, whose input sat about 1 V off in V_DS, made the P-side shift
+  grow 7 % faster than VDD (doc/notes/07).
 * **Switch-over point.** The main pairs are copied where they carry half
   their tail current and the auxiliary pairs where they carry 15 %, because
   the summed gm is flattest there (doc/notes/06). The gm bench measures the
@@ -175,6 +186,11 @@ findings above and have had no separate review yet.
   of the signal path (doc/notes/04).
 * **Ports.** nsum is dropped from bias_network and summing_stage, because the
   bottom sources of the summing stage form a mirror driven from side a.
-* **Currents.** Supply current is 1.0 mA at tt against the plan's 0.9 mA:
-  top summing sources at 108 uA (doc/notes/08), followers at 15 uA and shift
-  currents near 36 uA (doc/notes/05).
+  plift and ndrop are added to bias_network and input_stage for the shift
+  currents above.
+* **Currents.** Supply current is about 1.07 mA at tt against the plan's
+  0.9 mA: top summing sources at 131 uA (doc/notes/08 and 11), followers at
+  15 uA, and shift currents near 64 uA at tt through 20 kohm resistors, which
+  speed the recovery of a clipped chain (doc/notes/05 and 10).
+* **Auxiliary N pair.** 50 um wide, so its gm exceeds the main P pair's and
+  offsets the bandwidth droop of the summing stage near VDD (doc/notes/11).

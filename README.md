@@ -12,6 +12,7 @@ A rail-to-rail unity-gain sample buffer for the column readout of a CMOS image s
         |               back-end bias                              |
         +--+--------------+-----------------+------------------+---+
      nbias |pbias   nshift|pshift    psum pcasc ncasc     nab|pab
+                     plift|ndrop
            v              v                 v                  v
  inp --+-> input_stage ---------> summing_stage ---------> output_stage --+--> out
  inn --+   main N, main P pairs   sum_pa  folded cascode  gate_p class-AB |
