@@ -8,11 +8,11 @@ Sample buffer: design review record
 Two reviews of the plan precede the design. The first gave findings R1 to R10
 and the second the cases C1 to C3, both worked from the plan and the
 specification without simulation. Each finding below has a failing case, a
-severity, the fix or the reason for none, and the run that covers it. Figures come from the schematic (no block is drawn
-yet) in the CI run of this revision (``signoff run
-signoff/sample_buffer.toml``, all five corners) or in the single-bench runs
-named in the last column (``signoff sim signoff/sample_buffer.toml BENCH
---corner CORNER``).
+severity, the fix or the reason for none, and the run that covers it.
+Figures come from the schematic (no block is drawn yet) in the CI run of
+commit 47e2b4c (``.ci/run`` on a clean clone, which runs ``signoff run
+signoff/sample_buffer.toml`` at all five corners); the per-corner figures
+are read from that run's bench reports under build/signoff/sample_buffer/spec.
 
 2 Findings on the plan
 ======================
@@ -35,9 +35,9 @@ The following table lists the findings of the first review (R1 to R10).
      - serious
      - Four chains, one a gate, each side's shift current formed once and
        mirrored to its two chains.
-     - readout bench at tt over twelve levels from 0.2 V to 3.1 V: 0.83 mV;
-       gm bench at tt: lowest gm 0.673 mS against 0.710 mS at mid-rail,
-       no dip flagged.
+     - readout bench at tt over twelve levels from 0.2 V to 3.1 V: 0.89 mV;
+       gm bench at tt: lowest gm 0.662 mS against 0.710 mS at mid-rail,
+       no dip flagged at any corner.
    * - R2
      - Follower body effect is not cancelled, so the auxiliary N pair turns
        on about 0.3 V late.
@@ -46,7 +46,7 @@ The following table lists the findings of the first review (R1 to R10).
        followers and their copy isolated (isolbox) with the p-well on the
        source; followers in weak inversion (15 uA).
      - gm bench: follower V_GS minus its copy at the switch-over, P side
-       3.7 mV and N side -4.5 mV at tt, within 9 mV at every corner.
+       -1.0 mV and N side 0.0 mV at tt, within 1.8 mV at every corner.
    * - R3
      - Shift resistor and auxiliary gate form a pole near the unity-gain
        frequency in half the gm near each rail.
@@ -54,9 +54,9 @@ The following table lists the findings of the first review (R1 to R10).
      - Bypass cap_cmim from the input pin to each auxiliary gate (0.8 pF P
        side, 0.6 pF N side), rppd body tied to vss in the schematic. See
        section 4 for why the bypass spans the follower too.
-     - gm bench: auxiliary gate response at 100 MHz -0.89 dB (P) and
-       -1.05 dB (N) at tt, no worse than -1.15 dB at any corner; step
-       bench settles in 98 ns at worst (ss_hot, falling).
+     - gm bench: auxiliary gate response at 100 MHz -0.87 dB (P) and
+       -1.68 dB (N) at tt, no worse than -1.84 dB (N, ff_cold) at any
+       corner; step bench settles in 98.3 ns at worst (ss_hot, falling).
    * - R4
      - Replica diodes at a fixed overdrive move with the replica current, so
        the switch-overs miss by about 95 mV each way over the corners.
@@ -65,39 +65,39 @@ The following table lists the findings of the first review (R1 to R10).
        so no replica device follows the replica current; copies sized for
        their lower V_DS, and shift currents copied from the shunts at the
        chain devices' drain voltages (doc/notes/07).
-     - gm bench at every corner: switch-over gaps from -4.6 to 53.1 mV (low)
-       and -39.7 to -88.4 mV (high). The offset from the 30 mV tolerance is
-       open (R8).
+     - gm bench at every corner: switch-over gaps from -15.5 to 18.0 mV
+       (low) and -13.1 to 9.4 mV (high); 2.0 mV and -2.4 mV at tt.
    * - R5
      - The summing stack has no headroom under the output gates at ff_hot.
      - serious
-     - Top sources at V_ov 0.27 V and 322 um2, cascodes near 0.16 V.
+     - Top sources at V_ov 0.27 V and 392 um2, cascodes near 0.16 V.
      - headroom bench: lowest V_DS - V_DSsat of any summing device at 0.2 V
-       and VDD - 0.2 V is 50.7 mV at tt and 42.9 mV at ss_cold (XM10);
-       lowest DC gain 94.8 dB at tt.
+       and VDD - 0.2 V is 22.6 mV at tt and 16.4 mV at ss_cold (XM10);
+       lowest DC gain 91.4 dB at tt.
    * - R6
      - Offset split understated, length mismatch not counted.
      - minor
-     - Pairs at L of 1 um or more (main N 1.5 um), summing sources 322 um2 and
+     - Pairs at L of 1 um or more (main N 1.5 um), summing sources 392 um2 and
        bottom mirror 81 um2.
-     - offset bench, 40 fixed-seed samples at tt: sigma 1.78 mV. A run with
+     - offset bench, 40 fixed-seed samples at tt: sigma 1.68 mV. A run with
        mismatch in the summing stage alone was not made.
    * - R7
      - Second pole and phase margin lines disagree at the rails.
      - minor
      - Phase margin judged at every common-mode point.
-     - loop bench: lowest phase margin 60.9 deg at ff_cold, 69.0 deg at tt.
+     - loop bench: lowest phase margin 65.6 deg at ff_cold, 71.3 deg at tt.
    * - R8
      - A 60 mV switch-over tolerance does not fit the ripple budget.
      - minor
      - Tolerance 30 mV, held as two rows of the configuration.
-     - Not met: 26.5 mV and -60.5 mV at tt, listed in signoff/pending
-       (doc/notes/07).
+     - Met at every corner: within 18.0 mV (gm bench, rows switch_low_gap
+       and switch_high_gap). Three attempts in doc/notes/07.
    * - R9
      - Shift-chain mismatch is an offset near the rails that the mid-rail row
        never sees.
      - minor
-     - Shift current formed once a side and mirrored to both chains.
+     - Each chain device a copy of one replica shunt, common to both chains
+       of a side.
      - Offset runs at 0.3 V and VDD - 0.3 V have not been made yet.
    * - R10
      - Power-down incomplete: gate_p pulled up only through an NMOS, replica
@@ -105,8 +105,8 @@ The following table lists the findings of the first review (R1 to R10).
      - minor
      - en on output_stage with a PMOS pull-up, pull-downs and series switches
        in every bias, replica and level-shift branch.
-     - startup bench: 0.03 to 0.05 uA with en low at every corner; the output
-       floats and holds 1.4 to 1.7 V on the load.
+     - startup bench: 0.016 to 0.031 uA with en low at every corner; the
+       output floats and holds 1.4 to 1.7 V on the load.
 
 3 Findings of the second review
 ===============================
@@ -131,9 +131,11 @@ The second review worked three cases through the plan without simulation.
      - Held for the plan. The replica branch is built from copies of each
        pair on a copy of its tail, at a fixed current, so it holds both terms
        at every corner (section 4).
-     - gm bench: the gaps move by 17 mV (low) and 28 mV (high) between tt and
-       ff_hot, and by 24 mV and 10 mV between tt and ss_cold. The fixed part
-       of the gap is R8.
+     - gm bench: from tt (2.0 mV low, -2.4 mV high) the gaps move to
+       2.7 and 0.4 mV at ss_cold and to 1.8 and -8.4 mV at ff_hot; the
+       largest are 18.0 mV (low, ff_cold) and -15.5 mV (low, ss_hot), from
+       temperature, which the copies' width factors (set at 27 C) do not
+       follow (doc/notes/07).
    * - C2
      - The fallback for the N-side followers (a grounded-body copy held at the
        switch-over level) needs a negative shift current at ss_cold.
@@ -142,7 +144,7 @@ The second review worked three cases through the plan without simulation.
        copy are isolated NMOS. Taking one isolated follower through DRC, LVS
        and extracted simulation waits for the layout and is listed in
        signoff/pending.
-     - gm bench: N follower against its copy within 6.7 mV at every corner.
+     - gm bench: N follower against its copy within 1.8 mV at every corner.
    * - C3
      - A readout walk in small steps never applies a full-range step, so a
        buffer that slews slowly passes.
@@ -151,8 +153,8 @@ The second review worked three cases through the plan without simulation.
        1.4, VDD - 0.7, 0.9, VDD - 0.2, 0.5, VDD - 1.3, VDD - 0.2, 0.2,
        VDD / 2) and the error is judged by magnitude after each edge.
      - readout bench: this case found the slow recovery of clipped shift
-       chains (doc/notes/05), 94 mV before and 0.83 mV after the fix at tt,
-       2.6 mV at ff_hot.
+       chains (doc/notes/05 and 10), 94 mV before the first fix; now 0.89 mV
+       at tt and at most 1.35 mV (ff_cold) at every corner.
 
 4 Changes to the plan
 =====================

@@ -37,30 +37,30 @@ The follower is made outside the cell by tying inn to out. Ports of the top leve
 
 ## 2 Results
 
-The table below is spec/table.md of the CI run of this revision (.ci/run on a clean clone, which runs `signoff run signoff/sample_buffer.toml` at five corners with 40 mismatch samples for the offset). Every figure comes from the schematic: no block is drawn yet, so nothing is from an extracted layout or from the model. Rows that are missed stand in signoff/pending with their reason.
+The table below is build/signoff/sample_buffer/spec/table.md of the CI run of commit 47e2b4c (.ci/run on a clean clone, which runs `signoff run signoff/sample_buffer.toml` at five corners with 40 mismatch samples for the offset; verdict SIGNOFF OPEN, with only the model row open among the rows). The design has not changed since; later commits touch documents and add the project's own row stretch_thd to signoff/pending. Every figure comes from the schematic: no block is drawn yet, so nothing is from an extracted layout or from the model. Rows that are missed stand in signoff/pending with their reason; the THD row is a stretch row, which the configuration reports without failing, and its miss stands there under the project's own key stretch_thd.
 
-| Row | Limit | Worst | Unit | Where | Status |
-|---|---|---|---|---|---|
-| Unity-gain bandwidth, lowest over the common-mode sweep, 2 pF load | at least 30 | 39.05 | MHz | ss_hot | met on the schematic |
-| Bandwidth flatness over the sweep, (max / min - 1) | at most 30 | 36.846 | % | ff_cold | missed on the schematic |
-| Phase margin, lowest over the common-mode sweep | at least 55 | 60.917 | deg | ff_cold | met on the schematic |
-| Open-loop DC gain, lowest over the common-mode sweep | at least 90 | 94.811 | dB | tt | met on the schematic (stretch) |
-| Settling within 1 mV after the rising step | at most 100 | 70.455 | ns | ss_hot | met on the schematic |
-| Settling within 1 mV after the falling step | at most 100 | 98.17 | ns | ss_hot | met on the schematic |
-| Input offset sigma at mid-rail, before any trim | at most 4 | 1.7848 | mV | tt, sigma of 40 samples | met on the schematic |
-| Quiescent supply current at 3.3 V and 27 C | at most 1.2 | 1.0006 | mA | tt | met on the schematic |
-| Follower THD, 2.6 Vpp at 1 MHz | at most -60 | -58.092 | dBc | tt | missed on the schematic (stretch) |
-| Sampled-level error of the whole buffer over rail-to-rail pixel levels, 200 ns after each edge | at most 2 | 0.83325 | mV | tt | met on the schematic |
-| Sampled-level error of the whole buffer over rail-to-rail pixel levels, 200 ns after each edge | at most 5 | 2.6445 | mV | ff_hot | met on the schematic |
-| Time from supply ramp end or enable edge to output within 1 mV of the input | at most 2 | 0.60758 | us | ss_cold | met on the schematic |
-| Model 0.1% settling time against the transistors, relative error | at most 15 |  | % |  | not measured |
-| Input gm never falls below half its mid-rail value | at most 0 | 0 |  | tt | met on the schematic |
-| Auxiliary P turn-off against main N turn-on | at least -30, at most 30 | 53.051 | mV | ss_hot | missed on the schematic |
-| Auxiliary N turn-on against main P turn-off | at least -30, at most 30 | -88.385 | mV | ff_hot | missed on the schematic |
-| V_DS - V_DSsat of every summing device at 0.2 V and VDD - 0.2 V | at least 0 | 42.868 | mV | ss_cold | met on the schematic |
-| Supply current with en low | at most 1 | 0.053041 | uA | ff_hot | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Unity-gain bandwidth, lowest over the common-mode sweep, 2 pF load | at least 30 | 38.038 | MHz | ss_hot | 38.038 | 65.886 | met on the schematic |
+| Bandwidth flatness over the sweep, (max / min - 1) | at most 30 | 26.698 | % | ff_hot | 22.245 | 26.698 | met on the schematic |
+| Phase margin, lowest over the common-mode sweep | at least 55 | 65.597 | deg | ff_cold | 65.597 | 74.976 | met on the schematic |
+| Open-loop DC gain, lowest over the common-mode sweep | at least 90 | 91.4 | dB | tt | 91.4 | 91.4 | met on the schematic (stretch) |
+| Settling within 1 mV after the rising step | at most 100 | 59.974 | ns | ss_hot | 49.92 | 59.974 | met on the schematic |
+| Settling within 1 mV after the falling step | at most 100 | 98.31 | ns | ss_hot | 69.997 | 98.31 | met on the schematic |
+| Input offset sigma at mid-rail, before any trim | at most 4 | 1.6832 | mV | tt, sigma of 40 samples | 1.6832 | 1.6832 | met on the schematic |
+| Quiescent supply current at 3.3 V and 27 C | at most 1.2 | 1.0736 | mA | tt | 1.0736 | 1.0736 | met on the schematic |
+| Follower THD, 2.6 Vpp at 1 MHz | at most -60 | -56.453 | dBc | tt | -56.453 | -56.453 | missed on the schematic (stretch) |
+| Sampled-level error of the whole buffer over rail-to-rail pixel levels, 200 ns after each edge | at most 2 | 0.88999 | mV | tt | 0.88999 | 0.88999 | met on the schematic |
+| Sampled-level error of the whole buffer over rail-to-rail pixel levels, 200 ns after each edge | at most 5 | 1.3525 | mV | ff_cold | 0.32676 | 1.3525 | met on the schematic |
+| Time from supply ramp end or enable edge to output within 1 mV of the input | at most 2 | 0.40972 | us | ss_cold | 0.33963 | 0.40972 | met on the schematic |
+| Model 0.1% settling time against the transistors, relative error | at most 15 |  | % |  |  |  | not measured |
+| Input gm never falls below half its mid-rail value | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Auxiliary P turn-off against main N turn-on | at least -30, at most 30 | 17.978 | mV | ff_cold | -15.501 | 17.978 | met on the schematic |
+| Auxiliary N turn-on against main P turn-off | at least -30, at most 30 | -13.142 | mV | ff_cold | -13.142 | 9.3573 | met on the schematic |
+| V_DS - V_DSsat of every summing device at 0.2 V and VDD - 0.2 V | at least 0 | 16.393 | mV | ss_cold | 16.393 | 28.445 | met on the schematic |
+| Supply current with en low | at most 1 | 0.030603 | uA | ff_hot | 0.016167 | 0.030603 | met on the schematic |
 
-The last four rows are the project's own: the gm dip flag, the switch-over gaps of the auxiliary pairs (30 mV tolerance) and the saturation margin of the summing stage come from the gm and headroom benches, and the power-down current from the start-up bench. doc/design_review.rst records the review findings and the runs that cover them, and doc/notes/ keeps each design failure met on the way with its cause and fix.
+The last five rows are the project's own: the gm dip flag, the switch-over gaps of the auxiliary pairs (30 mV tolerance) and the saturation margin of the summing stage come from the gm and headroom benches, and the power-down current from the start-up bench. doc/design_review.rst records the review findings and the runs that cover them, and doc/notes/ keeps each design failure met on the way with its cause and fix.
 
 ## 3 Set-up
 

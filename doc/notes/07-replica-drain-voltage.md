@@ -18,6 +18,8 @@ An op-only sweep at tt and 3.0, 3.3 and 3.6 V split each gap into its terms: eac
 - **Shift mirrors.** Each side formed its shift current in a local mirror whose input device sat about 1 V higher in V_DS than the replica shunt, so the P-side shift error grew from 13 to 55 mV as VDD went from 3.0 to 3.6 V; and the N-side shunt carried the difference of a pbias and an nbias 15 uA source. The P-side lift sources are now copies of the replica's top shunt (new line plift) and the N-side drop sinks copies of its bottom shunt (new line ndrop); those shunts sit at the drain voltage that the chain devices have at the switch-over. The flipped followers' small current, which those shunts also carry, is taken back out by a copy of its long source. The two local mirrors, about 42 uA each at tt, are gone; the four copy stacks now carry about 4 uA more each.
 - **Drain voltage.** What remained was DIBL in the diode copies and the N follower copy (up to 20 mV each at tt). Each is made wider than the real device's density by the factor that lowers its V_GS as much as DIBL lowers the real device's: auxiliary P 1.33, main N 1.18, main P 1.05, auxiliary N 1.61, N follower copy 1.17. This holds for one V_DS difference; the pairs' V_DS moves with VDD, so each term still moves by about 3 mV over 3.0 to 3.6 V.
 
-Result (same op-only sweep at tt): low gap -3.0, 1.7, 6.9 mV and high gap 4.4, 0.3, -4.2 mV at 3.0, 3.3, 3.6 V; every term within 3.5 mV. `signoff sim signoff/sample_buffer.toml gm --corner tt`: +2.2 mV and -0.3 mV, followers -1.0 and 0.0 mV against their copies. The scratch runs of the same deck at the other corners: low gap +3.0 (ss_cold), -15.3 (ss_hot), +18.2 (ff_cold), +1.9 mV (ff_hot); high gap +2.7, +11.7, -11.6, -6.2 mV. The CI run recorded in the README gives the figures that stand.
+Result (same op-only sweep at tt): low gap -3.0, 1.7, 6.9 mV and high gap 4.4, 0.3, -4.2 mV at 3.0, 3.3, 3.6 V; every term within 3.5 mV. `signoff sim signoff/sample_buffer.toml gm --corner tt`: +2.2 mV and -0.3 mV, followers -1.0 and 0.0 mV against their copies. The scratch runs of the same deck at the other corners: low gap +3.0 (ss_cold), -15.3 (ss_hot), +18.2 (ff_cold), +1.9 mV (ff_hot); high gap +2.7, +11.7, -11.6, -6.2 mV.
 
-Status: both rows met at every corner in the runs above; the remaining spread comes from temperature, which the width factors (set at 27 C) do not follow.
+Later changes (20 kohm shift resistors, note 10; wider auxiliary N pair with its copies scaled alike and larger top sources, note 11) kept the alignment. CI run of commit 47e2b4c, gm bench: low gap 2.0 (tt), 2.7 (ss_cold), -15.5 (ss_hot), 18.0 (ff_cold), 1.8 mV (ff_hot); high gap -2.4, 0.4, 9.4, -13.1, -8.4 mV; followers within 1.8 mV of their copies.
+
+Status: both rows met at every corner; the remaining spread comes from temperature, which the width factors (set at 27 C) do not follow.
