@@ -29,7 +29,7 @@ XM7   mirror    ncasc   sum_na    vss       sg13_hv_nmos  w=100u  l=1u    ng=10 
 XM8   gate_n    ncasc   sum_nb    vss       sg13_hv_nmos  w=100u  l=1u    ng=10
 
 * bottom mirror
-XM9   sum_na    mirror  vss       vss       sg13_hv_nmos  w=54u   l=1.5u  ng=6   $ 30 to 150 uA, 81 um2, short L for a fast mirror
+XM9   sum_na    mirror  vss       vss       sg13_hv_nmos  w=54u   l=1.5u  ng=6   $ 30 to about 200 uA, 81 um2, short L for a fast mirror
 XM10  sum_nb    mirror  vss       vss       sg13_hv_nmos  w=54u   l=1.5u  ng=6
 
 * wire load, about 10 fF a node
