@@ -23,3 +23,5 @@ Result (same op-only sweep at tt): low gap -3.0, 1.7, 6.9 mV and high gap 4.4, 0
 Later changes (20 kohm shift resistors, note 10; wider auxiliary N pair with its copies scaled alike and larger top sources, note 11) kept the alignment. CI run of commit 47e2b4c, gm bench: low gap 2.0 (tt), 2.7 (ss_cold), -15.5 (ss_hot), 18.0 (ff_cold), 1.8 mV (ff_hot); high gap -2.4, 0.4, 9.4, -13.1, -8.4 mV; followers within 1.8 mV of their copies.
 
 Status: both rows met at every corner; the remaining spread comes from temperature, which the width factors (set at 27 C) do not follow.
+
+Source: all figures are from the schematic. Attempt 1 comes from single-bench runs before commit a561ad2 and the CI run of commit 4fbeda1; attempts 2 and 3 from `signoff sim signoff/sample_buffer.toml gm --corner tt`, scratch copies of the gm deck at the other corners, and op-only scratch sweeps at tt; the last figures from the CI run of commit 47e2b4c.

@@ -8,7 +8,9 @@ Attempts (scratch copies of the loop deck at a few common modes, then the loop b
 
 1. Bypass capacitors doubled and a bottom mirror of 36 um2 at the same W/L: 26.6 % at ff_cold, but the step and readout benches failed by far (note 10). Rejected.
 2. The faster mirror alone: phase margin 65 to 70 deg and 34.2 % at ff_cold, but it raised the bandwidth at mid-rail more than near the rails, and the loop bench at ss_cold gave 30.9 % with it against 29.6 % without. Rejected; the mirror is back at 54u/1.5u.
-3. Main and auxiliary tails at L = 2 um and the same W/L: less tail current, bandwidth lower everywhere, 31 % at ff_cold. Rejected.
+3. Main and auxiliary tails at L = 2 um and the same W/L: less tail current, bandwidth lower everywhere, 31 % at ff_cold over eight sampled common modes of a scratch loop deck. Rejected.
 4. Auxiliary N pair 30 um to 50 um (its replica copies scaled alike) and top sources 108 uA to 131 uA (28 fingers). Kept.
 
 Result with attempt 4 (commit fed5879, loop bench one corner at a time): 22.8 % at tt, 25.0 % at ss_cold, 22.2 % at ss_hot, 24.5 % at ff_cold, 26.7 % at ff_hot. Costs: supply current 1.074 mA at tt (limit 1.2 mA), lowest summing margin 16.4 mV at ss_cold (was 42.9 mV), DC gain 91.4 dB at tt (stretch row, at least 90 dB).
+
+Source: all figures are from the schematic: the loop bench (`signoff sim signoff/sample_buffer.toml loop --corner C`) at the commits named, and for attempt 3 a scratch copy of the loop deck at eight common modes; the final figures are confirmed by the CI run of commit 47e2b4c (README).
