@@ -37,7 +37,7 @@ The follower is made outside the cell by tying inn to out. Ports of the top leve
 
 ## 2 Results
 
-The table below is build/signoff/sample_buffer/spec/table.md of the CI run of commit 47e2b4c (.ci/run on a clean clone, which runs `signoff run signoff/sample_buffer.toml` at five corners with 40 mismatch samples for the offset; verdict SIGNOFF OPEN, with only the model row open among the rows). The design has not changed since; later commits touch documents and add the project's own row stretch_thd to signoff/pending. Every figure comes from the schematic: no block is drawn yet, so nothing is from an extracted layout or from the model. Rows that are missed stand in signoff/pending with their reason; the THD row is a stretch row, which the configuration reports without failing, and its miss stands there under the project's own key stretch_thd.
+The table below is build/signoff/sample_buffer/spec/table.md of the CI run of commit 47e2b4c (.ci/run on a clean clone, which runs `signoff run signoff/sample_buffer.toml` at five corners with 40 mismatch samples for the offset; verdict SIGNOFF OPEN, with only the model row open among the rows). The design has not changed since; later commits touch documents and one comment in spice/summing_stage.spice, and add the project's own row stretch_thd to signoff/pending. Every figure comes from the schematic: no block is drawn yet, so nothing is from an extracted layout or from the model. Rows that are missed stand in signoff/pending with their reason; the THD row is a stretch row, which the configuration reports without failing, and its miss stands there under the project's own key stretch_thd.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
