@@ -21,14 +21,14 @@ ren     enable  en      1k
 * blocks, with ammeters between the pairs and the summing nodes
 *------------------------------------------------------------------------------
 xb      vdd 0 en ibias enb nbias pbias ncasc pcasc psum nab pab nshift pshift plift ndrop
-+       bias_network
-xi      vdd 0 inp inn nbias pbias nshift pshift plift ndrop in_pa in_pb in_na in_nb
-+       input_stage
++       ptop pbot ntop nbot bias_network
+xi      vdd 0 inp inn nbias pbias nshift pshift plift ndrop ptop pbot ntop nbot
++       in_pa in_pb in_na in_nb input_stage
 xs      vdd 0 sum_pa sum_pb sum_na sum_nb psum pcasc ncasc nab pab gate_p gate_n
 +       summing_stage
 xo      vdd 0 gate_p gate_n nab pab en enb out
 +       output_stage
-xc      out gate_p gate_n
+xc      out gate_p gate_n 0
 +       compensation
 
 vpa     sum_pa  in_pa   0
@@ -80,9 +80,9 @@ while k < points
   let i_mp = @n.xi.xmpa.nsg13_hv_pmos[ids] + @n.xi.xmpb.nsg13_hv_pmos[ids]
   let i_ap = @n.xi.xapa.nsg13_hv_pmos[ids] + @n.xi.xapb.nsg13_hv_pmos[ids]
   let vgs_fp = v(xi.follow_pb) - v(inp)
-  let vgs_cp = v(xb.pbot) - v(xb.pb_d)
+  let vgs_cp = v(pbot) - v(xb.pb_d)
   let vgs_fn = v(inp) - v(xi.follow_nb)
-  let vgs_cn = v(xb.nc_d) - v(xb.ntop)
+  let vgs_cn = v(xb.nc_d) - v(ntop)
   set dc_values = "$&i_n $&i_p $&i_mn $&i_an $&i_mp $&i_ap $&vgs_fp $&vgs_cp $&vgs_fn $&vgs_cn"
 
   * transconductance at 1 kHz

@@ -14,7 +14,7 @@
 * wider than that density by the factor that lowers its V_GS as much as
 * drain-induced barrier lowering lowers the real device's (doc/notes/07).
 .subckt bias_network vdd vss en ibias enb nbias pbias ncasc pcasc psum nab pab
-+ nshift pshift plift ndrop
++ nshift pshift plift ndrop ptop pbot ntop nbot
 
 *------------------------------------------------------------------------------
 * Enable
@@ -51,8 +51,7 @@ XPSH   ptop   plift  vdd    vdd    sg13_hv_pmos w=48u l=2u  ng=6  $ shunt, I_rep
 XPFO   plift  en     vdd    vdd    sg13_hv_pmos w=2u  l=0.5u ng=1
 XPMA   ptop   pa_c   cap_cmim w=18.2u l=18.2u                      $ 0.5 pF Miller, splits the poles of this three-node loop
 
-* replica resistor
-XPRR   ptop   pbot   vss    rppd   w=1u  l=76.5u                   $ same strip as the shift resistors
+* replica resistor XPRR (ptop to pbot) sits in input_stage
 
 * bottom: main N copy on a tail copy, then a follower copy as a flipped follower
 XNTB   pb_q   nbias  vss    vss    sg13_hv_nmos w=5.2u l=1u ng=2  $ tail copy at the tail's density at half current
@@ -81,8 +80,7 @@ XPSC   ntop   pshift vdd    vdd    sg13_hv_pmos w=72u l=2u  ng=12  $ shunt, mast
 XPOC   pshift en     vdd    vdd    sg13_hv_pmos w=2u  l=0.5u ng=1
 XNCC   pshift vdd    cap_cmim w=5u l=5u
 
-* replica resistor
-XNRR   ntop   nbot   vss    rppd   w=1u  l=76.5u
+* replica resistor XNRR (ntop to nbot) sits in input_stage
 
 * bottom: two aux N copies on a tail copy, then a third copy as a flipped
 * follower with a level shift to its shunt

@@ -1,17 +1,16 @@
 *==============================================================================
 * compensation.spice  Miller capacitors with nulling resistors
 *==============================================================================
-.subckt compensation out cp cn
+.subckt compensation out cp cn vss
 
-* Wire cp to gate_p and cn to gate_n. The rppd body goes to the gate end
-* because the cell has no vss pin, which drops a few fF of substrate load.
+* Wire cp to gate_p and cn to gate_n. The rppd bodies sit on the substrate.
 
 * branch to gate_p
 XC1  out     cp_mid  cap_cmim  w=25.9u  l=25.9u  $ 1.0 pF, both together set 50 MHz at 0.63 mS
-XR1  cp_mid  cp      cp  rppd  w=0.5u   l=4u     $ 2.2 kohm, left-half-plane zero near 90 MHz
+XR1  cp_mid  cp      vss rppd  w=0.5u   l=4u     $ 2.2 kohm, left-half-plane zero near 90 MHz
 
 * branch to gate_n
 XC2  out     cn_mid  cap_cmim  w=25.9u  l=25.9u
-XR2  cn_mid  cn      cn  rppd  w=0.5u   l=4u
+XR2  cn_mid  cn      vss rppd  w=0.5u   l=4u
 
 .ends compensation

@@ -6,7 +6,7 @@
 * Wire load: 10 fF a node (about 60 um of Metal2 and its vias), drawn as
 * cap_cmim w=2.6u l=2.6u.
 .subckt input_stage vdd vss inp inn nbias pbias nshift pshift plift ndrop
-+ sum_pa sum_pb sum_na sum_nb
++ ptop pbot ntop nbot sum_pa sum_pb sum_na sum_nb
 
 *------------------------------------------------------------------------------
 * Main N pair
@@ -93,6 +93,15 @@ XSNNA  gate_na ndrop vss vss sg13_hv_nmos w=24u l=2u ng=6
 XSNNB  gate_nb ndrop vss vss sg13_hv_nmos w=24u l=2u ng=6
 XSCNA  gate_na pbias vdd vdd sg13_hv_pmos w=5u l=4u ng=1              $ as XPCD
 XSCNB  gate_nb pbias vdd vdd sg13_hv_pmos w=5u l=4u ng=1
+
+*------------------------------------------------------------------------------
+* Replica resistors
+*------------------------------------------------------------------------------
+* They belong to the supply replicas in bias_network but are placed here, at
+* the ends of the shift resistor array, so that the four shift resistors and
+* their two replicas match.
+XPRR   ptop      pbot    vss rppd w=1u l=76.5u                       $ same strip as the shift resistors
+XNRR   ntop      nbot    vss rppd w=1u l=76.5u
 
 *------------------------------------------------------------------------------
 * Wire loads

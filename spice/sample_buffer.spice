@@ -4,14 +4,14 @@
 .subckt sample_buffer vdd vss inp inn out en ibias
 
 x1  vdd vss en ibias enb nbias pbias ncasc pcasc psum nab pab nshift pshift plift ndrop
-+   bias_network
-x2  vdd vss inp inn nbias pbias nshift pshift plift ndrop sum_pa sum_pb sum_na sum_nb
-+   input_stage
++   ptop pbot ntop nbot bias_network
+x2  vdd vss inp inn nbias pbias nshift pshift plift ndrop ptop pbot ntop nbot
++   sum_pa sum_pb sum_na sum_nb input_stage
 x3  vdd vss sum_pa sum_pb sum_na sum_nb psum pcasc ncasc nab pab gate_p gate_n
 +   summing_stage
 x4  vdd vss gate_p gate_n nab pab en enb out
 +   output_stage
-x5  out gate_p gate_n
+x5  out gate_p gate_n vss
 +   compensation
 
 .ends sample_buffer
