@@ -7,7 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
 JOBS     ?= $(shell nproc)
 
-.PHONY: deps bench test signoff check gm headroom pending clean
+.PHONY: deps bench test signoff check gm headroom crossings records pending clean
 
 # tools and packages
 deps:
@@ -50,6 +50,19 @@ gm: deps
 
 headroom: deps
 	signoff sim $(CONFIG) headroom --corner tt
+
+# crossing corners, once, outside sign-off
+crossings: deps
+	@mkdir -p build
+	signoff run -j $(JOBS) crossings/crossings.toml --only spec | tee build/crossings.log
+	$(PYTHON) crossings/table.py crossings/crossings.toml build/signoff/crossings doc/crossings.md
+
+# offset near the rails and from the summing stage alone, recorded once
+records: deps
+	@mkdir -p build
+	$(PYTHON) records/derive.py
+	signoff run -j $(JOBS) records/offset_rails.toml --only spec | tee build/records.rails.log
+	signoff run -j $(JOBS) records/offset_summing.toml --only spec | tee build/records.summing.log
 
 clean:
 	rm -rf build

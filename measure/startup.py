@@ -33,10 +33,13 @@ def events(t, vdd, en):
     rises = rises[rises > disable]
     if len(rises) == 0:
         raise MeasureError("en never rises again after its low period")
-    enable = rises[0]
 
-    later = falls[falls > enable]
-    return ramp_end, disable, enable, later[0] if len(later) else None
+    # every enable edge, each with the disable edge that ends its window
+    edges = []
+    for enable in rises:
+        later = falls[falls > enable]
+        edges.append((enable, later[0] if len(later) else None))
+    return ramp_end, disable, edges
 
 
 def startup_time(t, vsrc, vout, start, stop):
@@ -48,26 +51,34 @@ def startup_time(t, vsrc, vout, start, stop):
 
 
 def measure(t, vdd, en, vsrc, vout, idd):
-    ramp_end, disable, enable, next_disable = events(t, vdd, en)
+    ramp_end, disable, edges = events(t, vdd, en)
 
     # Windows and the power-down span stop where en starts to move, not at its
     # crossing, because the output and the supply current react inside the edge.
     supply_stop = edge_start(t, en, ramp_end, disable, EN_BAND)
-    quiet_stop = edge_start(t, en, disable, enable, EN_BAND)
-    enable_stop = t[-1] if next_disable is None else edge_start(t, en, enable, next_disable, EN_BAND)
-
+    quiet_stop = edge_start(t, en, disable, edges[0][0], EN_BAND)
     supply_time, supply_settled = startup_time(t, vsrc, vout, ramp_end, supply_stop)
-    enable_time, enable_settled = startup_time(t, vsrc, vout, enable, enable_stop)
     quiet_start = quiet_stop - POWERDOWN_TAIL * (quiet_stop - disable)
 
-    report = Report(figures={
+    enable_times, settled = [], supply_settled
+    for enable, next_disable in edges:
+        stop = t[-1] if next_disable is None else edge_start(t, en, enable, next_disable, EN_BAND)
+        enable_time, enable_settled = startup_time(t, vsrc, vout, enable, stop)
+        enable_times.append(enable_time)
+        settled = settled and enable_settled
+    enable_time = max(enable_times)
+
+    figures = {
         "startup_supply_us": supply_time * 1e6,
         "startup_enable_us": enable_time * 1e6,
         "startup_us":        max(supply_time, enable_time) * 1e6,
         "pd_current_ua":     mean_over(t, idd, quiet_start, quiet_stop) * 1e6,
         "pd_vout_v":         mean_over(t, vout, quiet_start, quiet_stop),
-    })
-    if not (supply_settled and enable_settled):
+    }
+    for number, value in enumerate(enable_times, start=1):
+        figures[f"startup_enable_{number}_us"] = value * 1e6
+    report = Report(figures=figures)
+    if not settled:
         report.warnings.append("not settled")
     return report
 

@@ -97,5 +97,55 @@ class Startup(unittest.TestCase):
             startup.measure(*record(0.1e-6, 0.1e-6, enable=False))
 
 
+def three_edges(taus):
+    # Enable edges at 6, 16 and 26 us, with the input at mid-rail, 0.2 V and
+    # VDD - 0.2 V and the output held at the other end while disabled.
+    t = np.arange(0, 34e-6 + 1e-13, 1e-9)
+    vdd = np.interp(t, [0, RAMP[0], RAMP[1], 34e-6], [0, 0, VDD, VDD])
+    corners, levels = [0, RAMP[0], RAMP[1]], [0, 0, VDD]
+    for off, on in ((3e-6, 6e-6), (13e-6, 16e-6), (23e-6, 26e-6)):
+        corners += [off, off + EDGE, on, on + EDGE]
+        levels += [VDD, 0, 0, VDD]
+    en = np.interp(t, corners + [34e-6], levels + [VDD])
+    inputs = ((VDD / 2, PD_VOUT), (0.2, VDD - 0.2), (VDD - 0.2, 0.2))
+    vsrc = np.full_like(t, VDD / 2)
+    vout = np.full_like(t, VDD / 2)
+    idd = np.full_like(t, 0.9e-3)
+    vout[t < RAMP[1]] = 0
+    for (off, on), (target, held), tau in zip(((3e-6, 6e-6), (13e-6, 16e-6), (23e-6, 26e-6)),
+                                            inputs, taus):
+        vsrc[t > off + 1e-6] = target
+        vout[(t > off + EDGE / 2) & (t <= on + EDGE / 2)] = held
+        idd[(t > off + 100e-9) & (t <= on + EDGE / 2)] = PD_IDD
+        high = t > on + EDGE / 2
+        vout[high] = target + (held - target) * np.exp(-(t[high] - on - EDGE / 2) / tau)
+    return t, vdd, en, vsrc, vout, idd
+
+
+class StartupFromHeldOutput(unittest.TestCase):
+
+    def expected(self, taus):
+        swings = (VDD / 2 - PD_VOUT, VDD - 0.4, VDD - 0.4)
+        return [tau * math.log(swing / 1e-3) * 1e6 for tau, swing in zip(taus, swings)]
+
+    def check(self, taus):
+        figures = startup.measure(*three_edges(taus)).figures
+        expected = self.expected(taus)
+        for number, value in enumerate(expected, start=1):
+            self.assertAlmostEqual(figures[f"startup_enable_{number}_us"], value, delta=2e-3)
+        self.assertAlmostEqual(figures["startup_enable_us"], max(expected), delta=2e-3)
+        self.assertAlmostEqual(figures["pd_current_ua"], PD_IDD * 1e6, delta=1e-6)
+
+    def test_low_edge_slowest(self):
+        self.check((0.05e-6, 0.2e-6, 0.1e-6))
+
+    def test_high_edge_slowest(self):
+        self.check((0.05e-6, 0.1e-6, 0.2e-6))
+
+    def test_worst_edge_sets_startup(self):
+        figures = startup.measure(*three_edges((0.05e-6, 0.1e-6, 0.3e-6))).figures
+        self.assertAlmostEqual(figures["startup_us"], self.expected((0, 0, 0.3e-6))[2], delta=2e-3)
+
+
 if __name__ == "__main__":
     unittest.main()
