@@ -32,13 +32,4 @@ XM8   gate_n    ncasc   sum_nb    vss       sg13_hv_nmos  w=100u  l=1u    ng=10
 XM9   sum_na    mirror  vss       vss       sg13_hv_nmos  w=54u   l=1.5u  ng=6   $ 30 to about 200 uA, 81 um2, short L for a fast mirror
 XM10  sum_nb    mirror  vss       vss       sg13_hv_nmos  w=54u   l=1.5u  ng=6
 
-* wire load, about 10 fF a node
-XC1   sum_pa    vss  cap_cmim  w=2.6u  l=2.6u
-XC2   sum_pb    vss  cap_cmim  w=2.6u  l=2.6u
-XC3   sum_na    vss  cap_cmim  w=2.6u  l=2.6u
-XC4   sum_nb    vss  cap_cmim  w=2.6u  l=2.6u
-XC5   float_hi  vss  cap_cmim  w=2.6u  l=2.6u
-XC6   float_lo  vss  cap_cmim  w=2.6u  l=2.6u
-XC7   mirror    vss  cap_cmim  w=2.6u  l=2.6u
-
 .ends summing_stage
