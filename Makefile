@@ -6,14 +6,16 @@ CONFIG   := signoff/sample_buffer.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
 JOBS     ?= $(shell nproc)
+BLOCKS   := input_stage summing_stage
 
-.PHONY: deps bench test signoff check gm headroom pending clean
+.PHONY: deps bench test signoff check gm headroom pending clean layout layout-rules layout-png
 
 # tools and packages
 deps:
 	@command -v ngspice >/dev/null || { echo "ngspice 45 is needed on PATH"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is needed on PATH"; exit 1; }
 	@$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy
+	@$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet klayout
 
 # main function at the typical corner
 bench: deps
@@ -38,6 +40,8 @@ signoff: deps
 
 check: test
 	@mkdir -p build
+	$(MAKE) --no-print-directory layout
+	$(MAKE) --no-print-directory layout-rules
 	$(MAKE) --no-print-directory signoff
 
 pending:
@@ -50,6 +54,26 @@ gm: deps
 
 headroom: deps
 	signoff sim $(CONFIG) headroom --corner tt
+
+# drawn blocks: PCell scripts, own rule measurement, pictures
+layout: deps
+	@command -v klayout >/dev/null || { echo "layout: klayout is needed on PATH"; exit 1; }
+	@mkdir -p build/gds; status=0; \
+	for block in $(BLOCKS); do \
+	  if [ ! -f layout/$$block.py ]; then \
+	    echo "layout: layout/$$block.py is missing, so build/gds/$$block.gds is not drawn" >&2; \
+	    status=1; continue; \
+	  fi; \
+	  klayout -b -r layout/$$block.py || status=1; \
+	done; \
+	exit $$status
+
+layout-rules: deps
+	@ls build/gds/*.gds >/dev/null 2>&1 || { echo "layout-rules: no GDS in build/gds, run make layout first"; exit 1; }
+	$(PYTHON) layout/rules.py build/gds/*.gds
+
+layout-png: deps
+	$(PYTHON) layout/plot.py $(BLOCKS)
 
 clean:
 	rm -rf build
