@@ -150,7 +150,7 @@ def wide_spacing(metal, dbu, wider, run, space):
                                     None, 2 * round(run / dbu) + 1, None)
 
 
-def spacing_rule(layout, regions, rule, names, wider, run, space):
+def spacing_rule(layout, regions, names, wider, run, space):
     dbu = layout.dbu
     counts = []
     failures = []
@@ -179,7 +179,7 @@ def check(path):
     layout, regions = load(path)
     results = [("LU.b",) + lu_b(layout, regions)]
     for rule, names, wider, run, space in SPACING:
-        results.append((rule,) + spacing_rule(layout, regions, rule, names, wider, run, space))
+        results.append((rule,) + spacing_rule(layout, regions, names, wider, run, space))
     return results
 
 

@@ -33,7 +33,6 @@ OUTPUT = "build/gds/summing_stage.gds"
 #------------------------------------------------------------------------------
 # Layers (libs.tech/klayout/tech/sg13g2.lyp)
 #------------------------------------------------------------------------------
-ACTIV      = (1, 0)
 GATPOLY    = (5, 0)
 CONT       = (6, 0)
 METAL1     = (8, 0)
@@ -139,7 +138,7 @@ def mos_width(l, ng):
 
 
 def mos(kind, w_finger, l, ng, x, y, nets, bus_y, dummy_side=None):
-    """Place one segment; nets = (even strips, odd strips, gate)."""
+    """Place one segment; nets maps strip parity (0 even, 1 odd) to a net."""
     pcell(kind, {"w": f"{w_finger * ng:.3f}u", "l": f"{l:.3f}u", "ng": ng}, x, y)
     pitch = l + 0.38
     strips = [x + 0.15 + k * pitch for k in range(ng + 1)]
@@ -168,7 +167,7 @@ def mos(kind, w_finger, l, ng, x, y, nets, bus_y, dummy_side=None):
 
 
 def mos_row(y, segments, buses, gate_nets, centre):
-    """segments: (device or 'dummy', kind, w_finger, l, ng, even, odd, gate)."""
+    """segments: (device or 'dummy', kind, finger width, l, ng, even net, odd net, gate net)."""
     bus_y = {net: y - 1.0 - i * BUS_PITCH for i, net in enumerate(buses)}
     total = sum(mos_width(s[3], s[4]) for s in segments) + GAP * (len(segments) - 1)
     x = snap(centre - total / 2)
@@ -273,7 +272,6 @@ rect(METAL3, 0.0, y, SUPPLY_WIDTH, y + 2.0)
 pin(METAL2_PIN, "vss", RIGHT - 1.0, y + 0.5, RIGHT - 0.2, y + 1.5)
 
 # bottom mirror, two rows B A over A B, dummies at both ends
-_, wf9, _, _ = fingers("XM9")
 y = rail_top + ROW_SPACE + 0.25 + 3 * BUS_PITCH
 row = mos_row(y, quad_rows("XM9", "XM10", "vss", "sum_na", "sum_nb", "mirror", "AB"),
               ["vss", "sum_na", "sum_nb"], ["mirror"], CENTRE)
@@ -298,7 +296,7 @@ y += ROW_SPACE + 0.25 + 3 * BUS_PITCH
 y4 = y
 bus_y = {"float_hi": y4 - 1.0, "float_lo": y4 - 2.0, "mirror": y4 - 3.0}
 x6 = snap(CENTRE - 14.0)
-strips6, gates6 = mos(kind6, wf6, l6, ng6, x6, y4, {0: "float_lo", 1: "float_hi"}, bus_y)
+_, gates6 = mos(kind6, wf6, l6, ng6, x6, y4, {0: "float_lo", 1: "float_hi"}, bus_y)
 xr = snap(CENTRE - 4.0)
 _, wr, lr, _ = DEVICES["XR1"]
 pcell("rppd", {"w": f"{wr:.3f}u", "l": f"{lr:.3f}u"}, xr, y4)
@@ -309,7 +307,7 @@ rect(METAL1, xr + 0.02, y4 + lr + 0.13, xr + 1.6, y4 + lr + 0.43)
 rect(METAL1, xr + 1.44, bus_y["float_lo"], xr + 1.6, y4 + lr + 0.43)
 via1(xr + 1.52, bus_y["float_lo"])
 x5 = snap(CENTRE + 6.0)
-strips5, gates5 = mos(kind5, wf5, l5, ng5, x5, y4, {0: "float_hi", 1: "float_lo"}, bus_y)
+_, gates5 = mos(kind5, wf5, l5, ng5, x5, y4, {0: "float_hi", 1: "float_lo"}, bus_y)
 x_tap = snap(x5 + mos_width(l5, ng5) + 1.2)
 pcell("ntap1", {"w": "1u", "l": f"{wf5:.3f}u"}, x_tap, y4)
 rect(METAL1, x_tap + 0.42, bus_y["float_hi"], x_tap + 0.58, y4 + 0.5)
