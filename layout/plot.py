@@ -19,7 +19,7 @@ LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
 # drawing layers shown, bottom to top
 SHOWN = ["1/0", "5/0", "31/0", "14/0", "128/0", "6/0", "8/0", "19/0", "10/0", "29/0", "30/0",
          "8/2", "10/2", "30/2"]
-WIDTH = 720
+LONG_SIDE = 900
 LIMIT_BYTES = 100_000
 
 
@@ -35,7 +35,8 @@ def plot(gds, png):
     layout = db.Layout()
     layout.read(gds)
     box = layout.top_cell().dbbox()
-    height = max(1, round(WIDTH * box.height() / box.width()))
+    scale = LONG_SIDE / max(box.width(), box.height())
+    width, height = max(1, round(box.width() * scale)), max(1, round(box.height() * scale))
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
@@ -53,11 +54,11 @@ def plot(gds, png):
     view.zoom_fit()
 
     os.makedirs(os.path.dirname(png) or ".", exist_ok=True)
-    view.save_image_with_options(png, WIDTH, height, 1, 1, 0, db.DBox(), False)
+    view.save_image_with_options(png, width, height, 1, 1, 0, db.DBox(), False)
     size = os.path.getsize(png)
     if size > LIMIT_BYTES:
         raise PlotError(f"{png} is {size} bytes, over {LIMIT_BYTES}")
-    print(f"plot: {png} ({WIDTH} x {height} px, {size} bytes) from {gds}")
+    print(f"plot: {png} ({width} x {height} px, {size} bytes) from {gds}")
 
 
 def main(argv=None):

@@ -236,9 +236,9 @@ def fingers(name):
     return kind, w / ng, l, ng
 
 
-def quad_rows(left, right, dummy_net, drain_a, drain_b, gate, order):
+def quad_rows(left, right, dummy_net, drain_a, drain_b, gate, order, rows=2):
     kind, wf, l, ng = fingers(left)
-    half = ng // 2
+    half = ng // rows
     devices = {"A": (left, drain_a), "B": (right, drain_b)}
     segments = [("dummy", kind, wf, l, 1, dummy_net, dummy_net, dummy_net)]
     for key in order:
@@ -260,10 +260,14 @@ def interdigitated(left, right, sources, drains, gate, pattern):
 
 TOP_CASCODES = "ABBAABBAABBA"
 BOTTOM_CASCODES = "ABBAABBAAB"
-width_top = (2 * mos_width(DEVICES["XM1"][2], 1) + 2 * mos_width(DEVICES["XM1"][2], DEVICES["XM1"][3] // 2)
-             + 3 * GAP)
-CENTRE = ARRAY_LEFT + width_top / 2
-RIGHT = ARRAY_LEFT + width_top + 1.0
+SOURCE_ROWS = ["AB", "BA", "BA", "AB"]
+width_top = (2 * mos_width(DEVICES["XM1"][2], 1)
+             + 2 * mos_width(DEVICES["XM1"][2], DEVICES["XM1"][3] // len(SOURCE_ROWS)) + 3 * GAP)
+width_cascodes = (len(BOTTOM_CASCODES) * mos_width(DEVICES["XM7"][2], 2)
+                  + (len(BOTTOM_CASCODES) - 1) * GAP)
+width_array = max(width_top, width_cascodes)
+CENTRE = ARRAY_LEFT + width_array / 2
+RIGHT = ARRAY_LEFT + width_array + 1.0
 
 # vss rail
 y = 0.0
@@ -335,13 +339,17 @@ row = mos_row(y, interdigitated("XM3", "XM4", ("sum_pa", "sum_pb"), ("float_hi",
 y = row["top"] + ROW_SPACE + 0.5
 y = tie_strip("ntap1", "vdd", y, 0.0, RIGHT)
 
-# top current sources, two rows A B over B A, dummies at both ends
-y += ROW_SPACE + 0.25 + 3 * BUS_PITCH
-row = mos_row(y, quad_rows("XM1", "XM2", "vdd", "sum_pa", "sum_pb", "psum", "BA"),
-              ["vdd", "sum_pa", "sum_pb"], ["psum"], CENTRE)
-y = row["top"] + ROW_SPACE + 0.25 + 3 * BUS_PITCH
-row = mos_row(y, quad_rows("XM1", "XM2", "vdd", "sum_pa", "sum_pb", "psum", "AB"),
-              ["vdd", "sum_pa", "sum_pb"], ["psum"], CENTRE)
+# top current sources, four rows common-centroid in both axes, dummies at both
+# ends, an n-well tie strip between the middle rows for LU.a
+for index, order in enumerate(SOURCE_ROWS):
+    if index == len(SOURCE_ROWS) // 2:
+        y = row["top"] + ROW_SPACE + 0.5
+        y = tie_strip("ntap1", "vdd", y, 0.0, RIGHT)
+    elif index:
+        y = row["top"]
+    y += ROW_SPACE + 0.25 + 3 * BUS_PITCH
+    row = mos_row(y, quad_rows("XM1", "XM2", "vdd", "sum_pa", "sum_pb", "psum", order, len(SOURCE_ROWS)),
+                  ["vdd", "sum_pa", "sum_pb"], ["psum"], CENTRE)
 
 # vdd rail
 y = row["top"] + ROW_SPACE + 0.5
