@@ -3,8 +3,6 @@
 *==============================================================================
 * Side a carries the inn gates and side b the inp gates. The N-type pairs pull
 * from sum_pa/sum_pb, the P-type pairs push into sum_na/sum_nb.
-* Wire load: 10 fF a node (about 60 um of Metal2 and its vias), drawn as
-* cap_cmim w=2.6u l=2.6u.
 .subckt input_stage vdd vss inp inn nbias pbias nshift pshift plift ndrop
 + ptop pbot ntop nbot sum_pa sum_pb sum_na sum_nb
 
@@ -69,10 +67,11 @@ XSCPB  gate_pb nbias vss vss sg13_hv_nmos w=2.5u l=4u ng=1
 * N-side shift chains (inn to gate_na, inp to gate_nb)
 *------------------------------------------------------------------------------
 * followers, isolated with the p-well on the source
+* Each sits in an isolbox of 16 um by 12.5 um in the layout, its n-isolation
+* on vdd. The isolbox is not listed here: the LVS extraction has no isolbox
+* device, so its junctions are in neither netlist.
 XFNA   vdd    inn    follow_na follow_na sg13_hv_nmos w=60u l=1u ng=6 $ weak inversion at 15 uA
 XFNB   vdd    inp    follow_nb follow_nb sg13_hv_nmos w=60u l=1u ng=6
-XBNA   follow_na vdd vss isolbox w=66u l=8u
-XBNB   follow_nb vdd vss isolbox w=66u l=8u
 XIFNA  follow_na nbias vss vss sg13_hv_nmos w=7.5u l=1u ng=3         $ 15 uA
 XIFNB  follow_nb nbias vss vss sg13_hv_nmos w=7.5u l=1u ng=3
 
@@ -102,21 +101,5 @@ XSCNB  gate_nb pbias vdd vdd sg13_hv_pmos w=5u l=4u ng=1
 * their two replicas match.
 XPRR   ptop      pbot    vss rppd w=1u l=76.5u                       $ same strip as the shift resistors
 XNRR   ntop      nbot    vss rppd w=1u l=76.5u
-
-*------------------------------------------------------------------------------
-* Wire loads
-*------------------------------------------------------------------------------
-XWT1   tail_mn   vss cap_cmim w=2.6u l=2.6u
-XWT2   tail_mp   vss cap_cmim w=2.6u l=2.6u
-XWT3   tail_ap   vss cap_cmim w=2.6u l=2.6u
-XWT4   tail_an   vss cap_cmim w=2.6u l=2.6u
-XWF1   follow_pa vss cap_cmim w=2.6u l=2.6u
-XWF2   follow_pb vss cap_cmim w=2.6u l=2.6u
-XWF3   follow_na vss cap_cmim w=2.6u l=2.6u
-XWF4   follow_nb vss cap_cmim w=2.6u l=2.6u
-XWG1   gate_pa   vss cap_cmim w=2.6u l=2.6u
-XWG2   gate_pb   vss cap_cmim w=2.6u l=2.6u
-XWG3   gate_na   vss cap_cmim w=2.6u l=2.6u
-XWG4   gate_nb   vss cap_cmim w=2.6u l=2.6u
 
 .ends input_stage
