@@ -33,6 +33,7 @@ def draw_follower_n():
         cx = x_left + 0.5 + 0.5 * k
         sheet.via(cx, rail_y, 1, 3, pads=False)
         sheet.via(cx, block.trunk_y["vss"], 3, 4, pads=False)
+        block.reach["vss"].append(cx)
 
     # current sink, far row
     sink = stage.Mos(sheet, "XIFNA", x_chain, stage.Y_N2, gate="top")
@@ -42,6 +43,7 @@ def draw_follower_n():
     # follower in its isolbox, near row
     stage.n_follower(sheet, block, "XFNA", "XBNA", x_chain, stage.Y_N1, "inn", "follow_na",
                      stage.PHASE_N1)
+    block.finish()
     return sheet
 
 

@@ -254,15 +254,18 @@ def tgo_cover(sheet, devices, margin=0.0):
 # Block: rows, band of trunks and risers
 #------------------------------------------------------------------------------
 class Block:
+    """Trunks are drawn last, each only as long as its risers reach."""
+
     def __init__(self, sheet, trunks, band_y, left, right):
         self.sheet = sheet
         self.left, self.right = left, right
-        self.trunk_y = {}
+        self.trunk_y, self.width, self.reach, self.ports = {}, {}, {}, []
         y = band_y
         for net, width in trunks:
             y += width / 2
             self.trunk_y[net] = y
-            sheet.hline("m4", y, left, right, width=width, extend=0.0)
+            self.width[net] = width
+            self.reach[net] = []
             y += width / 2 + (TRUNK_PITCH - TRUNK)
         self.band_top = y
 
@@ -272,6 +275,7 @@ class Block:
         self.sheet.via(x, y, low, 3, skip=(1,) if low == 1 else (2,))
         self.sheet.vline("m3", x, y, target)
         self.sheet.via(x, target, 3, 4, skip=(4,))
+        self.reach[net].append(x)
 
     def link(self, x, y0, y1):
         """M2 strap to M2 strap along M3."""
@@ -283,8 +287,18 @@ class Block:
         self.riser(track, device.bar_y, net, low=1)
 
     def label(self, net):
-        y = self.trunk_y[net]
-        self.sheet.pin("m4", self.left + 0.2, y - 0.12, self.left + 2.2, y + 0.12, net)
+        self.ports.append(net)
+
+    def finish(self):
+        for net, y in self.trunk_y.items():
+            if not self.reach[net]:
+                raise ValueError(f"trunk {net} has no riser")
+            x0 = min(self.reach[net]) - 0.4
+            x1 = max(max(self.reach[net]) + 0.4, x0 + 2.6)
+            self.sheet.hline("m4", y, x0, x1, width=self.width[net], extend=0.0)
+            if net in self.ports:
+                half = min(0.12, self.width[net] / 2 - 0.02)
+                self.sheet.pin("m4", x0 + 0.2, y - half, x0 + 2.2, y + half, net)
 
 
 #------------------------------------------------------------------------------
@@ -331,7 +345,7 @@ Y_P1       = 47.0
 Y_TIE_P1   = 57.9
 Y_P2       = 63.8
 Y_TIE_P2   = 72.7
-Y_TOP      = 78.6
+Y_TOP      = 80.2
 
 PHASE_N1, PHASE_N2, PHASE_P1, PHASE_P2 = 0, 1, 2, 3
 
@@ -382,34 +396,155 @@ def own_well(sheet, devices, tie_y):
 
 
 #------------------------------------------------------------------------------
+# Pairs with their tails
+#------------------------------------------------------------------------------
+def n_pair_column(sheet, block, x, names, tail_name, gates):
+    """Tail in the far N row, common-centroid pair above it."""
+    tail = Mos(sheet, tail_name, x + 3.0, Y_N2, gate="top")
+    single(sheet, block, tail, PHASE_N2, "nbias", None, Y_RAIL_VSS)
+    tgo_cover(sheet, [tail])
+
+    row = pair_row(sheet, names, x, Y_N1, "top")
+    for level in (1, 2, 3):
+        strap(sheet, row, level)
+    for device in row:
+        if device.role == "dummy":
+            sheet.box("m1", device.x0 + 0.07, device.y1 - 0.3, device.x1 - 0.07, device.bar_y + 0.15)
+            middle = (device.g0 + device.g1) / 2
+            sheet.box("m1", middle - 0.15, device.bar_y, middle + 0.15, Y_TIE_N1 + 0.5)
+            continue
+        device.tap(device.sources, 1)
+        device.tap(device.drains, 2 if device.role == "a" else 3)
+        block.gate(device, device.tracks(PHASE_N1)[0], gates[device.role == "b"])
+    block.riser(row[1].tracks(PHASE_N1)[1], row[1].strap_y(2), "sum_pa")
+    block.riser(row[4].tracks(PHASE_N1)[1], row[4].strap_y(3), "sum_pb")
+    link = [t for t in tail.tracks(PHASE_N2) if row[1].x0 < t < row[4].x1]
+    block.link(link[-1], tail.strap_y(2), row[1].strap_y(1))
+    tgo_cover(sheet, row)
+
+
+def p_pair_column(sheet, block, x, names, tail_name, gates):
+    """Pair in the tail's own well in the near P row, tail above it."""
+    row = pair_row(sheet, names, x, Y_P1, "bottom")
+    for level in (1, 2, 3):
+        strap(sheet, row, level)
+    for device in row:
+        device.tap(device.sources, 1)
+        device.extend(device.sources, Y_TIE_P1 + 0.5)
+        if device.role == "dummy":
+            sheet.box("m1", device.x0 + 0.07, device.bar_y - 0.15, device.x1 - 0.07, device.y0 + 1.05)
+            continue
+        device.tap(device.drains, 2 if device.role == "a" else 3)
+        block.gate(device, device.tracks(PHASE_P1)[0], gates[device.role == "b"])
+    block.riser(row[1].tracks(PHASE_P1)[1], row[1].strap_y(2), "sum_na")
+    block.riser(row[4].tracks(PHASE_P1)[1], row[4].strap_y(3), "sum_nb")
+    own_well(sheet, row, Y_TIE_P1)
+    tgo_cover(sheet, row)
+    sheet.box("psd", row[0].x0 - 0.18, row[0].y0 - 0.4, row[-1].x1 + 0.18, row[0].y1 + 0.4)
+
+    tail = Mos(sheet, tail_name, x + 3.0, Y_P2, gate="bottom")
+    single(sheet, block, tail, PHASE_P2, "pbias", None, Y_TIE_P2 + 0.5)
+    link = [t for t in tail.tracks(PHASE_P2) if row[1].x0 < t < row[4].x1]
+    block.link(link[-1], tail.strap_y(2), row[1].strap_y(1))
+    tgo_cover(sheet, [tail])
+
+
+#------------------------------------------------------------------------------
+# Shift chains
+#------------------------------------------------------------------------------
+def p_chain(sheet, block, x, side):
+    gate_in = "inn" if side == "A" else "inp"
+    gate_net = "gate_p" + side.lower()
+    follow = "follow_p" + side.lower()
+
+    copy = Mos(sheet, "XSCP" + side, x, Y_N2, gate="top")
+    sink = Mos(sheet, "XSNP" + side, copy.x1 + 2.5, Y_N2, gate="top")
+    single(sheet, block, copy, PHASE_N2, "nbias", gate_net, Y_RAIL_VSS)
+    single(sheet, block, sink, PHASE_N2, "nshift", follow, Y_RAIL_VSS)
+
+    follower = Mos(sheet, "XFP" + side, x + 2.0, Y_P1, gate="bottom")
+    follower.tap(follower.sources, 1)
+    follower.tap(follower.drains, 2)
+    strap(sheet, [follower], 1)
+    strap(sheet, [follower], 2)
+    follower.extend(follower.sources, Y_TIE_P1 + 0.5)
+    tracks = follower.tracks(PHASE_P1)
+    block.gate(follower, tracks[0], gate_in)
+    block.riser(tracks[1], follower.strap_y(1), follow)
+    block.riser(tracks[2], follower.strap_y(2), "vss")
+    own_well(sheet, [follower], Y_TIE_P1)
+
+    source = Mos(sheet, "XIFP" + side, x, Y_P2, gate="bottom")
+    lift = Mos(sheet, "XSPP" + side, source.x1 + 2.5, Y_P2, gate="bottom")
+    single(sheet, block, source, PHASE_P2, "pbias", follow, Y_TIE_P2 + 0.5)
+    single(sheet, block, lift, PHASE_P2, "plift", gate_net, Y_TIE_P2 + 0.5)
+
+    for device in (copy, sink, follower, source, lift):
+        tgo_cover(sheet, [device])
+
+
+def n_chain(sheet, block, x, side):
+    gate_in = "inn" if side == "A" else "inp"
+    gate_net = "gate_n" + side.lower()
+    follow = "follow_n" + side.lower()
+
+    source = Mos(sheet, "XIFN" + side, x, Y_N2, gate="top")
+    drop = Mos(sheet, "XSNN" + side, source.x1 + 2.5, Y_N2, gate="top")
+    single(sheet, block, source, PHASE_N2, "nbias", follow, Y_RAIL_VSS)
+    single(sheet, block, drop, PHASE_N2, "ndrop", gate_net, Y_RAIL_VSS)
+
+    n_follower(sheet, block, "XFN" + side, "XBN" + side, x, Y_N1, gate_in, follow, PHASE_N1)
+
+    copy = Mos(sheet, "XSCN" + side, x, Y_P1, gate="bottom")
+    used = single(sheet, block, copy, PHASE_P1, "pbias", gate_net, Y_TIE_P1 + 0.5)
+    copy.tap(copy.sources, 1)
+    strap(sheet, [copy], 1)
+    block.riser(copy.spare(PHASE_P1, used, 1), copy.strap_y(1), "vdd")
+    sheet.pcell("ntap1", {"w": microns(copy.x1 - copy.x0 + 1.0), "l": "1u"},
+                copy.x0 - 0.5, Y_TIE_P1)
+
+    shift = Mos(sheet, "XSPN" + side, x, Y_P2, gate="bottom")
+    single(sheet, block, shift, PHASE_P2, "pshift", follow, Y_TIE_P2 + 0.5)
+
+    for device in (source, drop, copy, shift):
+        tgo_cover(sheet, [device])
+
+
+#------------------------------------------------------------------------------
 # Input stage
 #------------------------------------------------------------------------------
+# Columns, left to right: P chains, main N under auxiliary P, resistor array,
+# auxiliary N under main P, N chains. Each gate and follower net then runs
+# from its chain over its pair to the resistor array and no further.
 def draw_input_stage():
     sheet = Sheet("input_stage")
     draw = sheet.box
     x_left = 0.0
 
-    main_x = 4.0
-    aux_x = main_x + 47.0
-    chain_x = [aux_x + 38.0, aux_x + 38.0 + 25.0]
-    nchain_x = [chain_x[1] + 25.0, chain_x[1] + 25.0 + 33.0]
-    res_x = nchain_x[1] + 33.0
-    x_right = res_x + 8 * 2.0 + 1.0
-    rows_right = res_x - 1.5
+    p_chain_x = [4.0, 29.0]
+    p_pair_x = 54.0
+    res_x = p_pair_x + 35.0
+    n_pair_x = res_x + 19.0
+    n_chain_x = [n_pair_x + 46.5, n_pair_x + 46.5 + 33.0]
+    x_right = n_chain_x[1] + 31.0
+    res_gap = (res_x - 2.0, res_x + 17.0)
 
     trunks = [("vss", 1.0)] + [(net, TRUNK) for net in SIGNALS] + [("vdd", 1.2)]
     block = Block(sheet, trunks, Y_BAND, x_left, x_right)
     for net in PORTS:
         block.label(net)
 
-    # rails and substrate ties
+    # rails and ties; ties and wells stop short of the resistor array
     for layer in ("m1", "m2"):
-        draw(layer, x_left, Y_RAIL_VSS - 0.9, rows_right, Y_RAIL_VSS + 0.9)
-        draw(layer, x_left, Y_TIE_P2 - 0.3, rows_right, Y_TIE_P2 + 1.3)
-    draw("m1", x_left, Y_TIE_N1 + 0.1, rows_right, Y_TIE_N1 + 0.9)
+        draw(layer, x_left, Y_RAIL_VSS - 0.9, x_right, Y_RAIL_VSS + 0.9)
+        draw(layer, x_left, Y_TIE_P2 - 0.3, x_right, Y_TIE_P2 + 1.3)
+    draw("m1", x_left, Y_TIE_N1 + 0.1, x_right, Y_TIE_N1 + 0.9)
     draw("m2", x_left, Y_TIE_N1 + 0.1, x_left + 2.0, Y_TIE_N1 + 0.9)
-    for tie_y in (Y_RAIL_VSS - 0.5, Y_TIE_N1):
-        sheet.pcell("ptap1", {"w": microns(rows_right - main_x), "l": "1u"}, main_x - 1.0, tie_y)
+    for x0, x1 in ((p_chain_x[0] - 1.0, res_gap[0]), (res_gap[1], x_right - 1.0)):
+        for tie_y in (Y_RAIL_VSS - 0.5, Y_TIE_N1):
+            sheet.pcell("ptap1", {"w": microns(x1 - x0), "l": "1u"}, x0, tie_y)
+        sheet.pcell("ntap1", {"w": microns(x1 - x0), "l": "1u"}, x0, Y_TIE_P2)
+        draw("nwell", x0 - 0.5, Y_P2 - 1.4, x1 + 0.5, Y_TIE_P2 + 1.3)
 
     # supply straps at the left edge
     draw("m3", x_left, Y_RAIL_VSS - 0.9, x_left + 2.0, block.trunk_y["vss"] + 0.5)
@@ -419,172 +554,60 @@ def draw_input_stage():
         sheet.via(cx, Y_RAIL_VSS, 1, 3, pads=False)
         sheet.via(cx, Y_TIE_N1 + 0.5, 1, 3, pads=False)
         sheet.via(cx, Y_TIE_P2 + 0.5, 1, 3, pads=False)
-        sheet.via(cx, block.trunk_y["vss"], 3, 4, pads=False)
-        sheet.via(cx, block.trunk_y["vdd"], 3, 4, pads=False)
+        for net in ("vss", "vdd"):
+            sheet.via(cx, block.trunk_y[net], 3, 4, pads=False)
+            block.reach[net].append(cx)
 
-    #--------------------------------------------------------------------------
-    # Main and auxiliary pairs with their tails
-    #--------------------------------------------------------------------------
-    for x, pair_n, tail_n, pair_p, tail_p, n_gates, p_gates in [
-        (main_x, ("XMNA", "XMNB"), "XMNT", ("XMPA", "XMPB"), "XMPT",
-         ("inn", "inp"), ("inn", "inp")),
-        (aux_x, ("XANA", "XANB"), "XANT", ("XAPA", "XAPB"), "XAPT",
-         ("gate_na", "gate_nb"), ("gate_pa", "gate_pb")),
-    ]:
-        # N tail, far row
-        tail = Mos(sheet, tail_n, x + 3.0, Y_N2, gate="top")
-        single(sheet, block, tail, PHASE_N2, "nbias", None, Y_RAIL_VSS)
-        tgo_cover(sheet, [tail])
+    # transistors
+    for side, x in zip("AB", p_chain_x):
+        p_chain(sheet, block, x, side)
+    n_pair_column(sheet, block, p_pair_x, ("XMNA", "XMNB"), "XMNT", ("inn", "inp"))
+    p_pair_column(sheet, block, p_pair_x, ("XAPA", "XAPB"), "XAPT", ("gate_pa", "gate_pb"))
+    n_pair_column(sheet, block, n_pair_x, ("XANA", "XANB"), "XANT", ("gate_na", "gate_nb"))
+    p_pair_column(sheet, block, n_pair_x, ("XMPA", "XMPB"), "XMPT", ("inn", "inp"))
+    for side, x in zip("AB", n_chain_x):
+        n_chain(sheet, block, x, side)
 
-        # N pair, near row
-        row = pair_row(sheet, pair_n, x, Y_N1, "top")
-        for level in (1, 2, 3):
-            strap(sheet, row, level)
-        for device in row:
-            if device.role == "dummy":
-                draw("m1", device.x0 + 0.07, device.y1 - 0.3, device.x1 - 0.07, device.bar_y + 0.15)
-                middle = (device.g0 + device.g1) / 2
-                draw("m1", middle - 0.15, device.bar_y, middle + 0.15, Y_TIE_N1 + 0.5)
-                continue
-            device.tap(device.sources, 1)
-            device.tap(device.drains, 2 if device.role == "a" else 3)
-            block.gate(device, device.tracks(PHASE_N1)[0], n_gates[device.role == "b"])
-        block.riser(row[1].tracks(PHASE_N1)[1], row[1].strap_y(2), "sum_pa")
-        block.riser(row[4].tracks(PHASE_N1)[1], row[4].strap_y(3), "sum_pb")
-        link = [t for t in tail.tracks(PHASE_N2) if row[1].x0 < t < row[4].x1]
-        block.link(link[-1], tail.strap_y(2), row[1].strap_y(1))
-        tgo_cover(sheet, row)
-
-        # P pair in the tail's own well, near row
-        row = pair_row(sheet, pair_p, x, Y_P1, "bottom")
-        for level in (1, 2, 3):
-            strap(sheet, row, level)
-        for device in row:
-            device.tap(device.sources, 1)
-            device.extend(device.sources, Y_TIE_P1 + 0.5)
-            if device.role == "dummy":
-                draw("m1", device.x0 + 0.07, device.bar_y - 0.15, device.x1 - 0.07, device.y0 + 1.05)
-                continue
-            device.tap(device.drains, 2 if device.role == "a" else 3)
-            block.gate(device, device.tracks(PHASE_P1)[0], p_gates[device.role == "b"])
-        block.riser(row[1].tracks(PHASE_P1)[1], row[1].strap_y(2), "sum_na")
-        block.riser(row[4].tracks(PHASE_P1)[1], row[4].strap_y(3), "sum_nb")
-        own_well(sheet, row, Y_TIE_P1)
-        tgo_cover(sheet, row)
-        draw("psd", row[0].x0 - 0.18, row[0].y0 - 0.4, row[-1].x1 + 0.18, row[0].y1 + 0.4)
-
-        # P tail, far row
-        tail = Mos(sheet, tail_p, x + 3.0, Y_P2, gate="bottom")
-        single(sheet, block, tail, PHASE_P2, "pbias", None, Y_TIE_P2 + 0.5)
-        link = [t for t in tail.tracks(PHASE_P2) if row[1].x0 < t < row[4].x1]
-        block.link(link[-1], tail.strap_y(2), row[1].strap_y(1))
-        tgo_cover(sheet, [tail])
-
-    #--------------------------------------------------------------------------
-    # P-side shift chains
-    #--------------------------------------------------------------------------
-    for side, x in zip("AB", chain_x):
-        gate_in = "inn" if side == "A" else "inp"
-        gate_net = "gate_p" + side.lower()
-        follow = "follow_p" + side.lower()
-
-        copy = Mos(sheet, "XSCP" + side, x, Y_N2, gate="top")
-        sink = Mos(sheet, "XSNP" + side, copy.x1 + 2.5, Y_N2, gate="top")
-        single(sheet, block, copy, PHASE_N2, "nbias", gate_net, Y_RAIL_VSS)
-        single(sheet, block, sink, PHASE_N2, "nshift", follow, Y_RAIL_VSS)
-
-        follower = Mos(sheet, "XFP" + side, x + 2.0, Y_P1, gate="bottom")
-        follower.tap(follower.sources, 1)
-        follower.tap(follower.drains, 2)
-        strap(sheet, [follower], 1)
-        strap(sheet, [follower], 2)
-        follower.extend(follower.sources, Y_TIE_P1 + 0.5)
-        tracks = follower.tracks(PHASE_P1)
-        block.gate(follower, tracks[0], gate_in)
-        block.riser(tracks[1], follower.strap_y(1), follow)
-        block.riser(tracks[2], follower.strap_y(2), "vss")
-        own_well(sheet, [follower], Y_TIE_P1)
-
-        source = Mos(sheet, "XIFP" + side, x, Y_P2, gate="bottom")
-        lift = Mos(sheet, "XSPP" + side, source.x1 + 2.5, Y_P2, gate="bottom")
-        single(sheet, block, source, PHASE_P2, "pbias", follow, Y_TIE_P2 + 0.5)
-        single(sheet, block, lift, PHASE_P2, "plift", gate_net, Y_TIE_P2 + 0.5)
-
-        for device in (copy, sink, follower, source, lift):
-            tgo_cover(sheet, [device])
-
-    #--------------------------------------------------------------------------
-    # N-side shift chains
-    #--------------------------------------------------------------------------
-    for side, x in zip("AB", nchain_x):
-        gate_in = "inn" if side == "A" else "inp"
-        gate_net = "gate_n" + side.lower()
-        follow = "follow_n" + side.lower()
-
-        source = Mos(sheet, "XIFN" + side, x, Y_N2, gate="top")
-        drop = Mos(sheet, "XSNN" + side, source.x1 + 2.5, Y_N2, gate="top")
-        single(sheet, block, source, PHASE_N2, "nbias", follow, Y_RAIL_VSS)
-        single(sheet, block, drop, PHASE_N2, "ndrop", gate_net, Y_RAIL_VSS)
-
-        n_follower(sheet, block, "XFN" + side, "XBN" + side, x, Y_N1, gate_in, follow, PHASE_N1)
-
-        copy = Mos(sheet, "XSCN" + side, x, Y_P1, gate="bottom")
-        used = single(sheet, block, copy, PHASE_P1, "pbias", gate_net, Y_TIE_P1 + 0.5)
-        copy.tap(copy.sources, 1)
-        strap(sheet, [copy], 1)
-        block.riser(copy.spare(PHASE_P1, used, 1), copy.strap_y(1), "vdd")
-        sheet.pcell("ntap1", {"w": microns(copy.x1 - copy.x0 + 1.0), "l": "1u"},
-                    copy.x0 - 0.5, Y_TIE_P1)
-
-        shift = Mos(sheet, "XSPN" + side, x, Y_P2, gate="bottom")
-        single(sheet, block, shift, PHASE_P2, "pshift", follow, Y_TIE_P2 + 0.5)
-
-        for device in (source, drop, copy, shift):
-            tgo_cover(sheet, [device])
-
-    # vdd well over the far P row and the N-chain columns of the near row
-    draw("nwell", main_x - 1.0, Y_P2 - 1.4, rows_right - 0.5, Y_TIE_P2 + 1.3)
-    draw("nwell", nchain_x[0] - 1.0, Y_P1 - 1.2, rows_right - 0.5, Y_P2)
-    sheet.pcell("ntap1", {"w": microns(rows_right - 1.5 - main_x), "l": "1u"}, main_x - 0.5, Y_TIE_P2)
+    # vdd well under the P1 copies of the N chains
+    draw("nwell", n_chain_x[0] - 1.0, Y_P1 - 1.2, x_right - 0.5, Y_P2)
 
     #--------------------------------------------------------------------------
     # Resistor array: dummy, XPRR, XRPA, XRPB, XRNB, XRNA, XNRR, dummy
     #--------------------------------------------------------------------------
-    order = [None, ("XPRR", "ptop", "pbot"), ("XRPA", "gate_pa", "follow_pa"),
-             ("XRPB", "gate_pb", "follow_pb"), ("XRNB", "follow_nb", "gate_nb"),
-             ("XRNA", "follow_na", "gate_na"), ("XNRR", "ntop", "nbot"), None]
+    order = [("dummy", "vss", "vss"), ("XPRR", "ptop", "pbot"),
+             ("XRPA", "gate_pa", "follow_pa"), ("XRPB", "gate_pb", "follow_pb"),
+             ("XRNB", "follow_nb", "gate_nb"), ("XRNA", "follow_na", "gate_na"),
+             ("XNRR", "ntop", "nbot"), ("dummy", "vss", "vss")]
     length = SIZES["XRPA"][2]
-    for k, entry in enumerate(order):
+    res_y = Y_RAIL_VSS + 1.9
+    for k, (name, top_net, bottom_net) in enumerate(order):
         x = res_x + 2.0 * k
-        sheet.pcell("rppd", {"w": "1u", "l": microns(length)}, x, Y_RAIL_VSS)
-        bottom_y, top_y = Y_RAIL_VSS - 0.28, Y_RAIL_VSS + length + 0.28
-        if entry is None:
-            draw("m1", x + 0.02, bottom_y - 0.15, x + 0.98, top_y + 0.15)
-            block.riser(x + 0.5, bottom_y, "vss", low=1)
-            continue
-        name, top_net, bottom_net = entry
-        block.riser(x + 0.25, top_y, top_net, low=1)
-        block.riser(x + 0.75, bottom_y, bottom_net, low=1)
+        sheet.pcell("rppd", {"w": "1u", "l": microns(length)}, x, res_y)
+        block.riser(x + 0.25, res_y + length + 0.28, top_net, low=1)
+        block.riser(x + 0.75, res_y - 0.28, bottom_net, low=1)
 
     #--------------------------------------------------------------------------
-    # Bypass capacitors over the P rows
+    # Bypass capacitors over their chains
     #--------------------------------------------------------------------------
-    cap_x = main_x
-    for name, top_net, bottom_net in [("XCPA", "gate_pa", "inn"), ("XCPB", "gate_pb", "inp"),
-                                      ("XCNA", "inn", "gate_na"), ("XCNB", "inp", "gate_nb")]:
+    for name, x, top_net, bottom_net in [("XCPA", p_chain_x[0], "gate_pa", "inn"),
+                                         ("XCPB", p_chain_x[1], "gate_pb", "inp"),
+                                         ("XCNA", n_chain_x[0], "inn", "gate_na"),
+                                         ("XCNB", n_chain_x[1], "inp", "gate_nb")]:
         side = SIZES[name][1]
         cap_y = Y_TOP - 2.0 - side
-        sheet.pcell("cmim", {"w": microns(side), "l": microns(side)}, cap_x, cap_y)
-        bottom_x = cap_x + 2.0
+        sheet.pcell("cmim", {"w": microns(side), "l": microns(side)}, x, cap_y)
+        bottom_x = x + 2.0
         draw("m5", bottom_x - 0.5, block.trunk_y[bottom_net] - 0.3, bottom_x + 0.5, cap_y)
         sheet.via(bottom_x, block.trunk_y[bottom_net], 4, 5, pads=False)
-        top_x = cap_x + side - 3.0
+        top_x = x + side - 3.0
         draw("tm1", top_x - 1.0, cap_y - 3.0, top_x + 1.0, cap_y + 1.0)
         draw("topvia1", top_x - 0.21, cap_y - 2.5, top_x + 0.21, cap_y - 2.08)
         draw("m5", top_x - 0.5, block.trunk_y[top_net] - 0.3, top_x + 0.5, cap_y - 1.4)
         sheet.via(top_x, block.trunk_y[top_net], 4, 5, pads=False)
-        cap_x += side + 3.0
+        block.reach[bottom_net].append(bottom_x)
+        block.reach[top_net].append(top_x)
 
+    block.finish()
     return sheet
 
 
