@@ -56,7 +56,7 @@ set wr_vecnames
 
 let supply = @vdd[dc]
 let points = floor((supply - 0.4)/0.025 + 0.5) + 1
-echo "vcm gm_n gm_p i_n i_p i_mn i_an i_mp i_ap vgs_fp vgs_cp vgs_fn vgs_cn" > gm.dat
+echo "vcm gm_n gm_p i_n i_p vgs_fp vgs_cp vgs_fn vgs_cn" > gm.dat
 
 let k = 0
 while k < points
@@ -70,20 +70,15 @@ while k < points
     echo Error: the follower sits at $&v(out) V with the input at $&level V
     quit 1
   end
+  * Only port currents are read, because the extracted input stage renumbers
+  * its devices; measure/gm.py splits each port into its two pairs.
   let i_n = i(vpa) + i(vpb)
   let i_p = i(vna) + i(vnb)
-  * each pair on its own, read off its two devices, because the main tails
-  * give a little more current as their drains rise and would count as
-  * auxiliary current in the summed ammeters
-  let i_mn = @n.xi.xmna.nsg13_hv_nmos[ids] + @n.xi.xmnb.nsg13_hv_nmos[ids]
-  let i_an = @n.xi.xana.nsg13_hv_nmos[ids] + @n.xi.xanb.nsg13_hv_nmos[ids]
-  let i_mp = @n.xi.xmpa.nsg13_hv_pmos[ids] + @n.xi.xmpb.nsg13_hv_pmos[ids]
-  let i_ap = @n.xi.xapa.nsg13_hv_pmos[ids] + @n.xi.xapb.nsg13_hv_pmos[ids]
   let vgs_fp = v(xi.follow_pb) - v(inp)
   let vgs_cp = v(pbot) - v(xb.pb_d)
   let vgs_fn = v(inp) - v(xi.follow_nb)
   let vgs_cn = v(xb.nc_d) - v(ntop)
-  set dc_values = "$&i_n $&i_p $&i_mn $&i_an $&i_mp $&i_ap $&vgs_fp $&vgs_cp $&vgs_fn $&vgs_cn"
+  set dc_values = "$&i_n $&i_p $&vgs_fp $&vgs_cp $&vgs_fn $&vgs_cn"
 
   * transconductance at 1 kHz
   ac lin 1 1k 1k

@@ -8,19 +8,20 @@ import os
 import sys
 
 from measure import MeasureError
-from measure import gm, headroom, loop, offset, readout, startup, step, supply, thd
+from measure import gm, headroom, internal_loops, loop, offset, readout, startup, step, supply, thd
 
 BENCHES = {
-    "loop":     lambda args: loop.run(args.dir, supply_voltage(args)),
-    "step":     lambda args: step.run(args.dir),
-    "offset":   lambda args: offset.run(args.dir),
-    "supply":   lambda args: supply.run(args.dir),
-    "thd":      lambda args: thd.run(args.dir, args.freq, args.periods),
-    "readout":  lambda args: readout.run(args.dir, args.edges, args.delay),
-    "startup":  lambda args: startup.run(args.dir),
-    "gm":       lambda args: gm.run(args.dir, supply_voltage(args), args.aux_share,
-                                    args.followers, args.response),
-    "headroom": lambda args: headroom.run(args.dir),
+    "loop":           lambda args: loop.run(args.dir, supply_voltage(args)),
+    "step":           lambda args: step.run(args.dir),
+    "offset":         lambda args: offset.run(args.dir),
+    "supply":         lambda args: supply.run(args.dir),
+    "thd":            lambda args: thd.run(args.dir, args.freq, args.periods),
+    "readout":        lambda args: readout.run(args.dir, args.edges, args.delay),
+    "startup":        lambda args: startup.run(args.dir),
+    "gm":             lambda args: gm.run(args.dir, supply_voltage(args), args.aux_share,
+                                            args.followers, args.response),
+    "headroom":       lambda args: headroom.run(args.dir),
+    "internal_loops": lambda args: internal_loops.run(args.dir, supply_voltage(args)),
 }
 
 

@@ -10,12 +10,14 @@ import numpy as np
 
 from measure import MeasureError, Report
 from measure.data import read_table, write_csv
+from measure.injection import bode, loop_gain
 from measure.waves import check_scale
 
 VCM_FIRST       = 0.2
 VCM_STEP        = 0.05
 VCM_SLACK       = 1e-3
 MIN_FREQUENCIES = 10
+PHASORS         = ("vx", "vy", "ix", "iy")
 
 
 def point_count(vdd):
@@ -51,6 +53,14 @@ def measure_curve(frequency, mag_db, phase_deg):
     phase = normalised_phase(phase_deg)
     phase_at_ugb = phase[i] + fraction * (phase[i + 1] - phase[i])
     return ugb, 180.0 + phase_at_ugb, mag_db[0]
+
+
+def read_phasors(table):
+    values = {name: table.column(f"{name}_re") + 1j * table.column(f"{name}_im") for name in PHASORS}
+    try:
+        return loop_gain(values["vx"], values["vy"], values["ix"], values["iy"])
+    except MeasureError as error:
+        raise MeasureError(f"{table.label}: {error}") from None
 
 
 def summarise(vcm, ugb_hz, pm_deg, gain_db):
@@ -98,8 +108,9 @@ def run(folder, vdd):
         worst = level[np.argmax(np.abs(level - expected))]
         if abs(worst - expected) > VCM_SLACK:
             raise MeasureError(f"{table.label}: vcm {worst:.4g} V, expected {expected:.4g} V")
+        response = read_phasors(table)
         try:
-            curve = measure_curve(frequency, table.column("mag_db"), table.column("phase_deg"))
+            curve = measure_curve(frequency, *bode(response))
         except MeasureError as error:
             raise MeasureError(f"{table.label}: {error}") from None
         points.append((float(np.mean(level)), *curve))

@@ -13,6 +13,7 @@ import unittest
 import numpy as np
 
 from measure.__main__ import BENCHES, main
+from measure.internal_loops import LABELS
 from test_measure_data import write_wrdata
 from test_measure_gm import VCM, currents, shaped_gm
 from test_measure_headroom import columns as headroom_columns
@@ -59,7 +60,7 @@ class CommandLine(unittest.TestCase):
         self.assertEqual(result.stderr, "")
 
     def test_folder_and_supply_from_environment(self):
-        self.write("gm.dat", ["vcm", "gm_n", "gm_p", "i_mn", "i_an", "i_mp", "i_ap"], [VCM, *shaped_gm([]), *currents()])
+        self.write("gm.dat", ["vcm", "gm_n", "gm_p", "i_n", "i_p"], [VCM, *shaped_gm([]), *currents()])
         result = self.measure("gm", env={"SIGNOFF_DIR": self.dir, "SIGNOFF_VDD": "3.3"})
         self.assertEqual(result.returncode, 0, result.stderr)
         figures = self.figures(result.stdout)
@@ -111,7 +112,7 @@ class CommandLine(unittest.TestCase):
         self.assertEqual(result.stdout, "")
 
     def test_failed_crossing_prints_nothing(self):
-        self.write("gm.dat", ["vcm", "gm_n", "gm_p", "i_mn", "i_an", "i_mp", "i_ap"],
+        self.write("gm.dat", ["vcm", "gm_n", "gm_p", "i_n", "i_p"],
                    [VCM, *shaped_gm([]), *currents(n_aux_on=5.0)])
         result = self.measure("gm", "--dir", self.dir, "--vdd", "3.3")
         self.assertNotEqual(result.returncode, 0)
@@ -152,7 +153,10 @@ class EveryBench(unittest.TestCase):
 
     def test_garbled_input(self):
         for bench in BENCHES:
-            names = [f"loop_{k}.dat" for k in range(59)] if bench == "loop" else [f"{bench}.dat"]
+            names = {
+                "loop":           [f"loop_{k}.dat" for k in range(59)],
+                "internal_loops": [f"{label}_{k}.dat" for label in LABELS for k in range(3)],
+            }.get(bench, [f"{bench}.dat"])
             with self.subTest(bench=bench), tempfile.TemporaryDirectory() as folder:
                 for name in names:
                     with open(os.path.join(folder, name), "w") as stream:

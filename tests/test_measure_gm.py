@@ -30,7 +30,7 @@ def turn_on(vcm, centre):
     return 1 / (1 + np.exp(-(vcm - centre) / 0.03))
 
 
-def currents(vcm=VCM, n_aux_on=N_AUX_ON, p_aux_off=P_AUX_OFF, drift=0.0):
+def pairs(vcm=VCM, n_aux_on=N_AUX_ON, p_aux_off=P_AUX_OFF, drift=0.0):
     # main N, auxiliary N, main P, auxiliary P; drift is the main tails'
     # relative current rise per volt of drain voltage away from mid-rail
     i_mn = I_PAIR * turn_on(vcm, N_MAIN_ON) * (1 + drift * (vcm - 1.65))
@@ -38,6 +38,12 @@ def currents(vcm=VCM, n_aux_on=N_AUX_ON, p_aux_off=P_AUX_OFF, drift=0.0):
     i_mp = I_PAIR * turn_on(-vcm, -P_MAIN_OFF) * (1 - drift * (vcm - 1.65))
     i_ap = I_PAIR * turn_on(-vcm, -p_aux_off)
     return i_mn, i_an, i_mp, i_ap
+
+
+def currents(**options):
+    # the ports: N-type pairs share sum_pa/sum_pb, P-type pairs sum_na/sum_nb
+    i_mn, i_an, i_mp, i_ap = pairs(**options)
+    return i_mn + i_an, i_mp + i_ap
 
 
 def shaped_gm(features):
@@ -60,9 +66,9 @@ class SwitchOver(unittest.TestCase):
         self.assertAlmostEqual(figures["switch_high_gap_mv"], 107, delta=2)
 
     def test_glitch_near_rail_ignored(self):
-        i_mn, i_an, i_mp, i_ap = currents()
-        i_mn += 0.8 * I_PAIR * np.exp(-((VCM - 0.4) / 0.02) ** 2)
-        figures = gm.measure(VCM, *shaped_gm([]), i_mn, i_an, i_mp, i_ap, VDD)
+        i_n, i_p = currents()
+        i_n += 0.8 * I_PAIR * np.exp(-((VCM - 0.4) / 0.02) ** 2)
+        figures = gm.measure(VCM, *shaped_gm([]), i_n, i_p, VDD)
         self.assertAlmostEqual(figures["switch_low_main_v"], N_MAIN_ON, delta=1e-3)
 
     def test_overlapping_pairs_on_the_low_side(self):
@@ -81,14 +87,50 @@ class SwitchOver(unittest.TestCase):
             self.assertAlmostEqual(drifting[name], plain[name], delta=1e-3)
         self.assertGreater(abs(drifting["switch_low_main_v"] - plain["switch_low_main_v"]), 3e-3)
 
+    def test_drift_both_ways(self):
+        # Main N rising and main P falling with vcm, then the other way round.
+        # A share taken as the mid-rail value would move the auxiliary P point
+        # by +11 mV and -9 mV.
+        gm_n, gm_p = shaped_gm([])
+        plain = gm.measure(VCM, gm_n, gm_p, *currents(), VDD, aux_share=0.15)
+        moved = []
+        for drift in (0.1, -0.1):
+            drifting = gm.measure(VCM, gm_n, gm_p, *currents(drift=drift), VDD, aux_share=0.15)
+            for name in ("switch_low_aux_v", "switch_high_aux_v"):
+                self.assertAlmostEqual(drifting[name], plain[name], delta=0.3e-3)
+            moved.append(drifting["switch_high_main_v"] - plain["switch_high_main_v"])
+        self.assertLess(moved[0] * moved[1], 0)
+
+    def test_main_share_extrapolated(self):
+        # The auxiliary current found on each port is the pair's own, to 1 % of
+        # its tail, all along its half of the sweep.
+        i_mn, i_an, i_mp, i_ap = pairs(drift=0.1)
+        _, found = gm.split(VCM, *shaped_gm([]), i_mn + i_an, i_mp + i_ap, VDD, 0.15)
+        low, high = VCM <= 1.65, VCM >= 1.65
+        self.assertLess(np.max(np.abs(found[3][low] - i_ap[low])), 0.01 * I_PAIR)
+        self.assertLess(np.max(np.abs(found[1][high] - i_an[high])), 0.01 * I_PAIR)
+        self.assertLess(np.max(np.abs(found[0][low] - i_mn[low])), 1e-9)
+
+    def test_auxiliary_pair_inside_the_fit(self):
+        # An auxiliary pair that turns off slowly, 0.3 V wide, still carries
+        # current where the main share is fitted, and must not pass unnoticed
+        # as a shifted point of a sharp turn-off.
+        gm_n, gm_p = shaped_gm([])
+        i_mn, i_an, i_mp, _ = pairs()
+        slow = I_PAIR / (1 + np.exp((VCM - P_AUX_OFF) / 0.3))
+        figures = gm.measure(VCM, gm_n, gm_p, i_mn + i_an, i_mp + slow, VDD, aux_share=0.15)
+        expected = P_AUX_OFF + 0.3 * np.log(0.85 / 0.15)
+        self.assertGreater(abs(figures["switch_low_aux_v"] - expected), 0.05)
+
     def test_auxiliary_pair_off_at_its_rail(self):
         gm_n, gm_p = shaped_gm([])
         with self.assertRaisesRegex(MeasureError, "auxiliary P pair is not on"):
             gm.measure(VCM, gm_n, gm_p, *currents(p_aux_off=-5.0), VDD)
 
     def test_auxiliary_pair_on_everywhere(self):
+        # The N ports then never fall to the main N pair alone.
         gm_n, gm_p = shaped_gm([])
-        with self.assertRaisesRegex(MeasureError, "auxiliary N turn-on not found"):
+        with self.assertRaisesRegex(MeasureError, "N turn-on not found"):
             gm.measure(VCM, gm_n, gm_p, *currents(n_aux_on=-5.0), VDD)
 
     def test_overlapping_pairs_give_negative_gap(self):
@@ -183,7 +225,7 @@ class Flatness(unittest.TestCase):
 class Files(unittest.TestCase):
 
     def test_summary_and_order(self):
-        names = ["vcm", "gm_n", "gm_p", "i_mn", "i_an", "i_mp", "i_ap"]
+        names = ["vcm", "gm_n", "gm_p", "i_n", "i_p"]
         columns = [VCM, *shaped_gm([]), *currents()]
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "gm.dat")
@@ -198,7 +240,7 @@ class Files(unittest.TestCase):
                 gm.run(folder, VDD)
 
     def test_follower_columns_and_response_file_required(self):
-        names = ["vcm", "gm_n", "gm_p", "i_mn", "i_an", "i_mp", "i_ap"]
+        names = ["vcm", "gm_n", "gm_p", "i_n", "i_p"]
         columns = [VCM, *shaped_gm([]), *currents()]
         with tempfile.TemporaryDirectory() as folder:
             write_wrdata(os.path.join(folder, "gm.dat"), names, columns)

@@ -35,6 +35,23 @@ def closed_form(gain=GAIN, pole_1=POLE_1, pole_2=POLE_2):
 
 
 FREQUENCY = np.logspace(1, 10, 451)
+COLUMNS   = ["frequency", "vx_re", "vx_im", "vy_re", "vy_im", "ix_re", "ix_im", "iy_re", "iy_im", "vcm"]
+
+
+def injections(mag_db, phase_deg, frequency=FREQUENCY):
+    # Break phasors of a loop with the given gain, driven through a source
+    # impedance that rises with frequency into a unit load
+    gain = 10 ** (mag_db / 20) * np.exp(1j * np.radians(phase_deg))
+    ratio = 0.3 * (1 + 1j * frequency / 50e6)
+    amplifier = gain * (1 + ratio)
+    v_y = 0.4 - 0.2j
+    i_y = 2e-4j
+    v_x = -(amplifier + ratio) * v_y
+    i_x = -(1 + amplifier) / ratio * i_y
+    columns = []
+    for phasor in (v_x, np.full_like(v_x, v_y), i_x, np.full_like(i_x, i_y)):
+        columns += [phasor.real, phasor.imag]
+    return columns
 
 
 # ------------------------------------------------------------------------------
@@ -111,8 +128,8 @@ class Sweep(unittest.TestCase):
         for k in range(count):
             mag, phase = two_pole(FREQUENCY, gain=gains.get(k, GAIN))
             vcm = np.full_like(FREQUENCY, 0.2 + 0.05 * k)
-            write_wrdata(os.path.join(self.dir, f"loop_{k}.dat"),
-                         ["frequency", "mag_db", "phase_deg", "vcm"], [FREQUENCY, mag, phase, vcm])
+            write_wrdata(os.path.join(self.dir, f"loop_{k}.dat"), COLUMNS,
+                         [FREQUENCY, *injections(mag, phase), vcm])
 
     def check_worst(self, slow, fast):
         self.write_sweep({slow: 0.7 * GAIN, fast: 1.2 * GAIN})
@@ -173,9 +190,25 @@ class Sweep(unittest.TestCase):
     def test_vcm_out_of_place(self):
         self.write_sweep({})
         mag, phase = two_pole(FREQUENCY)
-        write_wrdata(os.path.join(self.dir, "loop_5.dat"), ["frequency", "mag_db", "phase_deg", "vcm"],
-                     [FREQUENCY, mag, phase, np.full_like(FREQUENCY, 0.5)])
+        write_wrdata(os.path.join(self.dir, "loop_5.dat"), COLUMNS,
+                     [FREQUENCY, *injections(mag, phase), np.full_like(FREQUENCY, 0.5)])
         with self.assertRaisesRegex(MeasureError, "loop_5.dat: vcm 0.5 V, expected 0.45 V"):
+            loop.run(self.dir, 3.3)
+
+    def test_missing_injection_column(self):
+        self.write_sweep({})
+        mag, phase = two_pole(FREQUENCY)
+        write_wrdata(os.path.join(self.dir, "loop_9.dat"), COLUMNS[:5] + COLUMNS[7:],
+                     [FREQUENCY, *injections(mag, phase)[:4], *injections(mag, phase)[6:],
+                      np.full_like(FREQUENCY, 0.65)])
+        with self.assertRaisesRegex(MeasureError, "loop_9.dat: no column ix_re"):
+            loop.run(self.dir, 3.3)
+
+    def test_garbled_point(self):
+        self.write_sweep({})
+        with open(os.path.join(self.dir, "loop_12.dat"), "a") as stream:
+            stream.write(" 1.1e+10 " + "nan " * 9 + "\n")
+        with self.assertRaisesRegex(MeasureError, "loop_12.dat"):
             loop.run(self.dir, 3.3)
 
     def test_curve_error_names_file(self):
