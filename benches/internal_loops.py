@@ -143,10 +143,10 @@ def main():
         netlist = stream.read()
 
     # one cut copy of the netlist and one deck a loop
-    for label, cell, device, terminal, net in LOOPS:
+    for label, cell, device, terminals, net in LOOPS:
         cells = os.path.join(folder, f"{label}.cells.spice")
         with open(cells, "w") as stream:
-            stream.write(cut(netlist, cell, device, terminal, net, label))
+            stream.write(cut(netlist, cell, device, terminals, net, label))
         simulate(folder, label, deck(label, cell, header, cells, vdd))
 
     report = run(folder, vdd)

@@ -2,8 +2,6 @@
 # injection.py  Middlebrook double injection and netlist breaks
 # ==============================================================================
 
-import re
-
 import numpy as np
 
 from measure import MeasureError
@@ -54,8 +52,15 @@ def _fields(statement):
     return statement.split("$", 1)[0].split()
 
 
-def cut(netlist, cell, device, terminal, net, label):
-    """Cut net at one terminal of one device of a subcircuit and insert the injection."""
+TERMINALS = "dgsb"
+
+
+def cut(netlist, cell, device, terminals, net, label):
+    """Cut net at some terminals of one MOS device of a subcircuit and insert the injection.
+
+    terminals holds letters of drain, gate, source and bulk. A source whose
+    bulk sits on the same net is cut as "sb", so that the body follows it.
+    """
     lines = netlist.splitlines()
     inside, found, ends = False, None, None
     for index, statement in _statements(lines):
@@ -80,13 +85,18 @@ def cut(netlist, cell, device, terminal, net, label):
 
     index, statement = found
     fields = _fields(statement)
-    if terminal + 1 >= len(fields):
-        raise MeasureError(f"{device} has no terminal {terminal}")
-    if fields[terminal + 1].lower() != net.lower():
-        raise MeasureError(f"terminal {terminal} of {device} is {fields[terminal + 1]}, not {net}")
-
+    if len(fields) < 6:
+        raise MeasureError(f"{device} is not a four-terminal device")
+    if not terminals or any(letter not in TERMINALS for letter in terminals):
+        raise MeasureError(f"terminals {terminals!r} are not letters of {TERMINALS}")
+    if "s" in terminals and "b" not in terminals and fields[4].lower() == net.lower():
+        raise MeasureError(f"the bulk of {device} sits on {net} with its source; cut both as \"sb\"")
     node, load = f"{label}_break", f"{label}_load"
-    fields[terminal + 1] = load
+    for letter in terminals:
+        place = TERMINALS.index(letter) + 1
+        if fields[place].lower() != net.lower():
+            raise MeasureError(f"{letter} terminal of {device} is {fields[place]}, not {net}")
+        fields[place] = load
     injection = [
         f"vinj_{label}   {node}  {net}   dc 0  ac 1",
         f"iinj_{label}   0  {node}   dc 0  ac 0",
@@ -101,16 +111,3 @@ def cut(netlist, cell, device, terminal, net, label):
     lines[index:following] = [" ".join(fields)]
     lines[ends_at:ends_at] = injection
     return "\n".join(lines) + "\n"
-
-
-def source_name(path, label, kind):
-    # ngspice names an element inside instances by its letter, then the path
-    prefix = {"vinj": "v", "iinj": "i", "vload": "v"}[kind]
-    return ".".join([prefix, *path, f"{kind}_{label}"]) if path else f"{kind}_{label}"
-
-
-def inner_net(path, net):
-    return ".".join([*path, net]) if path else net
-
-
-NET_NAME = re.compile(r"[A-Za-z_][\w]*")

@@ -14,14 +14,16 @@ from measure.injection import bode
 from measure.loop import measure_curve, read_phasors
 from measure.waves import check_scale
 
-# label, block, device, terminal (0 drain, 1 gate, 2 source), net
+# Each loop is cut where its signal enters one device: the shunt gate of each
+# replica, and the source of either class-AB device.
+#   label         block           device  terminals  net
 LOOPS = (
-    ("ptop",       "bias_network", "XPSH", 1, "plift"),
-    ("pbot",       "bias_network", "XNSH", 1, "nshift"),
-    ("ntop",       "bias_network", "XPSC", 1, "pshift"),
-    ("nbot",       "bias_network", "XNSD", 1, "ndrop"),
-    ("class_ab_p", "output_stage", "XM3",  2, "gate_p"),
-    ("class_ab_n", "output_stage", "XM4",  2, "gate_n"),
+    ("ptop",       "bias_network", "XPSH", "g",       "plift"),
+    ("pbot",       "bias_network", "XNSH", "g",       "nshift"),
+    ("ntop",       "bias_network", "XPSC", "g",       "pshift"),
+    ("nbot",       "bias_network", "XNSD", "g",       "ndrop"),
+    ("class_ab_p", "output_stage", "XM3",  "s",       "gate_p"),
+    ("class_ab_n", "output_stage", "XM4",  "s",       "gate_n"),
 )
 LABELS    = tuple(loop[0] for loop in LOOPS)
 RAIL_GAP  = 0.2

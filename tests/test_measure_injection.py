@@ -133,7 +133,7 @@ XPSH   a  b  a  a  sg13_hv_pmos w=1u l=1u
 class Cut(unittest.TestCase):
 
     def test_gate_cut(self):
-        text = injection.cut(NETLIST, "replica", "XPSH", 1, "plift", "ptop")
+        text = injection.cut(NETLIST, "replica", "XPSH", "g", "plift", "ptop")
         lines = text.splitlines()
         self.assertIn("XPSH ptop ptop_load vdd vdd sg13_hv_pmos w=48u l=2u ng=6", lines)
         self.assertIn("vinj_ptop   ptop_break  plift   dc 0  ac 1", lines)
@@ -148,31 +148,43 @@ class Cut(unittest.TestCase):
         self.assertEqual(text.count("plift"), NETLIST.count("plift"))
 
     def test_continued_device(self):
-        text = injection.cut(NETLIST, "replica", "XPLB", 0, "plift", "lift")
+        text = injection.cut(NETLIST, "replica", "XPLB", "d", "plift", "lift")
         lines = text.splitlines()
         self.assertIn("XPLB lift_load pbias vdd vdd sg13_hv_pmos w=5u l=1u ng=1", lines)
         self.assertNotIn("+ w=5u l=1u ng=1", lines)
         self.assertEqual(lines[lines.index(".ends replica") - 1], "vload_lift  lift_break  lift_load  dc 0")
 
     def test_wrong_net(self):
-        with self.assertRaisesRegex(MeasureError, "terminal 1 of XPSH is plift, not ptop"):
-            injection.cut(NETLIST, "replica", "XPSH", 1, "ptop", "ptop")
+        with self.assertRaisesRegex(MeasureError, "g terminal of XPSH is plift, not ptop"):
+            injection.cut(NETLIST, "replica", "XPSH", "g", "ptop", "ptop")
 
     def test_missing_device(self):
         with self.assertRaisesRegex(MeasureError, "no device XM3 in replica"):
-            injection.cut(NETLIST, "replica", "XM3", 1, "plift", "ptop")
+            injection.cut(NETLIST, "replica", "XM3", "g", "plift", "ptop")
 
     def test_missing_cell(self):
         with self.assertRaisesRegex(MeasureError, "no subcircuit output_stage"):
-            injection.cut(NETLIST, "output_stage", "XPSH", 1, "plift", "ptop")
+            injection.cut(NETLIST, "output_stage", "XPSH", "g", "plift", "ptop")
 
-    def test_terminal_past_the_end(self):
-        with self.assertRaisesRegex(MeasureError, "no terminal"):
-            injection.cut(".subckt c a b\nR1 a b\n.ends c\n", "c", "R1", 2, "b", "r")
+    def test_source_with_its_bulk(self):
+        netlist = ".subckt f vdd pbot nshift\nXPFB nshift pb_d pbot pbot sg13_hv_pmos w=120u l=1u\n.ends f\n"
+        text = injection.cut(netlist, "f", "XPFB", "sb", "pbot", "pbot")
+        self.assertIn("XPFB nshift pb_d pbot_load pbot_load sg13_hv_pmos w=120u l=1u", text.splitlines())
+        # the source alone would leave the body on the driving side
+        with self.assertRaisesRegex(MeasureError, "cut both as \"sb\""):
+            injection.cut(netlist, "f", "XPFB", "s", "pbot", "pbot")
+
+    def test_not_a_transistor(self):
+        with self.assertRaisesRegex(MeasureError, "not a four-terminal device"):
+            injection.cut(".subckt c a b\nR1 a b 1k\n.ends c\n", "c", "R1", "d", "a", "r")
+
+    def test_unknown_terminal(self):
+        with self.assertRaisesRegex(MeasureError, "not letters of dgsb"):
+            injection.cut(NETLIST, "replica", "XPSH", "x", "plift", "ptop")
 
     def test_garbled_netlist(self):
         with self.assertRaisesRegex(MeasureError, "defined twice"):
-            injection.cut(NETLIST + NETLIST, "replica", "XPSH", 1, "plift", "ptop")
+            injection.cut(NETLIST + NETLIST, "replica", "XPSH", "g", "plift", "ptop")
 
 
 if __name__ == "__main__":
