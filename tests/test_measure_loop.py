@@ -207,8 +207,8 @@ class Sweep(unittest.TestCase):
     def test_garbled_point(self):
         self.write_sweep({})
         with open(os.path.join(self.dir, "loop_12.dat"), "a") as stream:
-            stream.write(" 1.1e+10 " + "nan " * 9 + "\n")
-        with self.assertRaisesRegex(MeasureError, "loop_12.dat"):
+            stream.write(" 1.1e+10 " + "****** " * 9 + "\n")
+        with self.assertRaisesRegex(MeasureError, "loop_12.dat: line 453 does not parse"):
             loop.run(self.dir, 3.3)
 
     def test_curve_error_names_file(self):

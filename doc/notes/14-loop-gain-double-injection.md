@@ -18,6 +18,18 @@ The table below compares the two benches at tt and 3.3 V on the schematic, over 
 | pm_min_deg | 71.30 | 66.50 | deg |
 | gain_min_db | 91.40 | 91.40 | dB |
 
-At every point the phase margin reads 4.5 to 5.0 deg lower and the unity-gain frequency 3.5 to 9.1 % lower, most near mid-rail, where both main pairs and both followers load inn. The rows ugb_min (30 MHz) and phase_margin (55 deg) still hold at tt with 18 MHz and 11.5 deg to spare. The other corners were not rerun with the new bench, so the CI figures in README (ugb_min 38.0 MHz at ss_hot, phase margin 65.6 deg at ff_cold) must be expected to fall by about the same amounts.
+At every point the phase margin reads 4.5 to 5.0 deg lower and the unity-gain frequency 3.5 to 9.1 % lower, most near mid-rail, where both main pairs and both followers load inn.
 
-Source: schematic, `signoff sim signoff/sample_buffer.toml loop --corner tt` before the change (the post run on the old data at 3.3 V) and `signoff sim -j 1 signoff/sample_buffer.toml loop --corner tt --at vdd=3.3` after it, on branch work-bench.
+The new bench was also run once at each other corner, at that corner's own supply only. The results are listed in the following table.
+
+| Corner | ugb_min_mhz | ugb_flatness_pct | pm_min_deg |
+|---|---|---|---|
+| tt, 3.3 V | 48.29 | 21.36 | 66.50 |
+| ss_cold, 3.0 V | 51.31 | 21.15 | 68.95 |
+| ss_hot, 3.0 V | 36.38 | 20.68 | 70.62 |
+| ff_cold, 3.6 V | 62.83 | 22.55 | 60.14 |
+| ff_hot, 3.6 V | 44.82 | 24.05 | 62.34 |
+
+The worst cases stay where the CI run of commit 47e2b4c found them with the old bench (bandwidth 38.0 MHz at ss_hot, phase margin 65.6 deg at ff_cold) and now read 36.4 MHz and 60.1 deg, still inside the 30 MHz and 55 deg limits. The flatness rows at the other supply end of each corner (ugb_flatness_supplies) were not rerun.
+
+Source: schematic. Before the change, `signoff sim -j 2 signoff/sample_buffer.toml loop --corner tt`, its data at 3.3 V measured with the measure package of commit 112a9c2. After it, `signoff sim -j 1 signoff/sample_buffer.toml loop --corner C --at vdd=V` on branch work-bench (run folders build/new/loop and build/new/loop_C).
