@@ -19,8 +19,17 @@ The table below compares the figures at tt.
 
 The low gap moves by +0.8 mV, mostly through the main N turn-on. The drain current at the port is larger than the channel current [ids] that the old bench summed, by the drain-to-bulk current [idb] that the model adds at about 2.9 V of V_DS (the junction terms are below 1e-17 A): at vcm 0.8 V, XMNA gave 20.912 uA at its ammeter against 20.798 uA of [ids] and 0.114 uA of [idb]. The port current is the one that the summing stage receives, so the new figure is the better one.
 
+The new bench was also run at the two corners with the largest gaps. The table below sets them against the CI run of commit 47e2b4c, which used device currents.
+
+| Corner | Low gap, devices | Low gap, ports | High gap, devices | High gap, ports | Unit |
+|---|---|---|---|---|---|
+| ss_hot | -15.5 | -15.9 | +9.4 | +10.3 | mV |
+| ff_cold | +18.0 | +20.3 | -13.1 | -13.9 | mV |
+
+The gaps stay inside the 30 mV tolerance of the rows switch_low_gap and switch_high_gap.
+
 ## 2 headroom bench
 
 benches/headroom.sp reads each V_DS from the nets of the summing stage and each V_DSsat from a copy of the device of the same size, placed in the bench, whose four terminals follow the real ones through ideal voltage-controlled sources. A test holds the copies' sizes, models and nets to spice/summing_stage.spice. The lowest margin at tt is 22.612 mV (XM10 at 0.2 V) with both benches, and all 20 margins agree to the last printed digit.
 
-Source: schematic, `signoff sim signoff/sample_buffer.toml gm --corner tt` and `signoff sim signoff/sample_buffer.toml headroom --corner tt` before and after the change on branch work-bench, and an operating point at vcm 0.8 V from a scratch copy of the gm deck that read [ids] and [idb] of XMNA.
+Source: schematic, `signoff sim signoff/sample_buffer.toml gm --corner tt` and `signoff sim signoff/sample_buffer.toml headroom --corner tt` before and after the change on branch work-bench, the same gm run at ss_hot and ff_cold after it, and an operating point at vcm 0.8 V from a scratch copy of the gm deck that read [ids] and [idb] of XMNA.
