@@ -7,6 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
 JOBS     ?= $(shell nproc)
 BLOCKS   := input_stage summing_stage
+CASES    := follower_n
 
 .PHONY: deps bench test signoff check gm headroom crossings records pending clean layout layout-rules layout-png
 
@@ -72,7 +73,7 @@ records: deps
 layout: deps
 	@command -v klayout >/dev/null || { echo "layout: klayout is needed on PATH"; exit 1; }
 	@mkdir -p build/gds; status=0; \
-	for block in $(BLOCKS); do \
+	for block in $(BLOCKS) $(CASES); do \
 	  if [ ! -f layout/$$block.py ]; then \
 	    echo "layout: layout/$$block.py is missing, so build/gds/$$block.gds is not drawn" >&2; \
 	    status=1; continue; \

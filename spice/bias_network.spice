@@ -39,10 +39,10 @@ XPOF   pbias en    vdd   vdd sg13_hv_pmos w=2u  l=0.5u ng=1
 * top: two aux P copies under a tail copy, then a third copy as a flipped
 * follower, so that node ptop sits one tail drop and one V_SG below VDD
 XPTA   pa_q   pbias  vdd    vdd    sg13_hv_pmos w=36.5u l=1u ng=6 $ tail copy at the tail's density at 15 %
-XPDA1  pa_m   pa_m   pa_q   pa_q   sg13_hv_pmos w=87.5u l=0.5u ng=12 $ 66u at the pair's density at 15 %, 1.33x for V_DS
-XPDA2  pa_g   pa_g   pa_m   pa_m   sg13_hv_pmos w=66u l=0.5u ng=12 $ level shift for the flipped follower, at the pair's density
+XPDA1  pa_m   pa_m   pa_q   pa_q   sg13_hv_pmos w=106.8u l=0.5u ng=12 $ 80.6u at the pair's density at 15 %, 1.33x for V_DS
+XPDA2  pa_g   pa_g   pa_m   pa_m   sg13_hv_pmos w=80.64u l=0.5u ng=12 $ level shift for the flipped follower, at the pair's density
 XPSA   pa_g   nbias  vss    vss    sg13_hv_nmos w=2.5u l=1u ng=1 $ one nbias finger, 5.6 uA, sets the stack current
-XPXA   pa_c   pa_g   ptop   ptop   sg13_hv_pmos w=16.5u l=0.5u ng=3 $ XPDA2's density on XPCA's 1.4 uA, so ptop sits at pa_m
+XPXA   pa_c   pa_g   ptop   ptop   sg13_hv_pmos w=20.16u l=0.5u ng=3 $ XPDA2's density on XPCA's 1.4 uA, so ptop sits at pa_m
 XPCA   pa_c   nbias  vss    vss    sg13_hv_nmos w=2.5u l=4u ng=1  $ long, 1.4 uA: the lift sources carry it and XSCPA/B take it back
 XPLA   pa_s   pa_c   plift  plift  sg13_hv_pmos w=10u l=1u  ng=2  $ lifts the shunt gate above the loop node
 XPLS   pa_s   en     vss    vss    sg13_hv_nmos w=2u  l=0.5u ng=1

@@ -23,8 +23,8 @@ XMPT   tail_mp pbias vdd     vdd     sg13_hv_pmos w=60u l=1u ng=12 $ six pbias u
 *------------------------------------------------------------------------------
 * Auxiliary P pair, gates shifted up
 *------------------------------------------------------------------------------
-XAPA   sum_na gate_pa tail_ap tail_ap sg13_hv_pmos w=54u l=0.5u ng=12 $ gm a little above the main N pair, offsets the back end droop near ground
-XAPB   sum_nb gate_pb tail_ap tail_ap sg13_hv_pmos w=54u l=0.5u ng=12
+XAPA   sum_na gate_pa tail_ap tail_ap sg13_hv_pmos w=66u l=0.5u ng=12 $ gm a little above the main N pair, offsets the back end droop and the bypass divider near ground
+XAPB   sum_nb gate_pb tail_ap tail_ap sg13_hv_pmos w=66u l=0.5u ng=12
 XAPT   tail_ap pbias  vdd     vdd     sg13_hv_pmos w=60u l=1u   ng=12
 
 *------------------------------------------------------------------------------
@@ -48,8 +48,8 @@ XIFPB  follow_pb pbias vdd vdd sg13_hv_pmos w=15u l=1u ng=3
 * out of the auxiliary pair's path near the unity-gain frequency.
 XRPA   gate_pa follow_pa vss rppd w=1u l=76.5u                       $ 20 kohm, same strip as the replica resistor; R times the bypass sets the recovery after a clipped step
 XRPB   gate_pb follow_pb vss rppd w=1u l=76.5u
-XCPA   gate_pa inn       cap_cmim w=23u l=23u                        $ 0.8 pF, about six times the auxiliary gate load
-XCPB   gate_pb inp       cap_cmim w=23u l=23u
+XCPA   gate_pa inn       cap_cmim w=20u l=20u                        $ 0.6 pF, about four times the auxiliary gate load; R times C sets the recovery after a clipped step
+XCPB   gate_pb inp       cap_cmim w=20u l=20u
 
 * shift current sinks, copies of the replica shunt
 XSNPA  follow_pa nshift vss vss sg13_hv_nmos w=36u l=2u ng=6           $ wide, so the replica shunt keeps its follower copy saturated at ff_hot

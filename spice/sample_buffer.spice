@@ -1,6 +1,14 @@
 *==============================================================================
 * sample_buffer.spice  Rail-to-rail unity-gain sample buffer, top level
 *==============================================================================
+* Leaf blocks, for benches run on one drawn block; a sign-off run with every
+* block listed uses its own copies instead.
+.include spice/bias_network.spice
+.include spice/input_stage.spice
+.include spice/summing_stage.spice
+.include spice/output_stage.spice
+.include spice/compensation.spice
+
 .subckt sample_buffer vdd vss inp inn out en ibias
 
 x1  vdd vss en ibias enb nbias pbias ncasc pcasc psum nab pab nshift pshift plift ndrop
