@@ -79,8 +79,8 @@ The following table lists the findings of the first review (R1 to R10).
      - minor
      - Pairs at L of 1 um or more (main N 1.5 um), summing sources 392 um2 and
        bottom mirror 81 um2.
-     - offset bench, 40 fixed-seed samples at tt: sigma 1.68 mV. A run with
-       mismatch in the summing stage alone was not made.
+     - offset bench, 40 fixed-seed samples at tt: sigma 1.68 mV. With
+       mismatch in the summing stage alone: 1.36 mV (section 5).
    * - R7
      - Second pole and phase margin lines disagree at the rails.
      - minor
@@ -98,7 +98,8 @@ The following table lists the findings of the first review (R1 to R10).
      - minor
      - Each chain device a copy of one replica shunt, common to both chains
        of a side.
-     - Offset runs at 0.3 V and VDD - 0.3 V have not been made yet.
+     - Offset sigma 5.16 mV at 0.3 V and 5.39 mV at VDD - 0.3 V (section
+       5), about three times the mid-rail figure.
    * - R10
      - Power-down incomplete: gate_p pulled up only through an NMOS, replica
        branch not switched.
@@ -196,3 +197,95 @@ findings above and have had no separate review yet.
   speed the recovery of a clipped chain (doc/notes/05 and 10).
 * **Auxiliary N pair.** 50 um wide, so its gm exceeds the main P pair's and
   offsets the bandwidth droop of the summing stage near VDD (doc/notes/11).
+
+5 Review of the built design
+============================
+
+The built design was reviewed by reading its netlists and benches, with three
+simulations. No serious fault was shown. The findings D1 to D6 are listed in
+the following table; figures are from the CI run named in section 1 unless a
+row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - D1
+     - The loop bench drove inn from an ideal source, so out never carried
+       the inn pin's load (main pair gates, followers, bypass capacitors).
+       Phase margin read 4.4 to 5.0 deg high and bandwidth 4 to 10 % high.
+     - minor
+     - The loop bench injects a voltage and a current at the break between
+       out and inn and combines them (measure/injection.py, with a
+       known-answer test of a loaded loop). The figure names are kept
+       (doc/notes/14-loop-gain-double-injection.md).
+     - loop bench: @D1@
+   * - D2
+     - The own n-wells carried no well-to-substrate capacitance, and the
+       gate_pa and gate_pb wire estimates were low.
+     - minor
+     - The estimated wire loads are gone from both drawn blocks, whose
+       extracted netlists carry their wiring. Magic's extraction gives no
+       n-well capacitance (signoff/pending, row well_capacitance), so it was
+       estimated from the drawn wells with the area and sidewall figures of
+       the kit's deep n-well to substrate diode (0.07 fF/um2, 0.47 fF/um):
+       48 fF on each P follower source, 68 fF on tail_ap, 93 fF on tail_mp
+       and 24 fF on float_hi.
+     - step bench at ss_hot on the extracted blocks, a scratch copy with
+       those capacitors added: 69.0 ns rising and 73.6 ns falling against
+       69.3 ns and 75.1 ns without them.
+   * - D3
+     - The start-up bench re-enabled with the output already near the input.
+     - minor
+     - Two more enable edges: input at 0.2 V with the load held at
+       VDD - 0.2 V while disabled, and the reverse. The measurement takes
+       the slowest edge (tests with either edge the slowest).
+     - startup bench: @D3@
+   * - D4
+     - The crossings of process, supply, temperature and passives were
+       neither run nor listed.
+     - minor
+     - ``make crossings`` runs gm, headroom, startup and loop once at six
+       crossing corners (crossings/crossings.toml, outside signoff/) and
+       writes doc/crossings.md.
+     - @D4@
+   * - D5
+     - The stability of the four replica loops and the class-AB loop was not
+       shown.
+     - minor
+     - The internal_loops bench cuts each loop in a copy of the netlist and
+       measures it by double injection at 0.2 V, mid-rail and VDD - 0.2 V;
+       project row internal_loops, at least 45 deg
+       (doc/notes/14-internal-loop-margins.md).
+     - internal_loops bench: @D5@
+   * - D6
+     - The compensation resistors had their body on cp and cn, which cannot
+       be drawn on the substrate.
+     - minor
+     - compensation has a vss port and both rppd bodies sit on it.
+     - Every bench runs with the new port; the loop figures of D1 include it.
+
+The margins aimed for in this stage (settling within 85 ns each way,
+flatness within 25 % and phase margin from the corrected bench of at least
+60 deg, on the schematic at every corner and at both supplies of the slow and
+fast corners) were worked as recorded in doc/notes/15-falling-step-tail.md
+and doc/notes/16-phase-margin.md. @MARGINS@
+
+Two records of the first review's minor findings were made once, with 40
+fixed-seed samples on the schematic at tt (``make records``, at commit
+@RECCOMMIT@):
+
+* R9: offset sigma at 0.3 V is 5.16 mV and at VDD - 0.3 V 5.39 mV, against
+  1.68 mV at mid-rail. The run does not separate the contributions; near
+  each rail the auxiliary pair and its two shift chains take the place of a
+  main pair, so their mismatch is what differs from mid-rail. The specification holds the
+  offset at mid-rail only (row offset_sigma), so no row is missed, but a
+  pixel level near a rail carries about three times the mid-rail offset.
+* R6: with mismatch in the summing stage alone, the offset sigma at mid-rail
+  is 1.36 mV of the 1.68 mV of the whole buffer, so the summing stage sets
+  most of the mid-rail offset.

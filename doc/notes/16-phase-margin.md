@@ -1,0 +1,19 @@
+# Phase margin from the double-injection bench
+
+With the loop bench measuring by double injection and both drawn blocks extracted, the lowest phase margin at ff_cold is 60.0 deg at 3.6 V and 58.5 deg at 3.0 V (at vcm 2.3 V). The aim of at least 60 deg at both supplies is therefore missed at ff_cold and 3.0 V, while the locked row (at least 55 deg) holds.
+
+Cause: the double-injection bench loads out with the inn pin, which the earlier bench did not, and costs 4.5 to 5 deg at every common mode (doc/notes/14-loop-gain-double-injection.md). The nulling resistors of the compensation set a left-half-plane zero near the unity-gain frequency, so their value trades the bandwidth against the margin.
+
+## Attempts
+
+Both attempts change the two compensation resistors alike and were run on a scratch copy of the run folder of `signoff sim signoff/sample_buffer.toml loop --corner ff_cold` at commit 02adc47 (extracted input and summing stages), with the cell netlist edited and ngspice run directly; the folders were not kept.
+
+| Attempt | Nulling resistor | Phase margin, ff_cold 3.0 V (deg) | Lowest UGB (MHz) | Flatness (%) | Falling step, ss_hot (ns) |
+|---|---|---|---|---|---|
+| none | 2.2 kohm (l=4u) | 58.5 | 58.5 | 21.5 | 75.1 |
+| 1 | 2.75 kohm (l=5u) | 56.4 | 65.0 | 30.2 | 75.3 |
+| 2 | 1.76 kohm (l=3.2u) | 56.4 | 55.3 | 17.7 | 74.9 |
+
+A larger resistor moves the zero down and lifts the crossover more than the phase, and a smaller one moves it up past the crossover and loses its lead, so 2.2 kohm stays. Raising the margin further needs a faster non-dominant pole (a larger output stage gm or less load on gate_p and gate_n), which has not been tried.
+
+Source: extracted input and summing stages, schematic elsewhere, in the runs named above.
