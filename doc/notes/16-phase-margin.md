@@ -17,3 +17,9 @@ Both attempts change the two compensation resistors alike and were run on a scra
 A larger resistor moves the zero down and lifts the crossover more than the phase, and a smaller one moves it up past the crossover and loses its lead, so 2.2 kohm stays. Raising the margin further needs a faster non-dominant pole (a larger output stage gm or less load on gate_p and gate_n), which has not been tried.
 
 Source: extracted input and summing stages, schematic elsewhere, in the runs named above.
+
+## Crossing corner
+
+`make crossings` at commit 93ed189 read a flatness of 34.2 % at ff, -20 C, 3.6 V with wcs passives (doc/crossings.md), against 21 to 26 % at the other five crossing corners. The UGB runs from 61.3 MHz at 0.2 V to 82.3 MHz at 2.6 V. This is the same trade as attempt 1 above: the rppd nulling resistors sit at their high end while the output stage is fast, the zero falls below the crossover, and the crossover rises most where the summed gm is highest. A nulling element that tracks the output stage (a MOS resistor biased from the class-AB replica) would remove that spread; it has not been built, and the case is listed in signoff/pending.
+
+Source: extracted input and summing stages, schematic elsewhere, `make crossings` at commit 93ed189.
