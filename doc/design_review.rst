@@ -9,10 +9,13 @@ Two reviews of the plan precede the design. The first gave findings R1 to R10
 and the second the cases C1 to C3, both worked from the plan and the
 specification without simulation. Each finding below has a failing case, a
 severity, the fix or the reason for none, and the run that covers it.
-Figures come from the schematic (no block is drawn yet) in the CI run of
-commit 47e2b4c (``.ci/run`` on a clean clone, which runs ``signoff run
-signoff/sample_buffer.toml`` at all five corners); the per-corner figures
-are read from that run's bench reports under build/signoff/sample_buffer/spec.
+Figures in sections 2 and 3 come from the schematic (no block was drawn
+then) in the CI run of commit 47e2b4c (``.ci/run`` on a clean clone, which
+runs ``signoff run signoff/sample_buffer.toml`` at all five corners); the
+per-corner figures are read from that run's bench reports under
+build/signoff/sample_buffer/spec. Figures in section 5 come from the CI run
+of commit 93ed189, in which input_stage and summing_stage are simulated from
+their extracted layouts and the other blocks from their schematics.
 
 2 Findings on the plan
 ======================
@@ -224,7 +227,9 @@ row names another run.
        out and inn and combines them (measure/injection.py, with a
        known-answer test of a loaded loop). The figure names are kept
        (doc/notes/14-loop-gain-double-injection.md).
-     - loop bench: @D1@
+     - loop bench: lowest phase margin 60.0 deg (ff_cold) and lowest
+       bandwidth 36.2 MHz (ss_hot), against 65.6 deg and 38.0 MHz with the
+       old bench in the run of 47e2b4c.
    * - D2
      - The own n-wells carried no well-to-substrate capacitance, and the
        gate_pa and gate_pb wire estimates were low.
@@ -245,7 +250,9 @@ row names another run.
      - Two more enable edges: input at 0.2 V with the load held at
        VDD - 0.2 V while disabled, and the reverse. The measurement takes
        the slowest edge (tests with either edge the slowest).
-     - startup bench: @D3@
+     - startup bench: the edges from a held output take 0.68 to 0.85 us
+       (slowest at ss_hot) against 0.36 to 0.43 us for the mid-rail edge;
+       limit 2 us.
    * - D4
      - The crossings of process, supply, temperature and passives were
        neither run nor listed.
@@ -253,7 +260,10 @@ row names another run.
      - ``make crossings`` runs gm, headroom, startup and loop once at six
        crossing corners (crossings/crossings.toml, outside signoff/) and
        writes doc/crossings.md.
-     - @D4@
+     - ``make crossings`` at commit 93ed189 (doc/crossings.md): every row
+       holds except the flatness at ff, -20 C, 3.6 V with wcs passives,
+       34.2 % against 30 %, listed in signoff/pending
+       (crossing_ff_wcs_flatness, doc/notes/16-phase-margin.md).
    * - D5
      - The stability of the four replica loops and the class-AB loop was not
        shown.
@@ -262,7 +272,9 @@ row names another run.
        measures it by double injection at 0.2 V, mid-rail and VDD - 0.2 V;
        project row internal_loops, at least 45 deg
        (doc/notes/14-internal-loop-margins.md).
-     - internal_loops bench: @D5@
+     - internal_loops bench: lowest 49.6 deg (pbot loop, ff_cold), at most
+       52.7 deg lowest at the other corners; the class-AB loop cut at XM3's
+       source never reaches 0 dB.
    * - D6
      - The compensation resistors had their body on cp and cn, which cannot
        be drawn on the substrate.
@@ -274,11 +286,18 @@ The margins aimed for in this stage (settling within 85 ns each way,
 flatness within 25 % and phase margin from the corrected bench of at least
 60 deg, on the schematic at every corner and at both supplies of the slow and
 fast corners) were worked as recorded in doc/notes/15-falling-step-tail.md
-and doc/notes/16-phase-margin.md. @MARGINS@
+and doc/notes/16-phase-margin.md. On the extracted blocks at the five
+corners the settling is at most 69.3 ns rising and 75.1 ns falling (ss_hot)
+and the flatness at most 25.9 % (ff_hot at 3.6 V); the phase margin from the
+corrected bench is 60.0 deg at ff_cold and 3.6 V, and a scratch run at
+ff_cold and 3.0 V read 58.5 deg. So the flatness aim is missed by 0.9 points
+at ff_hot and the phase margin aim by 1.5 deg at ff_cold and 3.0 V; the
+settling at the other supply end of each corner was run only for attempt 4 of
+doc/notes/15.
 
 Two records of the first review's minor findings were made once, with 40
 fixed-seed samples on the schematic at tt (``make records``, at commit
-@RECCOMMIT@):
+02adc47):
 
 * R9: offset sigma at 0.3 V is 5.16 mV and at VDD - 0.3 V 5.39 mV, against
   1.68 mV at mid-rail. The run does not separate the contributions; near

@@ -32,4 +32,4 @@ The gaps stay inside the 30 mV tolerance of the rows switch_low_gap and switch_h
 
 benches/headroom.sp reads each V_DS from the nets of the summing stage and each V_DSsat from a copy of the device of the same size, placed in the bench, whose four terminals follow the real ones through ideal voltage-controlled sources. A test holds the copies' sizes, models and nets to spice/summing_stage.spice. The lowest margin at tt is 22.612 mV (XM10 at 0.2 V) with both benches, and all 20 margins agree to the last printed digit.
 
-Source: schematic, `signoff sim signoff/sample_buffer.toml gm --corner tt` and `signoff sim signoff/sample_buffer.toml headroom --corner tt` before and after the change on branch work-bench, the same gm run at ss_hot and ff_cold after it, and an operating point at vcm 0.8 V from a scratch copy of the gm deck that read [ids] and [idb] of XMNA.
+Source: schematic, `signoff sim signoff/sample_buffer.toml gm --corner tt` and `signoff sim signoff/sample_buffer.toml headroom --corner tt` before and after the change in the working tree of commits 88a1c75 to 7aa4fbe, the same gm run at ss_hot and ff_cold after it, and an operating point at vcm 0.8 V from a scratch copy of the gm deck that read [ids] and [idb] of XMNA.

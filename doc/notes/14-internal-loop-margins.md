@@ -34,4 +34,4 @@ The pbot loop, compensated by the 38 fF capacitor XPCC alone, is the lowest at f
 
 The class-AB loop is weak. Cut at the source of XM3 its gain stays below 0 dB at every frequency and level (it is -0.04 at low frequency near ground and +0.08 at mid-rail). Cut at the source of XM4 it reaches 0 dB near ground (2.4 dB of low-frequency gain at tt) and, at ff_cold, at mid-rail, with a margin above 100 deg wherever it does, and stays below 0 dB at the other levels. A loop that never reaches 0 dB has no phase margin, so the bench prints instead how far below 0 dB its gain stays wherever the feedback turns regenerative (negative real part), a lower bound of its gain margin. That figure is 7.2 to 9.9 dB for class_ab_p and 5.1 to 8.5 dB for class_ab_n over the five corners, and no project row judges it.
 
-Source: schematic, `signoff sim -j 1 signoff/sample_buffer.toml internal_loops --corner C` at each of the five corners on branch work-bench (run folders build/new/il_C); the two other cuts are scratch runs of the same decks with the cut moved.
+Source: schematic, `signoff sim -j 1 signoff/sample_buffer.toml internal_loops --corner C` at each of the five corners in the working tree of commits 88a1c75 to 7aa4fbe (run folders build/new/il_C); the two other cuts are scratch runs of the same decks with the cut moved.

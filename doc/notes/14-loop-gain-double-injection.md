@@ -32,4 +32,4 @@ The new bench was also run once at each other corner, at that corner's own suppl
 
 The worst cases stay where the CI run of commit 47e2b4c found them with the old bench (bandwidth 38.0 MHz at ss_hot, phase margin 65.6 deg at ff_cold) and now read 36.4 MHz and 60.1 deg, still inside the 30 MHz and 55 deg limits. The flatness rows at the other supply end of each corner (ugb_flatness_supplies) were not rerun.
 
-Source: schematic. Before the change, `signoff sim -j 2 signoff/sample_buffer.toml loop --corner tt`, its data at 3.3 V measured with the measure package of commit 112a9c2. After it, `signoff sim -j 1 signoff/sample_buffer.toml loop --corner C --at vdd=V` on branch work-bench (run folders build/new/loop and build/new/loop_C).
+Source: schematic. Before the change, `signoff sim -j 2 signoff/sample_buffer.toml loop --corner tt`, its data at 3.3 V measured with the measure package of commit 112a9c2. After it, `signoff sim -j 1 signoff/sample_buffer.toml loop --corner C --at vdd=V` in the working tree of commits 88a1c75 to 7aa4fbe (run folders build/new/loop and build/new/loop_C).
