@@ -204,9 +204,9 @@ findings above and have had no separate review yet.
 5 Review of the built design
 ============================
 
-The built design was reviewed by reading its netlists and benches, with three
-simulations. No serious fault was shown. The findings D1 to D6 are listed in
-the following table; figures are from the CI run named in section 1 unless a
+The findings D1 to D6 come from a reading of the built design's netlists and
+benches, with three simulations, which showed no serious fault. They are
+listed in the following table; figures are from the CI run named in section 1 unless a
 row names another run.
 
 .. list-table::
