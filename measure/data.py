@@ -4,6 +4,7 @@
 
 import csv
 import os
+import re
 
 import numpy as np
 
@@ -66,6 +67,19 @@ def read_table(path, min_rows=2):
     if len(rows) < min_rows:
         raise MeasureError(f"{label}: {len(rows)} rows, at least {min_rows} needed")
     return Table(path, names, np.array(rows))
+
+
+def numbered_files(folder, label, count, noun):
+    # LABEL_0.dat to LABEL_{count-1}.dat, one for each sweep point, and no others
+    names = {name for name in os.listdir(folder) if re.fullmatch(rf"{label}_\d+\.dat", name)}
+    expected = [f"{label}_{k}.dat" for k in range(count)]
+    extra = sorted(names - set(expected))
+    missing = [name for name in expected if name not in names]
+    if extra:
+        raise MeasureError(f"unexpected {', '.join(extra)} beyond {count} {noun}")
+    if missing:
+        raise MeasureError(f"missing {', '.join(missing)} of {count} {noun}")
+    return [os.path.join(folder, name) for name in expected]
 
 
 def write_csv(path, names, columns):

@@ -9,7 +9,7 @@ import re
 import numpy as np
 
 from measure import MeasureError, Report
-from measure.data import read_table
+from measure.data import numbered_files, read_table
 from measure.injection import bode
 from measure.loop import measure_curve, read_phasors
 from measure.waves import check_scale
@@ -34,17 +34,6 @@ def levels(vdd):
     return (RAIL_GAP, 0.5 * vdd, vdd - RAIL_GAP)
 
 
-def point_files(folder, label, count):
-    names = {name for name in os.listdir(folder) if re.fullmatch(rf"{label}_\d+\.dat", name)}
-    expected = [f"{label}_{k}.dat" for k in range(count)]
-    extra = sorted(names - set(expected))
-    missing = [name for name in expected if name not in names]
-    if extra:
-        raise MeasureError(f"unexpected {', '.join(extra)} beyond {count} levels")
-    if missing:
-        raise MeasureError(f"missing {', '.join(missing)} of {count} levels")
-    return [os.path.join(folder, name) for name in expected]
-
 
 def measure_point(frequency, response):
     """Unity-gain frequency, phase margin and low-frequency gain, or the margin below 0 dB.
@@ -67,7 +56,7 @@ def measure_point(frequency, response):
 
 def measure_loop(folder, label, vdd):
     crossings, margins = [], []
-    for level, path in zip(levels(vdd), point_files(folder, label, len(levels(vdd)))):
+    for level, path in zip(levels(vdd), numbered_files(folder, label, len(levels(vdd)), "levels")):
         table = read_table(path)
         frequency = check_scale(table, "frequency", strict=True)
         vcm = table.column("vcm")

@@ -9,7 +9,7 @@ import re
 import numpy as np
 
 from measure import MeasureError, Report
-from measure.data import read_table, write_csv
+from measure.data import numbered_files, read_table, write_csv
 from measure.injection import bode, loop_gain
 from measure.waves import check_scale
 
@@ -82,17 +82,6 @@ def summarise(vcm, ugb_hz, pm_deg, gain_db):
 # Run folder
 # ------------------------------------------------------------------------------
 
-def sweep_files(folder, count):
-    names = {name for name in os.listdir(folder) if re.fullmatch(r"loop_\d+\.dat", name)}
-    expected = [f"loop_{k}.dat" for k in range(count)]
-    extra = sorted(names - set(expected))
-    missing = [name for name in expected if name not in names]
-    if extra:
-        raise MeasureError(f"unexpected {', '.join(extra)} beyond {count} points")
-    if missing:
-        raise MeasureError(f"missing {', '.join(missing)} of {count} points")
-    return [os.path.join(folder, name) for name in expected]
-
 
 def run(folder, vdd):
     count = point_count(vdd)
@@ -100,7 +89,7 @@ def run(folder, vdd):
         raise MeasureError(f"supply {vdd} V leaves no common-mode sweep")
 
     points = []
-    for k, path in enumerate(sweep_files(folder, count)):
+    for k, path in enumerate(numbered_files(folder, "loop", count, "points")):
         table = read_table(path)
         frequency = check_scale(table, "frequency", strict=True)
         level = table.column("vcm")
