@@ -20,6 +20,18 @@ Source: extracted input and summing stages, schematic elsewhere, in the runs nam
 
 ## Crossing corner
 
-`make crossings` at commit 93ed189 read a flatness of 34.2 % at ff, -20 C, 3.6 V with wcs passives (doc/crossings.md), against 21 to 26 % at the other five crossing corners. The UGB runs from 61.3 MHz at 0.2 V to 82.3 MHz at 2.6 V. This is the same trade as attempt 1 above: the rppd nulling resistors sit at their high end while the output stage is fast, the zero falls below the crossover, and the crossover rises most where the summed gm is highest. A nulling element that tracks the output stage (a MOS resistor biased from the class-AB replica) would remove that spread; it has not been built, and the case is listed in signoff/pending.
+`make crossings` at commit 93ed189 read a flatness of 34.2 % at ff, -20 C, 3.6 V with wcs passives (doc/crossings.md), against 21 to 26 % at the other five crossing corners. The UGB runs from 61.3 MHz at 0.2 V to 82.3 MHz at 2.6 V. This is the same trade as attempt 1 above: the rppd nulling resistors sit at their high end while the output stage is fast, the zero falls below the crossover, and the crossover rises most where the summed gm is highest. A nulling element that tracks the output stage (a MOS resistor biased from the class-AB replica) would remove that spread; it has not been built.
 
 Source: extracted input and summing stages, schematic elsewhere, `make crossings` at commit 93ed189.
+
+## Crossing attempts and the kept value
+
+Both values were run on scratch copies of the run folders of `signoff sim signoff/sample_buffer.toml loop` at the five corners and of `signoff sim crossings/crossings.toml loop` at the six crossing corners, at commit 651f21c (extracted input and summing stages, schematic elsewhere), with the compensation resistors edited in the cell netlist. Each figure is the worst over the supplies that the row names.
+
+| Nulling resistor | Flatness, ff_wcs (%) | Flatness, worst main corner (%) | Phase margin, worst main corner (deg) | Phase margin, worst crossing (deg) | Lowest UGB (MHz) | Falling step, ss_hot (ns) |
+|---|---|---|---|---|---|---|
+| 2.2 kohm (l=4u) | 34.2 | 25.9 (ff_hot 3.6 V) | 58.5 (ff_cold 3.0 V) | 59.7 (ss_bcs) | 36.2 | 75.1 |
+| 1.8 kohm (l=3.3u) | 21.0 | 23.5 (ff_hot 3.6 V) | 56.8 (ff_cold 3.0 V) | 57.0 (ss_bcs) | 34.6 | not run |
+| 2.0 kohm (l=3.6u) | 24.9 | 24.5 (ff_hot 3.6 V) | 57.7 (ff_cold 3.0 V) | 58.2 (ss_bcs) | 35.2 | 75.0 |
+
+The resistor spread of rppd is about 10 % each way, and the bcs end sets the phase margin while the wcs end sets the flatness at fast transistors. 2.0 kohm is kept: it brings every main and crossing corner within 25 % of flatness and keeps at least 57.7 deg of margin. The 60 deg aim at ff_cold and 3.0 V stays missed, as above.
