@@ -170,7 +170,17 @@ def environment(name):
     return value
 
 
-def deck(label, cell, header, cells, vdd):
+def top_level(folder):
+    # The leaf includes of sample_buffer.spice would bring back the uncut blocks.
+    with open(os.path.join(ROOT, "spice", "sample_buffer.spice")) as stream:
+        lines = [line for line in stream if not line.lower().startswith(".include")]
+    path = os.path.join(folder, "sample_buffer.top.spice")
+    with open(path, "w") as stream:
+        stream.writelines(lines)
+    return path
+
+
+def deck(label, cell, header, cells, top, vdd):
     path = PATHS[cell]
     names = {
         "node":   f"{path}.{label}_break",
@@ -181,7 +191,7 @@ def deck(label, cell, header, cells, vdd):
     points = "\n".join(POINT.format(level=f"{level:.6g}", label=label, index=k, **names)
                        for k, level in enumerate(levels(vdd)))
     return BENCH.format(label=label, header=header, cells=cells,
-                        top=os.path.join(ROOT, "spice", "sample_buffer.spice"), points=points, **names)
+                        top=top, points=points, **names)
 
 
 def simulate(folder, label, text):
@@ -205,13 +215,14 @@ def main():
     vdd = float(environment("SIGNOFF_VDD"))
     with open(environment("SIGNOFF_NETLIST")) as stream:
         netlist = stream.read()
+    top = top_level(folder)
 
     # one cut copy of the netlist and one deck a loop
     for label, cell, device, terminals, net in LOOPS:
         cells = os.path.join(folder, f"{label}.cells.spice")
         with open(cells, "w") as stream:
             stream.write(cut(netlist, cell, device, terminals, net, label))
-        simulate(folder, label, deck(label, cell, header, cells, vdd))
+        simulate(folder, label, deck(label, cell, header, cells, top, vdd))
 
     report = run(folder, vdd)
     for name, value in report.figures.items():
