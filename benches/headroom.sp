@@ -11,7 +11,8 @@
 *------------------------------------------------------------------------------
 vdd     vdd     0       {vdd}
 vbench  bench   0       {vdd}
-ibias   bench   ibias   dc 10u
+.param  ibias=10u
+ibias   bench   ibias   dc {ibias}
 rbias   bench   ibias   10meg
 cbias   bench   ibias   0.5p
 ven     enable  0       {vdd}

@@ -19,6 +19,8 @@ PATHS = {"bias_network": "xdut.x1", "output_stage": "xdut.x4"}
 
 BENCH = """\
 * sample_buffer internal loop {label}
+* A corner that sets ibias has it in the header, which comes later and wins.
+.param ibias=10u
 .include {header}
 .include {cells}
 .include {top}
@@ -28,7 +30,7 @@ BENCH = """\
 * supply, bias and enable
 vdd     vdd     0       {{vdd}}
 vbench  bench   0       {{vdd}}
-ibias   bench   ibias   dc 10u
+ibias   bench   ibias   dc {{ibias}}
 rbias   bench   ibias   10meg
 cbias   bench   ibias   0.5p
 ven     enable  0       {{vdd}}

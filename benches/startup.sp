@@ -11,7 +11,8 @@
 *------------------------------------------------------------------------------
 vdd     vdd     0       pwl(0 0  1u {vdd})
 vbench  bench   0       pwl(0 0  1u {vdd})
-ibias   bench   ibias   dc 10u
+.param  ibias=10u
+ibias   bench   ibias   dc {ibias}
 rbias   bench   ibias   10meg
 cbias   bench   ibias   0.5p
 ven     enable  0       pwl(0 0  1u {vdd}  6u {vdd}  6.001u 0  10u 0  10.001u {vdd}
