@@ -9,7 +9,7 @@ JOBS     ?= $(shell nproc)
 BLOCKS   := input_stage summing_stage
 CASES    := follower_n
 
-.PHONY: deps bench test signoff check gm headroom crossings records pending clean layout layout-rules layout-png
+.PHONY: deps bench test signoff check gm headroom crossings records noise ibias plots pending clean layout layout-rules layout-png
 
 # tools and packages
 deps:
@@ -68,6 +68,12 @@ records: deps
 	$(PYTHON) records/derive.py
 	signoff run -j $(JOBS) records/offset_rails.toml --only spec | tee build/records.rails.log
 	signoff run -j $(JOBS) records/offset_summing.toml --only spec | tee build/records.summing.log
+
+# follower noise and the kit's resistor noise at tt, once, outside sign-off
+noise: deps
+	@mkdir -p build
+	signoff run -j 2 records/noise.toml --only spec | tee build/noise.log
+	@cat build/signoff/noise/spec/noise/tt/post.log build/signoff/noise/spec/resistor_noise/tt/post.log
 
 # drawn blocks: PCell scripts, own rule measurement, pictures
 layout: deps

@@ -8,7 +8,7 @@ import os
 import sys
 
 from measure import MeasureError
-from measure import gm, headroom, internal_loops, loop, offset, readout, startup, step, supply, thd
+from measure import gm, headroom, internal_loops, loop, noise, offset, readout, startup, step, supply, thd
 
 BENCHES = {
     "loop":           lambda args: loop.run(args.dir, supply_voltage(args)),
@@ -22,6 +22,8 @@ BENCHES = {
                                             args.followers, args.response),
     "headroom":       lambda args: headroom.run(args.dir),
     "internal_loops": lambda args: internal_loops.run(args.dir, supply_voltage(args)),
+    "noise":          lambda args: noise.run(args.dir, supply_voltage(args)),
+    "resistor_noise": lambda args: noise.resistor_run(args.dir, temperature(args)),
 }
 
 
@@ -31,6 +33,8 @@ def parser():
                         help="run folder (default $SIGNOFF_DIR)")
     common.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"),
                         help="supply in V (default $SIGNOFF_VDD)")
+    common.add_argument("--temp", default=os.environ.get("SIGNOFF_TEMP"),
+                        help="temperature in C (default $SIGNOFF_TEMP)")
 
     top = argparse.ArgumentParser(prog="python3 -m measure")
     benches = top.add_subparsers(dest="bench", required=True)
@@ -56,6 +60,18 @@ def supply_voltage(args):
         raise MeasureError(f"supply voltage {args.vdd!r} is not a number") from None
     if not value > 0:
         raise MeasureError(f"supply voltage {value} V is not positive")
+    return value
+
+
+def temperature(args):
+    if args.temp is None:
+        raise MeasureError("no temperature, give --temp or set SIGNOFF_TEMP")
+    try:
+        value = float(args.temp)
+    except ValueError:
+        raise MeasureError(f"temperature {args.temp!r} is not a number") from None
+    if not -273.15 < value < 500:
+        raise MeasureError(f"temperature {value} C is out of range")
     return value
 
 

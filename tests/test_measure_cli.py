@@ -140,7 +140,7 @@ class EveryBench(unittest.TestCase):
     def run_main(self, folder, bench):
         stdout, stderr = io.StringIO(), io.StringIO()
         with contextlib.redirect_stdout(stdout), contextlib.redirect_stderr(stderr):
-            code = main([bench, "--dir", folder, "--vdd", "3.3"])
+            code = main([bench, "--dir", folder, "--vdd", "3.3", "--temp", "27"])
         return code, stdout.getvalue(), stderr.getvalue()
 
     def test_missing_input(self):
@@ -156,6 +156,7 @@ class EveryBench(unittest.TestCase):
             names = {
                 "loop":           [f"loop_{k}.dat" for k in range(59)],
                 "internal_loops": [f"{label}_{k}.dat" for label in LABELS for k in range(3)],
+                "noise":          [f"noise_{k}.dat" for k in range(3)],
             }.get(bench, [f"{bench}.dat"])
             with self.subTest(bench=bench), tempfile.TemporaryDirectory() as folder:
                 for name in names:

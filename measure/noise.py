@@ -1,0 +1,142 @@
+# ==============================================================================
+# noise.py  Follower noise density, band integral and resistor noise
+# ==============================================================================
+
+import math
+import os
+
+import numpy as np
+
+from measure import MeasureError, Report
+from measure.data import read_table
+from measure.waves import check_scale
+
+BOLTZMANN   = 1.380649e-23
+KELVIN      = 273.15
+BAND        = (1e3, 100e6)
+SPOTS       = (("1k", 1e3), ("1m", 1e6))
+LEVELS      = ("low", "mid", "high")
+RAIL_MARGIN = 0.3
+VCM_SLACK   = 1e-3
+MIN_ROWS    = 10
+TOTAL_SLACK = 0.05
+RESISTORS   = ("rppd", "rhigh", "rsil")
+FLAT_SLACK  = 0.01
+
+
+def levels(vdd):
+    return (RAIL_MARGIN, 0.5 * vdd, vdd - RAIL_MARGIN)
+
+
+def check_density(frequency, density, name):
+    if np.any(density <= 0):
+        raise MeasureError(f"{name} is not positive at {frequency[np.argmax(density <= 0)]:.6g} Hz")
+
+
+def density_at(frequency, density, at):
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"{at:.6g} Hz lies outside the sweep")
+    return 10 ** np.interp(np.log10(at), np.log10(frequency), np.log10(density))
+
+
+def band_rms(frequency, density, start, stop):
+    # Trapezoids over ln f of S*f, which are exact for a 1/f power density.
+    if not frequency[0] <= start * (1 + 1e-9) or not stop * (1 - 1e-9) <= frequency[-1]:
+        raise MeasureError(f"sweep {frequency[0]:.6g} to {frequency[-1]:.6g} Hz does not cover "
+                           f"{start:.6g} to {stop:.6g} Hz")
+    inside = (frequency > start) & (frequency < stop)
+    f = np.concatenate(([start], frequency[inside], [stop]))
+    s = np.array([density_at(frequency, density, x) for x in f]) ** 2
+    return math.sqrt(np.trapezoid(s * f, np.log(f)))
+
+
+def read_totals(path):
+    # "name = value" lines of ngspice's integrated plot, one for every device and part
+    label = os.path.basename(path)
+    try:
+        with open(path) as stream:
+            lines = [line for line in stream.read().splitlines() if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {label}: {error.strerror}") from None
+    totals = {}
+    for number, line in enumerate(lines, 1):
+        name, equals, value = line.rpartition(" = ")
+        if not equals:
+            raise MeasureError(f"{label}: line {number} is not 'name = value'")
+        try:
+            totals[name.strip()] = float(value)
+        except ValueError:
+            raise MeasureError(f"{label}: line {number} does not end in a number") from None
+    for name in ("inoise_total", "onoise_total"):
+        if name not in totals:
+            raise MeasureError(f"{label}: no {name}")
+    # The kit can give a fully-on switch negative thermal noise, which lowers the sum.
+    for name, value in totals.items():
+        if not math.isfinite(value) or value < 0:
+            raise MeasureError(f"{label}: {name} is {value:.6g}")
+    return totals
+
+
+def largest(totals):
+    # A device's sum is listed ahead of its parts, and max keeps the first of equals.
+    parts = {name: value for name, value in totals.items() if name.startswith("onoise_total_")}
+    if not parts:
+        raise MeasureError("no device contributions among the totals")
+    name = max(parts, key=parts.get)
+    return name[len("onoise_total_"):], parts[name]
+
+
+# ------------------------------------------------------------------------------
+# Run folders
+# ------------------------------------------------------------------------------
+
+
+def run(folder, vdd):
+    report = Report()
+    for k, (label, expected) in enumerate(zip(LEVELS, levels(vdd))):
+        table = read_table(os.path.join(folder, f"noise_{k}.dat"), MIN_ROWS)
+        frequency = check_scale(table, "frequency", strict=True)
+        level = table.column("vcm")
+        if np.max(np.abs(level - expected)) > VCM_SLACK:
+            raise MeasureError(f"{table.label}: vcm {level[0]:.4g} V, expected {expected:.4g} V")
+        inoise = table.column("inoise_spectrum")
+        onoise = table.column("onoise_spectrum")
+        check_density(frequency, inoise, f"{table.label}: inoise_spectrum")
+        check_density(frequency, onoise, f"{table.label}: onoise_spectrum")
+
+        for spot, at in SPOTS:
+            report.figures[f"in_{spot}_{label}_nv"] = density_at(frequency, inoise, at) * 1e9
+        in_rms = band_rms(frequency, inoise, *BAND)
+        out_rms = band_rms(frequency, onoise, *BAND)
+        report.figures[f"in_rms_{label}_uv"] = in_rms * 1e6
+        report.figures[f"out_rms_{label}_uv"] = out_rms * 1e6
+
+        # ngspice's own integral over the same sweep
+        totals = read_totals(os.path.join(folder, f"noise_totals_{k}.txt"))
+        for name, value in (("inoise_total", in_rms), ("onoise_total", out_rms)):
+            if abs(value / totals[name] - 1) > TOTAL_SLACK:
+                raise MeasureError(f"noise_totals_{k}.txt: {name} {totals[name]:.6g} V against "
+                                   f"{value:.6g} V from the spectrum")
+        device, value = largest(totals)
+        report.comments.append(f"{label} ({expected:.3g} V): largest output contributor {device}, "
+                               f"{value * 1e6:.3g} uV of {totals['onoise_total'] * 1e6:.3g} uV")
+    return report
+
+
+def resistor_run(folder, temp):
+    table = read_table(os.path.join(folder, "resistor_noise.dat"), 2)
+    frequency = check_scale(table, "frequency", strict=True)
+    four_kt = 4 * BOLTZMANN * (temp + KELVIN)
+    report = Report()
+    for name in RESISTORS:
+        resistance = table.column(f"r_{name}")
+        density = table.column(f"n_{name}")
+        if np.any(resistance <= 0):
+            raise MeasureError(f"resistor_noise.dat: r_{name} is not positive")
+        ratio = density / np.sqrt(four_kt * resistance)
+        if np.ptp(ratio) > FLAT_SLACK * np.mean(ratio):
+            raise MeasureError(f"resistor_noise.dat: {name} noise is not white, "
+                               f"{ratio.min():.4g} to {ratio.max():.4g} of 4kTR")
+        report.figures[f"{name}_ratio"] = float(np.mean(ratio))
+        report.comments.append(f"{name}: {resistance[0]:.6g} ohm, {density[0] * 1e9:.4g} nV/rtHz")
+    return report
