@@ -72,8 +72,14 @@ records: deps
 # follower noise and the kit's resistor noise at tt, once, outside sign-off
 noise: deps
 	@mkdir -p build
-	signoff run -j 2 records/noise.toml --only spec | tee build/noise.log
+	signoff run -j $(JOBS) records/noise.toml --only spec | tee build/noise.log
 	@cat build/signoff/noise/spec/noise/tt/post.log build/signoff/noise/spec/resistor_noise/tt/post.log
+
+# specification rows at tt over the bias current, once, outside sign-off
+ibias: deps
+	@mkdir -p build
+	signoff run -j $(JOBS) records/ibias.toml --only spec | tee build/ibias.log
+	$(PYTHON) records/ibias_table.py records/ibias.toml build/signoff/ibias doc/ibias.md
 
 # drawn blocks: PCell scripts, own rule measurement, pictures
 layout: deps
