@@ -81,6 +81,14 @@ ibias: deps
 	signoff run -j $(JOBS) records/ibias.toml --only spec | tee build/ibias.log
 	$(PYTHON) records/ibias_table.py records/ibias.toml build/signoff/ibias doc/ibias.md
 
+# datasheet curves from the run folders of one run
+RUN      ?= build/signoff
+RUN_NAME ?= run in $(RUN)
+
+plots: deps
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) doc/plots.py $(RUN) --run-name "$(RUN_NAME)"
+
 # drawn blocks: PCell scripts, own rule measurement, pictures
 layout: deps
 	@command -v klayout >/dev/null || { echo "layout: klayout is needed on PATH"; exit 1; }
