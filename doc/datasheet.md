@@ -1,0 +1,248 @@
+# sample_buffer: rail-to-rail unity-gain sample buffer
+
+## 1 Description and block diagram
+
+sample_buffer is a rail-to-rail unity-gain buffer for the column readout of a CMOS image sensor, in IHP SG13G2 sg13_hv MOS at 3.3 V. It drives a 2 pF sampling capacitor with a unity-gain bandwidth of at least 36 MHz at every corner, which stays within 26 % of its lowest value while the pixel level walks from 0.2 V to VDD - 0.2 V.
+
+The input stage has four pairs. The main N and P pairs see the input directly. The auxiliary P pair has its gates shifted up and the auxiliary N pair has its gates shifted down, each by a source follower and a 20 kohm rppd resistor, so each auxiliary pair takes over from the main pair of its own type as that pair runs out of headroom near a rail. The resistor current is mirrored from a supply replica branch built of copies of each pair on a copy of its tail, so the switch-over points track supply, threshold and temperature. All four pairs feed a folded-cascode summing stage, which drives a class-AB output stage. Miller compensation runs from out to both output gates through 1 pF capacitors and 2.2 kohm rppd nulling resistors.
+
+The block diagram below shows the five blocks and the lines between them.
+
+```
+              en     ibias
+               |       |
+        +------v-------v-------------------------------------------+
+        | bias_network: reference, enable, P and N supply replicas,|
+        |               back-end bias                              |
+        +--+--------------+-----------------+------------------+---+
+     nbias |pbias   nshift|pshift    psum pcasc ncasc     nab|pab
+                     plift|ndrop
+           ptop pbot ntop nbot
+           v              v                 v                  v
+ inp --+-> input_stage ---------> summing_stage ---------> output_stage --+--> out
+ inn --+   main N, main P pairs   sum_pa  folded cascode  gate_p class-AB |
+           aux P (shifted up)     sum_pb  floating source gate_n pair     |
+           aux N (shifted down)   sum_na  bottom mirror                   |
+           four shift chains,     sum_nb                                  |
+           replica resistors                                              |
+                                           ^       ^                      |
+                                    gate_p |       | gate_n               |
+                                        compensation: 2 x 1 pF + rppd <---+
+```
+
+The follower is formed outside the cell by tying inn to out.
+
+## 2 Pins
+
+The ports of spice/sample_buffer.spice are listed in the following table.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd | supply | 3.0 to 3.6 V |
+| vss | supply | ground, also the substrate and the body of every rppd resistor |
+| inp | input | pixel level, 0.2 V to VDD - 0.2 V |
+| inn | input | inverting input, tied to out for the follower |
+| out | output | drives the 2 pF sampling capacitor, floats while en is low |
+| en | input | enable, active high at CMOS levels |
+| ibias | input | reference current, 10 uA nominal, sunk by the cell (diode-connected NMOS to vss) |
+
+## 3 Operating conditions
+
+Every row of section 4 holds over the conditions in the following table.
+
+| Condition | Minimum | Typical | Maximum | Unit |
+|---|---|---|---|---|
+| Supply vdd | 3.0 | 3.3 | 3.6 | V |
+| Temperature | -20 | 27 | 85 | C |
+| Input level inp | 0.2 | | VDD - 0.2 | V |
+| Load on out | | 2 | | pF |
+| Source resistance at inp (benches) | | 1 | | kohm |
+| Reference current into ibias | see below | 10 | see below | uA |
+
+The five corners of the specification combine process, supply, temperature and passives as listed in the following table.
+
+| Corner | Process | Supply (V) | Temperature (C) | Resistors, capacitors, HBT |
+|---|---|---|---|---|
+| tt | tt | 3.3 | 27 | typical |
+| ss_cold | ss | 3.0 | -20 | wcs |
+| ss_hot | ss | 3.0 | 85 | wcs |
+| ff_cold | ff | 3.6 | -20 | bcs |
+| ff_hot | ff | 3.6 | 85 | bcs |
+
+The flatness row is also judged at 3.0 V and at 3.6 V at each slow and fast corner. Six further crossings of process, supply, temperature and passives are in doc/crossings.md, where one of them misses the flatness row (section 10).
+
+The reference current is a bench source of 10 uA at every corner of the specification. `make ibias` runs the row benches at tt with 7, 8.5, 10, 11.5 and 13 uA (records/ibias.toml), and records/ibias_table.py writes the results into doc/ibias.md. The bias current range over which the rows hold is stated there and in the following paragraph.
+
+Bias current range: not yet recorded in this revision of the datasheet (doc/ibias.md is written by `make ibias`).
+
+## 4 Electrical characteristics
+
+The figures come from the run folders of the CI run of commit f68f548 (`.ci/run` on a clean clone, 40 mismatch samples for the offset), which gave the same table as the CI run of commit 93ed189 quoted in README.md. In that run input_stage and summing_stage are simulated from their extracted layouts (Magic, wiring capacitance only) and bias_network, output_stage and compensation from their schematics, which the tag "extracted" stands for below. The sign-off tool reports these rows as "on the schematic" because not every block is drawn. The tag "extracted (block)" marks a row of a drawn block's own configuration, in which that block alone is extracted, and "model" marks a figure of the real-number model. Minimum and maximum are taken over the five corners, with the corner in parentheses, and typical is the figure at tt.
+
+The rows of the specification (signoff/sample_buffer.limits.toml) are listed in the following table.
+
+| Row | Parameter | Limit | Minimum | Typical | Maximum | Unit | Source | Run |
+|---|---|---|---|---|---|---|---|---|
+| ugb_min | Unity-gain bandwidth, lowest over the common-mode sweep, 2 pF load | at least 30 | 36.15 (ss_hot) | 47.95 | 62.33 (ff_cold) | MHz | extracted | CI f68f548 |
+| ugb_flatness | Bandwidth flatness over the sweep, (max / min - 1) | at most 30 | 22.02 (ss_cold) | 22.69 | 25.93 (ff_hot) | % | extracted | CI f68f548 |
+| ugb_flatness_supplies | Bandwidth flatness at 3.0 V and at 3.6 V, slow and fast corners | at most 30 | 21.45 (ff_cold, 3.0 V) | | 25.93 (ff_hot, 3.6 V) | % | extracted | CI f68f548 |
+| phase_margin | Phase margin, lowest over the common-mode sweep | at least 55 | 60.04 (ff_cold) | 66.02 | 69.89 (ss_hot) | deg | extracted | CI f68f548 |
+| dc_gain | Open-loop DC gain, lowest over the sweep (stretch, tt only) | at least 90 | | 91.69 | | dB | extracted | CI f68f548 |
+| settle_rise | Settling within 1 mV after the rising step | at most 100 | 53.28 (ff_cold) | 58.62 | 69.27 (ss_hot) | ns | extracted | CI f68f548 |
+| settle_fall | Settling within 1 mV after the falling step | at most 100 | 56.85 (ff_hot) | 66.97 | 75.10 (ss_hot) | ns | extracted | CI f68f548 |
+| offset_sigma | Input offset sigma at mid-rail, before any trim, 40 samples at tt | at most 4 | | 1.414 | | mV | extracted | CI f68f548 |
+| supply_current | Quiescent supply current at 3.3 V and 27 C (tt only) | at most 1.2 | | 1.075 | | mA | extracted | CI f68f548 |
+| thd | Follower THD, 2.6 Vpp at 1 MHz (stretch, tt only) | at most -60 | | -56.82 | | dBc | extracted | CI f68f548 |
+| readout_typical | Sampled-level error over rail-to-rail pixel levels, 200 ns after each edge (tt only) | at most 2 | | 0.2231 | | mV | extracted | CI f68f548 |
+| readout | Sampled-level error over rail-to-rail pixel levels, 200 ns after each edge | at most 5 | 0.2231 (tt) | 0.2231 | 0.9183 (ff_cold) | mV | extracted | CI f68f548 |
+| startup | Time from supply ramp end or enable edge to output within 1 mV of the input | at most 2 | 0.7166 (ff_cold) | 0.7853 | 0.8535 (ss_hot) | us | extracted | CI f68f548 |
+| model_settling | Model 0.1 % settling time against the transistors, relative error | at most 15 | not yet run | not yet run | not yet run | % | model | none yet |
+
+The project's own rows (signoff/sample_buffer.toml and the configurations of the drawn blocks) are listed in the following table.
+
+| Row | Parameter | Limit | Minimum | Typical | Maximum | Unit | Source | Run |
+|---|---|---|---|---|---|---|---|---|
+| gm_dip | Input gm never falls below half its mid-rail value (flag) | at most 0 | 0 | 0 | 0 | | extracted | CI f68f548 |
+| switch_low_gap | Auxiliary P turn-off against main N turn-on | -30 to 30 | -15.39 (ss_hot) | 3.145 | 20.39 (ff_cold) | mV | extracted | CI f68f548 |
+| switch_high_gap | Auxiliary N turn-on against main P turn-off | -30 to 30 | -13.84 (ff_cold) | -2.447 | 10.27 (ss_hot) | mV | extracted | CI f68f548 |
+| summing_headroom | V_DS - V_DSsat of every summing device at 0.2 V and VDD - 0.2 V | at least 0 | 16.39 (ss_cold) | 22.61 | 28.44 (ff_hot) | mV | extracted | CI f68f548 |
+| internal_loops | Phase margin of the four replica loops and the class-AB loop, lowest | at least 45 | 49.56 (ff_cold) | 50.55 | 52.70 (ss_hot) | deg | extracted | CI f68f548 |
+| power_down | Supply current with en low | at most 1 | 0.01859 (ff_cold) | 0.02240 | 0.03254 (ff_hot) | uA | extracted | CI f68f548 |
+| follower_vgs | Isolated N follower V_GS at 15 uA, input at mid-rail (follower_n, at tt, ss_hot and ff_cold) | 550 to 720 | 623.8 (ff_cold) | 637.5 | 637.5 (tt) | mV | extracted (block) | CI f68f548 |
+
+The drawn blocks' own configurations repeat three rows at tt and two extreme corners with only that block extracted. signoff/input_stage.toml gives the same switch-over gaps as the buffer run at tt, ss_hot and ff_cold, and signoff/summing_stage.toml gives a summing headroom of 22.61 mV at tt, 16.39 mV at ss_cold and 28.44 mV at ff_hot.
+
+Further figures of the same run are listed in the following table. They have no row of their own.
+
+| Parameter | Minimum | Typical | Maximum | Unit |
+|---|---|---|---|---|
+| Highest unity-gain bandwidth over the sweep | 44.11 (ss_hot) | 58.83 | 77.22 (ff_cold) | MHz |
+| Open-loop DC gain, lowest over the sweep | 85.84 (ss_hot) | 91.69 | 98.65 (ff_cold) | dB |
+| Input gm at mid-rail | 0.6034 (ss_hot) | 0.7097 | 0.8200 (ff_cold) | mS |
+| Input gm flatness over the sweep, (max / min - 1) | 10.49 (ff_cold) | 15.62 | 28.07 (ff_hot) | % |
+| Second and third harmonic, 2.6 Vpp at 1 MHz (tt) | | -70.6 and -57.9 | | dBc |
+
+## 5 Typical curves
+
+The curves below are drawn by doc/plots.py (`make plots RUN=... RUN_NAME=...`) from the run folders of the CI run of commit f68f548, with input_stage and summing_stage extracted and the other blocks from their schematics. Each title names the run and the source of its figures.
+
+Unity-gain bandwidth and phase margin against common mode at each corner (loop bench, double injection at the break between out and inn):
+
+![Bandwidth and phase margin against common mode](img/loop_vcm.png)
+
+Input-stage gm against common mode at tt. The gm bench reads the currents at the summing ports only, because the extracted input stage renumbers its devices, so each gm curve is the sum of the main and auxiliary pair of one type. The lower panel splits each port current into its two pairs (measure/gm.py), which shows which pair carries the gm.
+
+![Input-stage gm and pair currents against common mode](img/gm_vcm.png)
+
+Rising and falling step at tt, 1 V to 2 V and back, with the error to the final value against the 1 mV band:
+
+![Follower step response](img/step.png)
+
+The model's step is not in this plot, because the model has not yet been run. The plot script overlays the model's step from the model bench's run folder (sample_buffer/spec/model/tt: model_step_icarus.dat, model_step_verilator.dat and transistor_step.dat) once those files exist, and says in the plot when they don't.
+
+Column readout walk at tt over twelve pixel levels from rail to rail, with the error sampled 200 ns after each edge:
+
+![Column readout walk](img/readout.png)
+
+Input offset at mid-rail of the 40 fixed-seed mismatch samples at tt:
+
+![Offset histogram](img/offset.png)
+
+The drawn input stage and summing stage are shown below (layout/plot.py, `make layout-png`).
+
+![input_stage layout](img/input_stage.png)
+
+![summing_stage layout](img/summing_stage.png)
+
+## 6 Noise
+
+The noise figures come from `.noise` in benches/noise.sp, run by `make noise` at tt (records/noise.toml) with input_stage and summing_stage extracted and the other blocks from their schematics. The buffer is connected as a follower with the 2 pF load, and the bench's own resistors are noiseless, so only the buffer's devices count. The input-referred density is the output density divided by the gain from inp to out. The integrals run from 1 kHz to 100 MHz. Above the unity-gain bandwidth the input-referred density grows as the gain falls, so the output integral is the figure that reaches the sampling capacitor.
+
+The figures at the three input levels are listed in the following table.
+
+| Input level | Input density at 1 kHz (nV/rtHz) | Input density at 1 MHz (nV/rtHz) | Input noise, 1 kHz to 100 MHz (uV rms) | Output noise, 1 kHz to 100 MHz (uV rms) |
+|---|---|---|---|---|
+| 0.3 V | 458.3 | 45.70 | 250.2 | 220.9 |
+| 1.65 V (mid-rail) | 158.1 | 12.86 | 166.8 | 131.9 |
+| 3.0 V (VDD - 0.3 V) | 677.3 | 47.45 | 237.5 | 217.0 |
+
+Near each rail the noise is set by the shift chains of the auxiliary pair that is on. The lift sources of the P-side gates (at 0.3 V) and the drop sinks of the N-side gates (at 3.0 V) drive their noise current into the 20 kohm shift resistors, which puts it on the auxiliary gates, and the two of them carry about 90 % of the output noise power there. At mid-rail the top sources and bottom mirror of the summing stage give the largest shares. doc/notes/19-noise.md gives the shares device by device.
+
+The kit's poly resistors were checked first, because the rppd shift and nulling resistors are r3_cmc devices whose noise comes from OSDI. A lone rppd, rhigh and rsil each make exactly sqrt(4kTR) from 1 kHz to 100 MHz (ratio 1.000 for all three, benches/resistor_noise.sp). `make noise` holds each ratio between 0.95 and 1.05, and measure/noise.py fails the noise run if any device's share is negative or undefined.
+
+## 7 Power-down and enable timing
+
+With en low every bias, replica and level-shift branch is open, gate_p is pulled to vdd and gate_n to vss, and out floats on the load. The start-up bench (benches/startup.sp) ramps the supply in 1 us, disables the buffer and enables it three times: once with the output near the input at mid-rail, and twice with the load held at the far end of the next input level while disabled (0.2 V input from VDD - 0.2 V, and the reverse). The time counts from the end of the supply ramp or from the enable edge until the output stays within 1 mV of the input.
+
+The figures at the five corners are listed in the following table (CI run of f68f548, extracted).
+
+| Parameter | Minimum | Typical | Maximum | Unit |
+|---|---|---|---|---|
+| Supply current with en low | 0.01859 (ff_cold) | 0.02240 | 0.03254 (ff_hot) | uA |
+| Output level held on the load with en low | 1.470 (ss_hot) | 1.626 | 1.784 (ff_cold) | V |
+| Settled after the supply ramp ends (en high) | 0 (ss_cold, ff_cold) | 0.0226 | 0.0522 (ss_hot) | us |
+| Enable to settled, output near the input | 0.3625 (ff_cold) | 0.3855 | 0.4278 (ss_cold) | us |
+| Enable to settled, output held at the far level (slower of the two edges) | 0.7166 (ff_cold) | 0.7853 | 0.8535 (ss_hot) | us |
+
+A figure of 0 means that the output was already within 1 mV when the ramp ended. The enable time of the startup row is the slowest of the three edges.
+
+## 8 Model
+
+A real-number model in synthesisable SystemVerilog (model/sample_buffer.sv, with its testbench model/tb_sample_buffer.sv) is being built, together with the command bench benches/model.py. That bench runs the model in Icarus Verilog and in Verilator against the transistor step at each corner and prints model.settle_error_pct (row model_settling), model.settle_rise_ns, model.settle_fall_ns and model.ugb_min_mhz. It writes model_step_icarus.dat, model_step_verilator.dat and transistor_step.dat (columns time, input, output) into its run folder, from which doc/plots.py draws the overlay of section 5.
+
+Instantiation in Icarus Verilog: not yet written, because the model's ports and parameters are not committed on this branch.
+
+Instantiation in Verilator: not yet written, for the same reason.
+
+The model's parameters at each corner are to be listed in the following table once the model bench has run.
+
+| Corner | Parameters |
+|---|---|
+| tt | not yet run |
+| ss_cold | not yet run |
+| ss_hot | not yet run |
+| ff_cold | not yet run |
+| ff_hot | not yet run |
+
+The model's agreement with the transistors is to be listed in the following table once the model bench has run.
+
+| Corner | Settling error (%) | Rising, model (ns) | Falling, model (ns) | Lowest UGB, model (MHz) |
+|---|---|---|---|---|
+| tt | not yet run | not yet run | not yet run | not yet run |
+| ss_cold | not yet run | not yet run | not yet run | not yet run |
+| ss_hot | not yet run | not yet run | not yet run | not yet run |
+| ff_cold | not yet run | not yet run | not yet run | not yet run |
+| ff_hot | not yet run | not yet run | not yet run | not yet run |
+
+## 9 Layout
+
+Two of the five blocks are drawn as KLayout PCell scripts (layout/), and the other three stay schematic. The blocks are listed in the following table, with the figures of the CI run of f68f548.
+
+| Block | State | Size | DRC | LVS | Extracted wiring |
+|---|---|---|---|---|---|
+| input_stage | drawn | 218.5 x 79.9 um, 17460 um2 | 0 errors | match | 1032 fF |
+| summing_stage | drawn | 54.2 x 136.7 um, 7405 um2 | 0 errors | match | 446 fF |
+| bias_network | schematic | | | | |
+| output_stage | schematic | | | | |
+| compensation | schematic | | | | |
+| follower_n (one isolated N follower, a test cell) | drawn | 827 um2 | 0 errors | match, without the isolbox | 26 fF |
+
+In input_stage each pair is drawn as dummy, A, B, B, A, dummy with half the fingers in each half, common-centroid above its tail. The columns run, from left to right, P-side shift chains, main N under auxiliary P, the resistor array, auxiliary N under main P, and the N-side shift chains, so each gate and follower net runs from its chain over its pair to the resistor array and no further. The resistor array places the replica resistors beside the four shift resistors in one row (dummy, XPRR, XRPA, XRPB, XRNB, XRNA, XNRR, dummy), so the replica tracks the shift resistors. The bypass capacitors lie over their chains, and the N followers sit in isolboxes on vdd.
+
+In summing_stage the top current sources are drawn in four rows, common-centroid in both axes with dummies at both ends, the top and bottom cascodes are interdigitated, and the bottom mirror is drawn as two rows (B A over A B) with dummies at both ends. Each drawn block also passes the project's own rule check (layout/rules.py), which catches the planted fault of summing_stage (a substrate tie strip left out).
+
+## 10 Limitations
+
+Every open row of signoff/pending is listed in the following table with its best figure so far and its reason.
+
+| Pending row | Best figure | Reason |
+|---|---|---|
+| sample_buffer:spec:model_settling | not yet run | the real-number SystemVerilog model and its bench are not built yet |
+| fault_circuit_model | none | the planted circuit fault that moves a figure of the model is not built yet |
+| fault_circuit | none | the second planted circuit fault is not built yet |
+| isolbox_netlist | follower_n matches in LVS without the isolbox, V_GS 623.8 to 637.5 mV | signoff's LVS and Magic's extraction cannot handle the isolbox, so it is left out of both netlists and its junction capacitance is not simulated |
+| well_capacitance | step at ss_hot with the n-well capacitance estimated from the drawn wells: 69.0 ns rising and 73.6 ns falling, against 69.3 ns and 75.1 ns without it | Magic's SG13G2 extraction gives no n-well to substrate capacitance |
+| stretch_thd | -56.8 dBc at tt (third harmonic -57.9 dBc), against -60 dBc | a stretch row that gates nothing, not worked on yet |
+| crossing_ff_wcs_flatness | flatness 34.2 % at ff, -20 C, 3.6 V with wcs passives (`make crossings` at commit 93ed189), against 30 % | the rppd nulling resistors sit high while the transistors are fast, which lifts the crossover near 2.6 V of common mode |
+
+The well_capacitance figures come from a scratch copy of the step bench at ss_hot (doc/design_review.rst, finding D2). The offset is specified at mid-rail only. Near the rails the auxiliary pair and its shift chains take the place of a main pair, and `make records` at commit 02adc47 (schematic, 40 samples at tt) read an offset sigma of 5.16 mV at 0.3 V and 5.39 mV at VDD - 0.3 V, about three times the mid-rail figure of that run.
