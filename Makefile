@@ -72,8 +72,12 @@ records: deps
 # follower noise and the kit's resistor noise at tt, once, outside sign-off
 noise: deps
 	@mkdir -p build
-	signoff run -j $(JOBS) records/noise.toml --only spec | tee build/noise.log
-	@cat build/signoff/noise/spec/noise/tt/post.log build/signoff/noise/spec/resistor_noise/tt/post.log
+	@signoff run -j $(JOBS) records/noise.toml --only spec > build/noise.log; status=$$?; \
+	cat build/noise.log; \
+	tail -n 1 build/noise.log | grep -q "^SIGNOFF PARTIAL" || status=1; \
+	cat build/signoff/noise/spec/noise/tt/post.log \
+	    build/signoff/noise/spec/resistor_noise/tt/post.log || status=1; \
+	exit $$status
 
 # specification rows at tt over the bias current, once, outside sign-off
 ibias: deps

@@ -2,7 +2,7 @@
 
 ## 1 Description and block diagram
 
-sample_buffer is a rail-to-rail unity-gain buffer for the column readout of a CMOS image sensor, in IHP SG13G2 sg13_hv MOS at 3.3 V. It drives a 2 pF sampling capacitor with a unity-gain bandwidth of at least 36 MHz at every corner, which stays within 26 % of its lowest value while the pixel level walks from 0.2 V to VDD - 0.2 V.
+sample_buffer is a rail-to-rail unity-gain buffer for the column readout of a CMOS image sensor, in IHP SG13G2 sg13_hv MOS at 3.3 V. It drives a 2 pF sampling capacitor with a unity-gain bandwidth of at least 36 MHz at the five corners of the specification, which stays within 26 % of its lowest value while the pixel level walks from 0.2 V to VDD - 0.2 V.
 
 The input stage has four pairs. The main N and P pairs see the input directly. The auxiliary P pair has its gates shifted up and the auxiliary N pair has its gates shifted down, each by a source follower and a 20 kohm rppd resistor, so each auxiliary pair takes over from the main pair of its own type as that pair runs out of headroom near a rail. The resistor current is mirrored from a supply replica branch built of copies of each pair on a copy of its tail, so the switch-over points track supply, threshold and temperature. All four pairs feed a folded-cascode summing stage, which drives a class-AB output stage. Miller compensation runs from out to both output gates through 1 pF capacitors and 2.2 kohm rppd nulling resistors.
 
@@ -156,7 +156,7 @@ The drawn input stage and summing stage are shown below (layout/plot.py, `make l
 
 ## 6 Noise
 
-The noise figures come from `.noise` in benches/noise.sp, run by `make noise` at tt (records/noise.toml) with input_stage and summing_stage extracted and the other blocks from their schematics. The buffer is connected as a follower with the 2 pF load, and the bench's own resistors are noiseless, so only the buffer's devices count. The input-referred density is the output density divided by the gain from inp to out. The integrals run from 1 kHz to 100 MHz. Above the unity-gain bandwidth the input-referred density grows as the gain falls, so the output integral is the figure that reaches the sampling capacitor.
+The noise figures come from `.noise` in benches/noise.sp, run by `make noise` at tt (records/noise.toml) with input_stage and summing_stage extracted and the other blocks from their schematics. The buffer is connected as a follower with the 2 pF load, and the bench's own resistors are noiseless, so only the buffer's devices count. The input-referred density is the output density divided by the gain from the input source to out. The integrals run from 1 kHz to 100 MHz. Above the follower's bandwidth the input-referred density grows as the gain falls, so the output integral is the figure that reaches the sampling capacitor.
 
 The figures at the three input levels are listed in the following table.
 
