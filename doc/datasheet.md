@@ -112,7 +112,7 @@ The project's own rows (signoff/sample_buffer.toml and the configurations of the
 
 The drawn blocks' own configurations repeat three rows at tt and two extreme corners with only that block extracted. signoff/input_stage.toml gives the same switch-over gaps as the buffer run at tt, ss_hot and ff_cold, and signoff/summing_stage.toml gives a summing headroom of 22.61 mV at tt, 16.39 mV at ss_cold and 28.44 mV at ff_hot.
 
-Further figures of the same run are listed in the following table. They have no row of their own.
+Further figures of the same run (extracted) are listed in the following table. They have no row of their own.
 
 | Parameter | Minimum | Typical | Maximum | Unit |
 |---|---|---|---|---|
@@ -235,14 +235,14 @@ In summing_stage the top current sources are drawn in four rows, common-centroid
 
 Every open row of signoff/pending is listed in the following table with its best figure so far and its reason.
 
-| Pending row | Best figure | Reason |
-|---|---|---|
-| sample_buffer:spec:model_settling | not yet run | the real-number SystemVerilog model and its bench are not built yet |
-| fault_circuit_model | none | the planted circuit fault that moves a figure of the model is not built yet |
-| fault_circuit | none | the second planted circuit fault is not built yet |
-| isolbox_netlist | follower_n matches in LVS without the isolbox, V_GS 623.8 to 637.5 mV | signoff's LVS and Magic's extraction cannot handle the isolbox, so it is left out of both netlists and its junction capacitance is not simulated |
-| well_capacitance | step at ss_hot with the n-well capacitance estimated from the drawn wells: 69.0 ns rising and 73.6 ns falling, against 69.3 ns and 75.1 ns without it | Magic's SG13G2 extraction gives no n-well to substrate capacitance |
-| stretch_thd | -56.8 dBc at tt (third harmonic -57.9 dBc), against -60 dBc | a stretch row that gates nothing, not worked on yet |
-| crossing_ff_wcs_flatness | flatness 34.2 % at ff, -20 C, 3.6 V with wcs passives (`make crossings` at commit 93ed189), against 30 % | the rppd nulling resistors sit high while the transistors are fast, which lifts the crossover near 2.6 V of common mode |
+| Pending row | Best figure | Source and run | Reason |
+|---|---|---|---|
+| sample_buffer:spec:model_settling | not yet run | model, none yet | the real-number SystemVerilog model and its bench are not built yet |
+| fault_circuit_model | none | | the planted circuit fault that moves a figure of the model is not built yet |
+| fault_circuit | none | | the second planted circuit fault is not built yet |
+| isolbox_netlist | follower_n matches in LVS without the isolbox, V_GS 623.8 to 637.5 mV | extracted (block), CI f68f548 | signoff's LVS and Magic's extraction cannot handle the isolbox, so it is left out of both netlists and its junction capacitance is not simulated |
+| well_capacitance | step at ss_hot with the n-well capacitance estimated from the drawn wells: 69.0 ns rising and 73.6 ns falling, against 69.3 ns and 75.1 ns without it | extracted, scratch copy of the step bench (doc/design_review.rst, finding D2) | Magic's SG13G2 extraction gives no n-well to substrate capacitance |
+| stretch_thd | -56.8 dBc at tt (third harmonic -57.9 dBc), against -60 dBc | extracted, CI f68f548 | a stretch row that gates nothing, not worked on yet |
+| crossing_ff_wcs_flatness | flatness 34.2 % at ff, -20 C, 3.6 V with wcs passives, against 30 % | extracted, `make crossings` at commit 93ed189 | the rppd nulling resistors sit high while the transistors are fast, which lifts the crossover near 2.6 V of common mode |
 
-The well_capacitance figures come from a scratch copy of the step bench at ss_hot (doc/design_review.rst, finding D2). The offset is specified at mid-rail only. Near the rails the auxiliary pair and its shift chains take the place of a main pair, and `make records` at commit 02adc47 (schematic, 40 samples at tt) read an offset sigma of 5.16 mV at 0.3 V and 5.39 mV at VDD - 0.3 V, about three times the mid-rail figure of that run.
+The offset is specified at mid-rail only. Near the rails the auxiliary pair and its shift chains take the place of a main pair, and `make records` at commit 02adc47 (schematic, 40 samples at tt) read an offset sigma of 5.16 mV at 0.3 V and 5.39 mV at VDD - 0.3 V, about three times the mid-rail figure of that run.
