@@ -82,8 +82,9 @@ noise: deps
 # specification rows at tt over the bias current, once, outside sign-off
 ibias: deps
 	@mkdir -p build
-	signoff run -j $(JOBS) records/ibias.toml --only spec | tee build/ibias.log
-	$(PYTHON) records/ibias_table.py records/ibias.toml build/signoff/ibias doc/ibias.md
+	@commit=$$(git rev-parse --short HEAD); \
+	signoff run -j $(JOBS) records/ibias.toml --only spec | tee build/ibias.log; \
+	$(PYTHON) records/ibias_table.py records/ibias.toml build/signoff/ibias doc/ibias.md $$commit
 
 # datasheet curves from the run folders of one run
 RUN      ?= build/signoff

@@ -36,7 +36,7 @@ def read_values(path):
     return values, netlists
 
 
-def main(config_path, run_folder, output_path):
+def main(config_path, run_folder, output_path, commit=None):
     config = tomllib.loads(Path(config_path).read_text())
     corners = [(corner["name"], corner["params"]["ibias"]) for corner in config["corner"]]
     values_path = Path(run_folder) / "spec" / "values.csv"
@@ -44,8 +44,9 @@ def main(config_path, run_folder, output_path):
         sys.exit(f"ibias_table: {values_path} is missing")
     values, netlists = read_values(values_path)
 
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                            text=True).stdout.strip() or "unknown"
+    # the commit at which the run started, which HEAD need not be by now
+    commit = commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                                      text=True).stdout.strip() or "unknown"
     drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
     source = (f"{', '.join(drawn)} from their extracted layouts and the other blocks from their "
               "schematics" if drawn else "every block from its schematic")
@@ -107,6 +108,6 @@ def main(config_path, run_folder, output_path):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        sys.exit("usage: ibias_table.py CONFIG RUN_FOLDER OUTPUT")
+    if len(sys.argv) not in (4, 5):
+        sys.exit("usage: ibias_table.py CONFIG RUN_FOLDER OUTPUT [COMMIT]")
     sys.exit(main(*sys.argv[1:]))

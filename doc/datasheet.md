@@ -71,9 +71,17 @@ The five corners of the specification combine process, supply, temperature and p
 
 The flatness row is also judged at 3.0 V and at 3.6 V at each slow and fast corner. Six further crossings of process, supply, temperature and passives are in doc/crossings.md, where one of them misses the flatness row (section 10).
 
-The reference current is a bench source of 10 uA at every corner of the specification. `make ibias` runs the row benches at tt with 7, 8.5, 10, 11.5 and 13 uA (records/ibias.toml), and records/ibias_table.py writes the results into doc/ibias.md. The bias current range over which the rows hold is stated there and in the following paragraph.
+The reference current is a bench source of 10 uA at every corner of the specification. `make ibias` runs the row benches at tt with 7, 8.5, 10, 11.5 and 13 uA (records/ibias.toml, 40 mismatch samples at each current for the offset), and records/ibias_table.py writes the results into doc/ibias.md. In that run (commit b021ff8, extracted) every row that gates holds from 7 uA to 11.5 uA, and the 10 uA column repeats the figures of section 4. The rows that limit the range are listed in the following table.
 
-Bias current range: not yet recorded in this revision of the datasheet (doc/ibias.md is written by `make ibias`).
+| Row | Limit | 7 uA | 10 uA | 11.5 uA | 13 uA | Unit |
+|---|---|---|---|---|---|---|
+| ugb_flatness | at most 30 | 18.91 | 22.69 | 25.84 | 30.00 (missed) | % |
+| supply_current | at most 1.2 | 0.9035 | 1.075 | 1.164 | 1.256 (missed) | mA |
+| readout_typical | at most 2 | 1.891 | 0.2231 | 0.2806 | 0.3107 | mV |
+| settle_fall | at most 100 | 84.17 | 66.97 | 62.29 | 58.86 | ns |
+| ugb_min | at least 30 | 37.21 | 47.95 | 53.32 | 58.77 | MHz |
+
+The range is therefore 7 to 11.5 uA at tt. At 7 uA the readout error uses 95 % of its limit, so the lower end has far less margin than the upper. The other corners were run at 10 uA only, and at ss_hot the bandwidth and settling are already the worst of the five corners at that current.
 
 ## 4 Electrical characteristics
 
