@@ -164,7 +164,7 @@ The drawn input stage and summing stage are shown below (layout/plot.py, `make l
 
 ## 6 Noise
 
-The noise figures come from `.noise` in benches/noise.sp, run by `make noise` at tt (records/noise.toml) with input_stage and summing_stage extracted and the other blocks from their schematics. The buffer is connected as a follower with the 2 pF load, and the bench's own resistors are noiseless, so only the buffer's devices count. The input-referred density is the output density divided by the gain from the input source to out. The integrals run from 1 kHz to 100 MHz. Above the follower's bandwidth the input-referred density grows as the gain falls, so the output integral is the figure that reaches the sampling capacitor.
+The noise figures come from `.noise` in benches/noise.sp, run by `make noise` at tt (records/noise.toml) at commit b7841d7 with input_stage and summing_stage extracted and the other blocks from their schematics. The buffer is connected as a follower with the 2 pF load, and the bench's own resistors are noiseless, so only the buffer's devices count. The input-referred density is the output density divided by the gain from the input source to out. The integrals run from 1 kHz to 100 MHz. Above the follower's bandwidth the input-referred density grows as the gain falls, so the output integral is the figure that reaches the sampling capacitor.
 
 The figures at the three input levels are listed in the following table.
 

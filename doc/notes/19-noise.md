@@ -28,4 +28,4 @@ Near each rail the auxiliary pair takes its input through a 20 kohm shift resist
 
 No share is negative or undefined at any of the three levels. measure/noise.py fails the run if one is, because a device model with negative thermal noise would lower the sum.
 
-Source: `make noise` at tt on this branch, input_stage and summing_stage from their extracted layouts and the other blocks from their schematics. The finger sums were read from the run folder's noise_totals files, which were not kept.
+Source: `make noise` at tt at commit b7841d7, input_stage and summing_stage from their extracted layouts and the other blocks from their schematics. The finger sums were read from the run folder's noise_totals files, which were not kept.
