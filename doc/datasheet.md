@@ -57,7 +57,7 @@ Every row of section 4 holds over the conditions in the following table.
 | Input level inp | 0.2 | | VDD - 0.2 | V |
 | Load on out | | 2 | | pF |
 | Source resistance at inp (benches) | | 1 | | kohm |
-| Reference current into ibias | see below | 10 | see below | uA |
+| Reference current into ibias (range at tt, below) | 7 | 10 | 11.5 | uA |
 
 The five corners of the specification combine process, supply, temperature and passives as listed in the following table.
 
@@ -71,7 +71,7 @@ The five corners of the specification combine process, supply, temperature and p
 
 The flatness row is also judged at 3.0 V and at 3.6 V at each slow and fast corner. Six further crossings of process, supply, temperature and passives are in doc/crossings.md, where one of them misses the flatness row (section 10).
 
-The reference current is a bench source of 10 uA at every corner of the specification. `make ibias` runs the row benches at tt with 7, 8.5, 10, 11.5 and 13 uA (records/ibias.toml, 40 mismatch samples at each current for the offset), and records/ibias_table.py writes the results into doc/ibias.md. In that run (commit b021ff8, extracted) every row that gates holds from 7 uA to 11.5 uA, and the 10 uA column repeats the figures of section 4. The rows that limit the range are listed in the following table.
+The reference current is a bench source of 10 uA at every corner of the specification. `make ibias` runs the row benches at tt with 7, 8.5, 10, 11.5 and 13 uA (records/ibias.toml, 40 mismatch samples at each current for the offset), and records/ibias_table.py writes the results into doc/ibias.md. In that run (commit b021ff8, extracted) every row that gates holds from 7 uA to 11.5 uA, and the 10 uA column agrees with section 4 within 0.01 in the unit of each row. The rows that limit the range are listed in the following table.
 
 | Row | Limit | 7 uA | 10 uA | 11.5 uA | 13 uA | Unit |
 |---|---|---|---|---|---|---|
