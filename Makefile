@@ -9,7 +9,7 @@ JOBS     ?= $(shell nproc)
 BLOCKS   := input_stage summing_stage
 CASES    := follower_n
 
-.PHONY: deps bench test signoff check gm headroom crossings records pending clean layout layout-rules layout-png
+.PHONY: deps bench test signoff check gm headroom crossings records noise ibias plots pending clean layout layout-rules layout-png
 
 # tools and packages
 deps:
@@ -68,6 +68,31 @@ records: deps
 	$(PYTHON) records/derive.py
 	signoff run -j $(JOBS) records/offset_rails.toml --only spec | tee build/records.rails.log
 	signoff run -j $(JOBS) records/offset_summing.toml --only spec | tee build/records.summing.log
+
+# follower noise and the kit's resistor noise at tt, once, outside sign-off
+noise: deps
+	@mkdir -p build
+	@signoff run -j $(JOBS) records/noise.toml --only spec > build/noise.log; status=$$?; \
+	cat build/noise.log; \
+	tail -n 1 build/noise.log | grep -q "^SIGNOFF PARTIAL" || status=1; \
+	cat build/signoff/noise/spec/noise/tt/post.log \
+	    build/signoff/noise/spec/resistor_noise/tt/post.log || status=1; \
+	exit $$status
+
+# specification rows at tt over the bias current, once, outside sign-off
+ibias: deps
+	@mkdir -p build
+	@commit=$$(git rev-parse --short HEAD); \
+	signoff run -j $(JOBS) records/ibias.toml --only spec | tee build/ibias.log; \
+	$(PYTHON) records/ibias_table.py records/ibias.toml build/signoff/ibias doc/ibias.md $$commit
+
+# datasheet curves from the run folders of one run
+RUN      ?= build/signoff
+RUN_NAME ?= run in $(RUN)
+
+plots: deps
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) doc/plots.py $(RUN) --run-name "$(RUN_NAME)"
 
 # drawn blocks: PCell scripts, own rule measurement, pictures
 layout: deps
