@@ -1,0 +1,453 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# model.py  Real-number model fitted and checked against the transistors
+# ==============================================================================
+
+import concurrent.futures
+import os
+import shutil
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from measure import MeasureError                         # noqa: E402
+from measure import model_fit                            # noqa: E402
+from measure.data import read_table                      # noqa: E402
+from measure.loop import read_phasors                    # noqa: E402
+from measure.waves import check_scale                    # noqa: E402
+
+SOURCE_OHM   = 1e3
+CHAIN_AT     = 10e6
+GM_STEP      = 0.025
+FOLLOW_GAP   = 0.01
+BIG_GAP      = 0.5
+LOOP_LEVELS  = (0.2, 0.6, 1.0, 1.5, 2.0, -0.6, -0.2)     # negative: below VDD
+SOURCES      = ("model/sample_buffer.sv", "model/tb_sample_buffer.sv")
+SIMULATORS   = ("icarus", "verilator")
+TIMEOUT      = 600
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+# The five blocks are wired as in spice/sample_buffer.spice, with ammeters
+# between the input and summing stages so that the gm sweep reads port currents.
+CIRCUIT = """\
+* sample_buffer model fit, {label}
+.include {header}
+.include {cells}
+{nodesets}
+* supply, bias and enable
+vdd     vdd     0       {{vdd}}
+vbench  bench   0       {{vdd}}
+ibias   bench   ibias   dc 10u
+rbias   bench   ibias   10meg
+cbias   bench   ibias   0.5p
+ven     enable  0       {{vdd}}
+ren     enable  en      1k
+
+* blocks
+xb      vdd 0 en ibias enb nbias pbias ncasc pcasc psum nab pab nshift pshift plift ndrop
++       ptop pbot ntop nbot bias_network
+xi      vdd 0 inp inn nbias pbias nshift pshift plift ndrop ptop pbot ntop nbot
++       in_pa in_pb in_na in_nb input_stage
+xs      vdd 0 sum_pa sum_pb sum_na sum_nb psum pcasc ncasc nab pab gate_p gate_n
++       summing_stage
+xo      vdd 0 gate_p gate_n nab pab en enb out
++       output_stage
+xc      out gate_p gate_n 0
++       compensation
+
+vpa     sum_pa  in_pa   0
+vpb     sum_pb  in_pb   0
+vna     in_na   sum_na  0
+vnb     in_nb   sum_nb  0
+
+* source and load
+rsig    vsrc    inp     {source}
+xload   out     0       cap_cmim  w=36.4u  l=36.4u
+{feedback}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{control}
+.endc
+
+.end
+"""
+
+FOLLOWER = "vfb     out     inn     0"
+
+CHECK = """\
+let error = abs(v(out) - {level})
+if error > {gap}
+  echo Error: the follower sits at $&v(out) V with the input at {level} V
+  quit 1
+end"""
+
+OP = """\
+op
+{check}
+set filetype=ascii
+write op.raw"""
+
+GM = """\
+echo "vcm gm_n gm_p gate_p gate_n slope_p slope_n chain_p_re chain_p_im chain_n_re chain_n_im" > gm.dat
+let k = 0
+while k < {points}
+  let level = {first} + {step}*k
+  alter vsig dc = $&level
+  op
+  let error = abs(v(out) - level)
+  if error > {gap}
+    echo Error: the follower sits at $&v(out) V with the input at $&level V
+    quit 1
+  end
+  let gate_p = v(xi.gate_pb)
+  let gate_n = v(xi.gate_nb)
+  set values = "$&gate_p $&gate_n"
+
+  ac lin 1 1k 1k
+  let drive = real(v(inp) - v(inn))
+  let gm_n = real(i(vpb) - i(vpa))/drive
+  let gm_p = real(i(vna) - i(vnb))/drive
+  let slope_p = real(v(xi.gate_pb)/v(inp))
+  let slope_n = real(v(xi.gate_nb)/v(inp))
+  set values = "$&gm_n $&gm_p $values $&slope_p $&slope_n"
+
+  ac lin 1 {chain_at} {chain_at}
+  let chain_p = v(xi.gate_pb)/v(inp)
+  let chain_n = v(xi.gate_nb)/v(inp)
+  let chain_p_re = real(chain_p)
+  let chain_p_im = imag(chain_p)
+  let chain_n_re = real(chain_n)
+  let chain_n_im = imag(chain_n)
+  echo "$&level $values $&chain_p_re $&chain_p_im $&chain_n_re $&chain_n_im" >> gm.dat
+  destroy all
+  let k = k + 1
+end"""
+
+LOOP_FEEDBACK = """\
+vinj    brk     out     dc 0  ac 1
+iinj    0       brk     dc 0  ac 0
+vload   brk     inn     dc 0"""
+
+LOOP_POINT = """\
+alter vsig dc = {level}
+op
+{check}
+alter @vinj[acmag] = 1
+alter @iinj[acmag] = 0
+ac dec 20 10 1g
+strcmp idle $curplot const
+if $idle = 0
+  echo Error: the voltage injection at {level} V did not run
+  quit 1
+end
+let vx = v(out)
+let vy = v(brk)
+set vplot = $curplot
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 20 10 1g
+let ix = -i(vinj)
+let iy = i(vload)
+let vx_re = real({{$vplot}}.vx)
+let vx_im = imag({{$vplot}}.vx)
+let vy_re = real({{$vplot}}.vy)
+let vy_im = imag({{$vplot}}.vy)
+let ix_re = real(ix)
+let ix_im = imag(ix)
+let iy_re = real(iy)
+let iy_im = imag(iy)
+wrdata loop_{index}.dat vx_re vx_im vy_re vy_im ix_re ix_im iy_re iy_im
+destroy all"""
+
+TRANSIENT = """\
+save v(vsrc) v(inp) v(out) v(xi.gate_pb) v(xi.gate_nb)
+tran 0.1n {stop} 0 0.5n
+strcmp idle $curplot const
+if $idle = 0
+  echo Error: the transient did not run
+  quit 1
+end
+if time[length(time) - 1] < {stop}
+  echo Error: the transient stopped before {stop}
+  quit 1
+end
+let vin = v(inp)
+let vout = v(out)
+let gate_p = v(xi.gate_pb)
+let gate_n = v(xi.gate_nb)
+wrdata {name}.dat vsrc vin vout gate_p gate_n"""
+
+DRIVE = """\
+dc vsig {half} {vdd} {step}
+let vin = v(inp)
+let vout = v(out)
+let gate_p = v(xi.gate_pb)
+let gate_n = v(xi.gate_nb)
+let tails = i(vpa) + i(vpb) + i(vna) + i(vnb)
+wrdata drive_up.dat vin vout gate_p gate_n tails
+dc vsig {half} 0 -{step}
+let vin = v(inp)
+let vout = v(out)
+let gate_p = v(xi.gate_pb)
+let gate_n = v(xi.gate_nb)
+let tails = i(vpa) + i(vpb) + i(vna) + i(vnb)
+wrdata drive_down.dat vin vout gate_p gate_n tails"""
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set")
+    return value
+
+
+def deck(label, setting, source, feedback, control, nodesets=""):
+    return CIRCUIT.format(label=label, source=f"{SOURCE_OHM:g}", feedback=feedback + "\n" + source,
+                          control=control, nodesets=nodesets, **setting)
+
+
+def level_text(value):
+    return f"{value:.6g}"
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def simulate(folder, label, text):
+    path = os.path.join(folder, f"{label}.sp")
+    with open(path, "w") as stream:
+        stream.write(text)
+    log_path = os.path.join(folder, f"{label}.log")
+    with open(log_path, "w") as log:
+        try:
+            done = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log,
+                                  stderr=subprocess.STDOUT, timeout=TIMEOUT)
+        except subprocess.TimeoutExpired:
+            raise MeasureError(f"ngspice timed out on {label}; see {label}.log") from None
+    with open(log_path) as log:
+        lines = log.read().splitlines()
+    failed = [line for line in lines
+              if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+    if done.returncode != 0 or failed:
+        reason = failed[0] if failed else f"exit status {done.returncode}"
+        raise MeasureError(f"ngspice failed on {label}: {reason}; see {label}.log")
+
+
+def nodesets(folder):
+    # Every net of the top level and of the blocks, from the mid-rail operating point
+    with open(os.path.join(folder, "op.raw")) as stream:
+        lines = stream.read().splitlines()
+    count = next(int(line.split(":")[1]) for line in lines if line.startswith("No. Variables"))
+    start = lines.index("Variables:") + 1
+    names = [lines[start + k].split()[1] for k in range(count)]
+    values = lines[lines.index("Values:") + 1:]
+    numbers = [float(values[0].split()[1])] + [float(line) for line in values[1:count]]
+    if len(numbers) != count:
+        raise MeasureError(f"op.raw holds {len(numbers)} values for {count} vectors")
+    chosen = [f".nodeset {name}={value:.9g}" for name, value in zip(names, numbers)
+              if name.startswith("v(") and "#" not in name and name.count(".") <= 1]
+    if not any(line.startswith(".nodeset v(out)=") for line in chosen):
+        raise MeasureError("op.raw holds no v(out)")
+    return "\n".join(chosen)
+
+
+def in_parallel(jobs):
+    # two ngspice runs at a time
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        for future in [pool.submit(job) for job in jobs]:
+            future.result()
+
+
+def run_model(folder, simulator, params):
+    wave = os.path.join(folder, f"model_step_{simulator}.dat")
+    log_path = os.path.join(folder, f"model_{simulator}.log")
+    sources = [os.path.join(ROOT, name) for name in SOURCES]
+    plusargs = [f"+params={params}", f"+wave={wave}"]
+    if simulator == "icarus":
+        image = os.path.join(folder, "model_icarus.vvp")
+        steps = [["iverilog", "-g2012", "-o", image, *sources], ["vvp", "-n", image, *plusargs]]
+    else:
+        build = os.path.join(folder, "model_verilator")
+        steps = [["verilator", "--binary", "--timing", "--top-module", "tb_sample_buffer",
+                  "-Mdir", build, "-o", "tb_sample_buffer", *sources],
+                 [os.path.join(build, "tb_sample_buffer"), *plusargs]]
+    output = []
+    with open(log_path, "w") as log:
+        for command in steps:
+            if shutil.which(command[0]) is None and not os.path.isfile(command[0]):
+                raise MeasureError(f"{command[0]} is not on PATH")
+            try:
+                done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
+            except subprocess.TimeoutExpired:
+                raise MeasureError(f"{simulator} timed out; see {os.path.basename(log_path)}") from None
+            log.write(" ".join(command) + "\n" + done.stdout + done.stderr)
+            if done.returncode != 0:
+                raise MeasureError(f"{simulator} failed ({os.path.basename(command[0])} exit status "
+                                   f"{done.returncode}); see {os.path.basename(log_path)}")
+            output.append(done.stdout)
+    found = model_fit.figures(output[-1], ("settle_rise_ns", "settle_fall_ns"))
+    return found["settle_rise_ns"], found["settle_fall_ns"]
+
+
+# ------------------------------------------------------------------------------
+# Fit
+# ------------------------------------------------------------------------------
+
+def sweep_points(vdd):
+    first, last = 0.2, vdd - 0.2
+    return first, int(round((last - first) / GM_STEP)) + 1
+
+
+def loop_levels(vdd):
+    return [level if level > 0 else vdd + level for level in LOOP_LEVELS]
+
+
+def fit(folder, vdd):
+    scalars = {"supply": vdd, "source_ohm": SOURCE_OHM}
+    tables = {}
+
+    # gm and shift chains over common mode
+    sweep = read_table(os.path.join(folder, "gm.dat"), 5)
+    vcm = check_scale(sweep, "vcm", strict=True)
+    gm = sweep.column("gm_n") + sweep.column("gm_p")
+    if gm.min() <= 0:
+        raise MeasureError(f"total gm not positive at vcm {vcm[np.argmin(gm)]:.4g} V")
+    tables["gm"] = list(zip(vcm, gm))
+    for side in ("p", "n"):
+        response = sweep.column(f"chain_{side}_re") + 1j * sweep.column(f"chain_{side}_im")
+        tables[f"chain_{side}"] = model_fit.chain_table(vcm, sweep.column(f"gate_{side}"),
+                                                        sweep.column(f"slope_{side}"), response, CHAIN_AT)
+
+    # slow rail-to-rail drive: chain transfer, ranges, offset
+    down = read_table(os.path.join(folder, "drive_down.dat"), 10)
+    up = read_table(os.path.join(folder, "drive_up.dat"), 10)
+    columns = {name: np.concatenate([down.column(name)[::-1], up.column(name)[1:]])
+               for name in ("vin", "vout", "gate_p", "gate_n", "tails")}
+    vin = columns["vin"]
+    if np.any(np.diff(vin) <= 0):
+        raise MeasureError("rail-to-rail drive: input does not increase")
+    tables["static"] = list(zip(vin, columns["gate_p"], columns["gate_n"]))
+    scalars["in_gap_low"], scalars["in_gap_high"] = model_fit.range_gaps(vin, columns["tails"], vdd)
+    scalars["out_gap_low"], scalars["out_gap_high"] = model_fit.swing_gaps(columns["vout"], vdd)
+    middle = int(np.argmin(np.abs(vin - vdd / 2)))
+    scalars["offset"] = columns["vout"][middle] - vin[middle]
+
+    # large step: slew limits and input capacitances
+    big = read_table(os.path.join(folder, "big.dat"), 100)
+    t = check_scale(big)
+    low, high = BIG_GAP, vdd - BIG_GAP
+    scalars["slew_rise"] = model_fit.slew(t, big.column("vout"), 0.2e-6, 0.7e-6, low, high)
+    scalars["slew_fall"] = model_fit.slew(t, big.column("vout"), 0.7e-6, 1.2e-6, high, low)
+    after = t >= 0.19e-6
+    capacitance = model_fit.input_capacitance(t[after], *[big.column(name)[after] for name in
+                                                          ("vsrc", "vin", "gate_p", "gate_n")], SOURCE_OHM)
+    scalars["c_in"], scalars["c_bypass_p"], scalars["c_bypass_n"] = capacitance
+
+    # open loop at a few common modes: both poles and the Miller capacitance
+    gains, seconds, millers = [], [], []
+    for k, level in enumerate(loop_levels(vdd)):
+        table = read_table(os.path.join(folder, f"loop_{k}.dat"), 10)
+        frequency = check_scale(table, "frequency", strict=True)
+        try:
+            gain, first, second = model_fit.two_pole(frequency, read_phasors(table))
+        except MeasureError as error:
+            raise MeasureError(f"{table.label}: {error}") from None
+        gains.append(gain)
+        seconds.append(second)
+        millers.append(model_fit.miller(np.interp(level, vcm, gm), gain, first))
+    scalars["dc_gain"] = float(np.median(gains))
+    scalars["f_second"] = float(np.median(seconds))
+    scalars["c_miller"] = float(np.median(millers))
+    return scalars, tables
+
+
+def main():
+    started = time.monotonic()
+    folder = environment("SIGNOFF_DIR")
+    header = environment("SIGNOFF_HEADER")
+    cells = environment("SIGNOFF_NETLIST")
+    corner = environment("SIGNOFF_CORNER")
+    vdd = float(environment("SIGNOFF_VDD"))
+    setting = {"header": header, "cells": cells}
+    half = level_text(vdd / 2)
+
+    # mid-rail operating point from scratch, then nodesets for every other deck
+    simulate(folder, "op", deck("operating point", setting, f"vsig    vsrc    0       {half}", FOLLOWER,
+                                OP.format(check=CHECK.format(level=half, gap=FOLLOW_GAP))))
+    known = nodesets(folder)
+
+    first, points = sweep_points(vdd)
+    loop = "\n".join(LOOP_POINT.format(level=level_text(level), index=k,
+                                       check=CHECK.format(level=level_text(level), gap=FOLLOW_GAP))
+                     for k, level in enumerate(loop_levels(vdd)))
+    low, high = level_text(BIG_GAP), level_text(vdd - BIG_GAP)
+    decks = {
+        "step":  deck("transistor step", setting,
+                      "vsig    vsrc    0       pwl(0 1.0  2u 1.0  2.001u 2.0  3.001u 2.0  3.002u 1.0  4.002u 1.0)",
+                      FOLLOWER, TRANSIENT.format(stop="4.002u", name="step"), known),
+        "gm":    deck("gm and shift chains", setting, f"vsig    vsrc    0       dc {half} ac 1",
+                      "lbreak  out     inn     1g\ncground inn     0       1",
+                      GM.format(points=points, first=first, step=GM_STEP, gap=FOLLOW_GAP, chain_at=f"{CHAIN_AT:g}"),
+                      known),
+        "big":   deck("large step", setting,
+                      f"vsig    vsrc    0       pwl(0 {low}  0.2u {low}  0.201u {high}  0.701u {high}  "
+                      f"0.702u {low}  1.2u {low})",
+                      FOLLOWER, TRANSIENT.format(stop="1.2u", name="big"), known),
+        "loop":  deck("open loop", setting, f"vsig    vsrc    0       {half}", LOOP_FEEDBACK, loop, known),
+        "drive": deck("rail-to-rail drive", setting, f"vsig    vsrc    0       {half}", FOLLOWER,
+                      DRIVE.format(half=half, vdd=level_text(vdd), step=0.01), known),
+    }
+    in_parallel([lambda label=label, text=text: simulate(folder, label, text) for label, text in decks.items()])
+    spice_seconds = time.monotonic() - started
+
+    scalars, tables = fit(folder, vdd)
+    params = os.path.join(folder, "model_params.txt")
+    model_fit.write_params(params, scalars, tables, f"benches/model.py at corner {corner}")
+    model_fit.read_params(params)
+
+    # transistor step and its settling
+    step = read_table(os.path.join(folder, "step.dat"), 100)
+    t = check_scale(step)
+    transistor = model_fit.settle_times(t, step.column("vsrc"), step.column("vout"))
+    with open(os.path.join(folder, "transistor_step.dat"), "w") as stream:
+        stream.write("time input output\n")
+        for row in zip(t, step.column("vsrc"), step.column("vout")):
+            stream.write("%.6e %.9f %.9f\n" % row)
+
+    model = {simulator: run_model(folder, simulator, params) for simulator in SIMULATORS}
+    error, (simulator, edge) = model_fit.settle_error(model, transistor)
+    ugb, ugb_vcm = model_fit.model_ugb(vcm=[row[0] for row in tables["gm"]], gm=[row[1] for row in tables["gm"]],
+                                       c_miller=scalars["c_miller"], gain=scalars["dc_gain"],
+                                       second=scalars["f_second"])
+
+    print(f"settle_error_pct = {error:.6g}")
+    print(f"settle_rise_ns = {max(times[0] for times in model.values()):.6g}")
+    print(f"settle_fall_ns = {max(times[1] for times in model.values()):.6g}")
+    print(f"ugb_min_mhz = {ugb / 1e6:.6g}")
+    print(f"* worst agreement: {edge} edge in {simulator}")
+    print(f"* transistor settling: rise {transistor[0]:.4g} ns, fall {transistor[1]:.4g} ns")
+    for name, (rise, fall) in model.items():
+        print(f"* model settling in {name}: rise {rise:.4g} ns, fall {fall:.4g} ns")
+    print(f"* model UGB lowest at vcm {ugb_vcm:.3g} V; second pole {scalars['f_second'] / 1e6:.4g} MHz, "
+          f"Miller {scalars['c_miller'] * 1e12:.4g} pF, slew {scalars['slew_rise'] / 1e6:.4g} / "
+          f"{scalars['slew_fall'] / 1e6:.4g} V/us")
+    print(f"* run time: {spice_seconds:.0f} s in ngspice, {time.monotonic() - started:.0f} s in all")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, OSError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
