@@ -22,6 +22,8 @@ SLEW_TO     = 0.7
 TAIL_SHARE  = 0.5
 GATE_STEP   = 1e-3
 MAX_SHARE   = 1.2
+MEDIAN_WIDTH = 5
+MIN_PHASE   = 3.0
 
 
 # ------------------------------------------------------------------------------
@@ -101,7 +103,9 @@ def chain(slope, response, frequency):
     with slope its transfer at low frequency and response at frequency.
     """
     w = 2 * math.pi * frequency
-    if response.imag == 0:
+    # Where the slope nearly equals the share the phasor hardly turns and
+    # gives no time constant, so such points are left to their neighbours.
+    if abs(math.degrees(math.atan2(response.imag, response.real))) < MIN_PHASE:
         return None
     x = (response.real - slope) / response.imag
     if not x > 0:
@@ -110,6 +114,13 @@ def chain(slope, response, frequency):
     if not 0 < share <= MAX_SHARE:
         return None
     return share, x / w
+
+
+def running_median(values, width=MEDIAN_WIDTH):
+    # Near a pole-zero doublet the single-pole fit of one point can be far off.
+    half = width // 2
+    padded = np.concatenate([np.full(half, values[0]), values, np.full(half, values[-1])])
+    return np.array([np.median(padded[i:i + width]) for i in range(len(values))])
 
 
 def chain_table(vin, gate, slope, response, frequency):
@@ -122,8 +133,8 @@ def chain_table(vin, gate, slope, response, frequency):
     valid = np.array([fit is not None for fit in fits])
     if valid.sum() < 2:
         raise MeasureError("shift chain response fits a single pole at fewer than 2 points")
-    share = np.interp(vin, vin[valid], [fit[0] for fit in fits if fit is not None])
-    tau = np.interp(vin, vin[valid], [fit[1] for fit in fits if fit is not None])
+    share = running_median(np.interp(vin, vin[valid], [fit[0] for fit in fits if fit is not None]))
+    tau = running_median(np.interp(vin, vin[valid], [fit[1] for fit in fits if fit is not None]))
 
     rows, last = [], -math.inf
     for g, t, k in sorted(zip(gate, tau, share)):
