@@ -78,6 +78,14 @@ class ShiftChain(unittest.TestCase):
         self.assertAlmostEqual(found_share, share, delta=1e-9)
         self.assertAlmostEqual(found_tau / tau, 1, delta=1e-9)
 
+    def test_flat_phasor_gives_no_fit(self):
+        # slope equal to share: the gate follows at every frequency
+        self.assertIsNone(model_fit.chain(0.8, 0.8 + 0.001j, 10e6))
+
+    def test_lone_outlier_removed(self):
+        values = np.array([10.0, 11.0, 12.0, 4.0, 14.0, 15.0, 16.0])
+        np.testing.assert_allclose(model_fit.running_median(values), [10, 10, 11, 12, 14, 15, 16])
+
     def test_table_rises_with_gate(self):
         vin = np.linspace(0.2, 3.1, 30)
         gate = np.minimum(vin + 1.9, 3.13)
