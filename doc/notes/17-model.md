@@ -64,6 +64,6 @@ The first fit took the time constant and share of each chain from the 10 MHz pha
 
 Cause: near the soft clip of a chain its low-frequency slope approaches its bypass share (0.80 against 0.82 at 2.0 V, ss_hot), so the gate follows inp equally at every frequency, the phasor turns by less than a degree and the single-pole fit divides one small number by another. A time constant of 140 ns and a negative one were fitted at the two points nearest 2.0 V.
 
-Fix: points whose phasor turns by less than 3 deg take their values from their neighbours, and a running median over five points removes a lone point that is still far off. The error at ss_hot fell to the figure in section 3; the remaining miss is discussed there.
+Fix: points whose phasor turns by less than 3 deg take their values from their neighbours, and a running median over five points removes a lone point that is still far off. The error at ss_hot fell from 34.5 % to the 20.7 % of section 3, while the error at tt rose from 5.5 % to 7.7 %, because the P-side points near 1.0 V, where the falling step ends, are now interpolated too. The remaining miss is discussed in section 3.
 
-Source: model, schematic and extracted layout as named in each paragraph; the runs of section 4 used the run folders of section 3 at commit 0b7c658, refitted with the changed measure/model_fit.py and run in Verilator only.
+Source: model, schematic and extracted layout as named in each paragraph; the figures before the fix are from `signoff sim` of the model bench at tt and ss_hot at commit 0b7c658; the refits reused those run folders with the changed measure/model_fit.py, ran the model in Verilator only, and the folders were not kept.
