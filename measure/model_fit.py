@@ -24,6 +24,9 @@ GATE_STEP   = 1e-3
 MAX_SHARE   = 1.2
 MEDIAN_WIDTH = 5
 MIN_PHASE   = 3.0
+RELAX_FLOOR = 10e-3
+RELAX_BIN   = 20e-3
+RELAX_COUNT = 3
 
 
 # ------------------------------------------------------------------------------
@@ -144,6 +147,75 @@ def chain_table(vin, gate, slope, response, frequency):
     if len(rows) < 2:
         raise MeasureError("shift chain gate does not move over the sweep")
     return rows
+
+
+def relaxation(t, vin, gate, static_vin, static_gate, share_gate, share):
+    """Time constant of a shift chain gate against its voltage, from a transient.
+
+    The chain equation dg/dt = k dv_in/dt + (g_s(v_in) - g) / tau is solved for
+    tau at every sample, and the samples are binned by gate voltage.
+    """
+    t, vin, gate = (np.asarray(values, dtype=float) for values in (t, vin, gate))
+    if not len(t) == len(vin) == len(gate) or len(t) < 3:
+        raise MeasureError("relaxation: time, input and gate differ in length or hold fewer than 3 samples")
+    if not all(np.all(np.isfinite(values)) for values in (t, vin, gate)):
+        raise MeasureError("relaxation: the transient holds NaN or infinity")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("relaxation: time does not increase")
+    if np.any(np.diff(static_vin) <= 0) or np.any(np.diff(share_gate) <= 0):
+        raise MeasureError("relaxation: the static or share table does not increase")
+
+    coupled = np.interp(gate, share_gate, share) * np.gradient(vin, t)
+    relax = np.gradient(gate, t) - coupled
+    distance = np.interp(vin, static_vin, static_gate) - gate
+
+    # Samples close to the static level, or taken while the input still moves
+    # the gate through its bypass, divide one small number by another.
+    usable = (np.abs(distance) >= RELAX_FLOOR) & (np.abs(coupled) < 0.5 * np.abs(relax)) & (distance * relax > 0)
+    if usable.sum() < RELAX_COUNT:
+        raise MeasureError("relaxation: the gate never relaxes towards its static level")
+    level, tau = gate[usable], distance[usable] / relax[usable]
+
+    points = []
+    bins = np.floor(level / RELAX_BIN)
+    for index in np.unique(bins):
+        inside = bins == index
+        if inside.sum() >= RELAX_COUNT:
+            points.append((float(np.median(level[inside])), float(np.median(tau[inside]))))
+    if len(points) < 2:
+        raise MeasureError("relaxation: fewer than 2 gate bins hold enough samples")
+    return points
+
+
+def relaxed_chain(rows, points):
+    """Chain table with the time constant of the relaxation points.
+
+    Over the gate range of the points the time constant is theirs, elsewhere it
+    stays that of the rows. Points beyond the rows add rows, whose share is held
+    from the nearest row.
+    """
+    rows = sorted(rows)
+    points = sorted(points)
+    gate = np.array([row[0] for row in rows])
+    tau = np.array([row[1] for row in rows])
+    share = np.array([row[2] for row in rows])
+    level = np.array([point[0] for point in points])
+    value = np.array([point[1] for point in points])
+    if len(rows) < 2 or len(points) < 2:
+        raise MeasureError("relaxed chain: fewer than 2 rows or points")
+    if not np.all(value > 0):
+        raise MeasureError("relaxed chain: a relaxation time constant is not positive")
+
+    outside = level[(level < gate[0] - GATE_STEP) | (level > gate[-1] + GATE_STEP)]
+    merged, last = [], -math.inf
+    for g in sorted(np.concatenate([gate, outside])):
+        if g < last + GATE_STEP:
+            continue
+        inside = level[0] <= g <= level[-1]
+        merged.append((float(g), float(np.interp(g, level, value) if inside else np.interp(g, gate, tau)),
+                       float(np.interp(g, gate, share))))
+        last = g
+    return merged
 
 
 def input_capacitance(t, vsrc, vin, gate_p, gate_n, source_ohm):

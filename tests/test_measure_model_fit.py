@@ -20,6 +20,22 @@ def two_pole(gain, first, second, frequency=FREQUENCY):
     return gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
 
 
+def relaxing(tau, start, stop, share=0.75, step=2e-11, span=300e-9):
+    """Chain gate after an input step, from the chain equation by forward Euler.
+
+    The static gate is half the input, and tau maps the gate to its time constant.
+    """
+    t = np.arange(0, span, step)
+    vin = stop + (start - stop) * np.exp(-np.maximum(t - 10e-9, 0) / 2e-9)
+    gate = np.empty_like(t)
+    gate[0] = start / 2
+    for i in range(1, len(t)):
+        g = gate[i - 1]
+        gate[i] = g + share * (vin[i] - vin[i - 1]) + (vin[i - 1] / 2 - g) / tau(g) * step
+    static = np.array([0.0, 3.3])
+    return t[::10], vin[::10], gate[::10], static, static / 2, np.array([-1.0, 3.0]), np.full(2, share)
+
+
 def scalars():
     return {name: 1.0 + k for k, name in enumerate(model_fit.SCALARS)}
 
@@ -96,6 +112,51 @@ class ShiftChain(unittest.TestCase):
         self.assertTrue(all(b > a for a, b in zip(gates, gates[1:])))
         self.assertAlmostEqual(gates[-1], 3.13, delta=0.11)
         self.assertLess(len(rows), 30)
+
+    def test_relaxation_constant(self):
+        for start, stop in ((1.0, 2.0), (2.0, 1.0)):
+            points = model_fit.relaxation(*relaxing(lambda g: 20e-9, start, stop))
+            self.assertGreater(len(points), 5)
+            for gate, tau in points:
+                self.assertAlmostEqual(tau / 20e-9, 1, delta=0.03, msg=f"gate {gate:.3f} V")
+
+    def test_relaxation_follows_the_gate(self):
+        def tau(g):
+            return 10e-9 + 20e-9 * g
+        points = model_fit.relaxation(*relaxing(tau, 1.0, 2.5))
+        self.assertGreater(points[-1][0] - points[0][0], 0.25)
+        for gate, value in points:
+            self.assertAlmostEqual(value / tau(gate), 1, delta=0.03, msg=f"gate {gate:.3f} V")
+
+    def test_relaxation_needs_a_relaxing_gate(self):
+        t, vin, gate, static, static_gate, share_gate, share = relaxing(lambda g: 20e-9, 1.0, 2.0)
+        with self.assertRaisesRegex(MeasureError, "never relaxes"):
+            model_fit.relaxation(t, vin, vin / 2, static, static_gate, share_gate, share)
+
+    def test_relaxation_garbled(self):
+        t, vin, gate, static, static_gate, share_gate, share = relaxing(lambda g: 20e-9, 1.0, 2.0)
+        broken = gate.copy()
+        broken[40] = np.nan
+        with self.assertRaisesRegex(MeasureError, "NaN"):
+            model_fit.relaxation(t, vin, broken, static, static_gate, share_gate, share)
+        with self.assertRaisesRegex(MeasureError, "time does not increase"):
+            model_fit.relaxation(t[::-1], vin, gate, static, static_gate, share_gate, share)
+        with self.assertRaisesRegex(MeasureError, "differ in length"):
+            model_fit.relaxation(t, vin[:-1], gate, static, static_gate, share_gate, share)
+
+    def test_relaxed_chain(self):
+        rows = [(0.2, 5e-9, 0.7), (0.6, 15e-9, 0.8), (1.0, 15e-9, 0.8)]
+        points = [(0.1, 3e-9), (0.5, 20e-9)]
+        expected = [(0.1, 3e-9, 0.7), (0.2, 7.25e-9, 0.7), (0.6, 15e-9, 0.8), (1.0, 15e-9, 0.8)]
+        for order in (1, -1):
+            merged = model_fit.relaxed_chain(rows[::order], points[::order])
+            self.assertEqual(len(merged), len(expected))
+            for found, wanted in zip(merged, expected):
+                np.testing.assert_allclose(found, wanted, rtol=1e-9)
+
+    def test_relaxed_chain_refuses_a_negative_time_constant(self):
+        with self.assertRaisesRegex(MeasureError, "not positive"):
+            model_fit.relaxed_chain([(0.2, 5e-9, 0.7), (0.6, 15e-9, 0.8)], [(0.1, -3e-9), (0.5, 20e-9)])
 
     def test_input_capacitance(self):
         t = np.linspace(0, 100e-9, 2001)
