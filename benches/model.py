@@ -26,6 +26,8 @@ CHAIN_AT     = 10e6
 GM_STEP      = 0.025
 FOLLOW_GAP   = 0.01
 BIG_GAP      = 0.5
+CHAIN_ENDS   = (-0.15, 0.15, 0.45, 0.75)                  # V from mid-rail, away from the far rail
+CHAIN_HOLD   = 200                                        # ns a level
 LOOP_LEVELS  = (0.2, 0.6, 1.0, 1.5, 2.0, -0.6, -0.2)     # negative: below VDD
 SOURCES      = ("model/sample_buffer.sv", "model/tb_sample_buffer.sv")
 SIMULATORS   = ("icarus", "verilator")
@@ -204,6 +206,22 @@ let tails = i(vpa) + i(vpb) + i(vna) + i(vnb)
 wrdata drive_down.dat vin vout gate_p gate_n tails"""
 
 
+def chain_source(vdd):
+    # N chains: rises from the low level; P chains: falls from the high level
+    low, high = BIG_GAP, vdd - BIG_GAP
+    levels = [low]
+    for offset in CHAIN_ENDS:
+        levels += [vdd / 2 + offset, low]
+    levels.append(high)
+    for offset in CHAIN_ENDS:
+        levels += [vdd / 2 - offset, high]
+    points = [f"0 {level_text(low)}"]
+    for k in range(1, len(levels)):
+        points.append(f"{k * CHAIN_HOLD}n {level_text(levels[k - 1])}  {k * CHAIN_HOLD + 1}n {level_text(levels[k])}")
+    stop = f"{len(levels) * CHAIN_HOLD}n"
+    return f"vsig    vsrc    0       pwl({'  '.join(points)}  {stop} {level_text(levels[-1])})", stop
+
+
 def environment(name):
     value = os.environ.get(name)
     if not value:
@@ -338,6 +356,19 @@ def fit(folder, vdd):
     if np.any(np.diff(vin) <= 0):
         raise MeasureError("rail-to-rail drive: input does not increase")
     tables["static"] = list(zip(vin, columns["gate_p"], columns["gate_n"]))
+
+    # chain steps: time constants of each gate as it relaxes
+    chain = read_table(os.path.join(folder, "chain.dat"), 100)
+    t = check_scale(chain)
+    for side in ("p", "n"):
+        rows = tables[f"chain_{side}"]
+        try:
+            points = model_fit.relaxation(t, chain.column("vin"), chain.column(f"gate_{side}"), vin,
+                                          columns[f"gate_{side}"], [row[0] for row in rows],
+                                          [row[2] for row in rows])
+        except MeasureError as error:
+            raise MeasureError(f"{side}-side chain steps: {error}") from None
+        tables[f"chain_{side}"] = model_fit.relaxed_chain(rows, points)
     scalars["in_gap_low"], scalars["in_gap_high"] = model_fit.range_gaps(vin, columns["tails"], vdd)
     scalars["out_gap_low"], scalars["out_gap_high"] = model_fit.swing_gaps(columns["vout"], vdd)
     middle = int(np.argmin(np.abs(vin - vdd / 2)))
@@ -392,7 +423,10 @@ def main():
                                        check=CHECK.format(level=level_text(level), gap=FOLLOW_GAP))
                      for k, level in enumerate(loop_levels(vdd)))
     low, high = level_text(BIG_GAP), level_text(vdd - BIG_GAP)
+    chain, chain_stop = chain_source(vdd)
     decks = {
+        "chain": deck("chain steps", setting, chain, FOLLOWER, TRANSIENT.format(stop=chain_stop, name="chain"),
+                      known),
         "step":  deck("transistor step", setting,
                       "vsig    vsrc    0       pwl(0 1.0  2u 1.0  2.001u 2.0  3.001u 2.0  3.002u 1.0  4.002u 1.0)",
                       FOLLOWER, TRANSIENT.format(stop="4.002u", name="step"), known),
