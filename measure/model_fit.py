@@ -25,6 +25,7 @@ MAX_SHARE   = 1.2
 MEDIAN_WIDTH = 5
 MIN_PHASE   = 3.0
 RELAX_FLOOR = 10e-3
+RELAX_REACH = 0.5
 RELAX_BIN   = 20e-3
 RELAX_COUNT = 3
 
@@ -170,8 +171,11 @@ def relaxation(t, vin, gate, static_vin, static_gate, share_gate, share):
     distance = np.interp(vin, static_vin, static_gate) - gate
 
     # Samples close to the static level, or taken while the input still moves
-    # the gate through its bypass, divide one small number by another.
-    usable = (np.abs(distance) >= RELAX_FLOOR) & (np.abs(coupled) < 0.5 * np.abs(relax)) & (distance * relax > 0)
+    # the gate through its bypass, divide one small number by another. Samples
+    # far from it are dropped too, because there the chain follower is cut off
+    # and the gate slews at a rate set by the size of the step, not by the gate.
+    usable = ((np.abs(distance) >= RELAX_FLOOR) & (np.abs(distance) <= RELAX_REACH)
+              & (np.abs(coupled) < 0.5 * np.abs(relax)) & (distance * relax > 0))
     if usable.sum() < RELAX_COUNT:
         raise MeasureError("relaxation: the gate never relaxes towards its static level")
     level, tau = gate[usable], distance[usable] / relax[usable]

@@ -6,6 +6,7 @@ import math
 import os
 import tempfile
 import unittest
+from unittest import mock
 
 import numpy as np
 
@@ -127,6 +128,15 @@ class ShiftChain(unittest.TestCase):
         self.assertGreater(points[-1][0] - points[0][0], 0.25)
         for gate, value in points:
             self.assertAlmostEqual(value / tau(gate), 1, delta=0.03, msg=f"gate {gate:.3f} V")
+
+    def test_relaxation_leaves_out_the_far_gate(self):
+        # the gate rises about 0.6 V above its static level of 1.6 V
+        record = relaxing(lambda g: 40e-9, 0.2, 3.2, span=600e-9)
+        points = model_fit.relaxation(*record)
+        self.assertLess(max(gate for gate, _ in points), 1.6 + model_fit.RELAX_REACH)
+        with mock.patch.object(model_fit, "RELAX_REACH", 10.0):
+            points = model_fit.relaxation(*record)
+        self.assertGreater(max(gate for gate, _ in points), 1.6 + model_fit.RELAX_REACH + model_fit.RELAX_BIN)
 
     def test_relaxation_needs_a_relaxing_gate(self):
         t, vin, gate, static, static_gate, share_gate, share = relaxing(lambda g: 20e-9, 1.0, 2.0)
