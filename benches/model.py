@@ -207,7 +207,7 @@ wrdata drive_down.dat vin vout gate_p gate_n tails"""
 
 
 def chain_source(vdd):
-    # N chains: rises from the low level; P chains: falls from the high level
+    # N-side rises, then P-side falls
     low, high = BIG_GAP, vdd - BIG_GAP
     levels = [low]
     for offset in CHAIN_ENDS:
