@@ -28,6 +28,8 @@ RELAX_FLOOR = 10e-3
 RELAX_REACH = 0.5
 RELAX_BIN   = 20e-3
 RELAX_COUNT = 3
+MAX_LEAD    = 5.0
+FAR_LAG     = 1.0
 
 
 # ------------------------------------------------------------------------------
@@ -70,6 +72,11 @@ def two_pole(frequency, response):
     phase = normalised_phase(np.degrees(np.angle(response)))
     lag = -(phase[i] + fraction * (phase[i + 1] - phase[i]))
     rest = lag - math.degrees(math.atan(crossover / first))
+
+    # A nulling zero near the crossover can cancel the second pole's lag there.
+    # The second pole then goes where its own lag at the crossover is 1 deg.
+    if -MAX_LEAD < rest <= 0:
+        rest = FAR_LAG
     if not 0 < rest < 90:
         raise MeasureError(f"phase lag of {rest:.3g} deg beyond the dominant pole leaves no second pole")
     second = crossover / math.tan(math.radians(rest))

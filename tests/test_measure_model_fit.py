@@ -80,6 +80,18 @@ class OpenLoop(unittest.TestCase):
         self.assertEqual(where, 0.8)
         self.assertAlmostEqual(ugb / (0.35e-3 / (2 * math.pi * 2e-12)), 1, delta=1e-3)
 
+    def test_zero_cancelling_second_pole(self):
+        # a zero on the second pole leaves one pole, crossover near 45 MHz
+        response = two_pole(30000, 1.5e3, 120e6) * (1 + 1j * FREQUENCY / 120e6)
+        _, first, second = model_fit.two_pole(FREQUENCY, response)
+        self.assertAlmostEqual(first / 1.5e3, 1, delta=0.02)
+        self.assertAlmostEqual(second / (45e6 / math.tan(math.radians(1.0))), 1, delta=0.05)
+
+    def test_strong_lead_fails(self):
+        response = two_pole(30000, 1.5e3, 120e6) * (1 + 1j * FREQUENCY / 10e6)
+        with self.assertRaisesRegex(MeasureError, "leaves no second pole"):
+            model_fit.two_pole(FREQUENCY, response)
+
     def test_no_crossover(self):
         with self.assertRaisesRegex(MeasureError, "never falls through 1"):
             model_fit.two_pole(FREQUENCY, two_pole(30000, 1.5e3, 120e6) + 2)
