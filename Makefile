@@ -26,11 +26,18 @@ bench: deps
 test: deps
 	$(PYTHON) -m unittest discover -s tests -v
 
+# The configurations run side by side, because the drawn blocks spend most of
+# their time in single-threaded DRC, LVS and extraction.
 signoff: deps
 	@mkdir -p build; status=0; \
 	for config in $(CONFIGS); do \
-	  signoff run -j $(JOBS) $$config | tee build/signoff.$$(basename $$config .toml).log; \
-	  verdict=$$(tail -n 1 build/signoff.$$(basename $$config .toml).log); \
+	  signoff run -j $(JOBS) $$config > build/signoff.$$(basename $$config .toml).log 2>&1 & \
+	done; \
+	wait; \
+	for config in $(CONFIGS); do \
+	  log=build/signoff.$$(basename $$config .toml).log; \
+	  cat $$log; \
+	  verdict=$$(tail -n 1 $$log); \
 	  case "$$verdict" in \
 	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
 	    *) status=1 ;; \

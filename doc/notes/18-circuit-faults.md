@@ -1,6 +1,6 @@
 # Planted circuit faults
 
-Two deliberate circuit bugs are kept as patches in tests/faults/. Each is a size slip that a designer could make, and each is applied by the sign-off to a copy of the project, never to the product. The layout fault of summing_stage (a substrate tie strip left out) is described in signoff/summing_stage.toml and is not repeated here.
+Three deliberate circuit bugs are kept as patches in tests/faults/. Each is a size slip that a designer could make, and each is applied by the sign-off to a copy of the project, never to the product. The layout fault of summing_stage (a substrate tie strip left out) is described in signoff/summing_stage.toml and is not repeated here.
 
 ## 1 P-side shift return copies at the N-side width
 
@@ -18,9 +18,7 @@ The low gap moves by 32 to 44 mV and leaves the +/-30 mV tolerance at tt and ff_
 
 ## 2 Miller capacitors at the value of both together
 
-Each compensation branch carries a 1 pF Miller capacitor, and the two together set the unity-gain frequency. tests/faults/miller_doubled.patch draws each of XC1 and XC2 at 2 pF (w=l=36.4u, the size of the 2 pF load capacitor of the benches), so the compensation is twice its value. The block is simulated from its schematic and needs no build.
-
-The fault is meant to be caught by the rows on the settling of the real-number model, which the configuration does not hold yet, so it has no [[fault]] entry and stays in signoff/pending. Its effect on the transistors is listed in the following table (step bench at ss_hot, extracted input and summing stages).
+Each compensation branch carries a 1 pF Miller capacitor, and the two together set the unity-gain frequency. tests/faults/miller_doubled.patch draws each of XC1 and XC2 at 2 pF (w=l=36.4u, the size of the 2 pF load capacitor of the benches), so the compensation is twice its value. The block is simulated from its schematic and needs no build. Its effect on the transistors is listed in the following table (step bench at ss_hot, extracted input and summing stages, 2.2 kohm nulling resistors).
 
 | Figure | Clean | Patched | Unit |
 |---|---|---|---|
@@ -29,9 +27,25 @@ The fault is meant to be caught by the rows on the settling of the real-number m
 | Error 20 ns after the rising edge | -41 | -297 | mV |
 | Error 20 ns after the falling edge | -9 | +367 | mV |
 
-The patch lengthens mainly the first 50 ns of each step, where the output slews and rings. The last millivolts are set by the recovery of the clipped shift chain (doc/notes/15-falling-step-tail.md), so the transistor settling grows by 12 to 14 ns only and still meets its 100 ns rows at ss_hot. The loop bench at ss_hot and 3.0 V gave a lowest unity-gain bandwidth of 20.3 MHz with the patch, against 36.2 MHz in the CI run of commit 93ed189 (README section 2), so the transistor row ugb_min (at least 30 MHz) is missed as well.
+The patch lengthens mainly the first 50 ns of each step, where the output slews and rings. The last millivolts are set by the recovery of the clipped shift chain (doc/notes/15-falling-step-tail.md), so the transistor settling grows by 12 to 14 ns only and still meets its 100 ns rows, and a model that follows the transistors within the 15 % of the model_settling row need not pass 100 ns either. The loop bench at ss_hot and 3.0 V gave a lowest unity-gain bandwidth of 20.3 MHz with the patch, so the [[fault]] entry miller_capacitors_doubled in signoff/sample_buffer.toml expects the transistor row ugb_min (at least 30 MHz) to fail. `signoff run signoff/sample_buffer.toml --only faults` at commit aea51a3 (2.0 kohm nulling resistors) reported it caught.
 
-## 3 Runs
+The model bench does not complete on this circuit at ss_hot: the model, with its second pole placed far out because the nulling zero cancels the phase lag at the crossover, never enters the 1 mV band after the rising edge in Icarus, and the bench stops with that error.
+
+## 3 Reference diode at twice its width
+
+tests/faults/reference_width.patch draws the reference diode XREF of the bias network at w=10u with ng=2, as if its width were given per finger, in place of the 5u of the nbias unit. Every current mirrored from nbias, and from pbias through XPRC, falls to about half: the input-pair tails, the shift chains, the replica branches and the summing stage. The block is simulated from its schematic. The following table gives the figures at ss_hot (extracted input and summing stages). The transistor rows come from a scratch copy of the run folder of `signoff sim signoff/sample_buffer.toml step --corner ss_hot` with the bias netlist edited, taken before the nulling resistors went from 2.2 to 2.0 kohm. The model rows come from `signoff sim signoff/sample_buffer.toml model --corner ss_hot` with 2.0 kohm, clean from the ss_hot run listed in doc/notes/17-model.md and on a patched copy of the project at commit 991f3a9.
+
+| Figure | Clean | Patched | Unit |
+|---|---|---|---|
+| Transistor settle_rise_ns | 69.3 | 95.1 | ns |
+| Transistor settle_fall_ns | 75.1 | 114.6 | ns |
+| model.settle_rise_ns | 66.6 | 98.1 | ns |
+| model.settle_fall_ns | 70.4 | 103.7 | ns |
+| model.settle_error_pct | 6.1 | 9.5 | % |
+
+The model follows the slower transistors, and its falling settling leaves the 100 ns bound, so the [[fault]] entry reference_diode_doubled in signoff/sample_buffer.toml expects the project row model_settle_fall to fail. The other corners were not run with the patch.
+
+## 4 Runs
 
 The two `signoff run` commands ran in the project tree at the three corners of signoff/input_stage.toml, and the faults check applied the patch to a copy of its own. The `signoff sim` runs were made one bench at one corner on scratch copies of the project with `make layout` run, patched where the table says so. The runs are listed in the following table.
 
@@ -44,4 +58,4 @@ The two `signoff run` commands ran in the project tree at the three corners of s
 | `signoff sim signoff/sample_buffer.toml step --corner ss_hot` | extracted input and summing stages, clean and with the Miller patch | table of section 2 |
 | `signoff sim signoff/sample_buffer.toml loop --corner ss_hot` | extracted input and summing stages, Miller patch | lowest unity-gain bandwidth 20.3 MHz |
 
-The Miller patch was not run through the model, whose bench does not exist in this tree, and the gap rows of signoff/sample_buffer.toml at ss_cold and ff_hot were not run with the first patch.
+The gap rows of signoff/sample_buffer.toml at ss_cold and ff_hot were not run with the first patch, and the reference patch was run through the model at ss_hot only.
