@@ -260,10 +260,11 @@ row names another run.
      - ``make crossings`` runs gm, headroom, startup and loop once at six
        crossing corners (crossings/crossings.toml, outside signoff/) and
        writes doc/crossings.md.
-     - ``make crossings`` at commit 93ed189 (doc/crossings.md): every row
-       holds except the flatness at ff, -20 C, 3.6 V with wcs passives,
-       34.2 % against 30 %, listed in signoff/pending
-       (crossing_ff_wcs_flatness, doc/notes/16-phase-margin.md).
+     - ``make crossings`` at commit 93ed189: every row held except the
+       flatness at ff, -20 C, 3.6 V with wcs passives, 34.2 % against 30 %.
+       With the nulling resistors at 2.0 kohm (doc/notes/16-phase-margin.md)
+       ``make crossings`` at commit d54ce61 (doc/crossings.md) holds every
+       row at every crossing corner, flatness at most 24.9 %.
    * - D5
      - The stability of the four replica loops and the class-AB loop was not
        shown.
@@ -282,18 +283,21 @@ row names another run.
      - compensation has a vss port and both rppd bodies sit on it.
      - Every bench runs with the new port; the loop figures of D1 include it.
 
-The margins aimed for in this stage (settling within 85 ns each way,
-flatness within 25 % and phase margin from the corrected bench of at least
-60 deg, on the schematic at every corner and at both supplies of the slow and
-fast corners) were worked as recorded in doc/notes/15-falling-step-tail.md
-and doc/notes/16-phase-margin.md. On the extracted blocks at the five
-corners the settling is at most 69.3 ns rising and 75.1 ns falling (ss_hot)
-and the flatness at most 25.9 % (ff_hot at 3.6 V); the phase margin from the
-corrected bench is 60.0 deg at ff_cold and 3.6 V, and a scratch run at
-ff_cold and 3.0 V read 58.5 deg. So the flatness aim is missed by 0.9 points
-at ff_hot and the phase margin aim by 1.5 deg at ff_cold and 3.0 V; the
-settling at the other supply end of each corner was run only for attempt 4 of
-doc/notes/15.
+The margins aimed for in this stage (settling within 85 ns each way, flatness
+within 25 % and phase margin from the corrected bench of at least 60 deg, on
+the schematic at every corner and at both supplies of the slow and fast
+corners) were worked as recorded in doc/notes/15-falling-step-tail.md and
+doc/notes/16-phase-margin.md. In the CI run of commit 93ed189 (extracted
+blocks, 2.2 kohm nulling resistors) the settling was at most 69.3 ns rising
+and 75.1 ns falling (ss_hot), the flatness at most 25.9 % (ff_hot at 3.6 V)
+and the phase margin 60.0 deg at ff_cold and 3.6 V. After the nulling
+resistors went to 2.0 kohm, the CI run of commit 94f700b reads settling of at
+most 69.0 ns rising and 75.0 ns falling (ss_hot; the step bench runs at the
+supply of each corner only), flatness at most 24.5 % (ff_hot at 3.6 V), and
+phase margin 59.2 deg at ff_cold and 3.6 V and 57.7 deg at ff_cold and 3.0 V.
+So the settling aim is met at the supplies run, the flatness aim is met and
+the phase margin aim is missed by 0.8 deg and 2.3 deg at ff_cold; the locked
+limit of 55 deg holds everywhere.
 
 Two records of the first review's minor findings were made once, with 40
 fixed-seed samples on the schematic at tt (``make records``, at commit

@@ -41,32 +41,34 @@ The follower is made outside the cell by tying inn to out. Ports of the top leve
 
 ## 2 Results
 
-The table below is build/signoff/sample_buffer/spec/table.md of the CI run of commit 93ed189 (.ci/run on a clean clone, which runs `signoff run` on every configuration in signoff/; for sample_buffer that is five corners, both supply ends of the slow and fast corners for the flatness, and 40 mismatch samples for the offset). Its verdict is SIGNOFF OPEN, with only the model row open among the rows, and it took 64 minutes on 8 cores. input_stage and summing_stage are simulated from their extracted layouts (Magic, capacitance only) and the other three blocks from their schematics, which the status column calls "on the schematic" because not every block is drawn; no figure comes from the model. Rows that are missed stand in signoff/pending with their reason; the THD row is a stretch row, which the configuration reports without failing, and its miss stands there under the project's own key stretch_thd.
+The table below is build/signoff/sample_buffer/spec/table.md of the CI run of commit 94f700b (.ci/run on a clean clone, which runs `signoff run` on every configuration in signoff/; for sample_buffer that is five corners, both supply ends of the slow and fast corners for the flatness, and 40 mismatch samples for the offset). Its verdict is SIGNOFF PASS, and the whole of CI took 19 minutes on 8 cores (1132 s, the four configurations side by side). input_stage and summing_stage are simulated from their extracted layouts (Magic, capacitance only) and the other three blocks from their schematics, which the status column calls "on the schematic" because not every block is drawn. The model rows come from the real-number model (model/sample_buffer.sv), fitted at each corner from block runs of the same netlist in the same run and run in Icarus Verilog and Verilator. The THD row is a stretch row, which the configuration reports without failing; its miss stands in signoff/pending under the project's own key stretch_thd.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Unity-gain bandwidth, lowest over the common-mode sweep, 2 pF load | at least 30 | 36.15 | MHz | ss_hot | 36.15 | 62.334 | met on the schematic |
-| Bandwidth flatness over the sweep, (max / min - 1) | at most 30 | 25.93 | % | ff_hot | 22.023 | 25.93 | met on the schematic |
-| Bandwidth flatness over the sweep, at 3.0 V and at 3.6 V | at most 30 | 25.93 | % | ff_hot vdd=3.6 | 21.451 | 25.93 | met on the schematic |
-| Phase margin, lowest over the common-mode sweep | at least 55 | 60.041 | deg | ff_cold | 60.041 | 69.89 | met on the schematic |
+| Unity-gain bandwidth, lowest over the common-mode sweep, 2 pF load | at least 30 | 35.218 | MHz | ss_hot | 35.218 | 60.174 | met on the schematic |
+| Bandwidth flatness over the sweep, (max / min - 1) | at most 30 | 24.458 | % | ff_hot | 18.561 | 24.458 | met on the schematic |
+| Bandwidth flatness over the sweep, at 3.0 V and at 3.6 V | at most 30 | 24.458 | % | ff_hot vdd=3.6 | 18.561 | 24.458 | met on the schematic |
+| Phase margin, lowest over the common-mode sweep | at least 55 | 59.151 | deg | ff_cold | 59.151 | 68.178 | met on the schematic |
 | Open-loop DC gain, lowest over the common-mode sweep | at least 90 | 91.688 | dB | tt | 91.688 | 91.688 | met on the schematic (stretch) |
-| Settling within 1 mV after the rising step | at most 100 | 69.266 | ns | ss_hot | 53.279 | 69.266 | met on the schematic |
-| Settling within 1 mV after the falling step | at most 100 | 75.099 | ns | ss_hot | 56.846 | 75.099 | met on the schematic |
+| Settling within 1 mV after the rising step | at most 100 | 68.982 | ns | ss_hot | 53.175 | 68.982 | met on the schematic |
+| Settling within 1 mV after the falling step | at most 100 | 75.013 | ns | ss_hot | 56.75 | 75.013 | met on the schematic |
 | Input offset sigma at mid-rail, before any trim | at most 4 | 1.4135 | mV | tt, sigma of 40 samples | 1.4135 | 1.4135 | met on the schematic |
 | Quiescent supply current at 3.3 V and 27 C | at most 1.2 | 1.0749 | mA | tt | 1.0749 | 1.0749 | met on the schematic |
-| Follower THD, 2.6 Vpp at 1 MHz | at most -60 | -56.815 | dBc | tt | -56.815 | -56.815 | missed on the schematic (stretch) |
-| Sampled-level error of the whole buffer over rail-to-rail pixel levels, 200 ns after each edge | at most 2 | 0.22307 | mV | tt | 0.22307 | 0.22307 | met on the schematic |
-| Sampled-level error of the whole buffer over rail-to-rail pixel levels, 200 ns after each edge | at most 5 | 0.91826 | mV | ff_cold | 0.22307 | 0.91826 | met on the schematic |
-| Time from supply ramp end or enable edge to output within 1 mV of the input | at most 2 | 0.85352 | us | ss_hot | 0.71663 | 0.85352 | met on the schematic |
-| Model 0.1% settling time against the transistors, relative error | at most 15 |  | % |  |  |  | not measured |
+| Follower THD, 2.6 Vpp at 1 MHz | at most -60 | -56.813 | dBc | tt | -56.813 | -56.813 | missed on the schematic (stretch) |
+| Sampled-level error of the whole buffer over rail-to-rail pixel levels, 200 ns after each edge | at most 2 | 0.22425 | mV | tt | 0.22425 | 0.22425 | met on the schematic |
+| Sampled-level error of the whole buffer over rail-to-rail pixel levels, 200 ns after each edge | at most 5 | 0.91872 | mV | ff_cold | 0.22379 | 0.91872 | met on the schematic |
+| Time from supply ramp end or enable edge to output within 1 mV of the input | at most 2 | 0.85353 | us | ss_hot | 0.71662 | 0.85353 | met on the schematic |
+| Model 0.1% settling time against the transistors, relative error | at most 15 | 13.962 | % | ff_cold | 1.8287 | 13.962 | met on the schematic |
 | Input gm never falls below half its mid-rail value | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Auxiliary P turn-off against main N turn-on | at least -30, at most 30 | 20.39 | mV | ff_cold | -15.385 | 20.39 | met on the schematic |
+| Auxiliary P turn-off against main N turn-on | at least -30, at most 30 | 20.389 | mV | ff_cold | -15.397 | 20.389 | met on the schematic |
 | Auxiliary N turn-on against main P turn-off | at least -30, at most 30 | -13.841 | mV | ff_cold | -13.841 | 10.266 | met on the schematic |
 | V_DS - V_DSsat of every summing device at 0.2 V and VDD - 0.2 V | at least 0 | 16.389 | mV | ss_cold | 16.389 | 28.437 | met on the schematic |
-| Phase margin of the four replica loops and the class-AB loop, lowest | at least 45 | 49.556 | deg | ff_cold | 49.556 | 52.702 | met on the schematic |
-| Supply current with en low | at most 1 | 0.03254 | uA | ff_hot | 0.018594 | 0.03254 | met on the schematic |
+| Phase margin of the four replica loops and the class-AB loop, lowest | at least 45 | 49.574 | deg | ff_cold | 49.574 | 52.711 | met on the schematic |
+| Supply current with en low | at most 1 | 0.032536 | uA | ff_hot | 0.018593 | 0.032536 | met on the schematic |
+| Settling within 1 mV after the rising step, real-number model | at most 100 | 66.551 | ns | ss_hot | 45.751 | 66.551 | met on the schematic |
+| Settling within 1 mV after the falling step, real-number model | at most 100 | 70.421 | ns | ss_hot | 54.831 | 70.421 | met on the schematic |
 
-The last rows are the project's own: the gm dip flag, the switch-over gaps of the auxiliary pairs (30 mV tolerance), the saturation margin of the summing stage, the margin of the internal loops and the power-down current. doc/design_review.rst records the review findings and the runs that cover them, doc/crossings.md the crossing corners (`make crossings`), and doc/notes/ keeps each design failure met on the way with its cause and fix.
+The last rows are the project's own: the gm dip flag, the switch-over gaps of the auxiliary pairs (30 mV tolerance), the saturation margin of the summing stage, the margin of the internal loops, the power-down current and the model's own settling. doc/design_review.rst records the review findings and the runs that cover them, doc/crossings.md the crossing corners (`make crossings`), and doc/notes/ keeps each design failure met on the way with its cause and fix.
 
 The drawn blocks have their own configurations, each with DRC, LVS, extraction and one row on that block at tt and two extreme corners, listed in the following table from the same CI run.
 
@@ -76,7 +78,14 @@ The drawn blocks have their own configurations, each with DRC, LVS, extraction a
 | summing_stage | 54.2 x 136.7 um, 7405 um2 | 0 errors | match | 446 fF | summing headroom 16.4 mV lowest (at least 0) |
 | follower_n (one isolated N follower, a test cell) | 827 um2 | 0 errors | match, without the isolbox | 26 fF | V_GS at 15 uA 623.8 to 637.5 mV (550 to 720 mV) |
 
-Each of the three configurations ends in SIGNOFF PASS; the planted layout fault of summing_stage (a substrate tie strip left out) is caught by the project's rule check, layout/rules.py, which also runs on every drawn block in `make check`.
+Each of the three configurations ends in SIGNOFF PASS. The planted faults, each a patch in tests/faults/ that the sign-off applies to a copy of the project, are listed in the following table with the check that catches each of them (doc/notes/18-circuit-faults.md).
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| p_shift_return_doubled (input_stage) | the two P-side shift return sources drawn at the N-side width, in schematic and layout | row switch_low_gap |
+| reference_diode_doubled (sample_buffer) | the bias reference diode drawn at twice its width, so every bias current halves | row model_settle_fall, the model's own settling |
+| miller_capacitors_doubled (sample_buffer) | each Miller capacitor drawn at the 2 pF of both together | row ugb_min |
+| mirror_tie_left_out (summing_stage) | a substrate tie strip of the bottom mirror left out of the layout | the project's rule check, layout/rules.py, which also runs on every drawn block in `make check` |
 
 ![input_stage](doc/img/input_stage.png)
 
@@ -86,21 +95,22 @@ The pictures are generated by layout/plot.py (`make layout-png`) from the GDS th
 
 ## 3 Set-up
 
-The project needs ngspice 45, KLayout, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with NumPy, the klayout module and, for the curves, matplotlib, and `signoff`, the sign-off command installed on the machine. Two commands do the rest:
+The project needs ngspice 45, KLayout, Icarus Verilog and Verilator (5, for `--binary --timing`) for the model, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with NumPy, the klayout module and, for the curves, matplotlib, and `signoff`, the sign-off command installed on the machine. Two commands do the rest:
 
 ```
 make bench     # main function: readout bench at the typical corner
 make check     # tests, layouts and their own rule check, then signoff run on every configuration
 ```
 
-`make check` is what CI (.ci/run) calls. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make check` prints. While designing, one bench at one corner runs with `signoff sim signoff/sample_buffer.toml BENCH --corner tt`. `make gm` and `make headroom` run the design benches at tt; `make crossings` and `make records` run the crossing corners and the offset records once, outside sign-off. `make noise` and `make ibias` run the noise benches and the bias-current sweep at tt, also outside sign-off, and `make plots RUN=build/signoff RUN_NAME="..."` draws the datasheet curves from the run folders of one run.
+`make check` is what CI (.ci/run) calls. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make check` prints. While designing, one bench at one corner runs with `signoff sim signoff/sample_buffer.toml BENCH --corner tt`. `make gm` and `make headroom` run the design benches at tt; `make crossings` and `make records` run the crossing corners and the offset records once, outside sign-off. `make model` runs the model's step testbench in both simulators with the committed tt parameters. `make noise` and `make ibias` run the noise benches and the bias-current sweep at tt, also outside sign-off, and `make plots RUN=build/signoff RUN_NAME="..."` draws the datasheet curves from the run folders of one run.
 
 ## 4 Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block and the top level |
-| benches/ | plain ngspice decks, one a bench |
+| benches/ | plain ngspice decks, one a bench, and the command benches of the internal loops and the model |
+| model/ | real-number SystemVerilog model, its step testbench and the committed tt parameters |
 | measure/ | Python measurements that turn bench data into figures |
 | tests/ | tests of the measurements and the rule check, cases and planted faults |
 | layout/ | one KLayout PCell script a drawn block, the own rule check (rules.py) and the picture script |
