@@ -4,7 +4,6 @@
 # ==============================================================================
 
 import os
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -13,6 +12,7 @@ sys.path.insert(0, ROOT)
 from measure import MeasureError                         # noqa: E402
 from measure.injection import cut                        # noqa: E402
 from measure.internal_loops import LOOPS, levels, run    # noqa: E402
+from bench_run import environment, simulate              # noqa: E402
 
 # instance path of each block inside the test circuit
 PATHS = {"bias_network": "xdut.x1", "output_stage": "xdut.x4"}
@@ -165,13 +165,6 @@ destroy all
 """
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set")
-    return value
-
-
 def top_level(folder):
     # The leaf includes of sample_buffer.spice would bring back the uncut blocks.
     with open(os.path.join(ROOT, "spice", "sample_buffer.spice")) as stream:
@@ -194,21 +187,6 @@ def deck(label, cell, header, cells, top, vdd):
                        for k, level in enumerate(levels(vdd)))
     return BENCH.format(label=label, header=header, cells=cells,
                         top=top, points=points, **names)
-
-
-def simulate(folder, label, text):
-    path = os.path.join(folder, f"{label}.sp")
-    with open(path, "w") as stream:
-        stream.write(text)
-    with open(os.path.join(folder, f"{label}.log"), "w") as log:
-        done = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    with open(os.path.join(folder, f"{label}.log")) as log:
-        text = log.read()
-    failed = [line for line in text.splitlines()
-              if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-    if done.returncode != 0 or failed:
-        reason = failed[0] if failed else f"exit status {done.returncode}"
-        raise MeasureError(f"ngspice failed on loop {label}: {reason}; see {label}.log")
 
 
 def main():

@@ -20,6 +20,7 @@ from measure import model_fit                            # noqa: E402
 from measure.data import read_table                      # noqa: E402
 from measure.loop import read_phasors                    # noqa: E402
 from measure.waves import check_scale                    # noqa: E402
+from bench_run import TIMEOUT, environment, simulate     # noqa: E402
 
 SOURCE_OHM   = 1e3
 CHAIN_AT     = 10e6
@@ -31,7 +32,6 @@ CHAIN_HOLD   = 200                                        # ns a level
 LOOP_LEVELS  = (0.2, 0.6, 1.0, 1.5, 2.0, -0.6, -0.2)     # negative: below VDD
 SOURCES      = ("model/sample_buffer.sv", "model/tb_sample_buffer.sv")
 SIMULATORS   = ("icarus", "verilator")
-TIMEOUT      = 600
 
 # ------------------------------------------------------------------------------
 # Decks
@@ -222,13 +222,6 @@ def chain_source(vdd):
     return f"vsig    vsrc    0       pwl({'  '.join(points)}  {stop} {level_text(levels[-1])})", stop
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set")
-    return value
-
-
 def deck(label, setting, source, feedback, control, nodesets=""):
     return CIRCUIT.format(label=label, source=f"{SOURCE_OHM:g}", feedback=feedback + "\n" + source,
                           control=control, nodesets=nodesets, **setting)
@@ -241,26 +234,6 @@ def level_text(value):
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-
-def simulate(folder, label, text):
-    path = os.path.join(folder, f"{label}.sp")
-    with open(path, "w") as stream:
-        stream.write(text)
-    log_path = os.path.join(folder, f"{label}.log")
-    with open(log_path, "w") as log:
-        try:
-            done = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log,
-                                  stderr=subprocess.STDOUT, timeout=TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise MeasureError(f"ngspice timed out on {label}; see {label}.log") from None
-    with open(log_path) as log:
-        lines = log.read().splitlines()
-    failed = [line for line in lines
-              if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-    if done.returncode != 0 or failed:
-        reason = failed[0] if failed else f"exit status {done.returncode}"
-        raise MeasureError(f"ngspice failed on {label}: {reason}; see {label}.log")
-
 
 def nodesets(folder):
     # Every net of the top level and of the blocks, from the mid-rail operating point

@@ -9,20 +9,11 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from crossings.table import holds, limit_text   # noqa: E402
+
 NOMINAL = 10e-6
-
-
-def limit_text(row):
-    parts = []
-    if "min" in row:
-        parts.append(f"at least {row['min']:g}")
-    if "max" in row:
-        parts.append(f"at most {row['max']:g}")
-    return ", ".join(parts)
-
-
-def holds(row, value):
-    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
 
 
 def read_values(path):
