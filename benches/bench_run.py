@@ -4,6 +4,7 @@
 
 import os
 import subprocess
+import sys
 
 from measure import MeasureError
 
@@ -38,3 +39,12 @@ def simulate(folder, label, text, timeout=TIMEOUT):
     if done.returncode != 0 or failed:
         reason = failed[0] if failed else f"exit status {done.returncode}"
         raise MeasureError(f"ngspice failed on {label}: {reason}; see {label}.log")
+
+
+def run_main(name, main):
+    # A bench that cannot finish must exit non-zero, with its reason on stderr.
+    try:
+        main()
+    except (MeasureError, OSError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

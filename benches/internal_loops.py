@@ -12,7 +12,7 @@ sys.path.insert(0, ROOT)
 from measure import MeasureError                         # noqa: E402
 from measure.injection import cut                        # noqa: E402
 from measure.internal_loops import LOOPS, levels, run    # noqa: E402
-from bench_run import environment, simulate              # noqa: E402
+from bench_run import environment, run_main, simulate    # noqa: E402
 
 # instance path of each block inside the test circuit
 PATHS = {"bias_network": "xdut.x1", "output_stage": "xdut.x4"}
@@ -212,8 +212,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, OSError, ValueError) as error:
-        print(f"internal_loops: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_main("internal_loops", main)

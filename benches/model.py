@@ -20,7 +20,7 @@ from measure import model_fit                            # noqa: E402
 from measure.data import read_table                      # noqa: E402
 from measure.loop import read_phasors                    # noqa: E402
 from measure.waves import check_scale                    # noqa: E402
-from bench_run import TIMEOUT, environment, simulate     # noqa: E402
+from bench_run import TIMEOUT, environment, run_main, simulate   # noqa: E402
 
 SOURCE_OHM   = 1e3
 CHAIN_AT     = 10e6
@@ -453,8 +453,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, OSError, ValueError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_main("model", main)

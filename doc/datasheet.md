@@ -134,7 +134,7 @@ Further figures of the same run (extracted) are listed in the following table. T
 
 ## 5 Typical curves
 
-The curves below are drawn by doc/plots.py (`make plots RUN=... RUN_NAME=...`) from the run folders of the CI run of commit 94f700b, with input_stage and summing_stage extracted and the other blocks from their schematics. Each title names the run and the source of its figures.
+The curves below are drawn by doc/plots.py (`make plots RUN=... RUN_NAME=...`) from the run folders of the CI run of commit 4f0c97d (the same table as the run of 94f700b), with input_stage and summing_stage extracted and the other blocks from their schematics. Each title names the run and the source of its figures.
 
 Unity-gain bandwidth and phase margin against common mode at each corner (loop bench, double injection at the break between out and inn):
 
