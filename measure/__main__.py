@@ -8,11 +8,12 @@ import os
 import sys
 
 from measure import MeasureError
-from measure import gm, headroom, internal_loops, loop, noise, offset, readout, startup, step, supply, thd
+from measure import gm, headroom, internal_loops, loop, noise, offset, readout, startup, step, supply, swing, thd
 
 BENCHES = {
     "loop":           lambda args: loop.run(args.dir, supply_voltage(args)),
     "step":           lambda args: step.run(args.dir),
+    "swing":          lambda args: swing.run(args.dir),
     "offset":         lambda args: offset.run(args.dir),
     "supply":         lambda args: supply.run(args.dir),
     "thd":            lambda args: thd.run(args.dir, args.freq, args.periods),

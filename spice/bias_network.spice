@@ -43,24 +43,24 @@ XPDA1  pa_m   pa_m   pa_q   pa_q   sg13_hv_pmos w=106.8u l=0.5u ng=12 $ 80.6u at
 XPDA2  pa_g   pa_g   pa_m   pa_m   sg13_hv_pmos w=80.64u l=0.5u ng=12 $ level shift for the flipped follower, at the pair's density
 XPSA   pa_g   nbias  vss    vss    sg13_hv_nmos w=2.5u l=1u ng=1 $ one nbias finger, 5.6 uA, sets the stack current
 XPXA   pa_c   pa_g   ptop   ptop   sg13_hv_pmos w=20.16u l=0.5u ng=3 $ XPDA2's density on XPCA's 1.4 uA, so ptop sits at pa_m
-XPCA   pa_c   nbias  vss    vss    sg13_hv_nmos w=2.5u l=4u ng=1  $ long, 1.4 uA: the lift sources carry it and XSCPA/B take it back
+XPCA   pa_c   nbias  vss    vss    sg13_hv_nmos w=2.5u l=4u ng=1  $ long, 1.4 uA: the lift sources carry twice it and XSCPA/B take it back
 XPLA   pa_s   pa_c   plift  plift  sg13_hv_pmos w=10u l=1u  ng=2  $ lifts the shunt gate above the loop node
 XPLS   pa_s   en     vss    vss    sg13_hv_nmos w=2u  l=0.5u ng=1
 XPLB   plift  pbias  vdd    vdd    sg13_hv_pmos w=5u  l=1u  ng=1
-XPSH   ptop   plift  vdd    vdd    sg13_hv_pmos w=48u l=2u  ng=6  $ shunt, I_rep + I(XPCA), and master of the P-side lift sources
+XPSH   ptop   plift  vdd    vdd    sg13_hv_pmos w=30u l=2u  ng=3  $ shunt, I_rep + I(XPCA), and master of the P-side lift sources at 1:2
 XPFO   plift  en     vdd    vdd    sg13_hv_pmos w=2u  l=0.5u ng=1
 XPMA   ptop   pa_c   cap_cmim w=18.2u l=18.2u                      $ 0.5 pF Miller, splits the poles of this three-node loop
 
-* replica resistor XPRR (ptop to pbot) sits in input_stage
+* replica resistors XPRR1 and XPRR2 (ptop to pbot) sit in input_stage
 
 * bottom: main N copy on a tail copy, then a follower copy as a flipped follower
 XNTB   pb_q   nbias  vss    vss    sg13_hv_nmos w=5.2u l=1u ng=2  $ tail copy at the tail's density at half current
 XNDB   pb_d   pb_d   pb_q   vss    sg13_hv_nmos w=19.4u l=1.5u ng=2 $ 16.5u at the pair's density at half current, 1.18x for V_DS
 XNSB   pb_d   pbias  vdd    vdd    sg13_hv_pmos w=5u  l=1u  ng=1  $ one pbias finger, 5.3 uA
-XPFB   nshift pb_d   pbot   pbot   sg13_hv_pmos w=120u l=1u ng=12 $ copy of the P follower at its 15 uA
+XPFB   nshift pb_d   pbot   pbot   sg13_hv_pmos w=60u l=1u  ng=6  $ half the P follower at half its 30 uA
 XPCB   nshift nbias  vss    vss    sg13_hv_nmos w=7.5u l=1u ng=3
 XPIB   pbot   pbias  vdd    vdd    sg13_hv_pmos w=15u l=1u  ng=3  $ returns the follower current, so the shunt carries I_rep
-XNSH   pbot   nshift vss    vss    sg13_hv_nmos w=36u l=2u  ng=6  $ shunt, master of the P-side follower sinks
+XNSH   pbot   nshift vss    vss    sg13_hv_nmos w=22.5u l=2u ng=3 $ shunt, master of the P-side follower sinks at 1:2
 XNOF   nshift enb    vss    vss    sg13_hv_nmos w=2u  l=0.5u ng=1
 XPCC   nshift vss    cap_cmim w=5u l=5u                              $ 38 fF, loop compensation
 
@@ -72,15 +72,15 @@ XPCC   nshift vss    cap_cmim w=5u l=5u                              $ 38 fF, lo
 XPTC   nc_q   pbias  vdd    vdd    sg13_hv_pmos w=11.3u l=1u ng=2 $ tail copy at the tail's density at half current
 XPDC   nc_d   nc_d   nc_q   nc_q   sg13_hv_pmos w=37.7u l=1u  ng=4  $ 36u at the pair's density at half current, 1.05x for V_DS
 XNSC   nc_d   nbias  vss    vss    sg13_hv_nmos w=2.5u l=1u ng=1  $ one nbias finger, 5.9 uA
-XNFC   pshift nc_d   ntop   ntop   sg13_hv_nmos w=70u l=1u  ng=6  $ copy of the N follower at its 15 uA, 1.17x for its 1 V less V_DS
-XNBC   ntop   vdd    vss    isolbox w=77u l=8u                   $ scaled with XNFC
+XNFC   pshift nc_d   ntop   ntop   sg13_hv_nmos w=35u l=1u  ng=3  $ half the N follower at half its 30 uA, 1.17x for its 1 V less V_DS
+XNBC   ntop   vdd    vss    isolbox w=38.5u l=8u                 $ scaled with XNFC
 XPIC   pshift pbias  vdd    vdd    sg13_hv_pmos w=15u l=1u  ng=3
 XNIC   ntop   nbias  vss    vss    sg13_hv_nmos w=7.5u l=1u ng=3  $ returns the follower current
-XPSC   ntop   pshift vdd    vdd    sg13_hv_pmos w=72u l=2u  ng=12  $ shunt, master of the N-side follower sources
+XPSC   ntop   pshift vdd    vdd    sg13_hv_pmos w=45u l=2u  ng=6   $ shunt, master of the N-side follower sources at 1:2
 XPOC   pshift en     vdd    vdd    sg13_hv_pmos w=2u  l=0.5u ng=1
 XNCC   pshift vdd    cap_cmim w=5u l=5u
 
-* replica resistor XNRR (ntop to nbot) sits in input_stage
+* replica resistors XNRR1 and XNRR2 (ntop to nbot) sit in input_stage
 
 * bottom: two aux N copies on a tail copy, then a third copy as a flipped
 * follower with a level shift to its shunt
@@ -89,11 +89,11 @@ XNDD1  nd_m   nd_m   nd_q   vss    sg13_hv_nmos w=96.7u l=1u ng=10 $ 60u at the 
 XNDD2  nd_g   nd_g   nd_m   vss    sg13_hv_nmos w=60u l=1u  ng=10 $ level shift for the flipped follower, at the pair's density
 XPSD   nd_g   pbias  vdd    vdd    sg13_hv_pmos w=5u  l=1u  ng=1  $ one pbias finger, 5.2 uA, sets the stack current
 XNXD   nd_c   nd_g   nbot   vss    sg13_hv_nmos w=12.2u l=1u ng=2 $ XNDD2's density on XPCD's 1.1 uA, so nbot sits at nd_m
-XPCD   nd_c   pbias  vdd    vdd    sg13_hv_pmos w=5u  l=4u  ng=1  $ long, 1.1 uA: the drop sinks carry it and XSCNA/B give it back
+XPCD   nd_c   pbias  vdd    vdd    sg13_hv_pmos w=5u  l=4u  ng=1  $ long, 1.1 uA: the drop sinks carry twice it and XSCNA/B give it back
 XNLD   nd_s   nd_c   ndrop  vss    sg13_hv_nmos w=5u  l=1u  ng=1  $ drops the shunt gate below the loop node
 XNLS   nd_s   enb    vdd    vdd    sg13_hv_pmos w=4u  l=0.5u ng=1
 XNLB   ndrop  nbias  vss    vss    sg13_hv_nmos w=2.5u l=1u ng=1
-XNSD   nbot   ndrop  vss    vss    sg13_hv_nmos w=24u l=2u  ng=6  $ shunt, I_rep + I(XPCD), and master of the N-side drop sinks
+XNSD   nbot   ndrop  vss    vss    sg13_hv_nmos w=15u l=2u  ng=3  $ shunt, I_rep + I(XPCD), and master of the N-side drop sinks at 1:2
 XNOD   ndrop  enb    vss    vss    sg13_hv_nmos w=2u  l=0.5u ng=1
 XNMD   nbot   nd_c   cap_cmim w=18.2u l=18.2u                      $ 0.5 pF Miller
 

@@ -40,28 +40,31 @@ XANT   tail_an nbias  vss     vss sg13_hv_nmos w=30u l=1u   ng=12
 * followers
 XFPA   vss    inn    follow_pa follow_pa sg13_hv_pmos w=120u l=1u ng=12 $ own well on the source, weak inversion at 15 uA
 XFPB   vss    inp    follow_pb follow_pb sg13_hv_pmos w=120u l=1u ng=12
-XIFPA  follow_pa pbias vdd vdd sg13_hv_pmos w=15u l=1u ng=3          $ 15 uA, recharges the follower node after a clipped step
-XIFPB  follow_pb pbias vdd vdd sg13_hv_pmos w=15u l=1u ng=3
+XIFPA  follow_pa pbias vdd vdd sg13_hv_pmos w=30u l=1u ng=6          $ 30 uA, so the follower that drives the bypass keeps its pole far above the crossover
+XIFPB  follow_pb pbias vdd vdd sg13_hv_pmos w=30u l=1u ng=6
 
-* shift resistors, bypassed from the input
-* The bypass spans follower and resistor, so the follower's own pole stays
-* out of the auxiliary pair's path near the unity-gain frequency.
-XRPA   gate_pa follow_pa vss rppd w=1u l=76.5u                       $ 20 kohm, same strip as the replica resistor; R times the bypass sets the recovery after a clipped step
-XRPB   gate_pb follow_pb vss rppd w=1u l=76.5u
-XCPA   gate_pa inn       cap_cmim w=20u l=20u                        $ 0.6 pF, about four times the auxiliary gate load; R times C sets the recovery after a clipped step
-XCPB   gate_pb inp       cap_cmim w=20u l=20u
+* shift resistors, bypassed from the follower source
+* The bypass hangs on the follower source, not on the input pin. A clipped
+* chain then keeps most of its shift on the capacitor, the source resistance
+* carries no bypass current, and R times the bypass and gate load sets the
+* doublet that the inn-side chain puts into the loop after a full swing.
+XRPA   gate_pa follow_pa vss rppd w=1u l=61.2u                       $ 16 kohm, same strip as the replica resistor; R times C is the settling tail of a full swing
+XRPB   gate_pb follow_pb vss rppd w=1u l=61.2u
+XCPA   gate_pa follow_pa cap_cmim w=18.3u l=18.3u                    $ 0.5 pF, about three times the auxiliary gate load: the bandwidth near ground against the tail
+XCPB   gate_pb follow_pb cap_cmim w=18.3u l=18.3u
 
 * shift current sinks, copies of the replica shunt
-XSNPA  follow_pa nshift vss vss sg13_hv_nmos w=36u l=2u ng=6           $ wide, so the replica shunt keeps its follower copy saturated at ff_hot
-XSNPB  follow_pb nshift vss vss sg13_hv_nmos w=36u l=2u ng=6
+XSNPA  follow_pa nshift vss vss sg13_hv_nmos w=45u l=2u ng=6           $ twice the replica shunt XNSH, finger for finger
+XSNPB  follow_pb nshift vss vss sg13_hv_nmos w=45u l=2u ng=6
 
-* shift current sources, copies of the replica's top shunt XPSH, whose drain
+* shift current sources, twice the replica's top shunt XPSH, whose drain
 * sits where these drains sit at the switch-over (VDD - V_offP); each source
-* gives I_rep + I(XPCA), and a copy of XPCA takes the second term back out
-XSPPA  gate_pa plift vdd vdd sg13_hv_pmos w=48u l=2u ng=6
-XSPPB  gate_pb plift vdd vdd sg13_hv_pmos w=48u l=2u ng=6
-XSCPA  gate_pa nbias vss vss sg13_hv_nmos w=2.5u l=4u ng=1            $ as XPCA
-XSCPB  gate_pb nbias vss vss sg13_hv_nmos w=2.5u l=4u ng=1
+* gives 2 (I_rep + I(XPCA)), and a double copy of XPCA takes the second term
+* back out
+XSPPA  gate_pa plift vdd vdd sg13_hv_pmos w=60u l=2u ng=6
+XSPPB  gate_pb plift vdd vdd sg13_hv_pmos w=60u l=2u ng=6
+XSCPA  gate_pa nbias vss vss sg13_hv_nmos w=5u l=4u ng=1              $ twice XPCA
+XSCPB  gate_pb nbias vss vss sg13_hv_nmos w=5u l=4u ng=1
 
 *------------------------------------------------------------------------------
 * N-side shift chains (inn to gate_na, inp to gate_nb)
@@ -72,34 +75,37 @@ XSCPB  gate_pb nbias vss vss sg13_hv_nmos w=2.5u l=4u ng=1
 * device, so its junctions are in neither netlist.
 XFNA   vdd    inn    follow_na follow_na sg13_hv_nmos w=60u l=1u ng=6 $ weak inversion at 15 uA
 XFNB   vdd    inp    follow_nb follow_nb sg13_hv_nmos w=60u l=1u ng=6
-XIFNA  follow_na nbias vss vss sg13_hv_nmos w=7.5u l=1u ng=3         $ 15 uA
-XIFNB  follow_nb nbias vss vss sg13_hv_nmos w=7.5u l=1u ng=3
+XIFNA  follow_na nbias vss vss sg13_hv_nmos w=15u l=1u ng=6          $ 30 uA, as the P side
+XIFNB  follow_nb nbias vss vss sg13_hv_nmos w=15u l=1u ng=6
 
-* shift resistors, bypassed from the input
-XRNA   follow_na gate_na vss rppd w=1u l=76.5u
-XRNB   follow_nb gate_nb vss rppd w=1u l=76.5u
-XCNA   inn       gate_na cap_cmim w=20u l=20u                        $ 0.6 pF, about six times the auxiliary gate load
-XCNB   inp       gate_nb cap_cmim w=20u l=20u
+* shift resistors, bypassed from the follower source
+XRNA   follow_na gate_na vss rppd w=1u l=61.2u
+XRNB   follow_nb gate_nb vss rppd w=1u l=61.2u
+XCNA   follow_na gate_na cap_cmim w=20u l=20u                        $ 0.6 pF, about five times the auxiliary gate load; the bandwidth near VDD has more margin
+XCNB   follow_nb gate_nb cap_cmim w=20u l=20u
 
-* shift current sources, copies of the replica shunt
-XSPNA  follow_na pshift vdd vdd sg13_hv_pmos w=72u l=2u ng=12
-XSPNB  follow_nb pshift vdd vdd sg13_hv_pmos w=72u l=2u ng=12
+* shift current sources, twice the replica shunt XPSC
+XSPNA  follow_na pshift vdd vdd sg13_hv_pmos w=90u l=2u ng=12
+XSPNB  follow_nb pshift vdd vdd sg13_hv_pmos w=90u l=2u ng=12
 
-* shift current sinks, copies of the replica's bottom shunt XNSD, whose drain
+* shift current sinks, twice the replica's bottom shunt XNSD, whose drain
 * sits where these drains sit at the switch-over (V_offN); each sink takes
-* I_rep + I(XPCD), and a copy of XPCD gives the second term back
-XSNNA  gate_na ndrop vss vss sg13_hv_nmos w=24u l=2u ng=6
-XSNNB  gate_nb ndrop vss vss sg13_hv_nmos w=24u l=2u ng=6
-XSCNA  gate_na pbias vdd vdd sg13_hv_pmos w=5u l=4u ng=1              $ as XPCD
-XSCNB  gate_nb pbias vdd vdd sg13_hv_pmos w=5u l=4u ng=1
+* 2 (I_rep + I(XPCD)), and a double copy of XPCD gives the second term back
+XSNNA  gate_na ndrop vss vss sg13_hv_nmos w=30u l=2u ng=6
+XSNNB  gate_nb ndrop vss vss sg13_hv_nmos w=30u l=2u ng=6
+XSCNA  gate_na pbias vdd vdd sg13_hv_pmos w=10u l=4u ng=1             $ twice XPCD
+XSCNB  gate_nb pbias vdd vdd sg13_hv_pmos w=10u l=4u ng=1
 
 *------------------------------------------------------------------------------
 * Replica resistors
 *------------------------------------------------------------------------------
-* They belong to the supply replicas in bias_network but are placed here, at
-* the ends of the shift resistor array, so that the four shift resistors and
-* their two replicas match.
-XPRR   ptop      pbot    vss rppd w=1u l=76.5u                       $ same strip as the shift resistors
-XNRR   ntop      nbot    vss rppd w=1u l=76.5u
+* They belong to the supply replicas in bias_network but are placed here, in
+* the shift resistor array, so that the four shift resistors and their
+* replicas match. Each replica is two shift strips in series and carries half
+* the shift current, which saves a third of the replica branch current.
+XPRR1  ptop      pmid    vss rppd w=1u l=61.2u                       $ same strip as the shift resistors
+XPRR2  pmid      pbot    vss rppd w=1u l=61.2u
+XNRR1  ntop      nmid    vss rppd w=1u l=61.2u
+XNRR2  nmid      nbot    vss rppd w=1u l=61.2u
 
 .ends input_stage

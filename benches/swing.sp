@@ -1,0 +1,62 @@
+* sample_buffer full-swing step response
+*==============================================================================
+* swing.sp  follower settling and bias kick on rail-to-rail steps
+*==============================================================================
+.include spice/sample_buffer.spice
+
+.option method=gear reltol=1e-4
+
+*------------------------------------------------------------------------------
+* supply, bias and enable
+*------------------------------------------------------------------------------
+vdd     vdd     0       {vdd}
+vbench  bench   0       {vdd}
+.param  ibias=10u
+ibias   bench   ibias   dc {ibias}
+rbias   bench   ibias   10meg
+cbias   bench   ibias   0.5p
+ven     enable  0       {vdd}
+ren     enable  en      1k
+
+*------------------------------------------------------------------------------
+* buffer, input and load
+*------------------------------------------------------------------------------
+xdut    vdd 0 inp out out en ibias sample_buffer
+
+* 0.2 V <-> VDD - 0.2 V, two edges each way, 500 ns a level, so that each
+* chain reaches its clipped state before the next edge
+.param  vlow=0.2  vhigh={vdd-0.2}
+vsig    vsrc    0       pwl(0 {vlow}  1.5u {vlow}  1.501u {vhigh}  2.0u {vhigh}  2.001u {vlow}
++                           2.5u {vlow}  2.501u {vhigh}  3.0u {vhigh}  3.001u {vlow}  3.501u {vlow})
+rsig    vsrc    inp     1k
+xload   out     0       cap_cmim  w=36.4u  l=36.4u
+
+*------------------------------------------------------------------------------
+* transient
+*------------------------------------------------------------------------------
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vsrc) v(out) v(xdut.nbias) v(xdut.pbias)
+
+* A 0.5 ns step keeps the 1 mV band resolved near the edges.
+tran 0.1n 3.501u 0 0.5n
+
+strcmp idle $curplot const
+if $idle = 0
+  echo Error: the transient did not run
+  quit 1
+end
+if time[length(time) - 1] < 3.5u
+  echo Error: the transient stopped before 3.501 us
+  quit 1
+end
+
+let vout = v(out)
+let nbias = v(xdut.nbias)
+let pbias = v(xdut.pbias)
+wrdata swing.dat vsrc vout nbias pbias
+.endc
+
+.end

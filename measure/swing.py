@@ -1,0 +1,91 @@
+# ==============================================================================
+# swing.py  Full-swing settling and bias-line kick
+# ==============================================================================
+
+import os
+
+import numpy as np
+
+from measure import MeasureError, Report
+from measure.data import read_table
+from measure.step import segment_end, settling
+from measure.waves import check_scale, crossings, edge_start, mean_over
+
+EDGE_BAND    = 1e-3
+LEVEL_WINDOW = 10e-9
+CUT_SHARE    = 0.9
+MIN_ROWS     = 10
+
+
+def edges(t, vsrc, count):
+    level = 0.5 * (vsrc.min() + vsrc.max())
+    rises = crossings(t, vsrc, level, rising=True)
+    falls = crossings(t, vsrc, level, rising=False)
+    if len(rises) != count or len(falls) != count:
+        raise MeasureError(f"{len(rises)} rising and {len(falls)} falling edges found, "
+                           f"{count} of each expected")
+    found = sorted([(x, True) for x in rises] + [(x, False) for x in falls])
+    if any(a[1] == b[1] for a, b in zip(found, found[1:])):
+        raise MeasureError("edges do not alternate")
+    return found
+
+
+def segments(t, vsrc, count):
+    found = edges(t, vsrc, count)
+    result = []
+    previous = t[0]
+    for k, (midpoint, rising) in enumerate(found):
+        start = edge_start(t, vsrc, previous, midpoint, EDGE_BAND)
+        next_midpoint = found[k + 1][0] if k + 1 < len(found) else t[-1]
+        end = segment_end(t, vsrc, midpoint, next_midpoint)
+        if end <= midpoint:
+            raise MeasureError(f"no settling segment after the edge at {midpoint:.6g} s")
+        result.append({"start": start, "midpoint": midpoint, "end": end, "rising": rising})
+        previous = midpoint
+
+    # The last level must be held as long as the others, or the data was cut off.
+    held = [s["end"] - s["midpoint"] for s in result[:-1]]
+    if held and result[-1]["end"] - result[-1]["midpoint"] < CUT_SHARE * min(held):
+        raise MeasureError(f"waveform ends {1e9 * (result[-1]['end'] - result[-1]['midpoint']):.4g} ns "
+                           f"after the last edge, {1e9 * min(held):.4g} ns held before")
+    return result
+
+
+def kick(t, line, segment):
+    if segment["start"] - LEVEL_WINDOW < t[0]:
+        raise MeasureError(f"no {1e9 * LEVEL_WINDOW:g} ns of data before the edge at "
+                           f"{segment['midpoint']:.6g} s")
+    level = mean_over(t, line, segment["start"] - LEVEL_WINDOW, segment["start"])
+    inside = (t >= segment["start"]) & (t <= segment["end"])
+    return float(np.max(np.abs(line[inside] - level)))
+
+
+def measure(t, vsrc, vout, nbias, pbias, count=2):
+    report = Report()
+    rise, fall, nbias_kick, pbias_kick = 0.0, 0.0, 0.0, 0.0
+    for segment in segments(t, vsrc, count):
+        time, settled = settling(t, vout, segment["midpoint"], segment["end"])
+        if not settled and "not settled" not in report.warnings:
+            report.warnings.append("not settled")
+        if segment["rising"]:
+            rise = max(rise, time)
+        else:
+            fall = max(fall, time)
+        nbias_kick = max(nbias_kick, kick(t, nbias, segment))
+        pbias_kick = max(pbias_kick, kick(t, pbias, segment))
+
+    report.figures["settle_rise_ns"] = 1e9 * rise
+    report.figures["settle_fall_ns"] = 1e9 * fall
+    report.figures["nbias_kick_mv"] = 1e3 * nbias_kick
+    report.figures["pbias_kick_mv"] = 1e3 * pbias_kick
+    report.figures["bias_kick_mv"] = 1e3 * max(nbias_kick, pbias_kick)
+    return report
+
+
+def run(folder, count=2):
+    if count < 1:
+        raise MeasureError("edge count must be positive")
+    table = read_table(os.path.join(folder, "swing.dat"), MIN_ROWS)
+    t = check_scale(table)
+    return measure(t, table.column("vsrc"), table.column("vout"),
+                   table.column("nbias"), table.column("pbias"), count)
