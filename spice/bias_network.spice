@@ -29,8 +29,8 @@ XREF   ibias ibias vss vss sg13_hv_nmos w=5u  l=1u  ng=2   $ nbias unit, takes t
 XRSW   nbias en    ibias vss sg13_hv_nmos w=2u  l=0.5u ng=1 $ passes the gate line, carries no current
 XRDV   ibias enb   vss   vss sg13_hv_nmos w=2u  l=0.5u ng=1 $ diverts ibias when disabled
 XRNO   nbias enb   vss   vss sg13_hv_nmos w=2u  l=0.5u ng=1
-XPRC   pbias nbias vss   vss sg13_hv_nmos w=4.3u l=1u ng=2  $ narrowed, its drain sits 1.6 V above the diode's
-XPRD   pbias pbias vdd   vdd sg13_hv_pmos w=10u l=1u  ng=2   $ pbias unit
+XPRC   pbias nbias vss   vss sg13_hv_nmos w=8.6u l=1u ng=4  $ two narrowed units, its drain sits 1.6 V above the diode's
+XPRD   pbias pbias vdd   vdd sg13_hv_pmos w=20u l=1u  ng=4   $ two pbias units, so the line recharges its decoupling in time at enable
 XPOF   pbias en    vdd   vdd sg13_hv_pmos w=2u  l=0.5u ng=1
 
 *------------------------------------------------------------------------------
@@ -147,6 +147,12 @@ XMBB28  pab         en        vdd         vdd  sg13_hv_pmos  w=2u     l=0.5u
 * w=2.6u l=2.6u. The gate lines run farther and get 20 fF.
 XWB1   nbias  vss    cap_cmim w=3.7u l=3.7u
 XWB2   pbias  vss    cap_cmim w=3.7u l=3.7u
+
+* Line decoupling. Every full-swing edge couples the tail drains into the
+* master lines through their overlap capacitance, about 60 fC on each, and the
+* 1 to 2 pF of gates alone let the lines jump by 30 to 45 mV.
+XDNB   nbias  vss    cap_cmim w=63u  l=63u                          $ 6 pF, kick under 6 mV
+XDPB   vdd    pbias  cap_cmim w=73u  l=73u                          $ 8 pF to vdd, the reference of the P gates
 XWB3   nshift vss    cap_cmim w=3.7u l=3.7u
 XWB4   pshift vss    cap_cmim w=3.7u l=3.7u
 XWB10  plift  vss    cap_cmim w=3.7u l=3.7u
