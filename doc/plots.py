@@ -22,6 +22,7 @@ from measure.injection import bode                                # noqa: E402
 from measure.loop import measure_curve, point_count, read_phasors  # noqa: E402
 from measure.offset import offset_mv                              # noqa: E402
 from measure.readout import sampled_errors                        # noqa: E402
+from measure.swing import segments as swing_segments              # noqa: E402
 from measure.waves import check_scale                             # noqa: E402
 
 CORNERS     = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
@@ -226,6 +227,46 @@ def plot_readout(run, label, out):
 
 
 # ------------------------------------------------------------------------------
+# Full swing and bias kick at every corner
+# ------------------------------------------------------------------------------
+
+
+def plot_swing(run, label, out):
+    figure, axes = plt.subplots(2, 2, figsize=(6.4, 5.0), sharex="col")
+    for corner in CORNERS:
+        path = folder(run, "swing", corner)
+        table = read_table(os.path.join(path, "swing.dat"), 100)
+        t = check_scale(table)
+        vsrc, vout = table.column("vsrc"), table.column("vout")
+        lines = {"nbias": table.column("nbias"), "pbias": table.column("pbias")}
+        segments = swing_segments(t, vsrc, 2)
+        for column, rising in enumerate((True, False)):
+            segment = [s for s in segments if s["rising"] == rising][-1]
+            edge, stop = segment["midpoint"], segment["end"]
+            inside = (t >= edge - 20e-9) & (t <= edge + 180e-9)
+            final = vout[(t > stop - 20e-9) & (t <= stop)].mean()
+            axes[0][column].plot((t[inside] - edge) * 1e9, (vout[inside] - final) * 1e3, label=corner)
+            before = (t > segment["start"] - 10e-9) & (t <= segment["start"])
+            line = lines["nbias" if rising else "pbias"]
+            axes[1][column].plot((t[inside] - edge) * 1e9, (line[inside] - line[before].mean()) * 1e3,
+                                 label=corner)
+    for column, name in enumerate(("rising, nbias", "falling, pbias")):
+        axes[0][column].set_title(f"{name.split(',')[0]} swing", fontsize=9)
+        for band in (-1, 1):
+            axes[0][column].axhline(band, color="k", linestyle=":", linewidth=1)
+        axes[0][column].set_ylim(-5, 5)
+        for band in (-10, 10):
+            axes[1][column].axhline(band, color="k", linestyle=":", linewidth=1)
+        axes[1][column].set_xlabel("time after the edge (ns)")
+        axes[1][column].set_ylabel(f"{name.split(', ')[1]} kick (mV)")
+    axes[0][0].set_ylabel("error to final (mV)")
+    axes[0][0].legend(fontsize=7, loc="lower right")
+    figure.suptitle(f"Follower swing 0.2 V <-> VDD - 0.2 V, 1 ns edges, 2 pF\n{label}\n{netlist_source(path)}",
+                    fontsize=8.5)
+    save(figure, "swing.png", out)
+
+
+# ------------------------------------------------------------------------------
 # Offset of the 40 samples
 # ------------------------------------------------------------------------------
 
@@ -267,6 +308,7 @@ def main(argv=None):
         plot_gm(args.run, label, args.out)
         with_model = plot_step(args.run, label, args.out)
         plot_readout(args.run, label, args.out)
+        plot_swing(args.run, label, args.out)
         plot_offset(args.run, label, args.out)
     except (PlotError, MeasureError) as error:
         print(f"plots: {error}", file=sys.stderr)

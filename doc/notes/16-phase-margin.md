@@ -35,3 +35,9 @@ Both values were run on scratch copies of the run folders of `signoff sim signof
 | 2.0 kohm (l=3.6u) | 24.9 | 24.5 (ff_hot 3.6 V) | 57.7 (ff_cold 3.0 V) | 58.2 (ss_bcs) | 35.2 | 75.0 |
 
 The resistor spread of rppd is about 10 % each way, and the bcs end sets the phase margin while the wcs end sets the flatness at fast transistors. 2.0 kohm is kept: it brings every main and crossing corner within 25 % of flatness and keeps at least 57.7 deg of margin. The 60 deg aim at ff_cold and 3.0 V stays missed, as above.
+
+## After the bypass moved to the follower sources
+
+With the bypass capacitors driven from the follower sources (doc/notes/22-full-swing-settling.md, attempt 11), the lowest phase margin on the schematic is 57.3 deg at ff_cold and 3.0 V, 58.2 deg at ff_hot and 3.0 V and 58.6 deg at ff_cold and 3.6 V, in each case at a switch-over (vcm 2.3 V or 0.7 V), where the auxiliary pair's path through its 30 uA follower adds its lag. It was 58.8 deg at ff_cold and 3.0 V before. Nulling resistors of 2.2 kohm (l=4u) in a scratch copy of the same runs raised it by 0.8 to 1.5 deg (58.0 deg at ff_cold and 3.0 V) but took the flatness at ss_cold and 3.6 V to 30.1 %, over its limit, so 2.0 kohm stays. The 60 deg aim at the fast corners is still missed. A faster non-dominant pole (output stage) or faster followers would raise it, and both cost supply current that the full-swing settling has already used.
+
+Source: scratch copies of `signoff sim signoff/sample_buffer.toml loop --schematic` run folders at commit b53e41d with the cell netlist edited, schematic.

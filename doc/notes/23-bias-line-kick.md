@@ -1,0 +1,24 @@
+# Kick of the master bias lines
+
+nbias and pbias set every tail, sink and source of the buffer, and every full-swing edge kicked them. The swing bench on the schematic of the circuit of doc/notes/22 (attempt 11, without decoupling) read 25 to 30 mV on nbias (rising edges) and 33 to 43 mV on pbias (falling edges, ff_hot worst), decaying with 10 to 15 ns. In the extracted input stage of b53e41d the trunks add more: inp couples 24.9 fF into nbias and nbias 28.3 fF into pbias, and a probe at ff_cold moved nbias by 81 mV on a 3.2 V edge.
+
+## 1 Cause
+
+The lines are high-impedance gate lines (the 10 uA reference diodes, about 10 kohm) with 1 to 2 pF of gates on them. The tail drains tail_mn, tail_an, tail_mp and tail_ap follow the input common mode, so a 1 ns input edge moves them by about 2 V at once and injects their gate-drain overlap charge into the line. A scratch copy in which the four tails took their gates from ideal sources at the operating-point values of nbias and pbias read 7.2 mV and 10.0 mV at ff_hot in place of 30 and 43 mV, so the tails carry about three quarters of the kick. The rest comes from the chain devices whose drains follow the input (XIFPA/B, XIFNA/B, XSCPA/B, XSCNA/B). Since the edge is much faster than the lines' own time constant, the peak is the injected charge over the line capacitance, whatever the line impedance.
+
+## 2 Attempts
+
+Each attempt adds cap_cmim capacitors from nbias to vss and from pbias to vdd in scratch copies of the schematic run folders of the swing and startup benches (`signoff sim ... --schematic`, circuit of doc/notes/22 attempt 11). The following table lists the worst kick over the corners run and the slowest start-up.
+
+| Attempt | Decoupling | Kick (mV) | Start-up (us) |
+|---|---|---|---|
+| none | | 43.5 (ff_hot) | 0.70 (ff_cold) |
+| 1 | 4 pF each | 13.2 (ff_hot) | not run |
+| 2 | 8 pF each | 7.8 (ff_hot) | 1.84 (ss_hot) |
+| 3 | 6 pF on nbias, 8 pF on pbias, pbias reference diode and its nbias copy at two units (20 uA) | 7.6 (ff_hot) | 1.32 (ff_cold) |
+
+Attempt 2 holds the kick but leaves only 0.16 us of the 2 us start-up limit, because at enable the reference current alone charges the capacitors. Attempt 3 gives the pbias line twice the current, which costs 10 uA of supply, and is kept: the start-up stays 0.7 us within its limit. The settling of the swing does not suffer (91.6 ns falling at ss_cold against 93.9 ns without decoupling). The trunks of the drawn input stage were ordered so that no input trunk runs beside a bias trunk; the extracted couplings are given in section 3.
+
+## 3 Extracted couplings
+
+Source: the schematic runs named above.
