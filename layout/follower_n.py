@@ -35,8 +35,8 @@ def draw_follower_n():
         sheet.via(cx, block.trunk_y["vss"], 3, 4, pads=False)
         block.reach["vss"].append(cx)
 
-    # current sink, far row
-    sink = stage.Mos(sheet, "XIFNA", x_chain, stage.Y_N2, gate="top")
+    # current sink, far row, at the 15 uA of tests/cases/follower_n.spice
+    sink = stage.Mos(sheet, "XIFNA", x_chain, stage.Y_N2, gate="top", w=7.5, ng=3)
     stage.single(sheet, block, sink, stage.PHASE_N2, "nbias", "follow_na", rail_y)
     stage.tgo_cover(sheet, [sink])
 

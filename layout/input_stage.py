@@ -30,34 +30,36 @@ SIZES = {
     "XANT":  ("nmosHV", 30.0,    1.0,    12),
     "XFPA":  ("pmosHV", 120.0,   1.0,    12),
     "XFPB":  ("pmosHV", 120.0,   1.0,    12),
-    "XIFPA": ("pmosHV", 15.0,    1.0,    3),
-    "XIFPB": ("pmosHV", 15.0,    1.0,    3),
-    "XSNPA": ("nmosHV", 36.0,    2.0,    6),
-    "XSNPB": ("nmosHV", 36.0,    2.0,    6),
-    "XSPPA": ("pmosHV", 48.0,    2.0,    6),
-    "XSPPB": ("pmosHV", 48.0,    2.0,    6),
-    "XSCPA": ("nmosHV", 2.5,     4.0,    1),
-    "XSCPB": ("nmosHV", 2.5,     4.0,    1),
+    "XIFPA": ("pmosHV", 30.0,    1.0,    6),
+    "XIFPB": ("pmosHV", 30.0,    1.0,    6),
+    "XSNPA": ("nmosHV", 45.0,    2.0,    6),
+    "XSNPB": ("nmosHV", 45.0,    2.0,    6),
+    "XSPPA": ("pmosHV", 60.0,    2.0,    6),
+    "XSPPB": ("pmosHV", 60.0,    2.0,    6),
+    "XSCPA": ("nmosHV", 5.0,     4.0,    1),
+    "XSCPB": ("nmosHV", 5.0,     4.0,    1),
     "XFNA":  ("nmosHV", 60.0,    1.0,    6),
     "XFNB":  ("nmosHV", 60.0,    1.0,    6),
-    "XIFNA": ("nmosHV", 7.5,     1.0,    3),
-    "XIFNB": ("nmosHV", 7.5,     1.0,    3),
-    "XSPNA": ("pmosHV", 72.0,    2.0,    12),
-    "XSPNB": ("pmosHV", 72.0,    2.0,    12),
-    "XSNNA": ("nmosHV", 24.0,    2.0,    6),
-    "XSNNB": ("nmosHV", 24.0,    2.0,    6),
-    "XSCNA": ("pmosHV", 5.0,     4.0,    1),
-    "XSCNB": ("pmosHV", 5.0,     4.0,    1),
+    "XIFNA": ("nmosHV", 15.0,    1.0,    6),
+    "XIFNB": ("nmosHV", 15.0,    1.0,    6),
+    "XSPNA": ("pmosHV", 90.0,    2.0,    12),
+    "XSPNB": ("pmosHV", 90.0,    2.0,    12),
+    "XSNNA": ("nmosHV", 30.0,    2.0,    6),
+    "XSNNB": ("nmosHV", 30.0,    2.0,    6),
+    "XSCNA": ("pmosHV", 10.0,    4.0,    1),
+    "XSCNB": ("pmosHV", 10.0,    4.0,    1),
     "XBNA":  ("isolbox", 16.0,   12.5,   0),
     "XBNB":  ("isolbox", 16.0,   12.5,   0),
-    "XRPA":  ("rppd",   1.0,     76.5,   0),
-    "XRPB":  ("rppd",   1.0,     76.5,   0),
-    "XRNA":  ("rppd",   1.0,     76.5,   0),
-    "XRNB":  ("rppd",   1.0,     76.5,   0),
-    "XPRR":  ("rppd",   1.0,     76.5,   0),
-    "XNRR":  ("rppd",   1.0,     76.5,   0),
-    "XCPA":  ("cmim",   20.0,    20.0,   0),
-    "XCPB":  ("cmim",   20.0,    20.0,   0),
+    "XRPA":  ("rppd",   1.0,     61.2,   0),
+    "XRPB":  ("rppd",   1.0,     61.2,   0),
+    "XRNA":  ("rppd",   1.0,     61.2,   0),
+    "XRNB":  ("rppd",   1.0,     61.2,   0),
+    "XPRR1": ("rppd",   1.0,     61.2,   0),
+    "XPRR2": ("rppd",   1.0,     61.2,   0),
+    "XNRR1": ("rppd",   1.0,     61.2,   0),
+    "XNRR2": ("rppd",   1.0,     61.2,   0),
+    "XCPA":  ("cmim",   18.3,    18.3,   0),
+    "XCPB":  ("cmim",   18.3,    18.3,   0),
     "XCNA":  ("cmim",   20.0,    20.0,   0),
     "XCNB":  ("cmim",   20.0,    20.0,   0),
 }
@@ -254,20 +256,35 @@ def tgo_cover(sheet, devices, margin=0.0):
 # Block: rows, band of trunks and risers
 #------------------------------------------------------------------------------
 class Block:
-    """Trunks are drawn last, each only as long as its risers reach."""
+    """Trunks are drawn last, each as far as its own or its twin's risers reach.
+
+    A supply named again after its rail trunk is a shield, drawn over the
+    whole width and tied to the rail by the caller.
+    """
 
     def __init__(self, sheet, trunks, band_y, left, right):
         self.sheet = sheet
         self.left, self.right = left, right
         self.trunk_y, self.width, self.reach, self.ports = {}, {}, {}, []
+        self.shields, self.twins, self.rows, self.risers = [], [], [], []
         y = band_y
-        for net, width in trunks:
-            y += width / 2
-            self.trunk_y[net] = y
-            self.width[net] = width
-            self.reach[net] = []
-            y += width / 2 + (TRUNK_PITCH - TRUNK)
+        for nets, width in trunks:
+            keys = []
+            for net in (nets,) if isinstance(nets, str) else nets:
+                key = net
+                if net in self.trunk_y:
+                    key = f"{net}.{len(self.shields) + 1}"
+                    self.shields.append(key)
+                keys.append(key)
+                self.trunk_y[key] = y + width / 2
+                self.width[key] = width
+                self.reach[key] = []
+            self.rows.append(keys)
+            y += width + (TRUNK_PITCH - TRUNK)
         self.band_top = y
+
+    def shields_of(self, net):
+        return [key for key in self.shields if key.split(".")[0] == net]
 
     def riser(self, x, y, net, low=2):
         """From metal `low` at (x, y) up to M3, then along M3 to the net's trunk."""
@@ -276,12 +293,29 @@ class Block:
         self.sheet.vline("m3", x, y, target)
         self.sheet.via(x, target, 3, 4, skip=(4,))
         self.reach[net].append(x)
+        self.risers.append((x, min(y, target), max(y, target), net.split(".")[0]))
 
     def link(self, x, y0, y1):
         """M2 strap to M2 strap along M3."""
         self.sheet.via(x, y0, 2, 3, skip=(2,))
         self.sheet.via(x, y1, 2, 3, skip=(2,))
         self.sheet.vline("m3", x, y0, y1)
+        self.risers.append((x, min(y0, y1), max(y0, y1), "link"))
+
+    def quiet(self, tracks, y, net, keep=1.9):
+        """The first track for a riser to `net` with no other signal riser beside it."""
+        target = self.trunk_y[net]
+        low, high = min(y, target), max(y, target)
+        best, room = tracks[0], -1.0
+        for track in tracks:
+            near = [abs(x - track) for x, y0, y1, other in self.risers
+                    if other not in (net, "vss", "vdd") and min(y1, high) - max(y0, low) > 0.5]
+            gap = min(near, default=keep)
+            if gap >= keep:
+                return track
+            if gap > room:
+                best, room = track, gap
+        return best
 
     def gate(self, device, track, net):
         self.riser(track, device.bar_y, net, low=1)
@@ -289,16 +323,41 @@ class Block:
     def label(self, net):
         self.ports.append(net)
 
+    def twin(self, a, b):
+        self.twins.append((a, b))
+
+    def extent(self, key):
+        if not self.reach[key]:
+            raise ValueError(f"trunk {key} has no riser")
+        x0 = min(self.reach[key]) - 0.4
+        return x0, max(max(self.reach[key]) + 0.4, x0 + 2.6)
+
     def finish(self):
-        for net, y in self.trunk_y.items():
-            if not self.reach[net]:
-                raise ValueError(f"trunk {net} has no riser")
-            x0 = min(self.reach[net]) - 0.4
-            x1 = max(max(self.reach[net]) + 0.4, x0 + 2.6)
-            self.sheet.hline("m4", y, x0, x1, width=self.width[net], extend=0.0)
-            if net in self.ports:
-                half = min(0.12, self.width[net] / 2 - 0.02)
-                self.sheet.pin("m4", x0 + 0.2, y - half, x0 + 2.2, y + half, net)
+        extents = {key: self.extent(key) for key in self.trunk_y}
+
+        # twins share one length, so each sees the same stretch of band
+        for a, b in self.twins:
+            x0 = min(extents[a][0], extents[b][0])
+            x1 = max(extents[a][1], extents[b][1])
+            extents[a] = extents[b] = (x0, x1)
+
+        # shields run the whole width
+        for key in self.shields:
+            extents[key] = (self.left, self.right)
+
+        # nets that share a row must keep clear of each other
+        for keys in self.rows:
+            spans = sorted(extents[key] + (key,) for key in keys)
+            for (_, end, key), (start, _, other) in zip(spans, spans[1:]):
+                if start - end < 1.0:
+                    raise ValueError(f"trunks {key} and {other} meet in their row")
+
+        for key, y in self.trunk_y.items():
+            x0, x1 = extents[key]
+            self.sheet.hline("m4", y, x0, x1, width=self.width[key], extend=0.0)
+            if key in self.ports:
+                half = min(0.12, self.width[key] / 2 - 0.02)
+                self.sheet.pin("m4", x0 + 0.2, y - half, x0 + 2.2, y + half, key)
 
 
 #------------------------------------------------------------------------------
@@ -321,9 +380,11 @@ def n_follower(sheet, block, name, box_name, x, y0, gate_net, source_net, phase)
     follower.tap(follower.drains, 2)
     strap(sheet, [follower], 1)
     strap(sheet, [follower], 2)
+    # The gate riser sits between the source and vdd risers, away from the
+    # nbias riser of the sink in the far row.
     tracks = follower.tracks(phase)
-    block.gate(follower, tracks[0], gate_net)
-    block.riser(tracks[1], follower.strap_y(1), source_net)
+    block.riser(tracks[0], follower.strap_y(1), source_net)
+    block.gate(follower, tracks[1], gate_net)
     block.riser(tracks[2], follower.strap_y(2), "vdd")
 
     ring_y = hole_y + (box_w - 2.1) + 0.54
@@ -341,19 +402,32 @@ Y_N2       = 3.2      # active bottom of the far N row
 Y_N1       = 12.0     # active bottom of the near N row
 Y_TIE_N1   = 26.0     # substrate tie above the near N row
 Y_BAND     = 27.6
-Y_P1       = 47.0
-Y_TIE_P1   = 57.9
-Y_P2       = 63.8
-Y_TIE_P2   = 72.7
-Y_TOP      = 80.2
+Y_P1       = 43.4     # active bottom of the near P row, 2.16 um above the band
+Y_TIE_P1   = 54.3
+Y_P2       = 60.2
+Y_TIE_P2   = 71.1
+Y_TOP      = 78.6
 
-PHASE_N1, PHASE_N2, PHASE_P1, PHASE_P2 = 0, 1, 2, 3
+# The two N rows, and the two P rows, take phases 1 um apart, so risers that
+# come from the same side never run on neighbouring tracks.
+PHASE_N1, PHASE_N2, PHASE_P1, PHASE_P2 = 0, 2, 1, 3
 
-SIGNALS = ["inn", "inp", "nbias", "pbias", "nshift", "pshift", "plift", "ndrop",
-           "sum_pa", "sum_pb", "sum_na", "sum_nb",
-           "gate_pa", "gate_pb", "gate_na", "gate_nb",
-           "follow_pa", "follow_pb", "follow_na", "follow_nb",
-           "ptop", "pbot", "ntop", "nbot"]
+# band of trunks, bottom to top
+# The a nets lie below the middle and the b nets above it in mirrored order,
+# so each twin has the same neighbours, and the bias lines stay beyond a
+# supply shield at either end. Each gate trunk lies between its follower and
+# its input, which move with it at signal frequencies and so load it little.
+# A P-side and an N-side net share a row, one on either side of the resistor
+# array.
+SIGNALS = ["nbias", ("nshift", "ndrop"), ("ptop", "ntop"), ("pbot", "nbot"),
+           "vss",
+           "sum_pa", "sum_na", ("follow_pa", "follow_na"), ("gate_pa", "gate_na"), "inn",
+           "inp", ("gate_pb", "gate_nb"), ("follow_pb", "follow_nb"), "sum_nb", "sum_pb",
+           "vdd",
+           ("plift", "pshift"), "pbias"]
+TWINS = [("sum_pa", "sum_pb"), ("sum_na", "sum_nb"), ("gate_pa", "gate_pb"),
+         ("gate_na", "gate_nb"), ("follow_pa", "follow_pb"), ("follow_na", "follow_nb"),
+         ("inn", "inp")]
 PORTS = ["vdd", "vss", "inp", "inn", "nbias", "pbias", "nshift", "pshift", "plift", "ndrop",
          "ptop", "pbot", "ntop", "nbot", "sum_pa", "sum_pb", "sum_na", "sum_nb"]
 
@@ -381,7 +455,7 @@ def single(sheet, block, device, phase, gate_net, drain_net, supply_y):
     device.extend(device.sources, supply_y)
     device.tap(device.drains, 2)
     strap(sheet, [device], 2)
-    used = [device.tracks(phase)[0]]
+    used = [block.quiet(device.tracks(phase), device.bar_y, gate_net)]
     block.gate(device, used[0], gate_net)
     if drain_net is not None:
         block.riser(device.spare(phase, used, 2), device.strap_y(2), drain_net)
@@ -398,12 +472,13 @@ def own_well(sheet, devices, tie_y):
 #------------------------------------------------------------------------------
 # Pairs with their tails
 #------------------------------------------------------------------------------
-def n_pair_column(sheet, block, x, names, tail_name, gates):
-    """Tail in the far N row, common-centroid pair above it."""
-    tail = Mos(sheet, tail_name, x + 3.0, Y_N2, gate="top")
-    single(sheet, block, tail, PHASE_N2, "nbias", None, Y_RAIL_VSS)
-    tgo_cover(sheet, [tail])
+# The tail strap lies between the two drain straps, so each drain strap has
+# the same neighbours.
+LEVEL = {"a": 1, "tail": 2, "b": 3}
 
+
+def n_pair_column(sheet, block, x, names, gates):
+    """Common-centroid pair in the near N row, with its gate risers."""
     row = pair_row(sheet, names, x, Y_N1, "top")
     for level in (1, 2, 3):
         strap(sheet, row, level)
@@ -413,39 +488,55 @@ def n_pair_column(sheet, block, x, names, tail_name, gates):
             middle = (device.g0 + device.g1) / 2
             sheet.box("m1", middle - 0.15, device.bar_y, middle + 0.15, Y_TIE_N1 + 0.5)
             continue
-        device.tap(device.sources, 1)
-        device.tap(device.drains, 2 if device.role == "a" else 3)
+        device.tap(device.sources, LEVEL["tail"])
+        device.tap(device.drains, LEVEL[device.role])
         block.gate(device, device.tracks(PHASE_N1)[0], gates[device.role == "b"])
-    block.riser(row[1].tracks(PHASE_N1)[1], row[1].strap_y(2), "sum_pa")
-    block.riser(row[4].tracks(PHASE_N1)[1], row[4].strap_y(3), "sum_pb")
-    link = [t for t in tail.tracks(PHASE_N2) if row[1].x0 < t < row[4].x1]
-    block.link(link[-1], tail.strap_y(2), row[1].strap_y(1))
     tgo_cover(sheet, row)
+    return row
 
 
-def p_pair_column(sheet, block, x, names, tail_name, gates):
-    """Pair in the tail's own well in the near P row, tail above it."""
+def n_pair_tail(sheet, block, x, row, tail_name, sums):
+    """Drain risers of the pair, and its tail in the far N row."""
+    for half, role, net in ((row[1], "a", sums[0]), (row[4], "b", sums[1])):
+        y = half.strap_y(LEVEL[role])
+        block.riser(block.quiet(half.tracks(PHASE_N1)[1:], y, net), y, net)
+
+    tail = Mos(sheet, tail_name, x + 3.0, Y_N2, gate="top")
+    link = [t for t in tail.tracks(PHASE_N2) if row[1].x0 < t < row[4].x1]
+    block.link(link[-1], tail.strap_y(2), row[1].strap_y(LEVEL["tail"]))
+    single(sheet, block, tail, PHASE_N2, "nbias", None, Y_RAIL_VSS)
+    tgo_cover(sheet, [tail])
+
+
+def p_pair_column(sheet, block, x, names, gates):
+    """Common-centroid pair in the tail's own well in the near P row."""
     row = pair_row(sheet, names, x, Y_P1, "bottom")
     for level in (1, 2, 3):
         strap(sheet, row, level)
     for device in row:
-        device.tap(device.sources, 1)
+        device.tap(device.sources, LEVEL["tail"])
         device.extend(device.sources, Y_TIE_P1 + 0.5)
         if device.role == "dummy":
             sheet.box("m1", device.x0 + 0.07, device.bar_y - 0.15, device.x1 - 0.07, device.y0 + 1.05)
             continue
-        device.tap(device.drains, 2 if device.role == "a" else 3)
+        device.tap(device.drains, LEVEL[device.role])
         block.gate(device, device.tracks(PHASE_P1)[0], gates[device.role == "b"])
-    block.riser(row[1].tracks(PHASE_P1)[1], row[1].strap_y(2), "sum_na")
-    block.riser(row[4].tracks(PHASE_P1)[1], row[4].strap_y(3), "sum_nb")
     own_well(sheet, row, Y_TIE_P1)
     tgo_cover(sheet, row)
     sheet.box("psd", row[0].x0 - 0.18, row[0].y0 - 0.4, row[-1].x1 + 0.18, row[0].y1 + 0.4)
+    return row
+
+
+def p_pair_tail(sheet, block, x, row, tail_name, sums):
+    """Drain risers of the pair, and its tail in the far P row."""
+    for half, role, net in ((row[1], "a", sums[0]), (row[4], "b", sums[1])):
+        y = half.strap_y(LEVEL[role])
+        block.riser(block.quiet(half.tracks(PHASE_P1)[1:], y, net), y, net)
 
     tail = Mos(sheet, tail_name, x + 3.0, Y_P2, gate="bottom")
-    single(sheet, block, tail, PHASE_P2, "pbias", None, Y_TIE_P2 + 0.5)
     link = [t for t in tail.tracks(PHASE_P2) if row[1].x0 < t < row[4].x1]
-    block.link(link[-1], tail.strap_y(2), row[1].strap_y(1))
+    block.link(link[-1], tail.strap_y(2), row[1].strap_y(LEVEL["tail"]))
+    single(sheet, block, tail, PHASE_P2, "pbias", None, Y_TIE_P2 + 0.5)
     tgo_cover(sheet, [tail])
 
 
@@ -488,12 +579,12 @@ def n_chain(sheet, block, x, side):
     gate_net = "gate_n" + side.lower()
     follow = "follow_n" + side.lower()
 
+    n_follower(sheet, block, "XFN" + side, "XBN" + side, x, Y_N1, gate_in, follow, PHASE_N1)
+
     source = Mos(sheet, "XIFN" + side, x, Y_N2, gate="top")
     drop = Mos(sheet, "XSNN" + side, source.x1 + 2.5, Y_N2, gate="top")
     single(sheet, block, source, PHASE_N2, "nbias", follow, Y_RAIL_VSS)
     single(sheet, block, drop, PHASE_N2, "ndrop", gate_net, Y_RAIL_VSS)
-
-    n_follower(sheet, block, "XFN" + side, "XBN" + side, x, Y_N1, gate_in, follow, PHASE_N1)
 
     copy = Mos(sheet, "XSCN" + side, x, Y_P1, gate="bottom")
     used = single(sheet, block, copy, PHASE_P1, "pbias", gate_net, Y_TIE_P1 + 0.5)
@@ -521,18 +612,24 @@ def draw_input_stage():
     draw = sheet.box
     x_left = 0.0
 
-    p_chain_x = [4.0, 29.0]
-    p_pair_x = 54.0
+    # The chain pitches are whole periods of the riser phases, so each b chain
+    # repeats its a chain track for track.
+    p_chain_x = [4.0, 32.0]
+    p_pair_x = 60.0
     res_x = p_pair_x + 35.0
-    n_pair_x = res_x + 19.0
-    n_chain_x = [n_pair_x + 46.5, n_pair_x + 46.5 + 33.0]
+    n_pair_x = res_x + 23.0
+    n_chain_x = [n_pair_x + 46.5, n_pair_x + 46.5 + 34.0]
     x_right = n_chain_x[1] + 31.0
-    res_gap = (res_x - 2.0, res_x + 17.0)
+    res_gap = (res_x - 2.0, res_x + 21.0)
 
     trunks = [("vss", 1.0)] + [(net, TRUNK) for net in SIGNALS] + [("vdd", 1.2)]
     block = Block(sheet, trunks, Y_BAND, x_left, x_right)
+    if block.band_top > Y_P1 - 2.16 + 1e-6:
+        raise ValueError(f"band reaches {block.band_top:.2f} um, too close to the P rows")
     for net in PORTS:
         block.label(net)
+    for a, b in TWINS:
+        block.twin(a, b)
 
     # rails and ties; ties and wells stop short of the resistor array
     for layer in ("m1", "m2"):
@@ -546,25 +643,35 @@ def draw_input_stage():
         sheet.pcell("ntap1", {"w": microns(x1 - x0), "l": "1u"}, x0, Y_TIE_P2)
         draw("nwell", x0 - 0.5, Y_P2 - 1.4, x1 + 0.5, Y_TIE_P2 + 1.3)
 
-    # supply straps at the left edge
-    draw("m3", x_left, Y_RAIL_VSS - 0.9, x_left + 2.0, block.trunk_y["vss"] + 0.5)
-    draw("m3", x_left, block.trunk_y["vdd"] - 0.6, x_left + 2.0, Y_TIE_P2 + 1.3)
+    # supply straps at the left edge, up to the shields of their rails
+    vss_trunks = ["vss"] + block.shields_of("vss")
+    vdd_trunks = ["vdd"] + block.shields_of("vdd")
+    draw("m3", x_left, Y_RAIL_VSS - 0.9, x_left + 2.0,
+         max(block.trunk_y[key] for key in vss_trunks) + 0.5)
+    draw("m3", x_left, min(block.trunk_y[key] for key in vdd_trunks) - 0.6, x_left + 2.0,
+         Y_TIE_P2 + 1.3)
     for k in range(3):
         cx = x_left + 0.5 + 0.5 * k
         sheet.via(cx, Y_RAIL_VSS, 1, 3, pads=False)
         sheet.via(cx, Y_TIE_N1 + 0.5, 1, 3, pads=False)
         sheet.via(cx, Y_TIE_P2 + 0.5, 1, 3, pads=False)
-        for net in ("vss", "vdd"):
-            sheet.via(cx, block.trunk_y[net], 3, 4, pads=False)
-            block.reach[net].append(cx)
+        for key in vss_trunks + vdd_trunks:
+            sheet.via(cx, block.trunk_y[key], 3, 4, pads=False)
+            block.reach[key].append(cx)
 
     # transistors
     for side, x in zip("AB", p_chain_x):
         p_chain(sheet, block, x, side)
-    n_pair_column(sheet, block, p_pair_x, ("XMNA", "XMNB"), "XMNT", ("inn", "inp"))
-    p_pair_column(sheet, block, p_pair_x, ("XAPA", "XAPB"), "XAPT", ("gate_pa", "gate_pb"))
-    n_pair_column(sheet, block, n_pair_x, ("XANA", "XANB"), "XANT", ("gate_na", "gate_nb"))
-    p_pair_column(sheet, block, n_pair_x, ("XMPA", "XMPB"), "XMPT", ("inn", "inp"))
+    # The pairs and their gate risers come first, so that the drain and tail
+    # risers can keep clear of them.
+    main_n = n_pair_column(sheet, block, p_pair_x, ("XMNA", "XMNB"), ("inn", "inp"))
+    aux_p = p_pair_column(sheet, block, p_pair_x, ("XAPA", "XAPB"), ("gate_pa", "gate_pb"))
+    aux_n = n_pair_column(sheet, block, n_pair_x, ("XANA", "XANB"), ("gate_na", "gate_nb"))
+    main_p = p_pair_column(sheet, block, n_pair_x, ("XMPA", "XMPB"), ("inn", "inp"))
+    n_pair_tail(sheet, block, p_pair_x, main_n, "XMNT", ("sum_pa", "sum_pb"))
+    p_pair_tail(sheet, block, p_pair_x, aux_p, "XAPT", ("sum_na", "sum_nb"))
+    n_pair_tail(sheet, block, n_pair_x, aux_n, "XANT", ("sum_pa", "sum_pb"))
+    p_pair_tail(sheet, block, n_pair_x, main_p, "XMPT", ("sum_na", "sum_nb"))
     for side, x in zip("AB", n_chain_x):
         n_chain(sheet, block, x, side)
 
@@ -572,27 +679,42 @@ def draw_input_stage():
     draw("nwell", n_chain_x[0] - 1.0, Y_P1 - 1.2, x_right - 0.5, Y_P2)
 
     #--------------------------------------------------------------------------
-    # Resistor array: dummy, XPRR, XRPA, XRPB, XRNB, XRNA, XNRR, dummy
+    # Resistor array
     #--------------------------------------------------------------------------
-    order = [("dummy", "vss", "vss"), ("XPRR", "ptop", "pbot"),
-             ("XRPA", "gate_pa", "follow_pa"), ("XRPB", "gate_pb", "follow_pb"),
-             ("XRNB", "follow_nb", "gate_nb"), ("XRNA", "follow_na", "gate_na"),
-             ("XNRR", "ntop", "nbot"), ("dummy", "vss", "vss")]
+    # Each replica's two strips flank the two shift strips it copies, so the
+    # replica and its shift resistors share one centroid and a gradient along
+    # the array moves them together. The replica strips meet at their tops.
+    order = [("dummy", "vss", "vss"),
+             ("XPRR1", "pmid", "ptop"), ("XRPA", "gate_pa", "follow_pa"),
+             ("XRPB", "gate_pb", "follow_pb"), ("XPRR2", "pmid", "pbot"),
+             ("XNRR1", "nmid", "ntop"), ("XRNB", "follow_nb", "gate_nb"),
+             ("XRNA", "follow_na", "gate_na"), ("XNRR2", "nmid", "nbot"),
+             ("dummy", "vss", "vss")]
     length = SIZES["XRPA"][2]
     res_y = Y_RAIL_VSS + 1.9
+    top_y = res_y + length + 0.28
+    middle = {}
     for k, (name, top_net, bottom_net) in enumerate(order):
         x = res_x + 2.0 * k
         sheet.pcell("rppd", {"w": "1u", "l": microns(length)}, x, res_y)
-        block.riser(x + 0.25, res_y + length + 0.28, top_net, low=1)
+        if top_net in ("pmid", "nmid"):
+            sheet.via(x + 0.25, top_y, 1, 3, skip=(1,))
+            sheet.vline("m3", x + 0.25, top_y, top_y + 1.0)
+            middle.setdefault(top_net, []).append(x + 0.25)
+        else:
+            block.riser(x + 0.25, top_y, top_net, low=1)
         block.riser(x + 0.75, res_y - 0.28, bottom_net, low=1)
+    for ends in middle.values():
+        sheet.hline("m3", top_y + 1.0, min(ends), max(ends))
 
     #--------------------------------------------------------------------------
     # Bypass capacitors over their chains
     #--------------------------------------------------------------------------
-    for name, x, top_net, bottom_net in [("XCPA", p_chain_x[0], "gate_pa", "inn"),
-                                         ("XCPB", p_chain_x[1], "gate_pb", "inp"),
-                                         ("XCNA", n_chain_x[0], "inn", "gate_na"),
-                                         ("XCNB", n_chain_x[1], "inp", "gate_nb")]:
+    # top plate first, as in the schematic
+    for name, x, top_net, bottom_net in [("XCPA", p_chain_x[0], "gate_pa", "follow_pa"),
+                                         ("XCPB", p_chain_x[1], "gate_pb", "follow_pb"),
+                                         ("XCNA", n_chain_x[0], "follow_na", "gate_na"),
+                                         ("XCNB", n_chain_x[1], "follow_nb", "gate_nb")]:
         side = SIZES[name][1]
         cap_y = Y_TOP - 2.0 - side
         sheet.pcell("cmim", {"w": microns(side), "l": microns(side)}, x, cap_y)

@@ -249,7 +249,7 @@ Two of the five blocks are drawn as KLayout PCell scripts (layout/), and the oth
 | compensation | schematic | | | | |
 | follower_n (one isolated N follower, a test cell) | drawn | 827 um2 | 0 errors | match, without the isolbox | 26 fF |
 
-In input_stage each pair is drawn as dummy, A, B, B, A, dummy with half the fingers in each half, common-centroid above its tail. The columns run, from left to right, P-side shift chains, main N under auxiliary P, the resistor array, auxiliary N under main P, and the N-side shift chains, so each gate and follower net runs from its chain over its pair to the resistor array and no further. The resistor array places the replica resistors beside the four shift resistors in one row (dummy, XPRR, XRPA, XRPB, XRNB, XRNA, XNRR, dummy), so the replica tracks the shift resistors. The bypass capacitors lie over their chains, and the N followers sit in isolboxes on vdd.
+In input_stage each pair is drawn as dummy, A, B, B, A, dummy with half the fingers in each half, common-centroid above its tail. The columns run, from left to right, P-side shift chains, main N under auxiliary P, the resistor array, auxiliary N under main P, and the N-side shift chains, so each gate and follower net runs from its chain over its pair to the resistor array and no further. The resistor array holds the four shift resistors and the two strips of each replica in one row (dummy, XPRR1, XRPA, XRPB, XPRR2, XNRR1, XRNB, XRNA, XNRR2, dummy), so each replica shares its centroid with its two shift resistors. The trunks of the routing band run in mirrored order, the a nets below the middle and the b nets above it, so each twin sees the same neighbours and is drawn to the same length. The bias and replica lines lie beyond a vss shield at the bottom of the band and a vdd shield at its top, away from the inputs. The bypass capacitors lie over their chains, and the N followers sit in isolboxes on vdd.
 
 In summing_stage the top current sources are drawn in four rows, common-centroid in both axes with dummies at both ends, the top and bottom cascodes are interdigitated, and the bottom mirror is drawn as two rows (B A over A B) with dummies at both ends. Each drawn block also passes the project's own rule check (layout/rules.py), which catches the planted fault of summing_stage (a substrate tie strip left out).
 
