@@ -38,6 +38,8 @@ The resistor spread of rppd is about 10 % each way, and the bcs end sets the pha
 
 ## After the bypass moved to the follower sources
 
-With the bypass capacitors driven from the follower sources (doc/notes/22-full-swing-settling.md, attempt 11), the lowest phase margin on the schematic is 57.3 deg at ff_cold and 3.0 V, 58.2 deg at ff_hot and 3.0 V and 58.6 deg at ff_cold and 3.6 V, in each case at a switch-over (vcm 2.3 V or 0.7 V), where the auxiliary pair's path through its 30 uA follower adds its lag. It was 58.8 deg at ff_cold and 3.0 V before. Nulling resistors of 2.2 kohm (l=4u) in a scratch copy of the same runs raised it by 0.8 to 1.5 deg (58.0 deg at ff_cold and 3.0 V) but took the flatness at ss_cold and 3.6 V to 30.1 %, over its limit, so 2.0 kohm stays. The 60 deg aim at the fast corners is still missed. A faster non-dominant pole (output stage) or faster followers would raise it, and both cost supply current that the full-swing settling has already used.
+With the bypass capacitors driven from the follower sources (doc/notes/22-full-swing-settling.md, attempt 11), the lowest phase margin on the schematic is 57.3 deg at ff_cold and 3.0 V, 58.2 deg at ff_hot and 3.0 V and 58.6 deg at ff_cold and 3.6 V, in each case at a switch-over (vcm 2.3 V or 0.7 V), where the auxiliary pair's path through its 30 uA follower adds its lag. It was 58.8 deg at ff_cold and 3.0 V before. Nulling resistors of 2.2 kohm (l=4u) in a scratch copy of the same runs raised it by 0.8 to 1.5 deg (58.0 deg at ff_cold and 3.0 V) but took the flatness at ss_cold and 3.6 V to 30.1 %, over its limit, so 2.0 kohm stays. With the drawn input stage of the new trunk order (commit 0f42b28) the extracted figures fell further, to 55.7 deg at ff_cold and 3.0 V and 56.3 deg at ff_hot and 3.0 V, within 0.7 deg of the limit. A faster non-dominant pole (output stage) or faster followers would raise it, and both cost supply current that the full-swing settling has already used.
 
-Source: scratch copies of `signoff sim signoff/sample_buffer.toml loop --schematic` run folders at commit b53e41d with the cell netlist edited, schematic.
+Two cheaper attempts were run on scratch copies of the extracted run folders of the loop, swing and step benches at commit 0f42b28 at every corner and supply. A split bypass (0.1 pF from the input pin and the rest from the follower source, on all four chains) gave 0.2 to 0.6 deg. Miller capacitors of 1.1 pF (w=l=27.2u) in place of 1.0 pF give at least 60.9 deg at every corner and supply (ff_hot and 3.0 V lowest), with the lowest bandwidth at 33.9 MHz (ss_hot), the flatness at most 24.6 % and the falling swing at most 95.8 ns (ss_cold, 90.9 ns before). The 1.1 pF capacitors are kept.
+
+Source: scratch copies of `signoff sim signoff/sample_buffer.toml loop --schematic` run folders at commit b53e41d with the cell netlist edited (schematic), and of the extracted run folders named above.

@@ -4,32 +4,30 @@ Three deliberate circuit bugs are kept as patches in tests/faults/. Each is a si
 
 ## 1 P-side shift return copies at the N-side width
 
-In each P-side shift chain the lift source (XSPPA, XSPPB) gives the replica current plus the current of the long replica source XPCA, and a copy of XPCA (XSCPA, XSCPB) takes the second term back out. tests/faults/p_shift_return_width.patch draws both copies 5 um wide, the width of their N-side counterparts XSCNA and XSCNB, in place of the 2.5 um of XPCA. The schematic (spice/input_stage.spice) and the layout script (layout/input_stage.py) are changed alike, and the fault's build draws the GDS again, so the bench simulates the extracted netlist of the patched layout. Each copy then takes back about twice the current of XPCA, the P-side shift resistors carry less than the replica current, and the auxiliary P pair turns off at a higher common mode than the main N pair turns on.
+In each P-side shift chain the lift source (XSPPA, XSPPB) gives twice the replica shunt's current, which is the replica current plus the current of the long replica source XPCA, and a double copy of XPCA (XSCPA, XSCPB, 5 um) takes the second term back out. tests/faults/p_shift_return_width.patch draws both copies 10 um wide, the width of their N-side counterparts XSCNA and XSCNB. The schematic (spice/input_stage.spice) and the layout script (layout/input_stage.py) are changed alike, and the fault's build draws the GDS again, so the bench simulates the extracted netlist of the patched layout. Each copy then takes back about twice its share, the P-side shift resistors carry about 2.8 uA less than twice the replica shunt's current, and the auxiliary P pair turns off at a higher common mode than the main N pair turns on.
 
-The [[fault]] entry p_shift_return_doubled in signoff/input_stage.toml expects the row switch_low_gap to fail. The switch-over gaps with and without the patch are listed in the following table (gm bench, extracted input stage, the other blocks from their schematics).
+The [[fault]] entry p_shift_return_doubled in signoff/input_stage.toml expects the row switch_low_gap to fail. The low switch-over gap with and without the patch is listed in the following table (gm bench, extracted input stage, the other blocks from their schematics, `signoff run signoff/input_stage.toml` and its `--only faults` run at commit 25a4e80).
 
-| Corner | Low gap, clean | Low gap, patched | High gap, clean | High gap, patched | Unit |
-|---|---|---|---|---|---|
-| tt | +3.1 | +39.7 | -2.4 | -2.4 | mV |
-| ss_hot | -15.4 | +28.5 | +10.3 | +10.3 | mV |
-| ff_cold | +20.4 | +52.0 | -13.8 | -13.8 | mV |
+| Corner | Low gap, clean | Low gap, patched | High gap, clean | Unit |
+|---|---|---|---|---|
+| tt | +4.8 | +61.9 | -0.9 | mV |
+| ss_hot | -13.6 | +54.0 | +11.9 | mV |
+| ff_cold | +22.0 | +70.7 | -12.3 | mV |
 
-The low gap moves by 32 to 44 mV and leaves the +/-30 mV tolerance at tt and ff_cold. The high gap is unchanged to 0.1 mV. The gm dip flag stays 0 at every corner, and the lowest summed gm even rises by 1 to 4 % (0.661 to 0.678 mS at tt), because the auxiliary P pair now overlaps the main N pair, so only the gap rows catch this fault. On the schematic input stage the same patch gave a low gap of +39.7 mV at tt.
+The low gap moves by 48 to 68 mV and leaves the +/-30 mV tolerance at all three corners. Only the gap rows catch this fault, because the auxiliary P pair then overlaps the main N pair and the summed gm does not dip.
 
 ## 2 Miller capacitors at the value of both together
 
-Each compensation branch carries a 1 pF Miller capacitor, and the two together set the unity-gain frequency. tests/faults/miller_doubled.patch draws each of XC1 and XC2 at 2 pF (w=l=36.4u, the size of the 2 pF load capacitor of the benches), so the compensation is twice its value. The block is simulated from its schematic and needs no build. Its effect on the transistors is listed in the following table (step bench at ss_hot, extracted input and summing stages, 2.2 kohm nulling resistors).
+Each compensation branch carries a 1.1 pF Miller capacitor, and the two together set the unity-gain frequency. tests/faults/miller_doubled.patch draws each of XC1 and XC2 at 2.2 pF (w=l=38.4u), so the compensation is twice its value. The block is simulated from its schematic and needs no build. Its effect on the transistors at ss_hot is listed in the following table (scratch copies of the run folders of `signoff sim signoff/sample_buffer.toml BENCH --corner ss_hot` at commit 0f42b28 with the capacitors edited, extracted input and summing stages).
 
 | Figure | Clean | Patched | Unit |
 |---|---|---|---|
-| settle_rise_ns | 69.3 | 83.1 | ns |
-| settle_fall_ns | 75.1 | 87.2 | ns |
-| Error 20 ns after the rising edge | -41 | -297 | mV |
-| Error 20 ns after the falling edge | -9 | +367 | mV |
+| ugb_min_mhz (3.0 V) | 33.9 | 18.5 | MHz |
+| settle_rise_ns | 39.4 | 88.0 | ns |
+| settle_fall_ns | 40.3 | 90.1 | ns |
+| swing settle_fall_ns | 93.2 | 125.4 | ns |
 
-The patch lengthens mainly the first 50 ns of each step, where the output slews and rings. The last millivolts are set by the recovery of the clipped shift chain (doc/notes/15-falling-step-tail.md), so the transistor settling grows by 12 to 14 ns only and still meets its 100 ns rows, and a model that follows the transistors within the 15 % of the model_settling row need not pass 100 ns either. The loop bench at ss_hot and 3.0 V gave a lowest unity-gain bandwidth of 20.3 MHz with the patch, so the [[fault]] entry miller_capacitors_doubled in signoff/sample_buffer.toml expects the transistor row ugb_min (at least 30 MHz) to fail. `signoff run signoff/sample_buffer.toml --only faults` at commit aea51a3 (2.0 kohm nulling resistors) reported it caught.
-
-The model bench does not complete on this circuit at ss_hot: the model, with its second pole placed far out because the nulling zero cancels the phase lag at the crossover, never enters the 1 mV band after the rising edge in Icarus, and the bench stops with that error.
+The [[fault]] entry miller_capacitors_doubled in signoff/sample_buffer.toml expects the transistor row ugb_min (at least 30 MHz) to fail. The 1 V step still meets its 100 ns rows with the patch, while the full swing misses its own.
 
 ## 3 Reference diode at twice its width
 

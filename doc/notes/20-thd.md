@@ -29,3 +29,7 @@ Each attempt edits the four bypass capacitors in a scratch copy of the extracted
 Smaller capacitors, or capacitors driven from the follower source, leave the auxiliary gates behind inp at the crossover, so the auxiliary pairs lose gm there and the bandwidth dips where they carry the input. Attempt 1 and attempt 3 miss the flatness row (at most 30 %). Attempt 4 meets the stretch limit at tt but takes 2.5 points of flatness margin at ff_hot, more at the fast crossing corner with wcs passives, and needs four more MIM capacitors wired to the follower sources in the drawn input stage. None is kept, and the THD row stays unmet at its design figure.
 
 A way out that keeps the bandwidth is to drive the bypass capacitors from a low-impedance copy of the input (a replica follower with its own current), so that the clipped chain draws its charge from that copy instead of the source. It has not been built.
+
+## After the bypass moved to the follower sources
+
+With every bypass capacitor driven from its follower source (doc/notes/22-full-swing-settling.md), inp carries no bypass current, and `signoff sim signoff/sample_buffer.toml thd --schematic --corner tt` at commit adb410f reads -72.9 dBc (second harmonic -82.6 dBc, third -81.0 dBc). The source of the figure that the datasheet gives is named there.
