@@ -41,4 +41,17 @@ Smaller bypass capacitors (attempts 7, 9, 10) shorten tau and cost flatness. A s
 
 Magic's extraction carries no n-well capacitance (signoff/pending, well_capacitance), and the P followers now drive the bypass capacitors. Adding the estimates of finding D2 (48 fF on each P follower source, 68 fF on tail_ap, 93 fF on tail_mp, 24 fF on float_hi) to a scratch copy of attempt 11 moved the flatness at ff_hot and 3.6 V from 26.7 % to 27.3 % and the falling swing at ss_cold from 91.6 ns to 91.9 ns (schematic, with the line decoupling of doc/notes/23).
 
-Source: the schematic runs named above. The figures of the drawn design are in README section 2.
+## 4 Crossing corners
+
+`make crossings` at commit 7b04793 (extracted input and summing stages, 1.1 pF Miller capacitors of doc/notes/16) reads a falling swing of 106.4 ns at ss, -20 C and 3.6 V with wcs passives (ss_cold_3v6) and 102.5 ns at ff, -20 C and 3.6 V with wcs passives (ff_wcs), over the 100 ns of the row, and 98.2 ns at tt with wcs passives. At 3.6 V the step is 3.2 V, so the slew takes about 58 ns, and the wcs passives lengthen the chain time constant of section 1. Three attempts were run on scratch copies of those two crossing run folders, each alone. The following table lists them.
+
+| Attempt | Change | ss_cold_3v6 (ns) | ff_wcs (ns) | Cost |
+|---|---|---|---|---|
+| none | as at 7b04793 | 106.4 | 102.5 | |
+| 1 | Miller capacitors back at 1.0 pF | 100.4 | 96.3 | phase margin 55.7 deg at ff_cold and 3.0 V |
+| 2 | P-side bypass 0.45 pF | 103.8 | 100.7 | about a point of flatness, ff_wcs already at 27.4 % |
+| 3 | shift and replica strips 15 kohm | 103.8 | 100.2 | about 26 uA of supply current |
+
+None reaches 100 ns at ss_cold_3v6 alone, and each costs a margin that a locked row or a design aim needs, so the crossing miss stays listed in signoff/pending (crossing_swing_fall). A faster slew (larger tails or a slew boost) is the way that has not been tried.
+
+Source: the schematic runs named above, and the extracted runs of section 4. The figures of the drawn design are in README section 2.
