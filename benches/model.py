@@ -24,6 +24,9 @@ from bench_run import TIMEOUT, environment, run_main, simulate   # noqa: E402
 
 SOURCE_OHM   = 1e3
 CHAIN_AT     = 10e6
+INPUT_AT     = 1e6
+INPUT_SPAN   = 1.0                                        # V differential, each way
+INPUT_STEP   = 0.05
 GM_STEP      = 0.025
 FOLLOW_GAP   = 0.01
 BIG_GAP      = 0.5
@@ -135,6 +138,26 @@ while k < {points}
   let k = k + 1
 end"""
 
+INPUT = """\
+echo "vd cin" > input.dat
+let k = 0
+while k < {points}
+  let drive = -{span} + {step}*k
+  let level = {half} + drive/2
+  let other = {half} - drive/2
+  alter vsig dc = $&level
+  alter vinn dc = $&other
+  op
+  let vd = v(inp) - v(inn)
+  set values = "$&vd"
+  ac lin 1 {at} {at}
+  let admittance = -i(vsig)/v(inp)
+  let cin = imag(admittance)/(2*pi*{at})
+  echo "$values $&cin" >> input.dat
+  destroy all
+  let k = k + 1
+end"""
+
 LOOP_FEEDBACK = """\
 vinj    brk     out     dc 0  ac 1
 iinj    0       brk     dc 0  ac 0
@@ -195,15 +218,17 @@ let vin = v(inp)
 let vout = v(out)
 let gate_p = v(xi.gate_pb)
 let gate_n = v(xi.gate_nb)
-let tails = i(vpa) + i(vpb) + i(vna) + i(vnb)
-wrdata drive_up.dat vin vout gate_p gate_n tails
+let tails_n = i(vpa) + i(vpb)
+let tails_p = i(vna) + i(vnb)
+wrdata drive_up.dat vin vout gate_p gate_n tails_n tails_p
 dc vsig {half} 0 -{step}
 let vin = v(inp)
 let vout = v(out)
 let gate_p = v(xi.gate_pb)
 let gate_n = v(xi.gate_nb)
-let tails = i(vpa) + i(vpb) + i(vna) + i(vnb)
-wrdata drive_down.dat vin vout gate_p gate_n tails"""
+let tails_n = i(vpa) + i(vpb)
+let tails_p = i(vna) + i(vnb)
+wrdata drive_down.dat vin vout gate_p gate_n tails_n tails_p"""
 
 
 def chain_source(vdd):
@@ -315,20 +340,24 @@ def fit(folder, vdd):
     if gm.min() <= 0:
         raise MeasureError(f"total gm not positive at vcm {vcm[np.argmin(gm)]:.4g} V")
     tables["gm"] = list(zip(vcm, gm))
+    tables["aux"] = list(zip(vcm, *[model_fit.auxiliary_gm(vcm, sweep.column(f"gm_{side}"),
+                                                           sweep.column(f"slope_{side}"), vdd, side == "p")
+                                    for side in ("p", "n")]))
     for side in ("p", "n"):
         response = sweep.column(f"chain_{side}_re") + 1j * sweep.column(f"chain_{side}_im")
         tables[f"chain_{side}"] = model_fit.chain_table(vcm, sweep.column(f"gate_{side}"),
                                                         sweep.column(f"slope_{side}"), response, CHAIN_AT)
 
-    # slow rail-to-rail drive: chain transfer, ranges, offset
+    # slow rail-to-rail drive: chain transfer, tail currents, ranges, offset
     down = read_table(os.path.join(folder, "drive_down.dat"), 10)
     up = read_table(os.path.join(folder, "drive_up.dat"), 10)
     columns = {name: np.concatenate([down.column(name)[::-1], up.column(name)[1:]])
-               for name in ("vin", "vout", "gate_p", "gate_n", "tails")}
+               for name in ("vin", "vout", "gate_p", "gate_n", "tails_n", "tails_p")}
     vin = columns["vin"]
     if np.any(np.diff(vin) <= 0):
         raise MeasureError("rail-to-rail drive: input does not increase")
     tables["static"] = list(zip(vin, columns["gate_p"], columns["gate_n"]))
+    tables["tail"] = list(zip(vin, np.maximum(columns["tails_n"], 0.0), np.maximum(columns["tails_p"], 0.0)))
 
     # chain steps: time constants of each gate as it relaxes
     chain = read_table(os.path.join(folder, "chain.dat"), 100)
@@ -342,37 +371,44 @@ def fit(folder, vdd):
         except MeasureError as error:
             raise MeasureError(f"{side}-side chain steps: {error}") from None
         tables[f"chain_{side}"] = model_fit.relaxed_chain(rows, points)
-    scalars["in_gap_low"], scalars["in_gap_high"] = model_fit.range_gaps(vin, columns["tails"], vdd)
+    scalars["in_gap_low"], scalars["in_gap_high"] = model_fit.range_gaps(
+        vin, columns["tails_n"] + columns["tails_p"], vdd)
     scalars["out_gap_low"], scalars["out_gap_high"] = model_fit.swing_gaps(columns["vout"], vdd)
     middle = int(np.argmin(np.abs(vin - vdd / 2)))
     scalars["offset"] = columns["vout"][middle] - vin[middle]
 
-    # large step: slew limits and input capacitances
-    big = read_table(os.path.join(folder, "big.dat"), 100)
-    t = check_scale(big)
-    low, high = BIG_GAP, vdd - BIG_GAP
-    scalars["slew_rise"] = model_fit.slew(t, big.column("vout"), 0.2e-6, 0.7e-6, low, high)
-    scalars["slew_fall"] = model_fit.slew(t, big.column("vout"), 0.7e-6, 1.2e-6, high, low)
-    after = t >= 0.19e-6
-    capacitance = model_fit.input_capacitance(t[after], *[big.column(name)[after] for name in
-                                                          ("vsrc", "vin", "gate_p", "gate_n")], SOURCE_OHM)
-    scalars["c_in"], scalars["c_bypass_p"], scalars["c_bypass_n"] = capacitance
-
-    # open loop at a few common modes: both poles and the Miller capacitance
-    gains, seconds, millers = [], [], []
+    # open loop at a few common modes: dominant pole, pole pair, Miller capacitance
+    gains, millers = [], []
+    tables["pair"] = []
     for k, level in enumerate(loop_levels(vdd)):
         table = read_table(os.path.join(folder, f"loop_{k}.dat"), 10)
         frequency = check_scale(table, "frequency", strict=True)
         try:
-            gain, first, second = model_fit.two_pole(frequency, read_phasors(table))
+            response = read_phasors(table)
+            gain, first = model_fit.dominant(frequency, response)
+            tables["pair"].append((level, *model_fit.pole_pair(frequency, response, gain, first)))
         except MeasureError as error:
             raise MeasureError(f"{table.label}: {error}") from None
         gains.append(gain)
-        seconds.append(second)
         millers.append(model_fit.miller(np.interp(level, vcm, gm), gain, first))
     scalars["dc_gain"] = float(np.median(gains))
-    scalars["f_second"] = float(np.median(seconds))
     scalars["c_miller"] = float(np.median(millers))
+
+    # input capacitance over differential input, open loop at mid-rail
+    sweep = read_table(os.path.join(folder, "input.dat"), 5)
+    tables["input"] = model_fit.input_table(sweep.column("vd"), sweep.column("cin"))
+
+    # large step: tail capacitance on the rise, fold limit on the fall
+    big = read_table(os.path.join(folder, "big.dat"), 100)
+    t = check_scale(big)
+    low, high = BIG_GAP, vdd - BIG_GAP
+    scalars["c_tail"] = model_fit.tail_capacitance(t, big.column("vin"), big.column("vout"),
+                                                   *[np.array(column) for column in zip(*tables["tail"])],
+                                                   scalars["c_miller"], 0.2e-6, 0.7e-6, low, high)
+
+    # The summing stage passes less than the tail currents on the falling ramp,
+    # so its limit is the Miller current there.
+    scalars["fold_limit"] = scalars["c_miller"] * model_fit.slew(t, big.column("vout"), 0.7e-6, 1.2e-6, high, low)
     return scalars, tables
 
 
@@ -412,6 +448,10 @@ def main():
                       f"0.702u {low}  1.2u {low})",
                       FOLLOWER, TRANSIENT.format(stop="1.2u", name="big"), known),
         "loop":  deck("open loop", setting, f"vsig    vsrc    0       {half}", LOOP_FEEDBACK, loop, known),
+        "input": deck("input capacitance", setting, f"vsig    vsrc    0       dc {half} ac 1",
+                      f"vinn    inn     0       dc {half}",
+                      INPUT.format(points=int(round(2 * INPUT_SPAN / INPUT_STEP)) + 1, span=INPUT_SPAN,
+                                   step=INPUT_STEP, half=half, at=f"{INPUT_AT:g}"), known),
         "drive": deck("rail-to-rail drive", setting, f"vsig    vsrc    0       {half}", FOLLOWER,
                       DRIVE.format(half=half, vdd=level_text(vdd), step=0.01), known),
     }
@@ -435,8 +475,7 @@ def main():
     model = {simulator: run_model(folder, simulator, params) for simulator in SIMULATORS}
     error, (simulator, edge) = model_fit.settle_error(model, transistor)
     ugb, ugb_vcm = model_fit.model_ugb(vcm=[row[0] for row in tables["gm"]], gm=[row[1] for row in tables["gm"]],
-                                       c_miller=scalars["c_miller"], gain=scalars["dc_gain"],
-                                       second=scalars["f_second"])
+                                       c_miller=scalars["c_miller"], gain=scalars["dc_gain"], pairs=tables["pair"])
 
     print(f"settle_error_pct = {error:.6g}")
     print(f"settle_rise_ns = {max(times[0] for times in model.values()):.6g}")
@@ -446,9 +485,10 @@ def main():
     print(f"* transistor settling: rise {transistor[0]:.4g} ns, fall {transistor[1]:.4g} ns")
     for name, (rise, fall) in model.items():
         print(f"* model settling in {name}: rise {rise:.4g} ns, fall {fall:.4g} ns")
-    print(f"* model UGB lowest at vcm {ugb_vcm:.3g} V; second pole {scalars['f_second'] / 1e6:.4g} MHz, "
-          f"Miller {scalars['c_miller'] * 1e12:.4g} pF, slew {scalars['slew_rise'] / 1e6:.4g} / "
-          f"{scalars['slew_fall'] / 1e6:.4g} V/us")
+    pair = min(tables["pair"], key=lambda row: abs(row[0] - vdd / 2))
+    print(f"* model UGB lowest at vcm {ugb_vcm:.3g} V; pole pair {pair[1] / 1e6:.4g} MHz, Q {pair[2]:.3g} "
+          f"at {pair[0]:.3g} V, Miller {scalars['c_miller'] * 1e12:.4g} pF, tail {scalars['c_tail'] * 1e12:.4g} pF, "
+          f"fold limit {scalars['fold_limit'] * 1e6:.4g} uA")
     print(f"* run time: {spice_seconds:.0f} s in ngspice, {time.monotonic() - started:.0f} s in all")
 
 

@@ -9,13 +9,12 @@ import numpy as np
 
 from measure import MeasureError
 from measure import step
-from measure.loop import normalised_phase
+from measure.gm import auxiliary_current
 
 # scalar parameters, in the order of model/sample_buffer.sv
-SCALARS = ("supply", "source_ohm", "c_in", "c_bypass_p", "c_bypass_n", "offset",
-           "c_miller", "dc_gain", "f_second", "slew_rise", "slew_fall",
-           "in_gap_low", "in_gap_high", "out_gap_low", "out_gap_high")
-TABLES  = {"gm": 2, "static": 3, "chain_p": 3, "chain_n": 3}
+SCALARS = ("supply", "source_ohm", "offset", "c_miller", "dc_gain",
+           "c_tail", "fold_limit", "in_gap_low", "in_gap_high", "out_gap_low", "out_gap_high")
+TABLES  = {"gm": 2, "aux": 3, "pair": 3, "tail": 3, "static": 3, "chain_p": 3, "chain_n": 3, "input": 2}
 
 SLEW_FROM   = 0.3
 SLEW_TO     = 0.7
@@ -28,8 +27,13 @@ RELAX_FLOOR = 10e-3
 RELAX_REACH = 0.5
 RELAX_BIN   = 20e-3
 RELAX_COUNT = 3
-MAX_LEAD    = 5.0
-FAR_LAG     = 1.0
+PAIR_LOW    = 0.5
+PAIR_HIGH   = 4.0
+PAIR_FROM   = 10.0
+PAIR_POINTS = 3
+AUX_SHARE   = 0.5
+AUX_FLOOR   = 0.02
+AUX_SLOPE   = 0.2
 
 
 # ------------------------------------------------------------------------------
@@ -46,49 +50,66 @@ def _log_crossing(frequency, values, level):
     return 10 ** (log_f[0] + fraction * (log_f[1] - log_f[0])), i, fraction
 
 
-def two_pole(frequency, response):
-    """DC gain and both poles (Hz) of a loop gain, matched at its crossover.
-
-    The dominant pole is where the gain is 3 dB down, and the second pole
-    takes the phase lag at the crossover that the dominant pole leaves.
-    """
+def dominant(frequency, response):
+    """DC gain and dominant pole (Hz) of a loop gain, the pole where it is 3 dB down."""
     frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(response, dtype=complex)
+    if len(frequency) != len(response) or not np.all(np.isfinite(response)):
+        raise MeasureError("loop gain and frequency differ in length or hold NaN")
     magnitude = np.abs(response)
     gain = magnitude[0]
     if gain <= 1:
         raise MeasureError("loop gain is not above 1 at the lowest frequency")
-
     found = _log_crossing(frequency, magnitude, gain / math.sqrt(2))
     if found is None:
         raise MeasureError("loop gain never falls 3 dB below its low-frequency value")
-    first = found[0]
-
-    found = _log_crossing(frequency, magnitude, 1.0)
-    if found is None:
-        raise MeasureError("loop gain never falls through 1")
-    crossover, i, fraction = found
-
-    phase = normalised_phase(np.degrees(np.angle(response)))
-    lag = -(phase[i] + fraction * (phase[i + 1] - phase[i]))
-    rest = lag - math.degrees(math.atan(crossover / first))
-
-    # A nulling zero near the crossover can cancel the second pole's lag there.
-    # The second pole then goes where its own lag at the crossover is 1 deg.
-    if -MAX_LEAD < rest <= 0:
-        rest = FAR_LAG
-    if not 0 < rest < 90:
-        raise MeasureError(f"phase lag of {rest:.3g} deg beyond the dominant pole leaves no second pole")
-    second = crossover / math.tan(math.radians(rest))
-    return gain, first, second
+    return gain, found[0]
 
 
-def crossover(gain, first, second):
-    # |gain / ((1 + j f/first)(1 + j f/second))| = 1, solved for f squared
-    a = 1 / (first * second) ** 2
-    b = 1 / first ** 2 + 1 / second ** 2
-    c = 1 - gain ** 2
-    return math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+def pole_pair(frequency, response, gain, first):
+    """Frequency (Hz) and Q of the pole pair beyond the dominant pole.
+
+    The loop gain is taken as gain / ((1 + j f/first)(1 + j f/(Q f_p) - (f/f_p)^2)).
+    Its quadratic is fitted by least squares where the loop gain lies between
+    PAIR_LOW and PAIR_HIGH, which spans the crossover. The real part gives
+    1/f_p^2 and the imaginary part 1/(Q f_p).
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    magnitude = np.abs(response)
+    band = (magnitude >= PAIR_LOW) & (magnitude <= PAIR_HIGH) & (frequency >= PAIR_FROM * first)
+    if band.sum() < PAIR_POINTS:
+        raise MeasureError(f"loop gain holds {band.sum()} points between {PAIR_LOW:g} and {PAIR_HIGH:g}, "
+                           f"at least {PAIR_POINTS} needed for the pole pair")
+    f = frequency[band]
+    rest = gain / (response[band] * (1 + 1j * f / first))
+    square = -np.sum(f ** 2 * (rest.real - 1)) / np.sum(f ** 4)
+    linear = np.sum(f * rest.imag) / np.sum(f ** 2)
+    if not (square > 0 and linear > 0):
+        raise MeasureError("the loop gain beyond its dominant pole does not fit a damped pole pair")
+    return 1 / math.sqrt(square), math.sqrt(square) / linear
+
+
+def loop_magnitude(f, gain, first, pair, q):
+    x = f / pair
+    return gain / abs((1 + 1j * f / first) * (1 - x * x + 1j * x / q))
+
+
+def crossover(gain, first, pair, q):
+    """First frequency at which the model loop gain falls through 1."""
+    grid = np.logspace(math.log10(first), math.log10(first * gain * 10), 400)
+    above = [loop_magnitude(f, gain, first, pair, q) >= 1 for f in grid]
+    falls = [i for i in range(len(grid) - 1) if above[i] and not above[i + 1]]
+    if not above[0] or not falls:
+        raise MeasureError("model loop gain never falls through 1")
+    low, high = grid[falls[0]], grid[falls[0] + 1]
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if loop_magnitude(middle, gain, first, pair, q) >= 1:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
 
 
 def miller(gm, gain, first):
@@ -96,9 +117,14 @@ def miller(gm, gain, first):
     return gm / (2 * math.pi * gain * first)
 
 
-def model_ugb(vcm, gm, c_miller, gain, second):
-    """Lowest unity-gain frequency of the model over its gm table, and where."""
-    values = [crossover(gain, g / (2 * math.pi * c_miller * gain), second) for g in gm]
+def model_ugb(vcm, gm, c_miller, gain, pairs):
+    """Lowest unity-gain frequency of the model over its gm table, and where.
+
+    pairs holds rows of common mode, pair frequency and Q, as the pair table.
+    """
+    level, pair, q = (np.array([row[k] for row in sorted(pairs)]) for k in range(3))
+    values = [crossover(gain, g / (2 * math.pi * c_miller * gain), np.interp(v, level, pair), np.interp(v, level, q))
+              for v, g in zip(vcm, gm)]
     low = int(np.argmin(values))
     return values[low], vcm[low]
 
@@ -229,23 +255,67 @@ def relaxed_chain(rows, points):
     return merged
 
 
-def input_capacitance(t, vsrc, vin, gate_p, gate_n, source_ohm):
-    """Input, P-side and N-side bypass capacitance from the source current."""
-    dvin = np.gradient(vin, t)
-    columns = np.column_stack([dvin, dvin - np.gradient(gate_p, t), dvin - np.gradient(gate_n, t)])
-    current = (vsrc - vin) / source_ohm
-    values = np.linalg.lstsq(columns, current, rcond=None)[0]
-    if np.any(values <= 0):
-        raise MeasureError(f"input capacitances {values * 1e12} pF are not all positive")
-    return tuple(values)
+def auxiliary_gm(vcm, gm_port, slope, vdd, low_end):
+    """Gm at the gate of an auxiliary pair over common mode, from its port's gm.
+
+    The main pair's share of the port is the straight line of measure/gm.py,
+    and the rest, divided by the low-frequency slope of the pair's shift chain,
+    is the gm at the auxiliary gate. The pair counts from its own end of the
+    sweep up to where it first carries less than AUX_FLOOR of its gm there.
+    """
+    vcm, gm_port, slope = (np.asarray(values, dtype=float) for values in (vcm, gm_port, slope))
+    if not len(vcm) == len(gm_port) == len(slope) or not all(np.all(np.isfinite(v)) for v in (vcm, gm_port, slope)):
+        raise MeasureError("auxiliary gm: sweep columns differ in length or hold NaN")
+    if np.any(np.diff(vcm) <= 0):
+        raise MeasureError("auxiliary gm: common mode does not increase")
+    name = "auxiliary P gm" if low_end else "auxiliary N gm"
+    mid = int(np.argmin(np.abs(vcm - vdd / 2)))
+    auxiliary, full = auxiliary_current(vcm, gm_port, mid, low_end, AUX_SHARE, name)
+    if not full > 0:
+        raise MeasureError(f"{name}: the pair has no gm at its end of the sweep")
+
+    # The straight line drifts away from the port near mid-rail, so only the
+    # stretch joined to the pair's own end is kept.
+    order = np.arange(len(vcm)) if low_end else np.arange(len(vcm))[::-1]
+    below = np.flatnonzero(auxiliary[order] < AUX_FLOOR * full)
+    on = np.zeros(len(vcm), dtype=bool)
+    on[order[:below[0] if len(below) else len(vcm)]] = True
+    if np.any(slope[on] < AUX_SLOPE):
+        raise MeasureError(f"{name}: the shift chain slope falls below {AUX_SLOPE:g} where the pair is on")
+    return np.where(on, auxiliary / np.where(on, slope, 1.0), 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Input pin
+# ------------------------------------------------------------------------------
+
+def input_table(drive, capacitance):
+    """Rows of differential input and input capacitance, sorted by the input.
+
+    The table must span balance, where the model takes its reference value.
+    """
+    drive, capacitance = (np.asarray(values, dtype=float) for values in (drive, capacitance))
+    if len(drive) != len(capacitance) or len(drive) < 2:
+        raise MeasureError("input capacitance: drive and capacitance differ in length or hold fewer than 2 points")
+    if not (np.all(np.isfinite(drive)) and np.all(np.isfinite(capacitance))):
+        raise MeasureError("input capacitance: the sweep holds NaN or infinity")
+    order = np.argsort(drive)
+    drive, capacitance = drive[order], capacitance[order]
+    if np.any(np.diff(drive) <= 0):
+        raise MeasureError("input capacitance: a differential input appears twice")
+    if not drive[0] < 0 < drive[-1]:
+        raise MeasureError("input capacitance: the sweep does not span balance")
+    if np.any(capacitance <= 0):
+        low = drive[np.argmin(capacitance)]
+        raise MeasureError(f"input capacitance {capacitance.min() * 1e12:.4g} pF at {low:.3g} V is not positive")
+    return list(zip(drive, capacitance))
 
 
 # ------------------------------------------------------------------------------
 # Large signal
 # ------------------------------------------------------------------------------
 
-def slew(t, vout, start, stop, low, high):
-    """Output slope between SLEW_FROM and SLEW_TO of a step, in V/s."""
+def _ramp(t, vout, start, stop, low, high):
     inside = (t >= start) & (t <= stop)
     share = (vout[inside] - low) / (high - low)
     times = t[inside]
@@ -256,7 +326,34 @@ def slew(t, vout, start, stop, low, high):
     span = times[end[0]] - times[begin[0]]
     if span <= 0:
         raise MeasureError(f"step after {start:.6g} s crosses its levels out of order")
-    return (SLEW_TO - SLEW_FROM) * abs(high - low) / span
+    window = np.zeros(len(t), dtype=bool)
+    window[np.flatnonzero(inside)[begin[0]:end[0] + 1]] = True
+    return (SLEW_TO - SLEW_FROM) * abs(high - low) / span, window
+
+
+def slew(t, vout, start, stop, low, high):
+    """Output slope between SLEW_FROM and SLEW_TO of a step, in V/s."""
+    return _ramp(t, vout, start, stop, low, high)[0]
+
+
+def tail_capacitance(t, vin, vout, level, tail_n, tail_p, c_miller, start, stop, low, high):
+    """Tail capacitance that the steered pairs charge, from a rising step.
+
+    On the ramp the N pairs carry their tail current at the input and the P
+    pairs theirs at the output, whose tail node rises with it. The Miller
+    capacitance and the P tail capacitance share that current.
+    """
+    if np.any(np.diff(level) <= 0):
+        raise MeasureError("tail capacitance: the tail table does not increase")
+    rate, window = _ramp(t, vout, start, stop, low, high)
+    if not high > low:
+        raise MeasureError("tail capacitance: the step does not rise")
+    current = np.mean(np.interp(vin[window], level, tail_n) + np.interp(vout[window], level, tail_p))
+    value = float(current / rate - c_miller)
+    if not value > 0:
+        raise MeasureError(f"tail capacitance {value * 1e12:.4g} pF is not positive: "
+                           f"{current * 1e6:.4g} uA drive only {rate / 1e6:.4g} V/us")
+    return value
 
 
 def range_gaps(level, values, vdd, share=TAIL_SHARE):

@@ -44,6 +44,8 @@ module tb_sample_buffer;
     //--------------------------------------------------------------------------
     // Settling of one segment, from the edge midpoint
     //--------------------------------------------------------------------------
+    // A segment ends where the next edge starts, as in measure/step.py, so that
+    // a fast output does not leave the band inside its own final window.
     function automatic real settling(input real start, input real stop, input string name);
         real sum, span, final_value, last_out;
         int  n;
@@ -104,7 +106,7 @@ module tb_sample_buffer;
             $fclose(fd);
         end
 
-        rise_ns = settling(RISE_AT + EDGE / 2, FALL_AT + EDGE / 2, "rising");
+        rise_ns = settling(RISE_AT + EDGE / 2, FALL_AT, "rising");
         fall_ns = settling(FALL_AT + EDGE / 2, STOP, "falling");
         $display("settle_rise_ns = %.4f", rise_ns);
         $display("settle_fall_ns = %.4f", fall_ns);

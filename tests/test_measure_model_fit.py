@@ -17,8 +17,13 @@ from test_measure_step import LN1000, record
 FREQUENCY = np.logspace(1, 9, 321)
 
 
-def two_pole(gain, first, second, frequency=FREQUENCY):
-    return gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+def loop(gain, first, pair, q, frequency=FREQUENCY):
+    x = frequency / pair
+    return gain / ((1 + 1j * frequency / first) * (1 - x * x + 1j * x / q))
+
+
+def sigmoid(x, centre, width):
+    return 1 / (1 + np.exp((x - centre) / width))
 
 
 def relaxing(tau, start, stop, share=0.75, step=2e-11, span=300e-9):
@@ -43,30 +48,64 @@ def scalars():
 
 def tables():
     return {"gm": [(0.2, 7e-4), (1.0, 3e-4), (3.1, 7e-4)],
+            "aux": [(0.2, 3.8e-4, 0.0), (3.1, 0.0, 3.7e-4)],
+            "pair": [(0.2, 1.6e8, 0.7), (1.5, 1.5e8, 1.1), (3.1, 1.5e8, 0.9)],
+            "tail": [(0.0, 0.0, 1.25e-4), (3.3, 1.28e-4, 0.0)],
             "static": [(0.0, 2.0, 0.15), (3.3, 3.13, 1.3)],
             "chain_p": [(2.0, 1.5e-8, 0.8), (3.1, 7e-9, 0.6)],
-            "chain_n": [(0.15, 7e-9, 0.7), (1.3, 1.3e-8, 0.8)]}
+            "chain_n": [(0.15, 7e-9, 0.7), (1.3, 1.3e-8, 0.8)],
+            "input": [(-1.0, 2.6e-13), (0.0, 4.6e-13), (1.0, 5.3e-13)]}
 
 
 class OpenLoop(unittest.TestCase):
 
-    def test_poles_recovered(self):
-        gain, first, second = model_fit.two_pole(FREQUENCY, two_pole(30000, 1.5e3, 120e6))
+    def test_dominant_pole_recovered(self):
+        gain, first = model_fit.dominant(FREQUENCY, loop(30000, 1.5e3, 150e6, 1.1))
         self.assertAlmostEqual(gain, 30000, delta=30)
         self.assertAlmostEqual(first / 1.5e3, 1, delta=0.02)
-        self.assertAlmostEqual(second / 120e6, 1, delta=0.02)
 
-    def test_second_pole_near_crossover(self):
-        # a 45 MHz crossover with a second pole at 60 MHz, about 53 deg of margin
-        _, first, second = model_fit.two_pole(FREQUENCY, two_pole(3000, 20e3, 60e6))
-        self.assertAlmostEqual(first / 20e3, 1, delta=0.02)
-        self.assertAlmostEqual(second / 60e6, 1, delta=0.02)
+    def test_pole_pair_recovered(self):
+        for q in (0.6, 1.4):
+            response = loop(30000, 1.5e3, 150e6, q)
+            gain, first = model_fit.dominant(FREQUENCY, response)
+            pair, found = model_fit.pole_pair(FREQUENCY, response, gain, first)
+            self.assertAlmostEqual(pair / 150e6, 1, delta=0.01, msg=f"Q {q}")
+            self.assertAlmostEqual(found / q, 1, delta=0.01, msg=f"Q {q}")
 
-    def test_crossover_of_two_poles(self):
-        response = two_pole(30000, 1.5e3, 120e6)
-        magnitude = np.abs(response)
-        at = np.interp(0, -np.log10(magnitude), np.log10(FREQUENCY))
-        self.assertAlmostEqual(model_fit.crossover(30000, 1.5e3, 120e6) / 10 ** at, 1, delta=0.005)
+    def test_pole_pair_of_two_real_poles(self):
+        # 120 MHz and 480 MHz make a pair at 240 MHz with Q 0.4
+        response = 30000 / ((1 + 1j * FREQUENCY / 1.5e3) * (1 + 1j * FREQUENCY / 120e6)
+                            * (1 + 1j * FREQUENCY / 480e6))
+        gain, first = model_fit.dominant(FREQUENCY, response)
+        pair, q = model_fit.pole_pair(FREQUENCY, response, gain, first)
+        self.assertAlmostEqual(pair / 240e6, 1, delta=0.02)
+        self.assertAlmostEqual(q / 0.4, 1, delta=0.02)
+
+    def test_growing_pair_fails(self):
+        x = FREQUENCY / 150e6
+        response = 30000 / ((1 + 1j * FREQUENCY / 1.5e3) * (1 - x * x - 1j * x / 1.1))
+        with self.assertRaisesRegex(MeasureError, "does not fit a damped pole pair"):
+            model_fit.pole_pair(FREQUENCY, response, 30000, 1.5e3)
+
+    def test_pole_pair_needs_the_crossover(self):
+        low = FREQUENCY[FREQUENCY < 1e5]
+        with self.assertRaisesRegex(MeasureError, "at least 3 needed"):
+            model_fit.pole_pair(low, loop(30000, 1.5e3, 150e6, 1.1, low), 30000, 1.5e3)
+
+    def test_garbled_loop_gain(self):
+        response = loop(30000, 1.5e3, 150e6, 1.1)
+        response[50] = np.nan
+        with self.assertRaisesRegex(MeasureError, "NaN"):
+            model_fit.dominant(FREQUENCY, response)
+        with self.assertRaisesRegex(MeasureError, "not above 1"):
+            model_fit.dominant(FREQUENCY, loop(0.5, 1.5e3, 150e6, 1.1))
+
+    def test_crossover_of_the_model(self):
+        for q in (0.6, 1.4):
+            grid = np.logspace(6, 9, 300001)
+            magnitude = np.abs(loop(30000, 1.5e3, 150e6, q, grid))
+            expected = grid[np.flatnonzero(magnitude < 1)[0]]
+            self.assertAlmostEqual(model_fit.crossover(30000, 1.5e3, 150e6, q) / expected, 1, delta=1e-4)
 
     def test_miller_capacitance(self):
         # 0.7 mS into 2 pF makes 55.7 MHz of gain-bandwidth
@@ -76,25 +115,19 @@ class OpenLoop(unittest.TestCase):
     def test_model_ugb_takes_the_dip(self):
         vcm = [0.2, 0.8, 1.6, 2.5, 3.1]
         gm = [0.7e-3, 0.35e-3, 0.7e-3, 0.6e-3, 0.7e-3]
-        ugb, where = model_fit.model_ugb(vcm, gm, 2e-12, 1e5, 1e12)
+        pairs = [(0.2, 1e12, 0.7), (3.1, 1e12, 0.7)]
+        ugb, where = model_fit.model_ugb(vcm, gm, 2e-12, 1e5, pairs)
         self.assertEqual(where, 0.8)
         self.assertAlmostEqual(ugb / (0.35e-3 / (2 * math.pi * 2e-12)), 1, delta=1e-3)
 
-    def test_zero_cancelling_second_pole(self):
-        # a zero on the second pole leaves one pole, crossover near 45 MHz
-        response = two_pole(30000, 1.5e3, 120e6) * (1 + 1j * FREQUENCY / 120e6)
-        _, first, second = model_fit.two_pole(FREQUENCY, response)
-        self.assertAlmostEqual(first / 1.5e3, 1, delta=0.02)
-        self.assertAlmostEqual(second / (45e6 / math.tan(math.radians(1.0))), 1, delta=0.05)
-
-    def test_strong_lead_fails(self):
-        response = two_pole(30000, 1.5e3, 120e6) * (1 + 1j * FREQUENCY / 10e6)
-        with self.assertRaisesRegex(MeasureError, "leaves no second pole"):
-            model_fit.two_pole(FREQUENCY, response)
-
-    def test_no_crossover(self):
-        with self.assertRaisesRegex(MeasureError, "never falls through 1"):
-            model_fit.two_pole(FREQUENCY, two_pole(30000, 1.5e3, 120e6) + 2)
+    def test_model_ugb_reads_the_pair_of_each_level(self):
+        vcm, gm = [0.2, 1.65, 3.1], [0.7e-3] * 3
+        pairs = [(0.2, 1e12, 0.7), (1.65, 60e6, 0.5), (3.1, 1e12, 0.7)]
+        first = 0.7e-3 / (2 * math.pi * 2e-12 * 1e5)
+        for order in (1, -1):
+            ugb, where = model_fit.model_ugb(vcm, gm, 2e-12, 1e5, pairs[::order])
+            self.assertEqual(where, 1.65)
+            self.assertAlmostEqual(ugb / model_fit.crossover(1e5, first, 60e6, 0.5), 1, delta=1e-6)
 
 
 class ShiftChain(unittest.TestCase):
@@ -180,15 +213,78 @@ class ShiftChain(unittest.TestCase):
         with self.assertRaisesRegex(MeasureError, "not positive"):
             model_fit.relaxed_chain([(0.2, 5e-9, 0.7), (0.6, 15e-9, 0.8)], [(0.1, -3e-9), (0.5, 20e-9)])
 
-    def test_input_capacitance(self):
-        t = np.linspace(0, 100e-9, 2001)
-        vin = 1 + np.tanh(t / 10e-9)
-        gate_p = 2.9 + 0.5 * np.sin(t / 7e-9)
-        gate_n = 0.2 + 0.3 * np.cos(t / 13e-9)
-        current = (0.4e-12 * np.gradient(vin, t) + 0.7e-12 * np.gradient(vin - gate_p, t)
-                   + 0.6e-12 * np.gradient(vin - gate_n, t))
-        values = model_fit.input_capacitance(t, vin + 1e3 * current, vin, gate_p, gate_n, 1e3)
-        np.testing.assert_allclose(np.array(values) * 1e12, [0.4, 0.7, 0.6], rtol=1e-6)
+class InputPin(unittest.TestCase):
+
+    def test_input_table_sorted(self):
+        drive = np.array([-1.0, -0.5, 0.0, 0.5, 1.0])
+        capacitance = np.array([2.6, 2.7, 4.6, 5.0, 5.3]) * 1e-13
+        for order in (1, -1):
+            rows = model_fit.input_table(drive[::order], capacitance[::order])
+            np.testing.assert_allclose([row[0] for row in rows], drive)
+            np.testing.assert_allclose([row[1] for row in rows], capacitance)
+
+    def test_input_table_must_span_balance(self):
+        with self.assertRaisesRegex(MeasureError, "does not span balance"):
+            model_fit.input_table([0.1, 0.5, 1.0], [4e-13, 5e-13, 5.3e-13])
+
+    def test_input_table_refuses_garbled_rows(self):
+        with self.assertRaisesRegex(MeasureError, "not positive"):
+            model_fit.input_table([-1.0, 0.0, 1.0], [2.6e-13, -4.6e-13, 5.3e-13])
+        with self.assertRaisesRegex(MeasureError, "NaN"):
+            model_fit.input_table([-1.0, 0.0, 1.0], [2.6e-13, np.nan, 5.3e-13])
+        with self.assertRaisesRegex(MeasureError, "appears twice"):
+            model_fit.input_table([-1.0, 0.0, 0.0, 1.0], [2.6e-13, 4.6e-13, 4.6e-13, 5.3e-13])
+        with self.assertRaisesRegex(MeasureError, "differ in length"):
+            model_fit.input_table([-1.0, 0.0, 1.0], [2.6e-13, 4.6e-13])
+
+
+class AuxiliaryGm(unittest.TestCase):
+
+    def sweep(self, slope=0.9):
+        # main pair drifting by 10 uS/V, auxiliary P pair of 300 uS that turns off near 0.7 V
+        vcm = np.linspace(0.2, 3.1, 117)
+        auxiliary = 300e-6 * sigmoid(vcm, 0.7, 0.05)
+        port = 320e-6 + 10e-6 * vcm + auxiliary
+        return vcm, port, np.full(len(vcm), slope), auxiliary
+
+    def test_gate_gm_on_the_low_end(self):
+        vcm, port, slope, auxiliary = self.sweep()
+        gate = model_fit.auxiliary_gm(vcm, port, slope, 3.3, True)
+        for level in (0.3, 0.6, 0.7):
+            i = np.argmin(np.abs(vcm - level))
+            self.assertAlmostEqual(gate[i] / (auxiliary[i] / 0.9), 1, delta=0.02, msg=f"{level} V")
+        self.assertTrue(np.all(gate[vcm > 1.2] == 0))
+
+    def test_gate_gm_follows_the_chain_slope(self):
+        vcm, port, _, _ = self.sweep()
+        steep = model_fit.auxiliary_gm(vcm, port, np.full(len(vcm), 0.9), 3.3, True)
+        shallow = model_fit.auxiliary_gm(vcm, port, np.full(len(vcm), 0.45), 3.3, True)
+        np.testing.assert_allclose(shallow, 2 * steep, rtol=1e-9)
+
+    def test_gate_gm_on_the_high_end(self):
+        vcm, port, slope, auxiliary = self.sweep()
+        mirrored = 3.3 - vcm[::-1]
+        gate = model_fit.auxiliary_gm(mirrored, port[::-1], slope, 3.3, False)
+        i = np.argmin(np.abs(mirrored - 3.0))
+        self.assertAlmostEqual(gate[i] / (auxiliary[::-1][i] / 0.9), 1, delta=0.02)
+        self.assertTrue(np.all(gate[mirrored < 2.1] == 0))
+
+    def test_clipped_chain_refused(self):
+        vcm, port, slope, _ = self.sweep()
+        slope[vcm < 0.5] = 0.1
+        with self.assertRaisesRegex(MeasureError, "slope falls below"):
+            model_fit.auxiliary_gm(vcm, port, slope, 3.3, True)
+
+    def test_garbled_sweep(self):
+        vcm, port, slope, _ = self.sweep()
+        broken = port.copy()
+        broken[10] = np.nan
+        with self.assertRaisesRegex(MeasureError, "NaN"):
+            model_fit.auxiliary_gm(vcm, broken, slope, 3.3, True)
+        with self.assertRaisesRegex(MeasureError, "differ in length"):
+            model_fit.auxiliary_gm(vcm, port[:-1], slope, 3.3, True)
+        with self.assertRaisesRegex(MeasureError, "does not increase"):
+            model_fit.auxiliary_gm(vcm[::-1], port, slope, 3.3, True)
 
 
 class LargeSignal(unittest.TestCase):
@@ -199,6 +295,35 @@ class LargeSignal(unittest.TestCase):
         fall = np.clip(2.8 - 50e6 * (t - 10e-9), 0.5, 2.8)
         self.assertAlmostEqual(model_fit.slew(t, rise, 0, 200e-9, 0.5, 2.8) / 100e6, 1, delta=0.01)
         self.assertAlmostEqual(model_fit.slew(t, fall, 0, 200e-9, 2.8, 0.5) / 50e6, 1, delta=0.01)
+
+    def ramp(self, rate, stop=2.8):
+        t = np.linspace(0, 100e-9, 50001)
+        vout = np.clip(0.5 + rate * (t - 5e-9), 0.5, stop)
+        return t, np.full(len(t), 3.0), vout
+
+    def test_tail_capacitance(self):
+        # N pairs at 3.0 V carry 90.77 uA, P pairs average 34.16 uA over 1.19 V to 2.11 V
+        level = np.array([0.0, 1.0, 2.0, 3.3])
+        tail_n = np.array([0.0, 20e-6, 60e-6, 100e-6])
+        tail_p = np.array([100e-6, 60e-6, 20e-6, 0.0])
+        current = 60e-6 + 40e-6 / 1.3 + (36.2e-6 * 0.81 + (20e-6 - 20e-6 / 1.3 * 0.055) * 0.11) / 0.92
+        t, vin, vout = self.ramp(current / 2.2e-12)
+        found = model_fit.tail_capacitance(t, vin, vout, level, tail_n, tail_p, 2e-12, 0, 100e-9, 0.5, 2.8)
+        self.assertAlmostEqual(found / 0.2e-12, 1, delta=0.01)
+
+    def test_tail_capacitance_refuses_a_fast_ramp(self):
+        level = np.array([0.0, 3.3])
+        tail = np.array([60e-6, 60e-6])
+        t, vin, vout = self.ramp(120e-6 / 1.8e-12)
+        with self.assertRaisesRegex(MeasureError, "not positive"):
+            model_fit.tail_capacitance(t, vin, vout, level, tail, tail, 2e-12, 0, 100e-9, 0.5, 2.8)
+
+    def test_tail_capacitance_needs_the_step(self):
+        level = np.array([0.0, 3.3])
+        tail = np.array([60e-6, 60e-6])
+        t, vin, vout = self.ramp(50e6, stop=1.0)
+        with self.assertRaisesRegex(MeasureError, "never crosses"):
+            model_fit.tail_capacitance(t, vin, vout, level, tail, tail, 2e-12, 0, 100e-9, 0.5, 2.8)
 
     def test_range_gaps(self):
         level = np.linspace(0, 3.3, 331)
@@ -276,16 +401,16 @@ class ParameterFile(unittest.TestCase):
     def test_missing_parameter(self):
         model_fit.write_params(self.path, scalars(), tables(), "a test")
         with open(self.path) as stream:
-            lines = [line for line in stream if not line.startswith("slew_fall")]
+            lines = [line for line in stream if not line.startswith("fold_limit")]
         with open(self.path, "w") as stream:
             stream.writelines(lines)
-        with self.assertRaisesRegex(MeasureError, "no value for slew_fall"):
+        with self.assertRaisesRegex(MeasureError, "no value for fold_limit"):
             model_fit.read_params(self.path)
 
     def test_garbled_value(self):
         model_fit.write_params(self.path, scalars(), tables(), "a test")
         with open(self.path) as stream:
-            text = stream.read().replace("c_miller      7", "c_miller      7x")
+            text = stream.read().replace("c_miller      4", "c_miller      4x")
         with open(self.path, "w") as stream:
             stream.write(text)
         with self.assertRaisesRegex(MeasureError, "does not parse"):

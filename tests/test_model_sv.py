@@ -71,17 +71,33 @@ class ModelTestbench(unittest.TestCase):
                 self.assertEqual(stream.readline().split(), ["time", "input", "output"])
         for name in FIGURES:
             self.assertAlmostEqual(found["icarus"][name], found["verilator"][name], delta=0.02)
-            self.assertTrue(30 < found["icarus"][name] < 100, found)
-        # the falling step carries the slower shift-chain tail
-        self.assertGreater(found["icarus"]["settle_fall_ns"], found["icarus"]["settle_rise_ns"])
+            self.assertTrue(15 < found["icarus"][name] < 100, found)
 
     def test_missing_parameter_fails(self):
-        path = self.edited("short.txt", lambda lines: [line for line in lines if not line.startswith("slew_fall")])
+        path = self.edited("short.txt", lambda lines: [line for line in lines if not line.startswith("fold_limit")])
         for simulator in self.images:
             done = self.run_bench(simulator, f"+params={path}")
             self.assertNotEqual(done.returncode, 0, simulator)
-            self.assertIn("parameter slew_fall is missing", done.stdout + done.stderr)
+            self.assertIn("parameter fold_limit is missing", done.stdout + done.stderr)
             self.assertNotIn("settle_rise_ns", done.stdout)
+
+    def test_missing_table_fails(self):
+        path = self.edited("no_input.txt", lambda lines: [line for line in lines if not line.startswith("input")])
+        for simulator in self.images:
+            done = self.run_bench(simulator, f"+params={path}")
+            self.assertNotEqual(done.returncode, 0, simulator)
+            self.assertIn("a table has 0 rows", done.stdout + done.stderr)
+
+    def test_growing_pole_pair_fails(self):
+        def negative_q(lines):
+            rows = [line.split() for line in lines]
+            return [f"pair {row[1]} {row[2]} -{row[3]}\n" if row and row[0] == "pair" else line
+                    for row, line in zip(rows, lines)]
+        path = self.edited("negative_q.txt", negative_q)
+        for simulator in self.images:
+            done = self.run_bench(simulator, f"+params={path}")
+            self.assertNotEqual(done.returncode, 0, simulator)
+            self.assertIn("pole pair", done.stdout + done.stderr)
 
     def test_garbled_value_fails(self):
         path = self.edited("garbled.txt", lambda lines: [line.replace("c_miller", "c_miller  x")
@@ -109,6 +125,9 @@ class ModelTestbench(unittest.TestCase):
         scalars, tables = model_fit.read_params(PARAMS)
         self.assertEqual(scalars["supply"], 3.3)
         self.assertGreater(len(tables["gm"]), 100)
+        self.assertEqual(len(tables["pair"]), 7)
+        self.assertLess(min(row[0] for row in tables["input"]), 0)
+        self.assertGreater(max(row[0] for row in tables["input"]), 0)
 
 
 if __name__ == "__main__":
