@@ -38,7 +38,7 @@ XANT   tail_an nbias  vss     vss sg13_hv_nmos w=30u l=1u   ng=12
 * P-side shift chains (inn to gate_pa, inp to gate_pb)
 *------------------------------------------------------------------------------
 * followers
-XFPA   vss    inn    follow_pa follow_pa sg13_hv_pmos w=120u l=1u ng=12 $ own well on the source, weak inversion at 15 uA
+XFPA   vss    inn    follow_pa follow_pa sg13_hv_pmos w=120u l=1u ng=12 $ own well on the source, weak inversion at 30 uA
 XFPB   vss    inp    follow_pb follow_pb sg13_hv_pmos w=120u l=1u ng=12
 XIFPA  follow_pa pbias vdd vdd sg13_hv_pmos w=30u l=1u ng=6          $ 30 uA, so the follower that drives the bypass keeps its pole far above the crossover
 XIFPB  follow_pb pbias vdd vdd sg13_hv_pmos w=30u l=1u ng=6
@@ -73,7 +73,7 @@ XSCPB  gate_pb nbias vss vss sg13_hv_nmos w=5u l=4u ng=1
 * Each sits in an isolbox of 16 um by 12.5 um in the layout, its n-isolation
 * on vdd. The isolbox is not listed here: the LVS extraction has no isolbox
 * device, so its junctions are in neither netlist.
-XFNA   vdd    inn    follow_na follow_na sg13_hv_nmos w=60u l=1u ng=6 $ weak inversion at 15 uA
+XFNA   vdd    inn    follow_na follow_na sg13_hv_nmos w=60u l=1u ng=6 $ near weak inversion at 30 uA
 XFNB   vdd    inp    follow_nb follow_nb sg13_hv_nmos w=60u l=1u ng=6
 XIFNA  follow_na nbias vss vss sg13_hv_nmos w=15u l=1u ng=6          $ 30 uA, as the P side
 XIFNB  follow_nb nbias vss vss sg13_hv_nmos w=15u l=1u ng=6

@@ -31,29 +31,18 @@ The [[fault]] entry miller_capacitors_doubled in signoff/sample_buffer.toml expe
 
 ## 3 Reference diode at twice its width
 
-tests/faults/reference_width.patch draws the reference diode XREF of the bias network at w=10u with ng=2, as if its width were given per finger, in place of the 5u of the nbias unit. Every current mirrored from nbias, and from pbias through XPRC, falls to about half: the input-pair tails, the shift chains, the replica branches and the summing stage. The block is simulated from its schematic. The following table gives the figures at ss_hot (extracted input and summing stages). The transistor rows come from a scratch copy of the run folder of `signoff sim signoff/sample_buffer.toml step --corner ss_hot` with the bias netlist edited, taken before the nulling resistors went from 2.2 to 2.0 kohm. The model rows come from `signoff sim signoff/sample_buffer.toml model --corner ss_hot` with 2.0 kohm, clean from the ss_hot run listed in doc/notes/17-model.md and on a patched copy of the project at commit 991f3a9.
+tests/faults/reference_width.patch draws the reference diode XREF of the bias network at w=10u with ng=2, as if its width were given per finger, in place of the 5u of the nbias unit. Every current mirrored from nbias, and from pbias through XPRC, falls to about half: the input-pair tails, the shift chains, the replica branches and the summing stage. The block is simulated from its schematic. The following table gives the figures at ss_hot (extracted input and summing stages), from `signoff sim signoff/sample_buffer.toml model --corner ss_hot` and `signoff sim signoff/sample_buffer.toml loop --corner ss_hot`, clean in the tree at commit 6f05fb4 and on a patched copy of that commit.
 
 | Figure | Clean | Patched | Unit |
 |---|---|---|---|
-| Transistor settle_rise_ns | 69.3 | 95.1 | ns |
-| Transistor settle_fall_ns | 75.1 | 114.6 | ns |
-| model.settle_rise_ns | 66.6 | 98.1 | ns |
-| model.settle_fall_ns | 70.4 | 103.7 | ns |
-| model.settle_error_pct | 6.1 | 9.5 | % |
+| Transistor ugb_min_mhz (3.0 V) | 33.9 | 20.8 | MHz |
+| model.ugb_min_mhz | 35.0 | 21.4 | MHz |
+| model.settle_rise_ns | 39.2 | 59.0 | ns |
+| model.settle_fall_ns | 40.4 | 62.6 | ns |
+| model.settle_error_pct | 0.5 | 6.0 | % |
 
-The model follows the slower transistors, and its falling settling leaves the 100 ns bound, so the [[fault]] entry reference_diode_doubled in signoff/sample_buffer.toml expects the project row model_settle_fall to fail. The other corners were not run with the patch.
+With the bypass capacitors on the follower sources the 1 V step settles well inside 100 ns even at half current, so the model's own settling rows no longer catch this fault. The model follows the slower transistors, and its lowest bandwidth falls below 30 MHz, so the [[fault]] entry reference_diode_doubled in signoff/sample_buffer.toml expects the project row model_ugb_min (the model's lowest unity-gain bandwidth, at least 30 MHz) to fail. The other corners were not run with the patch.
 
 ## 4 Runs
 
-The two `signoff run` commands ran in the project tree at the three corners of signoff/input_stage.toml, and the faults check applied the patch to a copy of its own. The `signoff sim` runs were made one bench at one corner on scratch copies of the project with `make layout` run, patched where the table says so. The runs are listed in the following table.
-
-| Run | Netlist | Result |
-|---|---|---|
-| `signoff run signoff/input_stage.toml --only faults` | extracted input stage, patched | p_shift_return_doubled caught by switch_low_gap |
-| `signoff run signoff/input_stage.toml --only spec` | extracted input stage, clean | both gap rows met at tt, ss_hot and ff_cold |
-| `signoff sim signoff/input_stage.toml gm --corner ff_cold` | extracted input stage, patched | low gap +52.0 mV |
-| `signoff sim signoff/input_stage.toml gm --corner tt --schematic` | schematic input stage, patched | low gap +39.7 mV |
-| `signoff sim signoff/sample_buffer.toml step --corner ss_hot` | extracted input and summing stages, clean and with the Miller patch | table of section 2 |
-| `signoff sim signoff/sample_buffer.toml loop --corner ss_hot` | extracted input and summing stages, Miller patch | lowest unity-gain bandwidth 20.3 MHz |
-
-The gap rows of signoff/sample_buffer.toml at ss_cold and ff_hot were not run with the first patch, and the reference patch was run through the model at ss_hot only.
+The gap figures of section 1 come from `signoff run signoff/input_stage.toml` and its `--only faults` run at commit 25a4e80, in which the faults check applied the patch to a copy of its own. The figures of sections 2 and 3 come from the `signoff sim` runs named there, one bench at one corner, on scratch copies of the run folders (section 2) or of the project with `make layout` run and the patch applied (section 3). Every configured fault is run again by `signoff run --only faults` in CI.
