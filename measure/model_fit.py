@@ -31,6 +31,7 @@ PAIR_LOW    = 0.5
 PAIR_HIGH   = 4.0
 PAIR_FROM   = 10.0
 PAIR_POINTS = 3
+Q_FLOOR     = 0.25
 AUX_SHARE   = 0.5
 AUX_FLOOR   = 0.02
 AUX_SLOPE   = 0.2
@@ -85,8 +86,13 @@ def pole_pair(frequency, response, gain, first):
     rest = gain / (response[band] * (1 + 1j * f / first))
     square = -np.sum(f ** 2 * (rest.real - 1)) / np.sum(f ** 4)
     linear = np.sum(f * rest.imag) / np.sum(f ** 2)
-    if not (square > 0 and linear > 0):
+    if not linear > 0:
         raise MeasureError("the loop gain beyond its dominant pole does not fit a damped pole pair")
+
+    # A band without curvature is a first-order lag; keep its linear term and
+    # hold Q at the floor, so the far pole stays within the model's time step.
+    if square <= (Q_FLOOR * linear) ** 2:
+        return 1 / (Q_FLOOR * linear), Q_FLOOR
     return 1 / math.sqrt(square), math.sqrt(square) / linear
 
 

@@ -81,6 +81,23 @@ class OpenLoop(unittest.TestCase):
         self.assertAlmostEqual(pair / 240e6, 1, delta=0.02)
         self.assertAlmostEqual(q / 0.4, 1, delta=0.02)
 
+    def test_first_order_lag_held_at_the_floor(self):
+        # one real pole at 60 MHz: no curvature, so Q sits at the floor with the same lag
+        response = 30000 / ((1 + 1j * FREQUENCY / 1.5e3) * (1 + 1j * FREQUENCY / 60e6))
+        gain, first = model_fit.dominant(FREQUENCY, response)
+        pair, q = model_fit.pole_pair(FREQUENCY, response, gain, first)
+        self.assertEqual(q, model_fit.Q_FLOOR)
+        self.assertAlmostEqual(q * pair / 60e6, 1, delta=0.02)
+
+    def test_far_second_pole_held_at_the_floor(self):
+        # 60 MHz and 2 GHz give Q 0.17, below the floor; the near pole is kept
+        response = 30000 / ((1 + 1j * FREQUENCY / 1.5e3) * (1 + 1j * FREQUENCY / 60e6)
+                            * (1 + 1j * FREQUENCY / 2e9))
+        gain, first = model_fit.dominant(FREQUENCY, response)
+        pair, q = model_fit.pole_pair(FREQUENCY, response, gain, first)
+        self.assertEqual(q, model_fit.Q_FLOOR)
+        self.assertAlmostEqual(q * pair / (1 / (1 / 60e6 + 1 / 2e9)), 1, delta=0.03)
+
     def test_growing_pair_fails(self):
         x = FREQUENCY / 150e6
         response = 30000 / ((1 + 1j * FREQUENCY / 1.5e3) * (1 - x * x - 1j * x / 1.1))
