@@ -187,17 +187,21 @@ findings above and have had no separate review yet.
   their tail current and the auxiliary pairs where they carry 15 %, because
   the summed gm is flattest there (doc/notes/06). The gm bench measures the
   gaps with the same shares.
-* **Bypass.** The bypass capacitor runs from the input pin to the auxiliary
-  gate, spanning follower and resistor, so the follower's own pole stays out
-  of the signal path (doc/notes/04).
+* **Bypass.** The bypass capacitor first ran from the input pin to the
+  auxiliary gate, spanning follower and resistor, so the follower's own pole
+  stayed out of the signal path (doc/notes/04). After finding E1 it runs
+  from the follower source, with the followers at 30 uA to keep their pole
+  far out, so a clipped chain keeps its shift and the input pin carries no
+  bypass current (doc/notes/22).
 * **Ports.** nsum is dropped from bias_network and summing_stage, because the
   bottom sources of the summing stage form a mirror driven from side a.
   plift and ndrop are added to bias_network and input_stage for the shift
   currents above.
-* **Currents.** Supply current is about 1.07 mA at tt against the plan's
+* **Currents.** Supply current is about 1.12 mA at tt against the plan's
   0.9 mA: top summing sources at 131 uA (doc/notes/08 and 11), followers at
-  15 uA, and shift currents near 64 uA at tt through 20 kohm resistors, which
-  speed the recovery of a clipped chain (doc/notes/05 and 10).
+  30 uA, and shift currents near 80 uA at tt through 16 kohm resistors, which
+  set the settling of a full swing (doc/notes/05, 10 and 22). Each replica
+  branch runs at half the shift current through two shift strips in series.
 * **Auxiliary N pair.** 50 um wide, so its gm exceeds the main P pair's and
   offsets the bandwidth droop of the summing stage near VDD (doc/notes/11).
 
@@ -312,3 +316,143 @@ fixed-seed samples on the schematic at tt (``make records``, at commit
 * R6: with mismatch in the summing stage alone, the offset sigma at mid-rail
   is 1.36 mV of the 1.68 mV of the whole buffer, so the summing stage sets
   most of the mid-rail offset.
+
+6 Review of the drawn core
+==========================
+
+The findings E1 to E9 come from a reading of the drawn blocks, their
+extracted netlists, the benches and the model at commit b53e41d, with three
+simulations. They are listed in the following table. The swing bench and its
+rows (swing_rise, swing_fall, bias_kick, at every corner) were added for
+them, and the circuit changes are recorded in doc/notes/22-full-swing-settling.md
+and doc/notes/23-bias-line-kick.md. Figures marked sign-off run come from the
+run named in section 7; the others name their own run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - E1
+     - A full-swing pixel step (VDD - 0.2 V to 0.2 V and back) settles in 135
+       to 178 ns, because a clipped shift chain holds the wrong charge on its
+       bypass capacitor and, with its follower cut off, recharges with only
+       15 uA; the inn-side chain lags and steers the auxiliary pair against
+       the main pair.
+     - serious
+     - Bypass capacitors from the follower sources, followers at 30 uA, shift
+       resistors 16 kohm with replicas of two strips at half current
+       (doc/notes/22, attempt 11 of 13).
+     - swing bench, rows swing_rise and swing_fall (sign-off run): at most 88.6 ns
+       rising and 95.9 ns falling (ss_cold) against 135 to 178 ns before.
+       The 85 ns aim is missed at ss_cold, and two crossing corners miss
+       100 ns (signoff/pending, crossing_swing_fall).
+   * - E2
+     - The model is fitted without the clipped chain and judged on the 1 V
+       step only, so a chip simulation would show full-swing settling far
+       faster than the transistors.
+     - serious
+     - Recorded here. The model's fit on the full swing follows in later
+       work; the model was refitted to the new chain (doc/notes/17-model.md).
+     - model bench on the 1 V step (sign-off run): error at most 11.6 % (ff_cold);
+       model_ugb_min at least 35.0 MHz (ss_hot). No full-swing comparison of the
+       model is run.
+   * - E3
+     - Offset sigma near the rails is three times the mid-rail figure and the
+       output noise near the rails is 1.7 times the mid-rail figure, both from
+       the shift-chain sources; double sampling turns that into column
+       fixed-pattern noise.
+     - serious
+     - Not fixed here; it is the next step of the design.
+     - record R9 (``make records``) and ``make noise``, section 7.
+   * - E4
+     - Every pixel edge kicks nbias and pbias through the tail drains and the
+       trunk order of the input stage (81 mV on nbias at ff_cold in a probe
+       run).
+     - serious
+     - 6 pF on nbias and 8 pF on pbias, the pbias reference at two units
+       (doc/notes/23); trunks ordered so that no input trunk runs beside a
+       bias trunk, the twins with the same neighbours.
+     - swing bench, row bias_kick (sign-off run): at most 6.5 mV (ff_cold). Extracted
+       input stage: inp to nbias 0.70 fF (was 24.9 fF), nbias to pbias
+       0.00 fF (was 28.3 fF), twin totals within 2.5 %
+       (doc/notes/23, section 3).
+   * - E5
+     - power_down counts the supply current only, while XRDV keeps sinking
+       the 10 uA of ibias to vss when disabled.
+     - minor
+     - Kept, and stated beside the figure in the datasheet (section 7): the
+       source that drives ibias keeps its operating point while the cell is
+       disabled, and it is not counted in the power-down figure.
+     - datasheet section 7.
+   * - E6
+     - Phase margin is 57.7 deg at ff_cold and 3.0 V, 2.7 deg above the
+       limit before three blocks are drawn.
+     - minor
+     - Miller capacitors 1.1 pF in place of 1.0 pF
+       (doc/notes/16-phase-margin.md, last section). A 2.2 kohm nulling
+       resistor gave 0.8 to 1.5 deg but took the flatness over 30 %, and a
+       split bypass gave under 0.6 deg.
+     - loop bench (sign-off run): lowest phase margin 60.9 deg at ff_hot and 3.0 V,
+       62.5 deg at the corners' own supplies; lowest bandwidth 33.9 MHz
+       (ss_hot).
+   * - E7
+     - doc/ibias.md and the noise record predate the 2.0 kohm nulling
+       resistors, so the datasheet's claim that the 10 uA column agrees with
+       section 4 within 0.01 was false.
+     - minor
+     - ``make crossings``, ``make records`` and ``make ibias`` rerun after
+       the last circuit change, tables regenerated.
+     - ``make crossings``, ``make records``, ``make noise`` and ``make
+       ibias`` at commit 7b04793 (doc/crossings.md, doc/ibias.md, section
+       7).
+   * - E8
+     - The bottom cascodes of the summing stage are drawn ABBAABBAAB, which is
+       not common-centroid, and without dummies.
+     - minor
+     - Not fixed here; it is drawn with the offset work of the next step.
+     - make noise and record R9 show the rail offset that it adds to.
+   * - E9
+     - The pending reason of well_capacitance said that the kit gives no
+       n-well figure, while D2 used the kit's deep n-well diode figures.
+     - minor
+     - The reason now names the estimate that stands in.
+     - signoff/pending; doc/notes/22 section 3.
+
+Finding E2 also showed, in the refit, that the bottom-cascode gate line
+ncasc is kicked by about 140 mV on a falling edge, when the side-b bottom
+cascode turns off. The kick is described in doc/notes/17-model.md, section 3.
+Decoupling capacitors of 3, 5 and 10 pF on ncasc in scratch copies of the
+extracted step and swing run folders of commit 0f42b28, with the 1.1 pF
+Miller capacitors edited in, moved the 1 V step by under 1 ns and the
+falling swing at ss_cold by under 0.5 ns, so none was added.
+
+7 Runs of the drawn-core review
+===============================
+
+The figures marked sign-off run in section 6 come from ``signoff run
+signoff/sample_buffer.toml`` at commit 6e3b880 in the project tree (extracted
+input and summing stages, schematic elsewhere), whose verdict is SIGNOFF
+PASS, with every specification row and every project row met at every
+corner. The records were run once at commit 7b04793, whose circuit is that
+of 6e3b880:
+
+* ``make crossings`` (doc/crossings.md): every row holds at the six crossing
+  corners except the falling swing at ss, -20 C, 3.6 V and at ff, -20 C,
+  3.6 V with wcs passives (106.4 and 102.5 ns), which signoff/pending lists
+  as crossing_swing_fall with three attempts.
+* ``make ibias`` (doc/ibias.md): every row that gates holds from 8.5 to
+  10 uA; at 7 uA the falling swing misses (108.4 ns) and at 11.5 uA the
+  supply current (1.227 mA).
+* ``make records``: R9, offset sigma 3.89 mV at 0.3 V and 7.83 mV at
+  VDD - 0.3 V (schematic, 40 samples, one sample at 26.5 mV); R6, with
+  mismatch in the summing stage alone, 1.72 mV at mid-rail.
+* ``make noise``: 233.6, 123.5 and 215.8 uV rms of output noise at 0.3 V,
+  mid-rail and VDD - 0.3 V, extracted.
+
+R9 and the noise figures are the records that show finding E3 until the
+next step of the design.

@@ -495,19 +495,6 @@ def n_pair_column(sheet, block, x, names, gates):
     return row
 
 
-def n_pair_tail(sheet, block, x, row, tail_name, sums):
-    """Drain risers of the pair, and its tail in the far N row."""
-    for half, role, net in ((row[1], "a", sums[0]), (row[4], "b", sums[1])):
-        y = half.strap_y(LEVEL[role])
-        block.riser(block.quiet(half.tracks(PHASE_N1)[1:], y, net), y, net)
-
-    tail = Mos(sheet, tail_name, x + 3.0, Y_N2, gate="top")
-    link = [t for t in tail.tracks(PHASE_N2) if row[1].x0 < t < row[4].x1]
-    block.link(link[-1], tail.strap_y(2), row[1].strap_y(LEVEL["tail"]))
-    single(sheet, block, tail, PHASE_N2, "nbias", None, Y_RAIL_VSS)
-    tgo_cover(sheet, [tail])
-
-
 def p_pair_column(sheet, block, x, names, gates):
     """Common-centroid pair in the tail's own well in the near P row."""
     row = pair_row(sheet, names, x, Y_P1, "bottom")
@@ -527,16 +514,20 @@ def p_pair_column(sheet, block, x, names, gates):
     return row
 
 
-def p_pair_tail(sheet, block, x, row, tail_name, sums):
-    """Drain risers of the pair, and its tail in the far P row."""
+def pair_tail(sheet, block, x, row, tail_name, sums, kind):
+    """Drain risers of the pair, and its tail in the far row of its type."""
+    pair_phase, tail_phase, tail_y, gate, bias, supply_y = {
+        "n": (PHASE_N1, PHASE_N2, Y_N2, "top", "nbias", Y_RAIL_VSS),
+        "p": (PHASE_P1, PHASE_P2, Y_P2, "bottom", "pbias", Y_TIE_P2 + 0.5),
+    }[kind]
     for half, role, net in ((row[1], "a", sums[0]), (row[4], "b", sums[1])):
         y = half.strap_y(LEVEL[role])
-        block.riser(block.quiet(half.tracks(PHASE_P1)[1:], y, net), y, net)
+        block.riser(block.quiet(half.tracks(pair_phase)[1:], y, net), y, net)
 
-    tail = Mos(sheet, tail_name, x + 3.0, Y_P2, gate="bottom")
-    link = [t for t in tail.tracks(PHASE_P2) if row[1].x0 < t < row[4].x1]
+    tail = Mos(sheet, tail_name, x + 3.0, tail_y, gate=gate)
+    link = [t for t in tail.tracks(tail_phase) if row[1].x0 < t < row[4].x1]
     block.link(link[-1], tail.strap_y(2), row[1].strap_y(LEVEL["tail"]))
-    single(sheet, block, tail, PHASE_P2, "pbias", None, Y_TIE_P2 + 0.5)
+    single(sheet, block, tail, tail_phase, bias, None, supply_y)
     tgo_cover(sheet, [tail])
 
 
@@ -668,10 +659,10 @@ def draw_input_stage():
     aux_p = p_pair_column(sheet, block, p_pair_x, ("XAPA", "XAPB"), ("gate_pa", "gate_pb"))
     aux_n = n_pair_column(sheet, block, n_pair_x, ("XANA", "XANB"), ("gate_na", "gate_nb"))
     main_p = p_pair_column(sheet, block, n_pair_x, ("XMPA", "XMPB"), ("inn", "inp"))
-    n_pair_tail(sheet, block, p_pair_x, main_n, "XMNT", ("sum_pa", "sum_pb"))
-    p_pair_tail(sheet, block, p_pair_x, aux_p, "XAPT", ("sum_na", "sum_nb"))
-    n_pair_tail(sheet, block, n_pair_x, aux_n, "XANT", ("sum_pa", "sum_pb"))
-    p_pair_tail(sheet, block, n_pair_x, main_p, "XMPT", ("sum_na", "sum_nb"))
+    pair_tail(sheet, block, p_pair_x, main_n, "XMNT", ("sum_pa", "sum_pb"), "n")
+    pair_tail(sheet, block, p_pair_x, aux_p, "XAPT", ("sum_na", "sum_nb"), "p")
+    pair_tail(sheet, block, n_pair_x, aux_n, "XANT", ("sum_pa", "sum_pb"), "n")
+    pair_tail(sheet, block, n_pair_x, main_p, "XMPT", ("sum_na", "sum_nb"), "p")
     for side, x in zip("AB", n_chain_x):
         n_chain(sheet, block, x, side)
 

@@ -1,6 +1,6 @@
 # triad-follower
 
-A rail-to-rail unity-gain sample buffer for the column readout of a CMOS image sensor, in IHP SG13G2 sg13_hv MOS at 3.3 V. It drives a 2 pF sampling capacitor with a unity-gain bandwidth above 30 MHz that stays flat while the pixel level walks from one rail to the other. The input stage has four pairs: main N and P pairs, and auxiliary P and N pairs whose gates are shifted up and down by a source follower and an rppd resistor. The resistor current is mirrored from a supply replica branch, so each switch-over tracks supply, threshold and temperature. All four pairs feed a folded-cascode summing stage that drives a class-AB output stage, with Miller compensation through nulling resistors.
+A rail-to-rail unity-gain sample buffer for the column readout of a CMOS image sensor, in IHP SG13G2 sg13_hv MOS at 3.3 V. It drives a 2 pF sampling capacitor with a unity-gain bandwidth above 30 MHz that stays flat while the pixel level walks from one rail to the other, and settles a full-swing pixel step within 1 mV in under 100 ns. The input stage has four pairs: main N and P pairs, and auxiliary P and N pairs whose gates are shifted up and down by a source follower and an rppd resistor. The resistor current is mirrored from a supply replica branch, so each switch-over tracks supply, threshold and temperature, and each shift resistor is bypassed from its follower source, so that a chain clipped at a rail keeps its shift. All four pairs feed a folded-cascode summing stage that drives a class-AB output stage, with Miller compensation through nulling resistors.
 
 The datasheet, doc/datasheet.md, gives the pins, operating conditions, electrical characteristics with their sources, typical curves, noise, power-down and enable timing, layout and limitations.
 
@@ -25,7 +25,7 @@ The datasheet, doc/datasheet.md, gives the pins, operating conditions, electrica
            replica resistors                                              |
                                            ^       ^                      |
                                     gate_p |       | gate_n               |
-                                        compensation: 2 x 1 pF + rppd <---+
+                                        compensation: 2 x 1.1 pF + rppd <-+
 ```
 
 The follower is made outside the cell by tying inn to out. Ports of the top level, spice/sample_buffer.spice, are listed in the following table.
@@ -41,40 +41,44 @@ The follower is made outside the cell by tying inn to out. Ports of the top leve
 
 ## 2 Results
 
-The table below is build/signoff/sample_buffer/spec/table.md of the CI run of commit 94f700b (.ci/run on a clean clone, which runs `signoff run` on every configuration in signoff/; for sample_buffer that is five corners, both supply ends of the slow and fast corners for the flatness, and 40 mismatch samples for the offset). Its verdict is SIGNOFF PASS, and the whole of CI took 19 minutes on 8 cores (1132 s, the four configurations side by side). input_stage and summing_stage are simulated from their extracted layouts (Magic, capacitance only) and the other three blocks from their schematics, which the status column calls "on the schematic" because not every block is drawn. The model rows come from the real-number model (model/sample_buffer.sv), fitted at each corner from block runs of the same netlist in the same run and run in Icarus Verilog and Verilator. The THD row is a stretch row, which the configuration reports without failing; its miss stands in signoff/pending under the project's own key stretch_thd.
+The table below is build/signoff/sample_buffer/spec/table.md of `signoff run signoff/sample_buffer.toml` at commit 6e3b880 in the project tree (five corners, both supply ends of the slow and fast corners for the flatness, and 40 mismatch samples for the offset). Its verdict is SIGNOFF PASS, and .ci/run on a clean clone of the final commit repeats the same table. input_stage and summing_stage are simulated from their extracted layouts (Magic, capacitance only) and the other three blocks from their schematics, which the status column calls "on the schematic" because not every block is drawn. The model rows come from the real-number model (model/sample_buffer.sv), fitted at each corner from block runs of the same netlist in the same run and run in Icarus Verilog and Verilator.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Unity-gain bandwidth, lowest over the common-mode sweep, 2 pF load | at least 30 | 35.218 | MHz | ss_hot | 35.218 | 60.174 | met on the schematic |
-| Bandwidth flatness over the sweep, (max / min - 1) | at most 30 | 24.458 | % | ff_hot | 18.561 | 24.458 | met on the schematic |
-| Bandwidth flatness over the sweep, at 3.0 V and at 3.6 V | at most 30 | 24.458 | % | ff_hot vdd=3.6 | 18.561 | 24.458 | met on the schematic |
-| Phase margin, lowest over the common-mode sweep | at least 55 | 59.151 | deg | ff_cold | 59.151 | 68.178 | met on the schematic |
-| Open-loop DC gain, lowest over the common-mode sweep | at least 90 | 91.688 | dB | tt | 91.688 | 91.688 | met on the schematic (stretch) |
-| Settling within 1 mV after the rising step | at most 100 | 68.982 | ns | ss_hot | 53.175 | 68.982 | met on the schematic |
-| Settling within 1 mV after the falling step | at most 100 | 75.013 | ns | ss_hot | 56.75 | 75.013 | met on the schematic |
-| Input offset sigma at mid-rail, before any trim | at most 4 | 1.4135 | mV | tt, sigma of 40 samples | 1.4135 | 1.4135 | met on the schematic |
-| Quiescent supply current at 3.3 V and 27 C | at most 1.2 | 1.0749 | mA | tt | 1.0749 | 1.0749 | met on the schematic |
-| Follower THD, 2.6 Vpp at 1 MHz | at most -60 | -56.813 | dBc | tt | -56.813 | -56.813 | missed on the schematic (stretch) |
-| Sampled-level error of the whole buffer over rail-to-rail pixel levels, 200 ns after each edge | at most 2 | 0.22425 | mV | tt | 0.22425 | 0.22425 | met on the schematic |
-| Sampled-level error of the whole buffer over rail-to-rail pixel levels, 200 ns after each edge | at most 5 | 0.91872 | mV | ff_cold | 0.22379 | 0.91872 | met on the schematic |
-| Time from supply ramp end or enable edge to output within 1 mV of the input | at most 2 | 0.85353 | us | ss_hot | 0.71662 | 0.85353 | met on the schematic |
-| Model 0.1% settling time against the transistors, relative error | at most 15 | 13.962 | % | ff_cold | 1.8287 | 13.962 | met on the schematic |
+| Unity-gain bandwidth, lowest over the common-mode sweep, 2 pF load | at least 30 | 33.905 | MHz | ss_hot | 33.905 | 57.944 | met on the schematic |
+| Bandwidth flatness over the sweep, (max / min - 1) | at most 30 | 24.626 | % | ff_hot | 19.976 | 24.626 | met on the schematic |
+| Bandwidth flatness over the sweep, at 3.0 V and at 3.6 V | at most 30 | 24.626 | % | ff_hot vdd=3.6 | 19.298 | 24.626 | met on the schematic |
+| Phase margin, lowest over the common-mode sweep | at least 55 | 62.48 | deg | ff_cold | 62.48 | 71.069 | met on the schematic |
+| Open-loop DC gain, lowest over the common-mode sweep | at least 90 | 91.701 | dB | tt | 91.701 | 91.701 | met on the schematic (stretch) |
+| Settling within 1 mV after the rising step | at most 100 | 39.371 | ns | ss_hot | 25.307 | 39.371 | met on the schematic |
+| Settling within 1 mV after the falling step | at most 100 | 40.314 | ns | ss_hot | 28.247 | 40.314 | met on the schematic |
+| Input offset sigma at mid-rail, before any trim | at most 4 | 1.7878 | mV | tt, sigma of 40 samples | 1.7878 | 1.7878 | met on the schematic |
+| Quiescent supply current at 3.3 V and 27 C | at most 1.2 | 1.1218 | mA | tt | 1.1218 | 1.1218 | met on the schematic |
+| Follower THD, 2.6 Vpp at 1 MHz | at most -60 | -70.97 | dBc | tt | -70.97 | -70.97 | met on the schematic (stretch) |
+| Sampled-level error of the whole buffer over rail-to-rail pixel levels, 200 ns after each edge | at most 2 | 0.27597 | mV | tt | 0.27597 | 0.27597 | met on the schematic |
+| Sampled-level error of the whole buffer over rail-to-rail pixel levels, 200 ns after each edge | at most 5 | 0.37704 | mV | ss_hot | 0.19694 | 0.37704 | met on the schematic |
+| Time from supply ramp end or enable edge to output within 1 mV of the input | at most 2 | 1.3768 | us | ss_cold | 1.0369 | 1.3768 | met on the schematic |
+| Model 0.1% settling time against the transistors, relative error | at most 15 | 11.554 | % | ff_cold | 0.53499 | 11.554 | met on the schematic |
 | Input gm never falls below half its mid-rail value | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Auxiliary P turn-off against main N turn-on | at least -30, at most 30 | 20.389 | mV | ff_cold | -15.397 | 20.389 | met on the schematic |
-| Auxiliary N turn-on against main P turn-off | at least -30, at most 30 | -13.841 | mV | ff_cold | -13.841 | 10.266 | met on the schematic |
-| V_DS - V_DSsat of every summing device at 0.2 V and VDD - 0.2 V | at least 0 | 16.389 | mV | ss_cold | 16.389 | 28.437 | met on the schematic |
-| Phase margin of the four replica loops and the class-AB loop, lowest | at least 45 | 49.574 | deg | ff_cold | 49.574 | 52.711 | met on the schematic |
-| Supply current with en low | at most 1 | 0.032536 | uA | ff_hot | 0.018593 | 0.032536 | met on the schematic |
-| Settling within 1 mV after the rising step, real-number model | at most 100 | 66.551 | ns | ss_hot | 45.751 | 66.551 | met on the schematic |
-| Settling within 1 mV after the falling step, real-number model | at most 100 | 70.421 | ns | ss_hot | 54.831 | 70.421 | met on the schematic |
+| Auxiliary P turn-off against main N turn-on | at least -30, at most 30 | 21.977 | mV | ff_cold | -13.564 | 21.977 | met on the schematic |
+| Auxiliary N turn-on against main P turn-off | at least -30, at most 30 | -12.297 | mV | ff_cold | -12.297 | 11.851 | met on the schematic |
+| V_DS - V_DSsat of every summing device at 0.2 V and VDD - 0.2 V | at least 0 | 16.388 | mV | ss_cold | 16.388 | 28.429 | met on the schematic |
+| Phase margin of the four replica loops and the class-AB loop, lowest | at least 45 | 47.736 | deg | ff_cold | 47.736 | 57.779 | met on the schematic |
+| Supply current with en low | at most 1 | 0.020685 | uA | ff_hot | 0.010695 | 0.020685 | met on the schematic |
+| Settling within 1 mV after a rising 0.2 V to VDD - 0.2 V step, worse of two edges | at most 100 | 88.648 | ns | ss_cold | 62.93 | 88.648 | met on the schematic |
+| Settling within 1 mV after a falling VDD - 0.2 V to 0.2 V step, worse of two edges | at most 100 | 95.939 | ns | ss_cold | 75.188 | 95.939 | met on the schematic |
+| Largest excursion of nbias and pbias on the full-swing edges | at most 10 | 6.5022 | mV | ff_cold | 5.1411 | 6.5022 | met on the schematic |
+| Unity-gain bandwidth, lowest over the common-mode table, real-number model | at least 30 | 35.04 | MHz | ss_hot | 35.04 | 62.386 | met on the schematic |
+| Settling within 1 mV after the rising step, real-number model | at most 100 | 39.161 | ns | ss_hot | 25.001 | 39.161 | met on the schematic |
+| Settling within 1 mV after the falling step, real-number model | at most 100 | 40.431 | ns | ss_hot | 26.671 | 40.431 | met on the schematic |
 
-The last rows are the project's own: the gm dip flag, the switch-over gaps of the auxiliary pairs (30 mV tolerance), the saturation margin of the summing stage, the margin of the internal loops, the power-down current and the model's own settling. doc/design_review.rst records the review findings and the runs that cover them, doc/crossings.md the crossing corners (`make crossings`), and doc/notes/ keeps each design failure met on the way with its cause and fix.
+The last rows are the project's own: the gm dip flag, the switch-over gaps of the auxiliary pairs (30 mV tolerance), the saturation margin of the summing stage, the margin of the internal loops, the power-down current, the full-swing settling and the kick of the master bias lines (benches/swing.sp, 0.2 V <-> VDD - 0.2 V with 1 ns edges), and the model's own bandwidth and settling. doc/design_review.rst records the review findings and the runs that cover them, doc/crossings.md the crossing corners (`make crossings`), and doc/notes/ keeps each design failure met on the way with its cause and fix.
 
-The drawn blocks have their own configurations, each with DRC, LVS, extraction and one row on that block at tt and two extreme corners, listed in the following table from the same CI run.
+The drawn blocks have their own configurations, each with DRC, LVS, extraction and one row on that block at tt and two extreme corners, listed in the following table from `signoff run` of each configuration at commit 6e3b880 (wiring of input_stage from its run at 25a4e80, of the unchanged summing_stage and follower_n from the CI run of 94f700b).
 
 | Block | Size | DRC | LVS | Wiring (extracted) | Row at tt, ss and ff corners |
 |---|---|---|---|---|---|
-| input_stage | 218.5 x 79.9 um, 17460 um2 | 0 errors | match | 1032 fF | switch-over gaps -15.4 to 20.4 mV and -13.8 to 10.3 mV (limits +/-30 mV) |
+| input_stage | 229.5 x 77.1 um, 17694 um2 | 0 errors | match | 1170 fF | switch-over gaps -13.6 to 22.0 mV and -12.3 to 11.9 mV (limits +/-30 mV) |
 | summing_stage | 54.2 x 136.7 um, 7405 um2 | 0 errors | match | 446 fF | summing headroom 16.4 mV lowest (at least 0) |
 | follower_n (one isolated N follower, a test cell) | 827 um2 | 0 errors | match, without the isolbox | 26 fF | V_GS at 15 uA 623.8 to 637.5 mV (550 to 720 mV) |
 
@@ -83,8 +87,8 @@ Each of the three configurations ends in SIGNOFF PASS. The planted faults, each 
 | Fault | Slip | Caught by |
 |---|---|---|
 | p_shift_return_doubled (input_stage) | the two P-side shift return sources drawn at the N-side width, in schematic and layout | row switch_low_gap |
-| reference_diode_doubled (sample_buffer) | the bias reference diode drawn at twice its width, so every bias current halves | row model_settle_fall, the model's own settling |
-| miller_capacitors_doubled (sample_buffer) | each Miller capacitor drawn at the 2 pF of both together | row ugb_min |
+| reference_diode_doubled (sample_buffer) | the bias reference diode drawn at twice its width, so every bias current halves | row model_ugb_min, the model's own bandwidth |
+| miller_capacitors_doubled (sample_buffer) | each Miller capacitor drawn at the 2.2 pF of both together | row ugb_min |
 | mirror_tie_left_out (summing_stage) | a substrate tie strip of the bottom mirror left out of the layout | the project's rule check, layout/rules.py, which also runs on every drawn block in `make check` |
 
 ![input_stage](doc/img/input_stage.png)

@@ -29,3 +29,7 @@ Near each rail the auxiliary pair takes its input through a 20 kohm shift resist
 No share is negative or undefined at any of the three levels. measure/noise.py fails the run if one is, because a device model with negative thermal noise would lower the sum.
 
 Source: `make noise` at tt at commit b7841d7, input_stage and summing_stage from their extracted layouts and the other blocks from their schematics. The finger sums were read from the run folder's noise_totals files, which were not kept.
+
+## After the shift chains were changed
+
+`make noise` at commit 7b04793 (bypass on the follower sources, 30 uA followers, 16 kohm shift resistors at 1.25 times the current, extracted input and summing stages) reads an output noise of 233.6 uV rms at 0.3 V, 123.5 uV at mid-rail and 215.8 uV at VDD - 0.3 V, against 220.9, 131.9 and 217.0 uV at commit b7841d7. The largest single contributor is a P-type device of the input stage at 0.3 V (66.2 uV), an N-type device of the input stage at VDD - 0.3 V (60.9 uV) and a nulling resistor at mid-rail (36.3 uV). The device-by-device shares above were not worked out again for this circuit.

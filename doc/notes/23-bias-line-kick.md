@@ -21,4 +21,21 @@ Attempt 2 holds the kick but leaves only 0.16 us of the 2 us start-up limit, bec
 
 ## 3 Extracted couplings
 
-Source: the schematic runs named above.
+The trunk band of layout/input_stage.py now runs, from bottom to top, vss, nbias, nshift and ndrop, ptop and ntop, pbot and nbot, a vss shield, the a-side nets (sum_pa, sum_na, follow_pa and follow_na, gate_pa and gate_na), inn, inp, the b-side nets in mirror order, a vdd shield, plift and pshift, pbias and vdd. Nets that share a row are split at the resistor array. The couplings of the extracted input stage before (commit b53e41d) and after (commit 25a4e80, `signoff run signoff/input_stage.toml`) are listed in the following table.
+
+| Coupling or total | Before (fF) | After (fF) |
+|---|---|---|
+| inp to nbias / pbias / plift | 24.87 / 1.46 / 1.65 | 0.70 / 0.32 / 0.31 |
+| inn to nbias / pbias / plift | 4.56 / 1.75 / 1.56 | 0.30 / 0.38 / 0.28 |
+| nbias to pbias | 28.33 | 0.00 |
+| sum_pa / sum_pb total | 32.8 / 33.8 | 47.0 / 48.2 |
+| sum_na / sum_nb total | 45.8 / 37.2 | 52.1 / 51.0 |
+| gate_pa / gate_pb total | 50.1 / 45.1 | 61.3 / 60.6 |
+| gate_na / gate_nb total | 56.4 / 56.0 | 69.6 / 69.6 |
+| follow_pa / follow_pb total | 53.5 / 52.2 | 71.2 / 71.2 |
+| sum_pb to sum_na / sum_pa to sum_nb | 5.24 / 0.00 | 0.13 / 0.00 |
+| gate_pa to sum_nb / gate_pb to sum_na | 3.22 / 0.19 | 0.52 / 0.42 |
+
+The twins now differ by at most 2.5 %. The totals rose because the shields and the equal trunk lengths add wire, and the block grew from 218.5 x 79.9 um to 229.5 x 77.1 um, with 1170 fF of wiring against 1032 fF. With the decoupling of section 2 the extracted swing bench reads a kick of at most 6.5 mV (README section 2).
+
+Source: the schematic runs named above, and the extracted runs of this section.
