@@ -6,7 +6,7 @@ A pixel step from VDD - 0.2 V to 0.2 V and back took 135 to 178 ns to settle wit
 
 The waveforms of the chain nodes were read from a copy of the ff_cold run folder with every chain node saved (extracted blocks of b53e41d). Before the falling edge the inp-side P chain sits clipped: gate_pb is held 3 mV under VDD by its lift source while inp is at 3.4 V, so the bypass capacitor from inp holds 0.0 V in place of the 1.6 V of the chain's resistor plus the follower's V_SG. The follower is off, and its sink has pulled follow_pb down to 2.05 V.
 
-The edge drives gate_pb down with inp to 1.18 V, 1.3 V under its static level of 2.50 V, and drags follow_pb to 0.02 V, below inp. The follower, a PMOS source follower, can only sink current, so it stays cut off. The chain then charges with what its sources leave over: lift source (I_rep) plus follower source (15 uA) minus follower sink (I_rep), 15 uA into about 0.75 pF, or 20 mV/ns. gate_pb reaches 2.00 V at 50 ns and 2.47 V at 90 ns. This is the current limit of the issue record, not the chain's R times C.
+The edge drives gate_pb down with inp to 1.18 V, 1.3 V under its static level of 2.50 V, and drags follow_pb to 0.02 V, below inp. The follower, a PMOS source follower, can only sink current, so it stays cut off. The chain then charges with what its sources leave over: lift source (I_rep) plus follower source (15 uA) minus follower sink (I_rep), 15 uA into about 0.75 pF, or 20 mV/ns. gate_pb reaches 2.00 V at 50 ns and 2.47 V at 90 ns. The chain is held by this current limit, not by its R times C.
 
 The inn-side chain follows out, which slews for 50 ns, so it starts its own recovery later. At 50 ns gate_pa - gate_pb is -0.43 V while out - inp is +0.32 V. The auxiliary P pair is fully steered against the main P pair, the two 60 uA tails cancel, and out stalls between 0.50 and 0.53 V from 50 to 80 ns. The rising edge is the mirror image on the N side: gate_nb is coupled 1.27 V above its static 1.10 V and recharges at about 21 uA net, and the bypass current through the 1 kohm source leaves inp 8 mV low at 50 ns. Neither plift, ndrop, nshift nor pshift moves by more than 65 mV (plift, at ff_cold).
 
@@ -54,4 +54,4 @@ Magic's extraction carries no n-well capacitance (signoff/pending, well_capacita
 
 None reaches 100 ns at ss_cold_3v6 alone, and each costs a margin that a locked row or a design aim needs, so the crossing miss stays listed in signoff/pending (crossing_swing_fall). A faster slew (larger tails or a slew boost) is the way that has not been tried.
 
-Source: the schematic runs named above, and the extracted runs of section 4. The figures of the drawn design are in README section 2.
+Source: the schematic runs named above, and the extracted crossing runs of this section. The figures of the drawn design are in README section 2.
