@@ -41,8 +41,8 @@ xc3     c3d     c3g     c3s     c3b     sg13_hv_pmos  w=120u  l=0.5u  ng=12
 xc4     c4d     c4g     c4s     c4b     sg13_hv_pmos  w=120u  l=0.5u  ng=12
 xc5     c5d     c5g     c5s     c5b     sg13_hv_pmos  w=40u   l=0.5u  ng=4
 xc6     c6d     c6g     c6s     c6b     sg13_hv_nmos  w=40u   l=0.5u  ng=4
-xc7     c7d     c7g     c7s     c7b     sg13_hv_nmos  w=100u  l=1u    ng=10
-xc8     c8d     c8g     c8s     c8b     sg13_hv_nmos  w=100u  l=1u    ng=10
+xc7     c7d     c7g     c7s     c7b     sg13_hv_nmos  w=100u  l=1u    ng=8
+xc8     c8d     c8g     c8s     c8b     sg13_hv_nmos  w=100u  l=1u    ng=8
 xc9     c9d     c9g     c9s     c9b     sg13_hv_nmos  w=54u   l=1.5u  ng=6
 xc10    c10d    c10g    c10s    c10b    sg13_hv_nmos  w=54u   l=1.5u  ng=6
 

@@ -21,8 +21,8 @@ DEVICES = {
     "XM4":  ("pmosHV",  120.0,  0.5,   12),
     "XM5":  ("pmosHV",   40.0,  0.5,    4),
     "XM6":  ("nmosHV",   40.0,  0.5,    4),
-    "XM7":  ("nmosHV",  100.0,  1.0,   10),
-    "XM8":  ("nmosHV",  100.0,  1.0,   10),
+    "XM7":  ("nmosHV",  100.0,  1.0,    8),
+    "XM8":  ("nmosHV",  100.0,  1.0,    8),
     "XM9":  ("nmosHV",   54.0,  1.5,    6),
     "XM10": ("nmosHV",   54.0,  1.5,    6),
     "XR1":  ("rppd",      0.5,  8.0,    1),
@@ -248,23 +248,26 @@ def quad_rows(left, right, dummy_net, drain_a, drain_b, gate, order, rows=2):
     return segments
 
 
-def interdigitated(left, right, sources, drains, gate, pattern):
+def interdigitated(left, right, sources, drains, gate, pattern, dummy_net=None):
     kind, wf, l, ng = fingers(left)
     devices = {"A": left, "B": right}
     segments = []
     for key in pattern:
         index = 0 if key == "A" else 1
         segments.append((devices[key], kind, wf, l, 2, sources[index], drains[index], gate))
+    if dummy_net is not None:
+        dummy = ("dummy", kind, wf, l, 1, dummy_net, dummy_net, dummy_net)
+        segments = [dummy] + segments + [dummy]
     return segments
 
 
 TOP_CASCODES = "ABBAABBAABBA"
-BOTTOM_CASCODES = "ABBAABBAAB"
+BOTTOM_CASCODES = "ABBAABBA"
 SOURCE_ROWS = ["AB", "BA", "BA", "AB"]
 width_top = (2 * mos_width(DEVICES["XM1"][2], 1)
              + 2 * mos_width(DEVICES["XM1"][2], DEVICES["XM1"][3] // len(SOURCE_ROWS)) + 3 * GAP)
 width_cascodes = (len(BOTTOM_CASCODES) * mos_width(DEVICES["XM7"][2], 2)
-                  + (len(BOTTOM_CASCODES) - 1) * GAP)
+                  + 2 * mos_width(DEVICES["XM7"][2], 1) + (len(BOTTOM_CASCODES) + 1) * GAP)
 width_array = max(width_top, width_cascodes)
 CENTRE = ARRAY_LEFT + width_array / 2
 RIGHT = ARRAY_LEFT + width_array + 1.0
@@ -285,11 +288,11 @@ y += ROW_SPACE + 0.25 + 3 * BUS_PITCH
 row = mos_row(y, quad_rows("XM9", "XM10", "vss", "sum_na", "sum_nb", "mirror", "BA"),
               ["vss", "sum_na", "sum_nb"], ["mirror"], CENTRE)
 
-# bottom cascodes, interdigitated
-y = row["top"] + ROW_SPACE + 0.25 + 4 * BUS_PITCH
+# bottom cascodes, interdigitated common-centroid, dummies at both ends
+y = row["top"] + ROW_SPACE + 0.25 + 5 * BUS_PITCH
 row = mos_row(y, interdigitated("XM7", "XM8", ("sum_na", "sum_nb"), ("mirror", "gate_n"), "ncasc",
-                                BOTTOM_CASCODES),
-              ["sum_na", "sum_nb", "mirror", "gate_n"], ["ncasc"], CENTRE)
+                                BOTTOM_CASCODES, "vss"),
+              ["vss", "sum_na", "sum_nb", "mirror", "gate_n"], ["ncasc"], CENTRE)
 y = row["top"] + ROW_SPACE + 0.4
 y = tie_strip("ptap1", "vss", y, 0.0, RIGHT)
 

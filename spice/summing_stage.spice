@@ -25,8 +25,8 @@ XM6   float_hi  nab     float_lo  vss       sg13_hv_nmos  w=40u   l=0.5u  ng=4  
 XR1   float_lo  mirror  vss  rppd  w=0.5u  l=8u
 
 * bottom cascodes
-XM7   mirror    ncasc   sum_na    vss       sg13_hv_nmos  w=100u  l=1u    ng=10  $ V_DSsat 0.16 V at 90 uA
-XM8   gate_n    ncasc   sum_nb    vss       sg13_hv_nmos  w=100u  l=1u    ng=10
+XM7   mirror    ncasc   sum_na    vss       sg13_hv_nmos  w=100u  l=1u    ng=8   $ V_DSsat 0.16 V at 90 uA
+XM8   gate_n    ncasc   sum_nb    vss       sg13_hv_nmos  w=100u  l=1u    ng=8
 
 * bottom mirror
 XM9   sum_na    mirror  vss       vss       sg13_hv_nmos  w=54u   l=1.5u  ng=6   $ 30 to about 200 uA, 81 um2, short L for a fast mirror
