@@ -414,8 +414,13 @@ run named in section 7; the others name their own run.
      - The bottom cascodes of the summing stage are drawn ABBAABBAAB, which is
        not common-centroid, and without dummies.
      - minor
-     - Not fixed here; it is drawn with the offset work of the next step.
-     - make noise and record R9 show the rail offset that it adds to.
+     - XM7 and XM8 keep W and L and go from ng=10 to ng=8, drawn in
+       2-finger segments as ABBAABBA with a vss dummy at each end of the row.
+     - ``signoff run signoff/summing_stage.toml`` at commit f51139b: SIGNOFF
+       PASS, LVS match with the dummies dropped, headroom at least 15.9 mV
+       (ss_cold). With that layout extracted, ``signoff sim`` gives an
+       offset sigma of 1.83 mV at tt (40 samples, 1.79 mV before) and
+       settling of 39.36 / 40.28 ns at ss_hot (39.37 / 40.31 ns before).
    * - E9
      - The pending reason of well_capacitance said that the kit gives no
        n-well figure, while D2 used the kit's deep n-well diode figures.

@@ -74,12 +74,12 @@ The table below is build/signoff/sample_buffer/spec/table.md of `signoff run sig
 
 The last rows are the project's own: the gm dip flag, the switch-over gaps of the auxiliary pairs (30 mV tolerance), the saturation margin of the summing stage, the margin of the internal loops, the power-down current, the full-swing settling and the kick of the master bias lines (benches/swing.sp, 0.2 V <-> VDD - 0.2 V with 1 ns edges), and the model's own bandwidth and settling. doc/design_review.rst records the review findings and the runs that cover them, doc/crossings.md the crossing corners (`make crossings`), and doc/notes/ keeps each design failure met on the way with its cause and fix.
 
-The drawn blocks have their own configurations, each with DRC, LVS, extraction and one row on that block at tt and two extreme corners, listed in the following table from `signoff run` of each configuration at commit 6e3b880 (wiring of input_stage from its run at 25a4e80, of the unchanged summing_stage and follower_n from the CI run of 94f700b).
+The drawn blocks have their own configurations, each with DRC, LVS, extraction and one row on that block at tt and two extreme corners, listed in the following table from `signoff run` of each configuration at commit 6e3b880 (summing_stage at f51139b, wiring of input_stage from its run at 25a4e80, of the unchanged follower_n from the CI run of 94f700b).
 
 | Block | Size | DRC | LVS | Wiring (extracted) | Row at tt, ss and ff corners |
 |---|---|---|---|---|---|
 | input_stage | 229.5 x 77.1 um, 17694 um2 | 0 errors | match | 1170 fF | switch-over gaps -13.6 to 22.0 mV and -12.3 to 11.9 mV (limits +/-30 mV) |
-| summing_stage | 54.2 x 136.7 um, 7405 um2 | 0 errors | match | 446 fF | summing headroom 16.4 mV lowest (at least 0) |
+| summing_stage | 54.2 x 140.2 um, 7594 um2 | 0 errors | match | 448 fF | summing headroom 15.9 mV lowest (at least 0) |
 | follower_n (one isolated N follower, a test cell) | 827 um2 | 0 errors | match, without the isolbox | 26 fF | V_GS at 15 uA 623.8 to 637.5 mV (550 to 720 mV) |
 
 Each of the three configurations ends in SIGNOFF PASS. The planted faults, each a patch in tests/faults/ that the sign-off applies to a copy of the project, are listed in the following table with the check that catches each of them (doc/notes/18-circuit-faults.md).

@@ -124,7 +124,7 @@ The project's own rows (signoff/sample_buffer.toml and the configurations of the
 | model_settle_fall | Settling within 1 mV after the falling 1 V step, real-number model | at most 100 | 26.67 (ff_cold) | 31.96 | 40.43 (ss_hot) | ns | model |
 | follower_vgs | Isolated N follower V_GS at 15 uA, input at mid-rail (follower_n, at tt, ss_hot and ff_cold) | 550 to 720 | 623.8 (ff_cold) | 637.5 | 637.5 (tt) | mV | extracted (block) |
 
-The drawn blocks' own configurations repeat three rows at tt and two extreme corners with only that block extracted. signoff/input_stage.toml gives the same switch-over gaps as the buffer run at tt, ss_hot and ff_cold, and signoff/summing_stage.toml gives a summing headroom of 22.61 mV at tt, 16.39 mV at ss_cold and 28.43 mV at ff_hot.
+The drawn blocks' own configurations repeat three rows at tt and two extreme corners with only that block extracted. signoff/input_stage.toml gives the same switch-over gaps as the buffer run at tt, ss_hot and ff_cold, and signoff/summing_stage.toml gives a summing headroom of 22.22 mV at tt, 15.88 mV at ss_cold and 28.17 mV at ff_hot (commit f51139b, section 9).
 
 The full swing is the step that a pixel level makes from one rail to the other. It slews for about 45 ns at 3.0 V and its last millivolts are set by the settling of the inn-side shift chain (doc/notes/22-full-swing-settling.md). The rising edge kicks nbias and the falling edge pbias, each through the tail drains, and the decoupling capacitors of the bias network hold both lines within 6.5 mV (doc/notes/23-bias-line-kick.md).
 
@@ -250,12 +250,12 @@ The agreement is worst at ff_cold, on the falling edge, where the transistor out
 
 ## 9 Layout
 
-Two of the five blocks are drawn as KLayout PCell scripts (layout/), and the other three stay schematic. The blocks are listed in the following table. Size, DRC and LVS come from `signoff run` of each block's configuration at commit 6e3b880, the wiring of input_stage from its run at commit 25a4e80 (same layout), and the wiring of summing_stage and follower_n from the CI run of 94f700b, since when their layouts have not changed.
+Two of the five blocks are drawn as KLayout PCell scripts (layout/), and the other three stay schematic. The blocks are listed in the following table. Size, DRC and LVS come from `signoff run` of each block's configuration at commit 6e3b880, the wiring of input_stage from its run at commit 25a4e80 (same layout), and the wiring of follower_n from the CI run of 94f700b, since when its layout has not changed. The summing_stage row comes from its run at commit f51139b, which redrew the bottom cascodes.
 
 | Block | State | Size | DRC | LVS | Extracted wiring |
 |---|---|---|---|---|---|
 | input_stage | drawn | 229.5 x 77.1 um, 17694 um2 | 0 errors | match | 1170 fF |
-| summing_stage | drawn | 54.2 x 136.7 um, 7405 um2 | 0 errors | match | 446 fF |
+| summing_stage | drawn | 54.2 x 140.2 um, 7594 um2 | 0 errors | match | 448 fF |
 | bias_network | schematic | | | | |
 | output_stage | schematic | | | | |
 | compensation | schematic | | | | |
@@ -263,7 +263,7 @@ Two of the five blocks are drawn as KLayout PCell scripts (layout/), and the oth
 
 In input_stage each pair is drawn as dummy, A, B, B, A, dummy with half the fingers in each half, common-centroid above its tail. The columns run, from left to right, P-side shift chains, main N under auxiliary P, the resistor array, auxiliary N under main P, and the N-side shift chains, so each gate and follower net runs from its chain over its pair to the resistor array and no further. The resistor array holds the four shift resistors and the two strips of each replica in one row (dummy, XPRR1, XRPA, XRPB, XPRR2, XNRR1, XRNB, XRNA, XNRR2, dummy), so each replica shares its centroid with its two shift resistors. The trunks of the routing band run in mirrored order, the a nets below the middle and the b nets above it, so each twin sees the same neighbours and is drawn to the same length. The bias and replica lines lie beyond a vss shield at the bottom of the band and a vdd shield at its top, away from the inputs. The bypass capacitors lie over their chains, and the N followers sit in isolboxes on vdd.
 
-In summing_stage the top current sources are drawn in four rows, common-centroid in both axes with dummies at both ends, the top and bottom cascodes are interdigitated, and the bottom mirror is drawn as two rows (B A over A B) with dummies at both ends. Each drawn block also passes the project's own rule check (layout/rules.py), which catches the planted fault of summing_stage (a substrate tie strip left out).
+In summing_stage the top current sources are drawn in four rows, common-centroid in both axes with dummies at both ends, and the bottom mirror as two rows (B A over A B) with dummies at both ends. The cascodes are interdigitated in 2-finger segments in one row each, common-centroid, the top pair as ABBAABBAABBA without dummies and the bottom pair as ABBAABBA with a vss dummy at each end. Each drawn block also passes the project's own rule check (layout/rules.py), which catches the planted fault of summing_stage (a substrate tie strip left out).
 
 ## 10 Limitations
 
