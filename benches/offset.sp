@@ -1,6 +1,6 @@
 * sample_buffer input offset
 *==============================================================================
-* offset.sp  follower offset at mid-rail from a settled transient
+* offset.sp  follower offset at one input level, settled transient
 *==============================================================================
 .include spice/sample_buffer.spice
 
@@ -23,7 +23,9 @@ ren     enable  en      1k
 *------------------------------------------------------------------------------
 xdut    vdd 0 inp out out en ibias sample_buffer
 
-vsig    vsrc    0       {vdd/2}
+* The rail rows set level to 0.3 V and VDD - 0.3 V.
+.param  level={vdd/2}
+vsig    vsrc    0       {level}
 rsig    vsrc    inp     1k
 xload   out     0       cap_cmim  w=36.4u  l=36.4u
 

@@ -14,7 +14,7 @@ BENCHES = {
     "loop":           lambda args: loop.run(args.dir, supply_voltage(args)),
     "step":           lambda args: step.run(args.dir),
     "swing":          lambda args: swing.run(args.dir),
-    "offset":         lambda args: offset.run(args.dir),
+    "offset":         lambda args: offset.run(args.dir, args.level, supply_voltage(args)),
     "supply":         lambda args: supply.run(args.dir),
     "thd":            lambda args: thd.run(args.dir, args.freq, args.periods),
     "readout":        lambda args: readout.run(args.dir, args.edges, args.delay),
@@ -42,6 +42,8 @@ def parser():
     options = {name: benches.add_parser(name, parents=[common]) for name in BENCHES}
     options["thd"].add_argument("--freq", type=float, default=1e6)
     options["thd"].add_argument("--periods", type=int, default=4)
+    options["offset"].add_argument("--level", choices=offset.LEVELS, default="mid",
+                                   help="input level that the deck was run at")
     options["readout"].add_argument("--edges", type=int, default=12)
     options["readout"].add_argument("--delay", type=float, default=200e-9)
     options["gm"].add_argument("--aux-share", type=float, default=0.5)

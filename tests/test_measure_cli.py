@@ -54,7 +54,7 @@ class CommandLine(unittest.TestCase):
 
     def test_offset(self):
         self.write_offset()
-        result = self.measure("offset", "--dir", self.dir)
+        result = self.measure("offset", "--dir", self.dir, "--vdd", "3.3")
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertEqual(result.stdout, "offset_mv = -2.5\n")
         self.assertEqual(result.stderr, "")
@@ -89,6 +89,20 @@ class CommandLine(unittest.TestCase):
         self.assertEqual(result.stdout.splitlines()[-1], "* margin_min_device = m2")
         self.assertEqual(self.figures(result.stdout)["margin_min_mv"], 50)
 
+    def test_offset_at_the_low_rail(self):
+        t = np.linspace(0, 10e-6, 1000)
+        self.write("offset.dat", ["time", "vin", "vout"], [t, np.full_like(t, 0.3), np.full_like(t, 0.3042)])
+        result = self.measure("offset", "--dir", self.dir, "--vdd", "3.3", "--level", "low")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(result.stdout, "offset_mv = 4.2\n")
+
+    def test_offset_level_from_a_row_that_lost_its_parameter(self):
+        self.write_offset()
+        result = self.measure("offset", "--dir", self.dir, "--vdd", "3.3", "--level", "high")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+        self.assertIn("expected 3 V", result.stderr)
+
     def test_missing_file(self):
         result = self.measure("supply", "--dir", self.dir)
         self.assertNotEqual(result.returncode, 0)
@@ -99,7 +113,7 @@ class CommandLine(unittest.TestCase):
         self.write_offset()
         with open(os.path.join(self.dir, "offset.dat"), "a") as stream:
             stream.write(" 1.00000000e-05  1.65000000e+00  ******\n")
-        result = self.measure("offset", "--dir", self.dir)
+        result = self.measure("offset", "--dir", self.dir, "--vdd", "3.3")
         self.assertNotEqual(result.returncode, 0)
         self.assertEqual(result.stdout, "")
         self.assertIn("line 1002", result.stderr)
@@ -107,7 +121,7 @@ class CommandLine(unittest.TestCase):
     def test_missing_column(self):
         t = np.linspace(0, 10e-6, 1000)
         self.write("offset.dat", ["time", "vin", "v(out)"], [t, t, t])
-        result = self.measure("offset", "--dir", self.dir)
+        result = self.measure("offset", "--dir", self.dir, "--vdd", "3.3")
         self.assertNotEqual(result.returncode, 0)
         self.assertEqual(result.stdout, "")
 

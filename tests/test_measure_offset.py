@@ -46,7 +46,33 @@ class Offset(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             write_wrdata(os.path.join(folder, "offset.dat"), ["time", "vin", "vout"], record(1e-3, rows=99))
             with self.assertRaisesRegex(MeasureError, "99 rows, at least 100"):
-                offset.run(folder)
+                offset.run(folder, "mid", 3.3)
+
+    def test_levels(self):
+        self.assertEqual(offset.expected_level("low", 3.3), 0.3)
+        self.assertEqual(offset.expected_level("mid", 3.3), 1.65)
+        self.assertAlmostEqual(offset.expected_level("high", 3.6), 3.3, delta=1e-12)
+        with self.assertRaisesRegex(MeasureError, "not one of"):
+            offset.expected_level("top", 3.3)
+
+    def run_at(self, vin_level, level, vdd=3.3):
+        t, vin, vout = record(-1e-3)
+        with tempfile.TemporaryDirectory() as folder:
+            write_wrdata(os.path.join(folder, "offset.dat"), ["time", "vin", "vout"],
+                         (t, vin - 1.65 + vin_level, vout - 1.65 + vin_level))
+            return offset.run(folder, level, vdd).figures["offset_mv"]
+
+    def test_rail_levels(self):
+        self.assertAlmostEqual(self.run_at(0.3, "low"), -1.0, delta=1e-4)
+        self.assertAlmostEqual(self.run_at(3.0, "high"), -1.0, delta=1e-4)
+        self.assertAlmostEqual(self.run_at(3.3, "high", vdd=3.6), -1.0, delta=1e-4)
+
+    def test_wrong_level_fails(self):
+        # the mid-rail record handed to a rail row, and the two rails swapped
+        for vin_level, level in ((1.65, "low"), (1.65, "high"), (3.0, "low"), (0.3, "high"), (0.3, "mid")):
+            with self.subTest(vin=vin_level, level=level):
+                with self.assertRaisesRegex(MeasureError, "expected"):
+                    self.run_at(vin_level, level)
 
 
 if __name__ == "__main__":
