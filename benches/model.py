@@ -58,8 +58,8 @@ ren     enable  en      1k
 
 * blocks
 xb      vdd 0 en ibias enb nbias pbias ncasc pcasc psum nab pab nshift pshift plift ndrop
-+       ptop pbot ntop nbot bias_network
-xi      vdd 0 inp inn nbias pbias nshift pshift plift ndrop ptop pbot ntop nbot
++       ptop pbot ntop nbot ndeg bias_network
+xi      vdd 0 inp inn nbias pbias nshift pshift plift ndrop ptop pbot ntop nbot ndeg
 +       in_pa in_pb in_na in_nb input_stage
 xs      vdd 0 sum_pa sum_pb sum_na sum_nb psum pcasc ncasc nab pab gate_p gate_n
 +       summing_stage

@@ -14,7 +14,7 @@
 * wider than that density by the factor that lowers its V_GS as much as
 * drain-induced barrier lowering lowers the real device's (doc/notes/07).
 .subckt bias_network vdd vss en ibias enb nbias pbias ncasc pcasc psum nab pab
-+ nshift pshift plift ndrop ptop pbot ntop nbot
++ nshift pshift plift ndrop ptop pbot ntop nbot ndeg
 
 *------------------------------------------------------------------------------
 * Enable
@@ -46,8 +46,8 @@ XPXA   pa_c   pa_g   ptop   ptop   sg13_hv_pmos w=20.16u l=0.5u ng=3 $ XPDA2's d
 XPCA   pa_c   nbias  vss    vss    sg13_hv_nmos w=2.5u l=4u ng=1  $ long, 1.4 uA: the lift sources carry twice it and XSCPA/B take it back
 XPLA   pa_s   pa_c   plift  plift  sg13_hv_pmos w=10u l=1u  ng=2  $ lifts the shunt gate above the loop node
 XPLS   pa_s   en     vss    vss    sg13_hv_nmos w=2u  l=0.5u ng=1
-XPLB   plift  pbias  vdd    vdd    sg13_hv_pmos w=5u  l=1u  ng=1
-XPSH   ptop   plift  vdd    vdd    sg13_hv_pmos w=30u l=2u  ng=3  $ shunt, I_rep + I(XPCA), and master of the P-side lift sources at 1:2
+XPLB   plift  pbias  vdd    vdd    sg13_hv_pmos w=10u l=1u  ng=2  $ one pbias unit, so plift follows its loop with twice the lift-source gates on it
+XPSH   ptop   plift  vdd    vdd    sg13_hv_pmos w=42u l=2.8u ng=6 $ shunt, I_rep + I(XPCA), and master of the P-side lift sources at 1:2
 XPFO   plift  en     vdd    vdd    sg13_hv_pmos w=2u  l=0.5u ng=1
 XPMA   ptop   pa_c   cap_cmim w=18.2u l=18.2u                      $ 0.5 pF Miller, splits the poles of this three-node loop
 
@@ -60,7 +60,7 @@ XNSB   pb_d   pbias  vdd    vdd    sg13_hv_pmos w=5u  l=1u  ng=1  $ one pbias fi
 XPFB   nshift pb_d   pbot   pbot   sg13_hv_pmos w=60u l=1u  ng=6  $ half the P follower at half its 30 uA
 XPCB   nshift nbias  vss    vss    sg13_hv_nmos w=7.5u l=1u ng=3
 XPIB   pbot   pbias  vdd    vdd    sg13_hv_pmos w=15u l=1u  ng=3  $ returns the follower current, so the shunt carries I_rep
-XNSH   pbot   nshift vss    vss    sg13_hv_nmos w=22.5u l=2u ng=3 $ shunt, master of the P-side follower sinks at 1:2
+XNSH   pbot   nshift vss    vss    sg13_hv_nmos w=31.5u l=2.8u ng=3 $ shunt, master of the P-side follower sinks at 1:2
 XNOF   nshift enb    vss    vss    sg13_hv_nmos w=2u  l=0.5u ng=1
 XPCC   nshift vss    cap_cmim w=5u l=5u                              $ 38 fF, loop compensation
 
@@ -80,7 +80,8 @@ XPSC   ntop   pshift vdd    vdd    sg13_hv_pmos w=45u l=2u  ng=6   $ shunt, mast
 XPOC   pshift en     vdd    vdd    sg13_hv_pmos w=2u  l=0.5u ng=1
 XNCC   pshift vdd    cap_cmim w=5u l=5u
 
-* replica resistors XNRR1 and XNRR2 (ntop to nbot) sit in input_stage
+* replica resistors XNRR1 and XNRR2 (ntop to nbot) and the degeneration of
+* XNSD (ndeg to vss) sit in input_stage
 
 * bottom: two aux N copies on a tail copy, then a third copy as a flipped
 * follower with a level shift to its shunt
@@ -92,8 +93,8 @@ XNXD   nd_c   nd_g   nbot   vss    sg13_hv_nmos w=12.2u l=1u ng=2 $ XNDD2's dens
 XPCD   nd_c   pbias  vdd    vdd    sg13_hv_pmos w=5u  l=4u  ng=1  $ long, 1.1 uA: the drop sinks carry twice it and XSCNA/B give it back
 XNLD   nd_s   nd_c   ndrop  vss    sg13_hv_nmos w=5u  l=1u  ng=1  $ drops the shunt gate below the loop node
 XNLS   nd_s   enb    vdd    vdd    sg13_hv_pmos w=4u  l=0.5u ng=1
-XNLB   ndrop  nbias  vss    vss    sg13_hv_nmos w=2.5u l=1u ng=1
-XNSD   nbot   ndrop  vss    vss    sg13_hv_nmos w=15u l=2u  ng=3  $ shunt, I_rep + I(XPCD), and master of the N-side drop sinks at 1:2
+XNLB   ndrop  nbias  vss    vss    sg13_hv_nmos w=5u  l=1u  ng=2  $ one nbias unit, so ndrop follows its loop with the larger drop-sink gates on it
+XNSD   nbot   ndrop  ndeg   vss    sg13_hv_nmos w=30u l=4u  ng=3  $ shunt, I_rep + I(XPCD), and master of the N-side drop sinks at 1:2, degenerated as they are
 XNOD   ndrop  enb    vss    vss    sg13_hv_nmos w=2u  l=0.5u ng=1
 XNMD   nbot   nd_c   cap_cmim w=18.2u l=18.2u                      $ 0.5 pF Miller
 

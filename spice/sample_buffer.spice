@@ -12,8 +12,8 @@
 .subckt sample_buffer vdd vss inp inn out en ibias
 
 x1  vdd vss en ibias enb nbias pbias ncasc pcasc psum nab pab nshift pshift plift ndrop
-+   ptop pbot ntop nbot bias_network
-x2  vdd vss inp inn nbias pbias nshift pshift plift ndrop ptop pbot ntop nbot
++   ptop pbot ntop nbot ndeg bias_network
+x2  vdd vss inp inn nbias pbias nshift pshift plift ndrop ptop pbot ntop nbot ndeg
 +   sum_pa sum_pb sum_na sum_nb input_stage
 x3  vdd vss sum_pa sum_pb sum_na sum_nb psum pcasc ncasc nab pab gate_p gate_n
 +   summing_stage
