@@ -333,12 +333,12 @@ for net, xg, track in (("nab", gates6[ng6 // 2], 0), ("pab", gates5[ng5 // 2], 1
     bus(net, yg, xg + 0.25)
 y = y4 + max(wf5, wf6, lr + 0.43) + 0.58 + BUS_PITCH
 
-# top cascodes, interdigitated, in the n-well of the top sources
-y += ROW_SPACE + 2.5 + 0.25 + 4 * BUS_PITCH
+# top cascodes, interdigitated, dummies at both ends, in the n-well of the top sources
+y += ROW_SPACE + 2.5 + 0.25 + 5 * BUS_PITCH
 well_bottom = y - 1.0
 row = mos_row(y, interdigitated("XM3", "XM4", ("sum_pa", "sum_pb"), ("float_hi", "gate_p"), "pcasc",
-                                TOP_CASCODES),
-              ["sum_pa", "sum_pb", "float_hi", "gate_p"], ["pcasc"], CENTRE)
+                                TOP_CASCODES, "vdd"),
+              ["vdd", "sum_pa", "sum_pb", "float_hi", "gate_p"], ["pcasc"], CENTRE)
 y = row["top"] + ROW_SPACE + 0.5
 y = tie_strip("ntap1", "vdd", y, 0.0, RIGHT)
 
