@@ -9,7 +9,7 @@ JOBS     ?= $(shell nproc)
 BLOCKS   := input_stage summing_stage
 CASES    := follower_n
 
-.PHONY: deps bench test signoff check gm headroom crossings records noise ibias plots pending clean layout layout-rules layout-png model model-params
+.PHONY: deps bench test signoff check gm headroom crossings records sensitivity noise ibias plots pending clean layout layout-rules layout-png model model-params
 
 # tools and packages
 deps:
@@ -18,8 +18,8 @@ deps:
 	@$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy
 	@$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet klayout
 
-# main function at the typical corner
-bench: deps
+# main function at the typical corner, on the extracted drawn blocks
+bench: deps layout
 	signoff sim $(CONFIG) readout --corner tt
 
 # measurement tests, then sign-off on every configuration
@@ -75,6 +75,15 @@ records: deps
 	$(PYTHON) records/derive.py
 	signoff run -j $(JOBS) records/offset_rails.toml --only spec | tee build/records.rails.log
 	signoff run -j $(JOBS) records/offset_summing.toml --only spec | tee build/records.summing.log
+
+# offset share of every device at three levels, tt, once, outside sign-off
+sensitivity: deps
+	@mkdir -p build
+	@signoff run -j $(JOBS) records/offset_sensitivity.toml --only spec > build/sensitivity.log; status=$$?; \
+	cat build/sensitivity.log; \
+	tail -n 1 build/sensitivity.log | grep -q "^SIGNOFF PARTIAL" || status=1; \
+	cat build/signoff/offset_sensitivity/spec/offset_sensitivity/tt/command.log || status=1; \
+	exit $$status
 
 # follower noise and the kit's resistor noise at tt, once, outside sign-off
 noise: deps

@@ -64,26 +64,48 @@ def read_totals(path):
         if not equals:
             raise MeasureError(f"{label}: line {number} is not 'name = value'")
         try:
-            totals[name.strip()] = float(value)
+            number_value = float(value)
         except ValueError:
             raise MeasureError(f"{label}: line {number} does not end in a number") from None
+        # The kit can give a fully-on switch negative thermal noise, which lowers the sum.
+        if not math.isfinite(number_value) or number_value < 0:
+            raise MeasureError(f"{label}: {name.strip()} is {number_value:.6g}")
+
+        # A part can be listed twice (two flicker sources of one device), so
+        # repeated names add as powers.
+        key = name.strip()
+        totals[key] = math.hypot(totals.get(key, 0.0), number_value)
     for name in ("inoise_total", "onoise_total"):
         if name not in totals:
             raise MeasureError(f"{label}: no {name}")
-    # The kit can give a fully-on switch negative thermal noise, which lowers the sum.
-    for name, value in totals.items():
-        if not math.isfinite(value) or value < 0:
-            raise MeasureError(f"{label}: {name} is {value:.6g}")
     return totals
 
 
-def largest(totals):
-    # A device's sum is listed ahead of its parts, and max keeps the first of equals.
-    parts = {name: value for name, value in totals.items() if name.startswith("onoise_total_")}
-    if not parts:
+def device_shares(totals, prefix="onoise_total_"):
+    """rms share of every device. ngspice's own device line adds its parts'
+    rms values linearly, so a device with parts is taken as their quadrature
+    sum instead."""
+    names = {name for name in totals if name.startswith(prefix)}
+    powers = {}
+    for name in names:
+        # the shortest listed name that this one extends by "_part"
+        owner = next((name[:k] for k in range(len(prefix), len(name))
+                      if name[k] == "_" and name[:k] in names), None)
+        if owner is None:
+            powers.setdefault(name, None)
+        else:
+            powers[owner] = (powers.get(owner) or 0.0) + totals[name] ** 2
+    shares = {name[len(prefix):]: math.sqrt(power) if power is not None else totals[name]
+              for name, power in powers.items()}
+    if not shares:
         raise MeasureError("no device contributions among the totals")
-    name = max(parts, key=parts.get)
-    return name[len("onoise_total_"):], parts[name]
+    return shares
+
+
+def largest(totals):
+    shares = device_shares(totals)
+    name = max(shares, key=shares.get)
+    return name, shares[name]
 
 
 # ------------------------------------------------------------------------------

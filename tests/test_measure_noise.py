@@ -142,6 +142,43 @@ class RunFolder(unittest.TestCase):
             noise.run(self.dir, 3.3)
 
 
+class Shares(unittest.TestCase):
+
+    def totals(self, first, second):
+        # ngspice lists each device as the linear sum of its parts' rms values
+        return {"inoise_total": 1e-4, "onoise_total": 1e-4,
+                "onoise_total_n.x1.xm1.nsg13_hv_nmos": first[0] + first[1],
+                "onoise_total_n.x1.xm1.nsg13_hv_nmos_idid": first[0],
+                "onoise_total_n.x1.xm1.nsg13_hv_nmos_flicker": first[1],
+                "onoise_total_n.x1.xr2.nr1": second,
+                "onoise_total_n.x1.xr2.nr1_body thermal noise": second}
+
+    def test_parts_add_as_powers(self):
+        shares = noise.device_shares(self.totals((3e-6, 4e-6), 6e-6))
+        self.assertAlmostEqual(shares["n.x1.xm1.nsg13_hv_nmos"], 5e-6, delta=1e-12)
+        self.assertAlmostEqual(shares["n.x1.xr2.nr1"], 6e-6, delta=1e-12)
+        self.assertEqual(len(shares), 2)
+
+    def test_largest_in_both_orders(self):
+        # by linear sums the MOS would lead with 7 against 6
+        self.assertEqual(noise.largest(self.totals((3e-6, 4e-6), 6e-6))[0], "n.x1.xr2.nr1")
+        self.assertEqual(noise.largest(self.totals((6e-6, 4e-6), 6e-6))[0], "n.x1.xm1.nsg13_hv_nmos")
+
+    def test_repeated_part(self):
+        path = os.path.join(self.enterContext(tempfile.TemporaryDirectory()), "totals.txt")
+        with open(path, "w") as stream:
+            stream.write("inoise_total = 1e-4\nonoise_total = 1e-4\n"
+                         "onoise_total_n.x1.xm1.nsg13_hv_nmos = 7e-6\n"
+                         "onoise_total_n.x1.xm1.nsg13_hv_nmos_flicker = 3e-6\n"
+                         "onoise_total_n.x1.xm1.nsg13_hv_nmos_flicker = 4e-6\n")
+        shares = noise.device_shares(noise.read_totals(path))
+        self.assertAlmostEqual(shares["n.x1.xm1.nsg13_hv_nmos"], 5e-6, delta=1e-12)
+
+    def test_no_devices(self):
+        with self.assertRaisesRegex(MeasureError, "no device contributions"):
+            noise.device_shares({"inoise_total": 1e-4, "onoise_total": 1e-4})
+
+
 class Resistors(unittest.TestCase):
 
     def setUp(self):
