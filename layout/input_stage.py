@@ -911,7 +911,7 @@ def shift_array(sheet, block, x, shape, strips):
 def bypass_pair(sheet, block, axis, names, plates):
     side = SIZES[names[0]][1]
     cap_y = Y_TOP - 2.0 - side
-    for name, (top_net, bottom_net), mirror in zip(names, plates, (False, True)):
+    for (top_net, bottom_net), mirror in zip(plates, (False, True)):
         x = axis - 1.25 - side if not mirror else axis + 1.25
         sheet.pcell("cmim", {"w": microns(side), "l": microns(side)}, x, cap_y)
         bottom_x = x + 2.0 if not mirror else x + side - 2.0
