@@ -33,3 +33,7 @@ Source: `make noise` at tt at commit b7841d7, input_stage and summing_stage from
 ## After the shift chains were changed
 
 `make noise` at commit 7b04793 (bypass on the follower sources, 30 uA followers, 16 kohm shift resistors at 1.25 times the current, extracted input and summing stages) reads an output noise of 233.6 uV rms at 0.3 V, 123.5 uV at mid-rail and 215.8 uV at VDD - 0.3 V, against 220.9, 131.9 and 217.0 uV at commit b7841d7. The largest single contributor is a P-type device of the input stage at 0.3 V (66.2 uV), an N-type device of the input stage at VDD - 0.3 V (60.9 uV) and a nulling resistor at mid-rail (36.3 uV). The device-by-device shares above were not worked out again for this circuit.
+
+## Device shares as powers
+
+The shares above were read from ngspice's line for each device, which adds the rms values of the device's noise parts (channel, induced gate, flicker, resistances) linearly. Summed as powers, as measure/noise.py now does, the lift sources carry about half the output noise power at 0.3 V and the drop sinks about half at VDD - 0.3 V, not 90 %, and the summing stage and the pairs leave 134 uV at 0.3 V and 122 uV at VDD - 0.3 V without any shift chain (commit c6bd693, extracted). doc/notes/24-rail-offset-and-noise.md gives the shares at all three levels.
