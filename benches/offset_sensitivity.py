@@ -169,7 +169,7 @@ def main():
     for block in BLOCKS:
         with open(os.path.join(ROOT, "spice", f"{block}.spice")) as stream:
             hand_written[block] = stream.read()
-    sens.name_devices(instances, sens.schematic_names(hand_written))
+    sens.name_devices(instances, sens.schematic_names(hand_written), sens.net_use(netlist, BLOCKS))
 
     sizes = sorted({sens.resistor_size(item) for item in instances if not item.is_mos})
     resistor_sigma = resistor_sigmas(folder, header, sizes)

@@ -131,31 +131,77 @@ def device_key(model, nets):
 
 
 def schematic_names(texts):
-    """{(block, key): name} from the hand-written block netlists."""
+    """{(block, key): name} from the hand-written block netlists. Resistors in
+    series take one key, that of their string's ends, with their names joined."""
     names = {}
     for block, text in texts.items():
-        inside = False
-        for line in logical_lines(text):
-            words = line.split()
-            head = words[0].lower() if words else ""
-            if head == ".subckt":
-                inside = words[1] == block
-            elif head == ".ends":
-                inside = False
-            elif inside and head.startswith("x"):
-                nets, _ = split_instance(line)
-                model = nets[-1]
-                if model in MOS_MODELS + RESISTORS:
-                    count = 4 if model in MOS_MODELS else 2
-                    key = (block, device_key(model, nets[1:1 + count]))
-                    names[key] = "/".join(filter(None, (names.get(key), nets[0])))
+        _, instances = instrument(text, (block,))
+        ends = series_ends(instances, net_use(text, (block,)))
+        for item in instances:
+            key = (block, device_key(item.model, ends.get(item.index, item.nets)))
+            names[key] = "/".join(filter(None, (names.get(key), item.name)))
     return names
 
 
-def name_devices(instances, names):
+def net_use(netlist, blocks):
+    """{(block, net): count} of device terminals and ports, every device kind."""
+    use = {}
+    block = None
+    for line in logical_lines(netlist):
+        words = line.split("$", 1)[0].split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            block = words[1] if words[1] in blocks else None
+            for port in words[2:] if block else []:
+                use[(block, port)] = use.get((block, port), 0) + 2
+        elif head == ".ends":
+            block = None
+        elif block and head.startswith("x"):
+            nets, _ = split_instance(line)
+            count = 4 if nets[-1] in MOS_MODELS else 2 if nets[-1] in RESISTORS else len(nets) - 2
+            for net in nets[1:1 + count]:
+                use[(block, net)] = use.get((block, net), 0) + 1
+    return use
+
+
+def series_ends(instances, use):
+    """Ends of the resistor string that each resistor piece belongs to. A net
+    that joins exactly two resistor ends and nothing else lies inside a string,
+    as where the layout draws one resistor as halves in series."""
+    pieces = [item for item in instances if not item.is_mos]
+    touching = {}
+    for item in pieces:
+        for net in item.nets:
+            touching.setdefault((item.block, net), []).append(item)
+
+    def inner(block, net):
+        return use.get((block, net), 0) == 2 and len(touching.get((block, net), [])) == 2
+
+    ends = {}
+    for item in pieces:
+        found = []
+        for start in item.nets:
+            previous, net = item, start
+            seen = {item.index}
+            while inner(item.block, net):
+                following = next(other for other in touching[(item.block, net)] if other is not previous)
+                if following.index in seen:
+                    break
+                seen.add(following.index)
+                net = following.nets[1] if following.nets[0] == net else following.nets[0]
+                previous = following
+            found.append(net)
+        ends[item.index] = tuple(found)
+    return ends
+
+
+def name_devices(instances, names, use=None):
+    ends = series_ends(instances, use) if use is not None else {}
     for item in instances:
-        key = (item.block, device_key(item.model, item.nets))
-        item.device = names.get(key, item.name)
+        nets = ends.get(item.index, item.nets)
+        key = (item.block, device_key(item.model, nets))
+        shorted = len(set(item.nets)) == 1
+        item.device = names.get(key, "dummy" if shorted else item.name)
 
 
 # ------------------------------------------------------------------------------

@@ -99,6 +99,31 @@ class Names(unittest.TestCase):
         self.assertEqual(instances[2].device, "X2")
 
 
+    def test_halves_in_series(self):
+        # one resistor drawn as two halves, and a string of two drawn as four
+        schematic = ".subckt chain a b c\nXR1 a b vss rppd w=1u l=60u\nXR2 b c vss rppd w=1u l=60u\n" \
+                    "XR3 a c vss rppd w=1u l=60u\nXM1 c a b vss sg13_hv_nmos w=1u l=1u\n.ends\n"
+        schematic = schematic.replace("XR1 a b", "XR1 p q").replace("XR2 b c", "XR2 q r")
+        extracted = ".subckt chain a b c\n" \
+                    "X0 p n1 vss rppd w=1u l=30u\nX1 n1 q vss rppd w=1u l=30u\n" \
+                    "X2 q n2 vss rppd w=1u l=30u\nX3 n2 r vss rppd w=1u l=30u\n" \
+                    "X4 a n3 vss rppd w=1u l=30u\nX5 c n3 vss rppd w=1u l=30u\n" \
+                    "X6 vss vss vss rppd w=1u l=30u\nX7 c a b vss sg13_hv_nmos w=1u l=1u\n.ends\n"
+        _, instances = sens.instrument(extracted, ("chain",))
+        sens.name_devices(instances, sens.schematic_names({"chain": schematic}),
+                          sens.net_use(extracted, ("chain",)))
+        self.assertEqual([item.device for item in instances],
+                         ["XR1/XR2"] * 4 + ["XR3"] * 2 + ["dummy", "XM1"])
+
+    def test_joint_with_a_third_device_ends_the_string(self):
+        # n1 also reaches a gate, so the halves stay two devices
+        extracted = ".subckt chain a b\nX0 a n1 vss rppd w=1u l=30u\nX1 n1 b vss rppd w=1u l=30u\n" \
+                    "X2 b n1 a vss sg13_hv_nmos w=1u l=1u\n.ends\n"
+        _, instances = sens.instrument(extracted, ("chain",))
+        ends = sens.series_ends(instances, sens.net_use(extracted, ("chain",)))
+        self.assertEqual(ends, {1: ("a", "n1"), 2: ("n1", "b")})
+
+
 class Mismatch(unittest.TestCase):
 
     def kit_text(self):
