@@ -93,6 +93,7 @@ noise: deps
 	tail -n 1 build/noise.log | grep -q "^SIGNOFF PARTIAL" || status=1; \
 	cat build/signoff/noise/spec/noise/tt/post.log \
 	    build/signoff/noise/spec/resistor_noise/tt/post.log || status=1; \
+	$(PYTHON) -m measure noise_devices --dir build/signoff/noise/spec/noise/tt || status=1; \
 	exit $$status
 
 # specification rows at tt over the bias current, once, outside sign-off

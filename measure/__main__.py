@@ -7,6 +7,8 @@ import math
 import os
 import sys
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
 from measure import MeasureError
 from measure import gm, headroom, internal_loops, loop, noise, offset, readout, startup, step, supply, swing, thd
 
@@ -25,6 +27,7 @@ BENCHES = {
     "internal_loops": lambda args: internal_loops.run(args.dir, supply_voltage(args)),
     "noise":          lambda args: noise.run(args.dir, supply_voltage(args)),
     "resistor_noise": lambda args: noise.resistor_run(args.dir, temperature(args)),
+    "noise_devices":  lambda args: noise.device_run(args.dir, ROOT),
 }
 
 

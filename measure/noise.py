@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 
 import numpy as np
 
@@ -142,6 +143,72 @@ def run(folder, vdd):
         device, value = largest(totals)
         report.comments.append(f"{label} ({expected:.3g} V): largest output contributor {device}, "
                                f"{value * 1e6:.3g} uV of {totals['onoise_total'] * 1e6:.3g} uV")
+    return report
+
+
+# ------------------------------------------------------------------------------
+# Shares of the hand-written devices
+# ------------------------------------------------------------------------------
+DEVICE_PATH = re.compile(r"^n\.xdut\.(x\d+)\.([^.]+)\.n(?:sg13_hv_nmos|sg13_hv_pmos|r1)$")
+LISTED      = 10
+
+
+def by_schematic_device(shares, instances, paths):
+    """Quadrature sums over the fingers and pieces of each hand-written device.
+    shares: device_shares(); instances: sensitivity instances named by
+    name_devices(); paths: {block: instance name in sample_buffer}."""
+    blocks = {path: block for block, path in paths.items()}
+    names = {(item.block, item.name.lower()): item.device for item in instances}
+    powers = {}
+    for name, value in shares.items():
+        match = DEVICE_PATH.match(name)
+        if not match or match.group(1) not in blocks:
+            continue
+        block = blocks[match.group(1)]
+        device = names.get((block, match.group(2)))
+        if device is None:
+            raise MeasureError(f"{name} is in no listed block of the netlist")
+        powers[(block, device)] = powers.get((block, device), 0.0) + value ** 2
+    if not powers:
+        raise MeasureError("no device of the listed blocks among the totals")
+    return {key: math.sqrt(power) for key, power in powers.items()}
+
+
+def device_run(folder, root):
+    """Largest shares of the hand-written devices at each level, read from a
+    noise run folder and the netlist it ran (cells.spice)."""
+    from measure import sensitivity
+    blocks = ("bias_network", "input_stage", "summing_stage", "output_stage", "compensation")
+    try:
+        with open(os.path.join(folder, "cells.spice")) as stream:
+            netlist = stream.read()
+        texts = {}
+        for block in blocks:
+            with open(os.path.join(root, "spice", f"{block}.spice")) as stream:
+                texts[block] = stream.read()
+        with open(os.path.join(root, "spice", "sample_buffer.spice")) as stream:
+            top = stream.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {os.path.basename(error.filename)}: {error.strerror}") from None
+
+    paths = {}
+    for line in sensitivity.logical_lines(top):
+        words = line.split()
+        if words and words[0].lower().startswith("x") and words[-1] in blocks:
+            paths[words[-1]] = words[0].lower()
+    _, instances = sensitivity.instrument(netlist, blocks)
+    sensitivity.name_devices(instances, sensitivity.schematic_names(texts),
+                             sensitivity.net_use(netlist, blocks))
+
+    report = Report()
+    for k, label in enumerate(LEVELS):
+        totals = read_totals(os.path.join(folder, f"noise_totals_{k}.txt"))
+        devices = by_schematic_device(device_shares(totals), instances, paths)
+        whole = totals["onoise_total"]
+        report.figures[f"listed_{label}_pct"] = 100 * sum(v ** 2 for v in devices.values()) / whole ** 2
+        for (block, device), value in sorted(devices.items(), key=lambda item: -item[1])[:LISTED]:
+            report.comments.append(f"{label}: {block} {device} {value * 1e6:.1f} uV "
+                                   f"({100 * value ** 2 / whole ** 2:.1f} % of {whole * 1e6:.1f} uV)")
     return report
 
 

@@ -69,7 +69,7 @@ def split_instance(line):
 # ------------------------------------------------------------------------------
 
 
-def instrument(netlist, blocks):
+def instrument(netlist, blocks, required=True):
     """Put a behavioural source in series with every MOS gate and every
     resistor, each stepping by STEP_V when the node sens_sel equals its index."""
     lines = [f".global {SELECT_NODE}"]
@@ -107,7 +107,7 @@ def instrument(netlist, blocks):
                 instances.append(item)
                 continue
         lines.append(line)
-    if not instances:
+    if required and not instances:
         raise MeasureError("no MOS or resistor instance in the listed blocks")
     return "\n".join(lines) + "\n", instances
 
@@ -135,7 +135,7 @@ def schematic_names(texts):
     series take one key, that of their string's ends, with their names joined."""
     names = {}
     for block, text in texts.items():
-        _, instances = instrument(text, (block,))
+        _, instances = instrument(text, (block,), required=False)
         ends = series_ends(instances, net_use(text, (block,)))
         for item in instances:
             key = (block, device_key(item.model, ends.get(item.index, item.nets)))

@@ -179,6 +179,66 @@ class Shares(unittest.TestCase):
             noise.device_shares({"inoise_total": 1e-4, "onoise_total": 1e-4})
 
 
+class SchematicDevices(unittest.TestCase):
+
+    BLOCKS = {
+        "bias_network":  ".subckt bias_network vdd vss\nXB1 vdd vdd vss vss sg13_hv_nmos w=1u l=1u\n.ends\n",
+        "input_stage":   ".subckt input_stage vdd vss a\nXM1 a a vss vss sg13_hv_nmos w=10u l=1u ng=2\n"
+                         "XR1 a vdd vss rppd w=1u l=60u\n.ends\n",
+        "summing_stage": ".subckt summing_stage vdd vss\n.ends\n",
+        "output_stage":  ".subckt output_stage vdd vss\n.ends\n",
+        "compensation":  ".subckt compensation vdd vss\n.ends\n",
+    }
+    TOP = ".subckt sample_buffer vdd vss\nx1 vdd vss bias_network\nx2 vdd vss a input_stage\n.ends\n"
+    # the drawn input stage: XM1 as two fingers, XR1 as two halves
+    CELLS = ".subckt input_stage vdd vss a\nX0 a a vss vss sg13_hv_nmos w=5u l=1u\n" \
+            "X1 vss a a vss sg13_hv_nmos w=5u l=1u\nX2 a m vss rppd w=1u l=30u\n" \
+            "X3 m vdd vss rppd w=1u l=30u\n.ends\n" + BLOCKS["bias_network"]
+
+    def setUp(self):
+        self.root = self.enterContext(tempfile.TemporaryDirectory())
+        self.run = os.path.join(self.root, "run")
+        os.makedirs(os.path.join(self.root, "spice"))
+        os.makedirs(self.run)
+        for name, text in {**self.BLOCKS, "sample_buffer": self.TOP}.items():
+            with open(os.path.join(self.root, "spice", f"{name}.spice"), "w") as stream:
+                stream.write(text)
+        with open(os.path.join(self.run, "cells.spice"), "w") as stream:
+            stream.write(self.CELLS)
+
+    def write_totals(self, k, finger, piece, extra=()):
+        whole = math.sqrt(2 * finger ** 2 + 2 * piece ** 2 + 1e-12)
+        lines = ["inoise_total = 1e-4", f"onoise_total = {whole:.10e}"]
+        for name, value in (("x2.x0.nsg13_hv_nmos", finger), ("x2.x1.nsg13_hv_nmos", finger),
+                            ("x2.x2.nr1", piece), ("x2.x3.nr1", piece), ("x1.xb1.nsg13_hv_nmos", 1e-6)):
+            part = "body thermal noise" if name.endswith("nr1") else "idid"
+            lines += [f"onoise_total_n.xdut.{name} = {value:.10e}",
+                      f"onoise_total_n.xdut.{name}_{part} = {value:.10e}"]
+        lines += extra
+        with open(os.path.join(self.run, f"noise_totals_{k}.txt"), "w") as stream:
+            stream.write("\n".join(lines) + "\n")
+
+    def test_fingers_and_halves_add_as_powers(self):
+        for k in range(3):
+            self.write_totals(k, 3e-6 * (k + 1), 4e-6)
+        report = noise.device_run(self.run, self.root)
+        self.assertIn("low: input_stage XR1 5.7 uV", report.comments[0])
+        self.assertIn("low: input_stage XM1 4.2 uV", report.comments[1])
+        self.assertIn("high: input_stage XM1 12.7 uV", report.comments[-3])
+        self.assertAlmostEqual(report.figures["listed_mid_pct"], 100.0, delta=0.01)
+
+    def test_unknown_instance_fails(self):
+        for k in range(3):
+            self.write_totals(k, 3e-6, 4e-6, extra=["onoise_total_n.xdut.x2.x9.nsg13_hv_nmos = 1e-6"])
+        with self.assertRaisesRegex(MeasureError, "x9.nsg13_hv_nmos is in no listed block"):
+            noise.device_run(self.run, self.root)
+
+    def test_missing_netlist_fails(self):
+        os.remove(os.path.join(self.run, "cells.spice"))
+        with self.assertRaisesRegex(MeasureError, "cannot read cells.spice"):
+            noise.device_run(self.run, self.root)
+
+
 class Resistors(unittest.TestCase):
 
     def setUp(self):
