@@ -367,8 +367,19 @@ run named in section 7; the others name their own run.
        the shift-chain sources; double sampling turns that into column
        fixed-pattern noise.
      - serious
-     - Not fixed here; it is the next step of the design.
-     - record R9 (``make records``) and ``make noise``, section 7.
+     - Offset: device shares found with benches/offset_sensitivity.py
+       (``make sensitivity``); drop sinks at four times the area with
+       0.1 V of rppd degeneration under them and their shunt, lift sources
+       and P-side follower sinks at twice the area, shift strips of 1.4 um
+       (P) and 2 um (N), chain twins common-centroid in the drawn stage
+       (doc/notes/24 and 25). Noise: the chains set about two thirds of the
+       power near the rails and the summing stage and pairs alone leave
+       122 to 134 uV, so the 150 uV rows stay open after three attempts
+       (doc/notes/24, section 3).
+     - rows offset_sigma_low and offset_sigma_high (sign-off run of
+       2a1db40): 2.74 and 2.33 mV against 3.81 and 6.05 mV before, with
+       1.44 mV at mid-rail. Rows noise_low, noise_mid and noise_high:
+       234.2, 123.3 and 195.3 uV, the rail rows listed in signoff/pending.
    * - E4
      - Every pixel edge kicks nbias and pbias through the tail drains and the
        trunk order of the input stage (81 mV on nbias at ff_cold in a probe
@@ -421,6 +432,12 @@ run named in section 7; the others name their own run.
        (ss_cold). With that layout extracted, ``signoff sim`` gives an
        offset sigma of 1.83 mV at tt (40 samples, 1.79 mV before) and
        settling of 39.36 / 40.28 ns at ss_hot (39.37 / 40.31 ns before).
+       The top cascodes got a vdd dummy at each end of their row at
+       6a1394c (summing_stage sign-off: SIGNOFF PASS, headroom 15.9 mV).
+       The kit's mismatch model has no gradient, so the rows offset_sigma,
+       offset_sigma_low and offset_sigma_high cover the pairs' random
+       mismatch only; the common-centroid order is checked in the layout
+       script and the picture.
    * - E9
      - The pending reason of well_capacitance said that the kit gives no
        n-well figure, while D2 used the kit's deep n-well diode figures.
@@ -459,5 +476,32 @@ of 6e3b880:
 * ``make noise``: 233.6, 123.5 and 215.8 uV rms of output noise at 0.3 V,
   mid-rail and VDD - 0.3 V, extracted.
 
-R9 and the noise figures are the records that show finding E3 until the
-next step of the design.
+R9 and the noise figures showed finding E3 at that commit. Section 8
+gives the runs that close it.
+
+8 Runs of the offset and noise work
+===================================
+
+The rows offset_sigma_low, offset_sigma_high, noise_low, noise_mid and
+noise_high of signoff/sample_buffer.toml were added for finding E3, and
+the circuit and layout changes are recorded in
+doc/notes/24-rail-offset-and-noise.md and
+doc/notes/25-input-stage-common-centroid.md. ``signoff run
+signoff/sample_buffer.toml`` at commit 2a1db40 in the project tree
+(extracted input and summing stages, schematic elsewhere) meets every
+specification row and every project row at every corner except noise_low
+(234.2 uV) and noise_high (195.3 uV), which signoff/pending lists. The
+records were run once on the same circuit:
+
+* ``make sensitivity``: predicted offset sigma 2.96, 1.62 and 2.58 mV at
+  0.3 V, mid-rail and VDD - 0.3 V, with the bottom mirror of the summing
+  stage, the lift sources and the P shift resistors the largest shares at
+  0.3 V.
+* ``make records``: R9, 2.96 mV at 0.3 V and 2.77 mV at VDD - 0.3 V
+  (schematic, 40 samples, no sample beyond 7.8 mV); R6, 1.72 mV with
+  mismatch in the summing stage alone.
+* ``make noise``: 234.1, 123.2 and 195.2 uV, every poly resistor making
+  its 4kTR.
+* ``make crossings`` at commit ddf73a3: the full swing misses 100 ns at
+  three crossings with wcs passives and the flatness reaches 31.15 % at
+  ff, -20 C, 3.6 V with wcs passives, all listed in signoff/pending.

@@ -271,24 +271,31 @@ def plot_swing(run, label, out):
 # ------------------------------------------------------------------------------
 
 
-def plot_offset(run, label, out):
-    values = []
-    for sample in range(1, SAMPLES + 1):
-        path = folder(run, "offset", f"tt_sample_{sample}")
-        table = read_table(os.path.join(path, "offset.dat"), 100)
-        values.append(offset_mv(check_scale(table), table.column("vin"), table.column("vout")))
-    values = np.array(values)
+OFFSET_LEVELS = (("offset_low", "tt_level_0.3_sample_{}", "0.3 V"),
+                 ("offset", "tt_sample_{}", "mid-rail"),
+                 ("offset_high", "tt_level_3.0_sample_{}", "VDD - 0.3 V"))
 
-    figure, axes = plt.subplots(figsize=SIZE)
-    axes.hist(values, bins=np.arange(np.floor(values.min()) - 0.5, np.ceil(values.max()) + 0.75, 0.5),
-              color="tab:blue", edgecolor="white")
-    axes.set_xlabel("input offset at mid-rail (mV)")
-    axes.set_ylabel("samples")
-    axes.text(0.02, 0.95, f"{SAMPLES} samples, mean {values.mean():.3g} mV, "
-              f"sigma {values.std(ddof=1):.3g} mV", transform=axes.transAxes, fontsize=8, va="top",
-              bbox={"facecolor": "white", "edgecolor": "0.7"})
-    axes.set_ylim(0, axes.get_ylim()[1] * 1.15)
-    title(axes, "Input offset at tt, fixed-seed mismatch", label, netlist_source(path))
+
+def plot_offset(run, label, out):
+    figure, panels = plt.subplots(1, len(OFFSET_LEVELS), figsize=(SIZE[0] * 1.15, SIZE[1] * 0.9), sharey=True)
+    for axes, (bench, pattern, level) in zip(panels, OFFSET_LEVELS):
+        values = []
+        for sample in range(1, SAMPLES + 1):
+            path = folder(run, bench, pattern.format(sample))
+            table = read_table(os.path.join(path, "offset.dat"), 100)
+            values.append(offset_mv(check_scale(table), table.column("vin"), table.column("vout")))
+        values = np.array(values)
+
+        axes.hist(values, bins=np.arange(np.floor(values.min()) - 0.5, np.ceil(values.max()) + 1.0, 1.0),
+                  color="tab:blue", edgecolor="white")
+        axes.set_xlabel(f"offset at {level} (mV)")
+        axes.text(0.03, 0.96, f"sigma {values.std(ddof=1):.3g} mV\nmean {values.mean():.2g} mV",
+                  transform=axes.transAxes, fontsize=7.5, va="top",
+                  bbox={"facecolor": "white", "edgecolor": "0.7"})
+    panels[0].set_ylabel(f"samples of {SAMPLES}")
+    panels[0].set_ylim(0, panels[0].get_ylim()[1] * 1.3)
+    figure.suptitle(f"Input offset at tt, fixed-seed mismatch, three input levels\n{label}; "
+                    f"{netlist_source(path)}", fontsize=8.5)
     save(figure, "offset.png", out)
 
 

@@ -1,6 +1,6 @@
 # triad-follower
 
-A rail-to-rail unity-gain sample buffer for the column readout of a CMOS image sensor, in IHP SG13G2 sg13_hv MOS at 3.3 V. It drives a 2 pF sampling capacitor with a unity-gain bandwidth above 30 MHz that stays flat while the pixel level walks from one rail to the other, and settles a full-swing pixel step within 1 mV in under 100 ns. The input stage has four pairs: main N and P pairs, and auxiliary P and N pairs whose gates are shifted up and down by a source follower and an rppd resistor. The resistor current is mirrored from a supply replica branch, so each switch-over tracks supply, threshold and temperature, and each shift resistor is bypassed from its follower source, so that a chain clipped at a rail keeps its shift. All four pairs feed a folded-cascode summing stage that drives a class-AB output stage, with Miller compensation through nulling resistors.
+A rail-to-rail unity-gain sample buffer for the column readout of a CMOS image sensor, in IHP SG13G2 sg13_hv MOS at 3.3 V. It drives a 2 pF sampling capacitor with a unity-gain bandwidth above 30 MHz that stays flat while the pixel level walks from one rail to the other, and settles a full-swing pixel step within 1 mV in under 100 ns, with an input offset sigma under 3 mV from 0.3 V to VDD - 0.3 V. The input stage has four pairs: main N and P pairs, and auxiliary P and N pairs whose gates are shifted up and down by a source follower and an rppd resistor. The resistor current is mirrored from a supply replica branch, so each switch-over tracks supply, threshold and temperature, and each shift resistor is bypassed from its follower source, so that a chain clipped at a rail keeps its shift. All four pairs feed a folded-cascode summing stage that drives a class-AB output stage, with Miller compensation through nulling resistors.
 
 The datasheet, doc/datasheet.md, gives the pins, operating conditions, electrical characteristics with their sources, typical curves, noise, power-down and enable timing, layout and limitations.
 
@@ -15,7 +15,7 @@ The datasheet, doc/datasheet.md, gives the pins, operating conditions, electrica
         +--+--------------+-----------------+------------------+---+
      nbias |pbias   nshift|pshift    psum pcasc ncasc     nab|pab
                      plift|ndrop
-           ptop pbot ntop nbot
+           ptop pbot ntop nbot ndeg
            v              v                 v                  v
  inp --+-> input_stage ---------> summing_stage ---------> output_stage --+--> out
  inn --+   main N, main P pairs   sum_pa  folded cascode  gate_p class-AB |
@@ -41,46 +41,51 @@ The follower is made outside the cell by tying inn to out. Ports of the top leve
 
 ## 2 Results
 
-The table below is build/signoff/sample_buffer/spec/table.md of `signoff run signoff/sample_buffer.toml` at commit 6e3b880 in the project tree (five corners, both supply ends of the slow and fast corners for the flatness, and 40 mismatch samples for the offset). Its verdict is SIGNOFF PASS, and .ci/run on a clean clone of the final commit repeats the same table. input_stage and summing_stage are simulated from their extracted layouts (Magic, capacitance only) and the other three blocks from their schematics, which the status column calls "on the schematic" because not every block is drawn. The model rows come from the real-number model (model/sample_buffer.sv), fitted at each corner from block runs of the same netlist in the same run and run in Icarus Verilog and Verilator.
+The table below is build/signoff/sample_buffer/spec/table.md of `signoff run signoff/sample_buffer.toml` at commit 2a1db40 in the project tree (five corners, both supply ends of the slow and fast corners for the flatness, and 40 mismatch samples for each offset). Every row is met except the output noise at 0.3 V and at VDD - 0.3 V, which signoff/pending lists with three attempts (doc/notes/24-rail-offset-and-noise.md), so the verdict with that list is SIGNOFF OPEN. input_stage and summing_stage are simulated from their extracted layouts (Magic, capacitance only) and the other three blocks from their schematics, which the status column calls "on the schematic" because not every block is drawn. The model rows come from the real-number model (model/sample_buffer.sv), fitted at each corner from block runs of the same netlist in the same run and run in Icarus Verilog and Verilator.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Unity-gain bandwidth, lowest over the common-mode sweep, 2 pF load | at least 30 | 33.905 | MHz | ss_hot | 33.905 | 57.944 | met on the schematic |
-| Bandwidth flatness over the sweep, (max / min - 1) | at most 30 | 24.626 | % | ff_hot | 19.976 | 24.626 | met on the schematic |
-| Bandwidth flatness over the sweep, at 3.0 V and at 3.6 V | at most 30 | 24.626 | % | ff_hot vdd=3.6 | 19.298 | 24.626 | met on the schematic |
-| Phase margin, lowest over the common-mode sweep | at least 55 | 62.48 | deg | ff_cold | 62.48 | 71.069 | met on the schematic |
-| Open-loop DC gain, lowest over the common-mode sweep | at least 90 | 91.701 | dB | tt | 91.701 | 91.701 | met on the schematic (stretch) |
-| Settling within 1 mV after the rising step | at most 100 | 39.371 | ns | ss_hot | 25.307 | 39.371 | met on the schematic |
-| Settling within 1 mV after the falling step | at most 100 | 40.314 | ns | ss_hot | 28.247 | 40.314 | met on the schematic |
-| Input offset sigma at mid-rail, before any trim | at most 4 | 1.7878 | mV | tt, sigma of 40 samples | 1.7878 | 1.7878 | met on the schematic |
-| Quiescent supply current at 3.3 V and 27 C | at most 1.2 | 1.1218 | mA | tt | 1.1218 | 1.1218 | met on the schematic |
-| Follower THD, 2.6 Vpp at 1 MHz | at most -60 | -70.97 | dBc | tt | -70.97 | -70.97 | met on the schematic (stretch) |
-| Sampled-level error of the whole buffer over rail-to-rail pixel levels, 200 ns after each edge | at most 2 | 0.27597 | mV | tt | 0.27597 | 0.27597 | met on the schematic |
-| Sampled-level error of the whole buffer over rail-to-rail pixel levels, 200 ns after each edge | at most 5 | 0.37704 | mV | ss_hot | 0.19694 | 0.37704 | met on the schematic |
-| Time from supply ramp end or enable edge to output within 1 mV of the input | at most 2 | 1.3768 | us | ss_cold | 1.0369 | 1.3768 | met on the schematic |
-| Model 0.1% settling time against the transistors, relative error | at most 15 | 11.554 | % | ff_cold | 0.53499 | 11.554 | met on the schematic |
+| Unity-gain bandwidth, lowest over the common-mode sweep, 2 pF load | at least 30 | 33.382 | MHz | ss_hot | 33.382 | 56.989 | met on the schematic |
+| Bandwidth flatness over the sweep, (max / min - 1) | at most 30 | 27.504 | % | ff_hot | 23.018 | 27.504 | met on the schematic |
+| Bandwidth flatness over the sweep, at 3.0 V and at 3.6 V | at most 30 | 27.504 | % | ff_hot vdd=3.6 | 22.003 | 27.504 | met on the schematic |
+| Phase margin, lowest over the common-mode sweep | at least 55 | 62.122 | deg | ff_cold | 62.122 | 70.92 | met on the schematic |
+| Open-loop DC gain, lowest over the common-mode sweep | at least 90 | 91.732 | dB | tt | 91.732 | 91.732 | met on the schematic (stretch) |
+| Settling within 1 mV after the rising step | at most 100 | 40.43 | ns | ss_hot | 25.277 | 40.43 | met on the schematic |
+| Settling within 1 mV after the falling step | at most 100 | 41.426 | ns | ss_hot | 28.536 | 41.426 | met on the schematic |
+| Input offset sigma at mid-rail, before any trim | at most 4 | 1.4367 | mV | tt, sigma of 40 samples | 1.4367 | 1.4367 | met on the schematic |
+| Quiescent supply current at 3.3 V and 27 C | at most 1.2 | 1.1265 | mA | tt | 1.1265 | 1.1265 | met on the schematic |
+| Follower THD, 2.6 Vpp at 1 MHz | at most -60 | -68.099 | dBc | tt | -68.099 | -68.099 | met on the schematic (stretch) |
+| Sampled-level error of the whole buffer over rail-to-rail pixel levels, 200 ns after each edge | at most 2 | 0.27172 | mV | tt | 0.27172 | 0.27172 | met on the schematic |
+| Sampled-level error of the whole buffer over rail-to-rail pixel levels, 200 ns after each edge | at most 5 | 0.3726 | mV | ss_hot | 0.19352 | 0.3726 | met on the schematic |
+| Time from supply ramp end or enable edge to output within 1 mV of the input | at most 2 | 1.3781 | us | ss_cold | 1.0381 | 1.3781 | met on the schematic |
+| Model 0.1% settling time against the transistors, relative error | at most 15 | 11.238 | % | ff_cold | 1.2079 | 11.238 | met on the schematic |
 | Input gm never falls below half its mid-rail value | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Auxiliary P turn-off against main N turn-on | at least -30, at most 30 | 21.977 | mV | ff_cold | -13.564 | 21.977 | met on the schematic |
-| Auxiliary N turn-on against main P turn-off | at least -30, at most 30 | -12.297 | mV | ff_cold | -12.297 | 11.851 | met on the schematic |
-| V_DS - V_DSsat of every summing device at 0.2 V and VDD - 0.2 V | at least 0 | 16.388 | mV | ss_cold | 16.388 | 28.429 | met on the schematic |
-| Phase margin of the four replica loops and the class-AB loop, lowest | at least 45 | 47.736 | deg | ff_cold | 47.736 | 57.779 | met on the schematic |
-| Supply current with en low | at most 1 | 0.020685 | uA | ff_hot | 0.010695 | 0.020685 | met on the schematic |
-| Settling within 1 mV after a rising 0.2 V to VDD - 0.2 V step, worse of two edges | at most 100 | 88.648 | ns | ss_cold | 62.93 | 88.648 | met on the schematic |
-| Settling within 1 mV after a falling VDD - 0.2 V to 0.2 V step, worse of two edges | at most 100 | 95.939 | ns | ss_cold | 75.188 | 95.939 | met on the schematic |
-| Largest excursion of nbias and pbias on the full-swing edges | at most 10 | 6.5022 | mV | ff_cold | 5.1411 | 6.5022 | met on the schematic |
-| Unity-gain bandwidth, lowest over the common-mode table, real-number model | at least 30 | 35.04 | MHz | ss_hot | 35.04 | 62.386 | met on the schematic |
-| Settling within 1 mV after the rising step, real-number model | at most 100 | 39.161 | ns | ss_hot | 25.001 | 39.161 | met on the schematic |
-| Settling within 1 mV after the falling step, real-number model | at most 100 | 40.431 | ns | ss_hot | 26.671 | 40.431 | met on the schematic |
+| Auxiliary P turn-off against main N turn-on | at least -30, at most 30 | 22.39 | mV | ff_cold | -12.791 | 22.39 | met on the schematic |
+| Auxiliary N turn-on against main P turn-off | at least -30, at most 30 | -12.972 | mV | ff_cold | -12.972 | 10.45 | met on the schematic |
+| V_DS - V_DSsat of every summing device at 0.2 V and VDD - 0.2 V | at least 0 | 15.876 | mV | ss_cold | 15.876 | 28.172 | met on the schematic |
+| Phase margin of the four replica loops and the class-AB loop, lowest | at least 45 | 52.156 | deg | ff_cold | 52.156 | 59.954 | met on the schematic |
+| Supply current with en low | at most 1 | 0.023193 | uA | ff_hot | 0.012223 | 0.023193 | met on the schematic |
+| Settling within 1 mV after a rising 0.2 V to VDD - 0.2 V step, worse of two edges | at most 100 | 95.268 | ns | ss_hot | 75.996 | 95.268 | met on the schematic |
+| Settling within 1 mV after a falling VDD - 0.2 V to 0.2 V step, worse of two edges | at most 100 | 98.46 | ns | ss_cold | 78.817 | 98.46 | met on the schematic |
+| Largest excursion of nbias and pbias on the full-swing edges | at most 10 | 5.925 | mV | ff_hot | 4.6002 | 5.925 | met on the schematic |
+| Input offset sigma at 0.3 V, before any trim | at most 4 | 2.7356 | mV | tt level=0.3, sigma of 40 samples | 2.7356 | 2.7356 | met on the schematic |
+| Input offset sigma at VDD - 0.3 V, before any trim | at most 4 | 2.3252 | mV | tt level=3.0, sigma of 40 samples | 2.3252 | 2.3252 | met on the schematic |
+| Output noise, 1 kHz to 100 MHz, input at 0.3 V | at most 150 | 234.24 | uV | tt | 234.24 | 234.24 | missed on the schematic |
+| Output noise, 1 kHz to 100 MHz, input at mid-rail | at most 150 | 123.32 | uV | tt | 123.32 | 123.32 | met on the schematic |
+| Output noise, 1 kHz to 100 MHz, input at VDD - 0.3 V | at most 150 | 195.32 | uV | tt | 195.32 | 195.32 | missed on the schematic |
+| Unity-gain bandwidth, lowest over the common-mode table, real-number model | at least 30 | 35.004 | MHz | ss_hot | 35.004 | 62.17 | met on the schematic |
+| Settling within 1 mV after the rising step, real-number model | at most 100 | 39.941 | ns | ss_hot | 25.321 | 39.941 | met on the schematic |
+| Settling within 1 mV after the falling step, real-number model | at most 100 | 41.871 | ns | ss_hot | 27.341 | 41.871 | met on the schematic |
 
-The last rows are the project's own: the gm dip flag, the switch-over gaps of the auxiliary pairs (30 mV tolerance), the saturation margin of the summing stage, the margin of the internal loops, the power-down current, the full-swing settling and the kick of the master bias lines (benches/swing.sp, 0.2 V <-> VDD - 0.2 V with 1 ns edges), and the model's own bandwidth and settling. doc/design_review.rst records the review findings and the runs that cover them, doc/crossings.md the crossing corners (`make crossings`), and doc/notes/ keeps each design failure met on the way with its cause and fix.
+The last rows are the project's own: the gm dip flag, the switch-over gaps of the auxiliary pairs (30 mV tolerance), the saturation margin of the summing stage, the margin of the internal loops, the power-down current, the full-swing settling and the kick of the master bias lines (benches/swing.sp, 0.2 V <-> VDD - 0.2 V with 1 ns edges), the offset near both rails (the offset bench at 0.3 V and VDD - 0.3 V, 40 samples each), the output noise at three levels (benches/noise.sp, `.noise`), and the model's own bandwidth and settling. doc/design_review.rst records the review findings and the runs that cover them, doc/crossings.md the crossing corners (`make crossings`), and doc/notes/ keeps each design failure met on the way with its cause and fix.
 
-The drawn blocks have their own configurations, each with DRC, LVS, extraction and one row on that block at tt and two extreme corners, listed in the following table from `signoff run` of each configuration at commit 6e3b880 (summing_stage at f51139b, wiring of input_stage from its run at 25a4e80, of the unchanged follower_n from the CI run of 94f700b).
+The drawn blocks have their own configurations, each with DRC, LVS, extraction and one row on that block at tt and two extreme corners, listed in the following table from `signoff run` of each configuration at commit 81701c7 (input_stage, follower_n) and 6a1394c (summing_stage).
 
 | Block | Size | DRC | LVS | Wiring (extracted) | Row at tt, ss and ff corners |
 |---|---|---|---|---|---|
-| input_stage | 229.5 x 77.1 um, 17694 um2 | 0 errors | match | 1170 fF | switch-over gaps -13.6 to 22.0 mV and -12.3 to 11.9 mV (limits +/-30 mV) |
-| summing_stage | 54.2 x 140.2 um, 7594 um2 | 0 errors | match | 448 fF | summing headroom 15.9 mV lowest (at least 0) |
-| follower_n (one isolated N follower, a test cell) | 827 um2 | 0 errors | match, without the isolbox | 26 fF | V_GS at 15 uA 623.8 to 637.5 mV (550 to 720 mV) |
+| input_stage | 287.7 x 80.1 um, 23045 um2 | 0 errors | match | 1607 fF | switch-over gaps -12.8 to 22.4 mV and -13.0 to 10.5 mV (limits +/-30 mV) |
+| summing_stage | 54.2 x 141.2 um, 7649 um2 | 0 errors | match | 455 fF | summing headroom 15.9 mV lowest (at least 0) |
+| follower_n (one isolated N follower, a test cell) | 905 um2 | 0 errors | match, without the isolbox | 25 fF | V_GS at 15 uA 623.8 to 637.5 mV (550 to 720 mV) |
 
 Each of the three configurations ends in SIGNOFF PASS. The planted faults, each a patch in tests/faults/ that the sign-off applies to a copy of the project, are listed in the following table with the check that catches each of them (doc/notes/18-circuit-faults.md).
 
@@ -106,7 +111,7 @@ make bench     # main function: readout bench at the typical corner
 make check     # tests, layouts and their own rule check, then signoff run on every configuration
 ```
 
-`make check` is what CI (.ci/run) calls. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make check` prints. While designing, one bench at one corner runs with `signoff sim signoff/sample_buffer.toml BENCH --corner tt`. `make gm` and `make headroom` run the design benches at tt; `make crossings` and `make records` run the crossing corners and the offset records once, outside sign-off. `make model` runs the model's step testbench in both simulators with the committed tt parameters. `make noise` and `make ibias` run the noise benches and the bias-current sweep at tt, also outside sign-off, and `make plots RUN=build/signoff RUN_NAME="..."` draws the datasheet curves from the run folders of one run.
+CI (.ci/run) runs `make bench` and then `make check`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make check` prints. While designing, one bench at one corner runs with `signoff sim signoff/sample_buffer.toml BENCH --corner tt`. `make gm` and `make headroom` run the design benches at tt; `make crossings` and `make records` run the crossing corners and the offset records once, outside sign-off, and `make sensitivity` lists every device's share of the offset at three input levels. `make model` runs the model's step testbench in both simulators with the committed tt parameters. `make noise` and `make ibias` run the noise benches (with every device's share of the noise) and the bias-current sweep at tt, also outside sign-off, and `make plots RUN=build/signoff RUN_NAME="..."` draws the datasheet curves from the run folders of one run.
 
 ## 4 Layout of the repository
 

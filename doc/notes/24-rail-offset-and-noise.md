@@ -50,8 +50,28 @@ Every attempt edits the block netlists and runs `signoff sim --schematic` at tt 
 
 A larger lift source or drop sink, at the same W/L, loads its auxiliary gate with a wider drain. The full-swing tail is the common-mode recovery of the chains through R times the bypass and gate capacitance (doc/notes/22), so every femtofarad there lengthens it, and the P side, which sets the falling edge, has the least room. Degeneration costs no gate load, but the shunts XPSH and XNSD sit at the drain voltage of the switch-over, which at ff_hot leaves XPSH 50 mV and XNSD 126 mV above V_DSsat. XNSD takes 0.1 V of degeneration at tt (0.16 V at ff_hot, 2.2 times the current of ss_cold), and XPSH takes none without losing the switch-over (attempts 6 and 12). The larger drop-sink gates slowed the replica loop that drives ndrop until its line follower ran at a whole unit (attempt 8). Attempt 8 is kept.
 
-## 4 What is left
+## 4 Drawn and signed off
 
-Attempt 8 brings the predicted offset at VDD - 0.3 V from 6.49 to 2.67 mV and at 0.3 V from 4.15 to 3.30 mV (schematic), within the 4 mV rows. The 2.5 mV aim is missed at 0.3 V, where the shift resistors, the lift sources and the bottom mirror of the summing stage share the rest, and each of them costs swing settling, flatness or phase margin (attempts 7, 9 and 10).
+The input stage was redrawn with these sizes and every chain twin common-centroid (doc/notes/25-input-stage-common-centroid.md). `signoff run signoff/sample_buffer.toml` at commit 2a1db40 (input and summing stages extracted) reads an offset sigma of 2.74 mV at 0.3 V, 1.44 mV at mid-rail and 2.33 mV at VDD - 0.3 V (40 samples each), and an output noise of 234.2, 123.3 and 195.3 uV. `make sensitivity` on the same netlists predicts 2.96, 1.62 and 2.58 mV. Its largest shares are listed in the following table.
+
+| Level | Largest shares, each device of a twin (mV) |
+|---|---|
+| 0.3 V | bottom mirror XM9/XM10 1.19, lift sources 1.07, shift resistors XRPA/B 1.05, auxiliary P pair 0.42, follower sinks 0.39, return copies XSCPA/B 0.36 |
+| mid-rail | bottom mirror 1.00, main N pair 0.43, top sources 0.27, main P pair 0.23 |
+| VDD - 0.3 V | drop sinks 1.13, shift resistors XRNA/B 0.66, bottom mirror 0.63, follower bias XIFNA/B 0.60, auxiliary N pair 0.53, followers 0.47 |
+
+`make noise` on the circuit and layout of commit 2a1db40 gives the noise shares in the following table.
+
+| Level | Output noise (uV rms) | Largest shares, each device of a twin (uV rms) |
+|---|---|---|
+| 0.3 V | 234.1 | lift sources 117, bottom mirror 57, top sources 52, shift resistors 40, auxiliary P pair 33 |
+| mid-rail | 123.2 | top sources 49, bottom mirror 48, main P pair 31, main N pair 29, nulling resistors 24 |
+| VDD - 0.3 V | 195.2 | drop-sink degeneration XRDNA/B 66, drop sinks 61, top sources 52, bottom mirror 42, shift resistors 37 |
+
+## 5 What is left
+
+The offsets at the rails are within the 4 mV rows. The 2.5 mV aim is missed at 0.3 V, where the bottom mirror of the summing stage, the lift sources and the P shift resistors share the rest, and each of them costs swing settling, flatness or phase margin (attempts 7, 9 and 10).
 
 The noise rows at the rails are out of reach with these chains. Attempts 8, 11 and 12 are the three noise attempts: degeneration brings VDD - 0.3 V from 220 to 197 uV, doubled bypass capacitors reach 209 and 174 uV but break the swing rows, and degeneration of the lift sources costs flatness or the switch-over at ff_hot. Without any chain the rails would still read 134 and 122 uV (section 2), so 150 uV needs both a quieter summing stage and chains with about half their kT/C, that is larger bypass capacitors with a full swing that no longer recovers through them (signoff/pending, noise_low and noise_high).
+
+The five corners keep every row, with the full swing at most 95.3 ns rising (ss_hot) and 98.5 ns falling (ss_cold) and the flatness at most 27.5 % (ff_hot). The crossing corners lose margin. `make crossings` at commit ddf73a3 reads a flatness of 31.15 % at ff, -20 C, 3.6 V with wcs passives (27.39 % at 7b04793), a rising swing of 101.2 ns at ss, -20 C, 3.6 V with wcs passives, and falling swings of 109.1, 101.8 and 106.0 ns at that corner, at tt with wcs passives and at ff_wcs. The flatness there has its lowest bandwidth at 0.2 V (54.2 MHz, the auxiliary P path) and its highest at 2.5 V (71.1 MHz), each about 1 MHz further apart than before. Two scratch attempts on the schematic at ff_wcs, against 32.9 % for the circuit as kept, were run: the lift sources back at 60u/2u (31.5 %, offset 3.79 mV at 0.3 V) and the P-side bypass capacitors at 0.55 pF (31.3 %, falling swing 101.5 ns at ss_cold). Neither is kept, and the crossing misses are listed in signoff/pending.
