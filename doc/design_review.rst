@@ -502,6 +502,10 @@ records were run once on the same circuit:
   mismatch in the summing stage alone.
 * ``make noise``: 234.1, 123.2 and 195.2 uV, every poly resistor making
   its 4kTR.
+* ``make ibias`` at commit ddf73a3 (doc/ibias.md): every row that gates
+  holds from 8.5 to 10 uA, the falling swing with 0.4 ns to spare at
+  8.5 uA (99.57 ns); at 7 uA the full swing misses and at 11.5 uA the
+  supply current (1.233 mA).
 * ``make crossings`` at commit ddf73a3: the full swing misses 100 ns at
   three crossings with wcs passives and the flatness reaches 31.15 % at
   ff, -20 C, 3.6 V with wcs passives, all listed in signoff/pending.

@@ -71,17 +71,17 @@ The five corners of the specification combine process, supply, temperature and p
 
 The flatness row is also judged at 3.0 V and at 3.6 V at each slow and fast corner. Six further crossings of process, supply, temperature and passives are in doc/crossings.md (`make crossings` at commit ddf73a3, extracted), where every row holds except the full swing at three crossings with wcs passives (at most 109.1 ns falling and 101.2 ns rising, at ss, -20 C, 3.6 V) and the flatness at ff, -20 C, 3.6 V with wcs passives (31.15 %), section 10.
 
-The reference current is a bench source of 10 uA at every corner of the specification. `make ibias` runs the row benches at tt with 7, 8.5, 10, 11.5 and 13 uA (records/ibias.toml, 40 mismatch samples at each current for the offset), and records/ibias_table.py writes the results into doc/ibias.md. In that run (commit 7b04793, extracted) every row that gates holds from 8.5 uA to 10 uA. The rows that limit the range are listed in the following table.
+The reference current is a bench source of 10 uA at every corner of the specification. `make ibias` runs the row benches at tt with 7, 8.5, 10, 11.5 and 13 uA (records/ibias.toml, 40 mismatch samples at each current for the offset), and records/ibias_table.py writes the results into doc/ibias.md. In that run (commit ddf73a3, extracted) every row that gates holds from 8.5 uA to 10 uA. The rows that limit the range are listed in the following table.
 
 | Row | Limit | 7 uA | 8.5 uA | 10 uA | 11.5 uA | Unit |
 |---|---|---|---|---|---|---|
-| swing_fall | at most 100 | 108.4 (missed) | 96.36 | 87.72 | 81.17 | ns |
-| supply_current | at most 1.2 | 0.9238 | 1.019 | 1.122 | 1.227 (missed) | mA |
-| swing_rise | at most 100 | 94.23 | 85.21 | 78.53 | 73.38 | ns |
-| startup | at most 2 | 1.564 | 1.341 | 1.181 | 1.06 | us |
-| ugb_min | at least 30 | 34.92 | 39.86 | 44.73 | 49.59 | MHz |
+| swing_fall | at most 100 | 111.4 (missed) | 99.57 | 91.02 | 84.46 | ns |
+| supply_current | at most 1.2 | 0.9271 | 1.023 | 1.126 | 1.233 (missed) | mA |
+| swing_rise | at most 100 | 102.4 (missed) | 93.45 | 86.53 | 80.95 | ns |
+| startup | at most 2 | 1.565 | 1.343 | 1.183 | 1.061 | us |
+| ugb_min | at least 30 | 34.37 | 39.20 | 43.96 | 48.71 | MHz |
 
-Above 10 uA only the supply current leaves its limit, which the specification sets at the nominal reference, and every other row that gates holds up to 13 uA. Below 8.5 uA the full-swing settling is the first row to miss, because every bias current and so the slew and the shift currents fall with the reference. The other corners were run at 10 uA only, and at ss_cold and ss_hot the full-swing settling and the bandwidth are already the worst of the five corners at that current.
+Above 10 uA only the supply current leaves its limit, which the specification sets at the nominal reference, and every other row that gates holds up to 13 uA. At 8.5 uA the falling swing at tt has 0.4 ns to spare. Below 8.5 uA the full-swing settling is the first row to miss, because every bias current and so the slew and the shift currents fall with the reference. The other corners were run at 10 uA only, and at ss_cold and ss_hot the full-swing settling and the bandwidth are already the worst of the five corners at that current.
 
 ## 4 Electrical characteristics
 
