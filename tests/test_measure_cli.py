@@ -172,10 +172,18 @@ class EveryBench(unittest.TestCase):
                 "internal_loops": [f"{label}_{k}.dat" for label in LABELS for k in range(3)],
                 "noise":          [f"noise_{k}.dat" for k in range(3)],
             }.get(bench, [f"{bench}.dat"])
+            contents = {name: " time vout\n 0.0 1.0\n 1e-9 1.0\n 2e-9 1.0 1.0\n" for name in names}
+            if bench == "noise_devices":
+                # a netlist it can read, and a device list garbled in line 4
+                contents = {"cells.spice": ".subckt compensation out cp cn vss\n"
+                                           "XR1 out cp_mid vss rppd w=0.5u l=3.6u\n.ends\n"}
+                for k in range(3):
+                    contents[f"noise_totals_{k}.txt"] = "inoise_total = 1e-4\nonoise_total = 1e-4\n" \
+                                                        "onoise_total_n.xdut.x5.xr1.nr1 = 1e-5\n1e-5\n"
             with self.subTest(bench=bench), tempfile.TemporaryDirectory() as folder:
-                for name in names:
+                for name, text in contents.items():
                     with open(os.path.join(folder, name), "w") as stream:
-                        stream.write(" time vout\n 0.0 1.0\n 1e-9 1.0\n 2e-9 1.0 1.0\n")
+                        stream.write(text)
                 code, stdout, stderr = self.run_main(folder, bench)
                 self.assertNotEqual(code, 0)
                 self.assertEqual(stdout, "")
