@@ -138,8 +138,12 @@ while k < {points}
   let k = k + 1
 end"""
 
+# The loop is open and the drive takes out to a rail, where the mid-rail
+# nodesets do not help, so each point hands its own solution to the next as
+# nodesets (parameters h1, h2, ...), and reset applies them.
 INPUT = """\
 echo "vd cin" > input.dat
+{hints}
 let k = 0
 while k < {points}
   let drive = -{span} + {step}*k
@@ -150,11 +154,18 @@ while k < {points}
   op
   let vd = v(inp) - v(inn)
   set values = "$&vd"
+  let hint = 1
+  foreach net $hints
+    let value = v($net)
+    alterparam h$&hint = $&value
+    let hint = hint + 1
+  end
   ac lin 1 {at} {at}
   let admittance = -i(vsig)/v(inp)
   let cin = imag(admittance)/(2*pi*{at})
   echo "$values $&cin" >> input.dat
   destroy all
+  reset
   let k = k + 1
 end"""
 
@@ -276,6 +287,21 @@ def nodesets(folder):
     if not any(line.startswith(".nodeset v(out)=") for line in chosen):
         raise MeasureError("op.raw holds no v(out)")
     return "\n".join(chosen)
+
+
+def hinted_nodesets(known):
+    """The nodesets of nodesets() as parameters, and the control lines that
+    list their nets."""
+    nets, values = [], []
+    for line in known.splitlines():
+        name, _, value = line[len(".nodeset v("):].partition(")=")
+        nets.append(name)
+        values.append(value)
+    params = [f".param h{k}={value}" for k, value in enumerate(values, 1)]
+    lines = [f".nodeset v({net})={{h{k}}}" for k, net in enumerate(nets, 1)]
+    groups = [" ".join(nets[k:k + 6]) for k in range(0, len(nets), 6)]
+    hints = ["set hints = ( )"] + [f"set hints = ( $hints {group} )" for group in groups]
+    return "\n".join(params + lines), "\n".join(hints)
 
 
 def in_parallel(jobs):
@@ -426,6 +452,7 @@ def main():
     simulate(folder, "op", deck("operating point", setting, f"vsig    vsrc    0       {half}", FOLLOWER,
                                 OP.format(check=CHECK.format(level=half, gap=FOLLOW_GAP))))
     known = nodesets(folder)
+    hinted, hints = hinted_nodesets(known)
 
     first, points = sweep_points(vdd)
     loop = "\n".join(LOOP_POINT.format(level=level_text(level), index=k,
@@ -451,7 +478,7 @@ def main():
         "input": deck("input capacitance", setting, f"vsig    vsrc    0       dc {half} ac 1",
                       f"vinn    inn     0       dc {half}",
                       INPUT.format(points=int(round(2 * INPUT_SPAN / INPUT_STEP)) + 1, span=INPUT_SPAN,
-                                   step=INPUT_STEP, half=half, at=f"{INPUT_AT:g}"), known),
+                                   step=INPUT_STEP, half=half, at=f"{INPUT_AT:g}", hints=hints), hinted),
         "drive": deck("rail-to-rail drive", setting, f"vsig    vsrc    0       {half}", FOLLOWER,
                       DRIVE.format(half=half, vdd=level_text(vdd), step=0.01), known),
     }
