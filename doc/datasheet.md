@@ -259,7 +259,7 @@ The model's agreement with the transistors in the same run is listed in the foll
 | ff_cold | 25.28 / 30.80 | 25.32 / 27.34 | 11.24 (fall) | 62.17 | 56.99 |
 | ff_hot | 28.21 / 28.54 | 28.66 / 30.60 | 7.23 (fall) | 39.01 | 41.14 |
 
-The agreement is worst at ff_cold, on the falling edge, where the transistor output rings through a lobe just over the 1 mV band that the model's pole pair reproduces smaller. The model is judged on the 1 V step only. On a full swing it leaves out the slow settling of the inn-side shift chain that sets the transistors' last millivolts, so it settles faster than the transistors there (doc/design_review.rst, finding E2). A lone `signoff sim` of the bench at tt on this circuit takes 273 s (443 s of CPU) since the input-capacitance sweep hands each operating point to the next, against 519 s before (commit ddf73a3).
+The agreement is worst at ff_cold, on the falling edge, where the transistor output rings through a lobe just over the 1 mV band that the model's pole pair reproduces smaller. The model is judged on the 1 V step only. On a full swing it leaves out the slow settling of the inn-side shift chain that sets the transistors' last millivolts, so it settles faster than the transistors there (doc/design_review.rst, finding E2). A lone `signoff sim` of the bench at tt on this circuit takes 273 s (443 s of CPU) since the input-capacitance sweep hands each operating point to the next, against 519 s before (commit 6fce0bb against ddf73a3).
 
 ## 9 Layout
 
