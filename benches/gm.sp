@@ -31,6 +31,8 @@ xo      vdd 0 gate_p gate_n nab pab en enb out
 +       output_stage
 xc      out gate_p gate_n 0
 +       compensation
+xsb     vdd 0 inp out gate_p gate_n en enb
++       slew_boost
 
 vpa     sum_pa  in_pa   0
 vpb     sum_pb  in_pb   0
@@ -59,6 +61,7 @@ cground inn     0       1
 + h40=0 h41=0 h42=0 h43=0 h44=0 h45=0 h46=0 h47=0 h48=0 h49=0 h50=0 h51=0 h52=0
 + h53=0 h54=0 h55=0 h56=0 h57=0 h58=0 h59=0 h60=0 h61=0 h62=0 h63=0 h64=0 h65=0
 + h66=0 h67=0 h68=0 h69=0 h70=0 h71=0 h72=0 h73=0
++ h74=0 h75=0 h76=0 h77=0
 .nodeset v(inp)={h1} v(inn)={h2} v(out)={h3} v(enb)={h4} v(nbias)={h5}
 + v(pbias)={h6} v(ncasc)={h7} v(pcasc)={h8} v(psum)={h9} v(nab)={h10}
 + v(pab)={h11} v(nshift)={h12} v(pshift)={h13} v(plift)={h14} v(ndrop)={h15}
@@ -78,6 +81,7 @@ cground inn     0       1
 + v(xi.gate_pb)={h64} v(xi.tail_an)={h65} v(xi.tail_ap)={h66}
 + v(xi.tail_mn)={h67} v(xi.tail_mp)={h68} v(xs.float_hi)={h69}
 + v(xs.float_lo)={h70} v(xs.mirror)={h71} v(xc.cn_mid)={h72} v(xc.cp_mid)={h73}
++ v(xsb.rise_a)={h74} v(xsb.rise_b)={h75} v(xsb.fall_c)={h76} v(xsb.fall_d)={h77}
 
 *------------------------------------------------------------------------------
 * common-mode sweep
@@ -100,6 +104,7 @@ set hints = ( $hints xb.pb_d xb.pb_q xi.follow_na xi.follow_nb xi.follow_pa )
 set hints = ( $hints xi.follow_pb xi.gate_na xi.gate_nb xi.gate_pa )
 set hints = ( $hints xi.gate_pb xi.tail_an xi.tail_ap xi.tail_mn xi.tail_mp )
 set hints = ( $hints xs.float_hi xs.float_lo xs.mirror xc.cn_mid xc.cp_mid )
+set hints = ( $hints xsb.rise_a xsb.rise_b xsb.fall_c xsb.fall_d )
 op
 let k = 1
 foreach net $hints

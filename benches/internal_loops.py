@@ -50,6 +50,7 @@ xload   out     0       cap_cmim  w=36.4u  l=36.4u
 + h40=0 h41=0 h42=0 h43=0 h44=0 h45=0 h46=0 h47=0 h48=0 h49=0 h50=0 h51=0 h52=0
 + h53=0 h54=0 h55=0 h56=0 h57=0 h58=0 h59=0 h60=0 h61=0 h62=0 h63=0 h64=0 h65=0
 + h66=0 h67=0 h68=0
++ h69=0 h70=0 h71=0 h72=0
 .nodeset v(inp)={{h1}} v(out)={{h2}} v(xdut.enb)={{h3}} v(xdut.nbias)={{h4}}
 + v(xdut.pbias)={{h5}} v(xdut.ncasc)={{h6}} v(xdut.pcasc)={{h7}} v(xdut.psum)={{h8}}
 + v(xdut.nab)={{h9}} v(xdut.pab)={{h10}} v(xdut.nshift)={{h11}} v(xdut.pshift)={{h12}}
@@ -74,6 +75,7 @@ xload   out     0       cap_cmim  w=36.4u  l=36.4u
 + v(xdut.x2.tail_mn)={{h62}} v(xdut.x2.tail_mp)={{h63}} v(xdut.x3.float_hi)={{h64}}
 + v(xdut.x3.float_lo)={{h65}} v(xdut.x3.mirror)={{h66}} v(xdut.x5.cn_mid)={{h67}}
 + v(xdut.x5.cp_mid)={{h68}}
++ v(xdut.x6.rise_a)={{h69}} v(xdut.x6.rise_b)={{h70}} v(xdut.x6.fall_c)={{h71}} v(xdut.x6.fall_d)={{h72}}
 
 .control
 set wr_singlescale
@@ -100,6 +102,7 @@ set hints = ( $hints xdut.x2.gate_pa xdut.x2.gate_pb xdut.x2.tail_an )
 set hints = ( $hints xdut.x2.tail_ap xdut.x2.tail_mn xdut.x2.tail_mp )
 set hints = ( $hints xdut.x3.float_hi xdut.x3.float_lo xdut.x3.mirror )
 set hints = ( $hints xdut.x5.cn_mid xdut.x5.cp_mid )
+set hints = ( $hints xdut.x6.rise_a xdut.x6.rise_b xdut.x6.fall_c xdut.x6.fall_d )
 op
 let k = 1
 foreach net $hints

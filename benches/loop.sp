@@ -44,6 +44,7 @@ vload   brk     inn     dc 0                 $ ammeter into the inn pin
 + h40=0 h41=0 h42=0 h43=0 h44=0 h45=0 h46=0 h47=0 h48=0 h49=0 h50=0 h51=0 h52=0
 + h53=0 h54=0 h55=0 h56=0 h57=0 h58=0 h59=0 h60=0 h61=0 h62=0 h63=0 h64=0 h65=0
 + h66=0 h67=0 h68=0 h69=0
++ h70=0 h71=0 h72=0 h73=0
 .nodeset v(inp)={h1} v(inn)={h2} v(out)={h3} v(xdut.enb)={h4}
 + v(xdut.nbias)={h5} v(xdut.pbias)={h6} v(xdut.ncasc)={h7} v(xdut.pcasc)={h8}
 + v(xdut.psum)={h9} v(xdut.nab)={h10} v(xdut.pab)={h11} v(xdut.nshift)={h12}
@@ -68,6 +69,7 @@ vload   brk     inn     dc 0                 $ ammeter into the inn pin
 + v(xdut.x2.tail_mn)={h63} v(xdut.x2.tail_mp)={h64} v(xdut.x3.float_hi)={h65}
 + v(xdut.x3.float_lo)={h66} v(xdut.x3.mirror)={h67} v(xdut.x5.cn_mid)={h68}
 + v(xdut.x5.cp_mid)={h69}
++ v(xdut.x6.rise_a)={h70} v(xdut.x6.rise_b)={h71} v(xdut.x6.fall_c)={h72} v(xdut.x6.fall_d)={h73}
 
 *------------------------------------------------------------------------------
 * common-mode sweep
@@ -97,6 +99,7 @@ set hints = ( $hints xdut.x2.gate_pa xdut.x2.gate_pb xdut.x2.tail_an )
 set hints = ( $hints xdut.x2.tail_ap xdut.x2.tail_mn xdut.x2.tail_mp )
 set hints = ( $hints xdut.x3.float_hi xdut.x3.float_lo xdut.x3.mirror )
 set hints = ( $hints xdut.x5.cn_mid xdut.x5.cp_mid )
+set hints = ( $hints xdut.x6.rise_a xdut.x6.rise_b xdut.x6.fall_c xdut.x6.fall_d )
 op
 let k = 1
 foreach net $hints

@@ -67,6 +67,8 @@ xo      vdd 0 gate_p gate_n nab pab en enb out
 +       output_stage
 xc      out gate_p gate_n 0
 +       compensation
+xsb     vdd 0 inp out gate_p gate_n en enb
++       slew_boost
 
 vpa     sum_pa  in_pa   0
 vpb     sum_pb  in_pb   0

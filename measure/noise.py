@@ -178,7 +178,7 @@ def device_run(folder, root):
     """Largest shares of the hand-written devices at each level, read from a
     noise run folder and the netlist it ran (cells.spice)."""
     from measure import sensitivity
-    blocks = ("bias_network", "input_stage", "summing_stage", "output_stage", "compensation")
+    blocks = ("bias_network", "input_stage", "summing_stage", "output_stage", "compensation", "slew_boost")
     try:
         with open(os.path.join(folder, "cells.spice")) as stream:
             netlist = stream.read()

@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT        = Path(__file__).resolve().parent.parent
 OUT         = ROOT / "build" / "records"
-QUIET_CELLS = ("bias_network", "input_stage", "output_stage", "compensation")
+QUIET_CELLS = ("bias_network", "input_stage", "output_stage", "compensation", "slew_boost")
 DEVICE      = re.compile(r"^(X\S+\s.*\b(sg13_hv_nmos|sg13_hv_pmos|rppd)\b.*?)(\s*\$.*)?$")
 
 

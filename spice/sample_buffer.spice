@@ -8,6 +8,7 @@
 .include spice/summing_stage.spice
 .include spice/output_stage.spice
 .include spice/compensation.spice
+.include spice/slew_boost.spice
 
 .subckt sample_buffer vdd vss inp inn out en ibias
 
@@ -21,5 +22,7 @@ x4  vdd vss gate_p gate_n nab pab en enb out
 +   output_stage
 x5  out gate_p gate_n vss
 +   compensation
+x6  vdd vss inp out gate_p gate_n en enb
++   slew_boost
 
 .ends sample_buffer
