@@ -28,11 +28,16 @@ xdut    vdd 0 inp out out en ibias sample_buffer
 .param  vlow=0.2  vhigh={vdd-0.2}
 vsig    vsrc    0       pwl(0 {vlow}  1.5u {vlow}  1.501u {vhigh}  2.0u {vhigh}  2.001u {vlow}
 +                           2.5u {vlow}  2.501u {vhigh}  3.0u {vhigh}  3.001u {vlow}  3.501u {vlow})
-rsig    vsrc    inp     1k
+.param  rsource=1k
+rsig    vsrc    inp     {rsource}
 xload   out     0       cap_cmim  w=36.4u  l=36.4u
 
+* both levels for the dc sweep
+.csparam vlow={vlow}
+.csparam vhigh={vhigh}
+
 *------------------------------------------------------------------------------
-* transient
+* static output at both levels, then the transient
 *------------------------------------------------------------------------------
 .control
 set num_threads=1
@@ -40,10 +45,31 @@ set wr_singlescale
 set wr_vecnames
 save v(vsrc) v(out) v(xdut.nbias) v(xdut.pbias)
 
+* The sweep runs ahead of the transient. Started from the state at the end of
+* the transient, it landed on a second solution with pshift at VDD, which a
+* transient leaves within 30 ns, and read the output 56 uV low at vhigh (tt).
+let span = vhigh - vlow
+dc vsig $&vlow $&vhigh $&span
+
+strcmp idle $curplot const
+if $idle = 0
+  echo Error: the dc sweep did not run
+  quit 1
+end
+if length(v(out)) <> 2
+  echo Error: the dc sweep did not give the two levels
+  quit 1
+end
+
+let level = v(vsrc)
+let vout = v(out)
+wrdata swing_dc.dat level vout
+set sweep = $curplot
+
 * A 0.5 ns step keeps the 1 mV band resolved near the edges.
 tran 0.1n 3.501u 0 0.5n
 
-strcmp idle $curplot const
+strcmp idle $curplot $sweep
 if $idle = 0
   echo Error: the transient did not run
   quit 1
