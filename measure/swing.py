@@ -8,14 +8,21 @@ import numpy as np
 
 from measure import MeasureError, Report
 from measure.data import read_table
-from measure.step import segment_end, settling
-from measure.waves import check_scale, crossings, edge_start, mean_over
+from measure.step import segment_end
+from measure.waves import check_scale, crossings, edge_start, entry_time, mean_over, window
 
 EDGE_BAND    = 1e-3
+SETTLE_BAND  = 1e-3
+LEVEL_MATCH  = 1e-3
+OFFSET_LIMIT = 50e-3
 LEVEL_WINDOW = 10e-9
 CUT_SHARE    = 0.9
 MIN_ROWS     = 10
 
+
+# ------------------------------------------------------------------------------
+# Edges and segments
+# ------------------------------------------------------------------------------
 
 def edges(t, vsrc, count):
     level = 0.5 * (vsrc.min() + vsrc.max())
@@ -40,7 +47,9 @@ def segments(t, vsrc, count):
         end = segment_end(t, vsrc, midpoint, next_midpoint)
         if end <= midpoint:
             raise MeasureError(f"no settling segment after the edge at {midpoint:.6g} s")
-        result.append({"start": start, "midpoint": midpoint, "end": end, "rising": rising})
+        level = float(np.interp(0.5 * (midpoint + end), t, vsrc))
+        result.append({"start": start, "midpoint": midpoint, "end": end, "rising": rising,
+                       "level": level})
         previous = midpoint
 
     # The last level must be held as long as the others, or the data was cut off.
@@ -49,6 +58,54 @@ def segments(t, vsrc, count):
         raise MeasureError(f"waveform ends {1e9 * (result[-1]['end'] - result[-1]['midpoint']):.4g} ns "
                            f"after the last edge, {1e9 * min(held):.4g} ns held before")
     return result
+
+
+# ------------------------------------------------------------------------------
+# Static reference
+# ------------------------------------------------------------------------------
+
+def targets(levels, outputs, found):
+    # one reference row for each input level of the record, and no other rows
+    record = {}
+    for segment in found:
+        record.setdefault(segment["rising"], segment["level"])
+    named = " and ".join(f"{value:.6g} V" for value in sorted(record.values()))
+
+    result = {}
+    for rising, level in record.items():
+        rows = np.flatnonzero(np.abs(levels - level) <= LEVEL_MATCH)
+        if len(rows) == 0:
+            raise MeasureError(f"no reference output at the input level {level:.6g} V")
+        if len(rows) > 1:
+            raise MeasureError(f"{len(rows)} reference outputs at the input level {level:.6g} V")
+        result[rising] = float(outputs[rows[0]])
+
+    for level, output in zip(levels, outputs):
+        if min(abs(level - value) for value in record.values()) > LEVEL_MATCH:
+            raise MeasureError(f"reference level {level:.6g} V is not an input level of the "
+                               f"record ({named})")
+        if abs(output - level) > OFFSET_LIMIT:
+            raise MeasureError(f"reference output {output:.6g} V lies {1e3 * (output - level):.4g} mV "
+                               f"from its input level {level:.6g} V")
+    return result
+
+
+def reference(path):
+    table = read_table(path, 1)
+    levels, outputs = table.column("level"), table.column("vout")
+    return levels, outputs
+
+
+# ------------------------------------------------------------------------------
+# Settling and kick
+# ------------------------------------------------------------------------------
+
+def settling(t, vout, target, midpoint, end):
+    t_span, y_span = window(t, vout, midpoint, end)
+    entered = entry_time(t_span, y_span - target, SETTLE_BAND)
+    if entered is None:
+        return end - midpoint, False
+    return entered - midpoint, True
 
 
 def kick(t, line, segment):
@@ -60,25 +117,40 @@ def kick(t, line, segment):
     return float(np.max(np.abs(line[inside] - level)))
 
 
-def measure(t, vsrc, vout, nbias, pbias, count=2):
+def measure(t, vsrc, vout, nbias, pbias, levels, outputs, count=2):
+    found = segments(t, vsrc, count)
+    target = targets(levels, outputs, found)
+
     report = Report()
     rise, fall, nbias_kick, pbias_kick = 0.0, 0.0, 0.0, 0.0
-    for segment in segments(t, vsrc, count):
-        time, settled = settling(t, vout, segment["midpoint"], segment["end"])
+    hold_end = {True: 0.0, False: 0.0}
+    for segment in found:
+        rising = segment["rising"]
+        time, settled = settling(t, vout, target[rising], segment["midpoint"], segment["end"])
         if not settled and "not settled" not in report.warnings:
             report.warnings.append("not settled")
-        if segment["rising"]:
+        if rising:
             rise = max(rise, time)
         else:
             fall = max(fall, time)
         nbias_kick = max(nbias_kick, kick(t, nbias, segment))
         pbias_kick = max(pbias_kick, kick(t, pbias, segment))
 
+        error = float(np.interp(segment["end"], t, vout)) - target[rising]
+        if abs(error) > abs(hold_end[rising]):
+            hold_end[rising] = error
+
     report.figures["settle_rise_ns"] = 1e9 * rise
     report.figures["settle_fall_ns"] = 1e9 * fall
     report.figures["nbias_kick_mv"] = 1e3 * nbias_kick
     report.figures["pbias_kick_mv"] = 1e3 * pbias_kick
     report.figures["bias_kick_mv"] = 1e3 * max(nbias_kick, pbias_kick)
+
+    # reference and the distance of the hold ends from it
+    for rising, name in ((False, "low"), (True, "high")):
+        level = next(s["level"] for s in found if s["rising"] == rising)
+        report.comments.append(f"reference {name}: {target[rising]:.7g} V at {level:.6g} V, "
+                               f"hold ends {1e3 * hold_end[rising]:+.4f} mV from it at most")
     return report
 
 
@@ -87,5 +159,6 @@ def run(folder, count=2):
         raise MeasureError("edge count must be positive")
     table = read_table(os.path.join(folder, "swing.dat"), MIN_ROWS)
     t = check_scale(table)
+    levels, outputs = reference(os.path.join(folder, "swing_dc.dat"))
     return measure(t, table.column("vsrc"), table.column("vout"),
-                   table.column("nbias"), table.column("pbias"), count)
+                   table.column("nbias"), table.column("pbias"), levels, outputs, count)
