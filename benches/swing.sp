@@ -47,7 +47,8 @@ save v(vsrc) v(out) v(xdut.nbias) v(xdut.pbias)
 
 * The sweep runs ahead of the transient. Started from the state at the end of
 * the transient, it landed on a second solution with pshift at VDD, which a
-* transient leaves within 30 ns, and read the output 56 uV low at vhigh (tt).
+* transient leaves within 30 ns, and read the output 54 uV under the hold end
+* at vhigh (tt).
 let span = vhigh - vlow
 dc vsig $&vlow $&vhigh $&span
 
