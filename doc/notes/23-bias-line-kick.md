@@ -38,4 +38,31 @@ The trunk band of layout/input_stage.py now runs, from bottom to top, vss, nbias
 
 The twins now differ by at most 2.5 %. The totals rose because the shields and the equal trunk lengths add wire, and the block grew from 218.5 x 79.9 um to 229.5 x 77.1 um, with 1170 fF of wiring against 1032 fF. With the decoupling of section 2 the extracted swing bench reads a kick of at most 6.5 mV (README section 2).
 
-Source: the schematic runs named above, and the extracted runs of this section.
+## 4 Other output lines of the bias network
+
+The bias_kick row watches nbias and pbias only, while every output line of bias_network feeds gates whose drains or sources follow the input. The swing run at ss_cold (`signoff sim signoff/sample_buffer.toml swing --corner ss_cold --schematic` at commit 09bd4cb) was copied, every output line was saved in the copy, and ngspice was run on it directly. The settling read the same as in the run itself (89.06 ns rising, 98.56 ns falling). The following table gives the largest excursion of each line from its level before the edge and the time from the edge until the line stays within 1 mV of its level at the end of the 500 ns hold. The two edges of each direction agree within 0.3 mV and 1.5 ns, and the worse of the two is given.
+
+| Line | Rising edge, excursion (mV) | Rising edge, recovery (ns) | Falling edge, excursion (mV) | Falling edge, recovery (ns) |
+|---|---|---|---|---|
+| nbias | +4.4 | 147 | -4.2 | 163 |
+| pbias | +3.4 | 206 | -4.9 | 223 |
+| psum | -4.5 | 235 | +5.3 | 253 |
+| ncasc | -99.8 | 288 | +174.2 | 304 |
+| pcasc | -71.8 | 244 | -46.2 | 262 |
+| nab | -55.9 | 205 | -26.1 | 222 |
+| pab | -53.1 | 203 | -45.1 | 222 |
+| nshift | +18.5 | 123 | -17.5 | 119 |
+| pshift | +22.8 | 194 | -11.2 | 113 |
+| plift | +29.8 | 79 | -32.2 | 90 |
+| ndrop | +62.9 | 182 | -16.0 | 68 |
+| ptop | -113.9 | 141 | +118.5 | 141 |
+| pbot | -50.8 | 227 | +52.6 | 244 |
+| ntop | -35.7 | 192 | +16.7 | 190 |
+| nbot | +173.7 | 205 | +61.7 | 101 |
+| ndeg | +28.1 | 156 | -4.6 | 61 |
+
+nbias, pbias and psum are the quiet lines, within 5.3 mV. Their recovery times are long because they drift back by a few millivolts over some 100 ns, not because they are kicked far. Every other line moves by 11 mV or more. The replica nodes ptop and nbot and the cascode line ncasc move most, and the chain lines plift, ndrop, nshift and pshift move by 11 to 63 mV and take 68 to 194 ns to return within 1 mV.
+
+The chain lines set both chains of a side at once, so their kick shifts both auxiliary gates of that side together. In a second copy of the run folder plift, ndrop, nshift and pshift were held by ideal sources at their operating-point values (1.96267, 0.97640, 0.83889 and 2.01781 V). The settling moved from 89.06 to 90.74 ns rising and from 98.56 to 98.53 ns falling, and the difference of the two P-side gates on the falling edge was the same in both runs (31 mV at 60 ns, 2.0 mV at 80 ns). The disturbance is therefore common to both auxiliary gates and hardly moves the settling. It does move the switch-over after every edge: with the lines free, both N-side gates stand 135 mV above their final level 60 ns after a rising edge and 94 mV at 100 ns, against under 5 mV with the lines held, and they come within 4 mV only after about 200 ns. No row judges this. The split into a common shift and a differential lag is described in doc/notes/22, section 5.
+
+Source: the schematic runs named above, the extracted runs of section 3, and the two ss_cold swing runs of section 4 (schematic, commit 09bd4cb).
