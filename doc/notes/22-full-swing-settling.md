@@ -33,7 +33,7 @@ Every attempt edits the cell netlist in scratch copies of the run folders of `si
 | 12 | 11 with the P-side bypass at 0.6 pF | 78 / 100 | 25.2 | 57.2 |
 | 13 | 11 with the P-side bypass at 0.55 pF | 78 / 97 | 25.9 | 57.2 |
 
-Attempt 1 cures the current limit: a clipped chain now holds most of its shift across the capacitor, and inp carries no bypass current. It also moves the mid-rail bandwidth up by about 3 MHz at ff_hot and 3.6 V, because the clipped inn-side chains no longer load out with their 0.6 pF each, and it brings the follower's own pole into the auxiliary path (doc/notes/04), which 30 uA followers (attempts 2 and 3) push back out. The clamps of attempts 4 to 6 hold a clipped chain's gate below its rail so that the lift source stays saturated. On the replica nodes pbot and ntop they disturbed the replica loops, and on pb_d and nc_d they worked but moved the settling by less than 1 ns once the followers ran at 30 uA, because the doublet of section 1 then sets the tail. They are not kept.
+Attempt 1 cures the current limit, and inp carries no bypass current. A clipped chain still loses most of its shift. In the swing run at ss_cold of section 5 it keeps 0.16 V of the 0.64 V across its resistor on the P side (input at 2.8 V, against 0.2 V) and 0.24 V of 0.70 V on the N side (input at 0.2 V, against 2.8 V). Its follower is cut off, so the resistor carries only the shift current less the follower's 30 uA, (2 I_rep - I_f) R in place of 2 I_rep R, with 2 I_rep roughly 40 uA. The capacitor now hangs on the follower source, which the follower drives as soon as the edge turns it back on, so the missing shift returns with R (C_bp + C_g) rather than from the spare current of the chain's sources. Attempt 1 also moves the mid-rail bandwidth up by about 3 MHz at ff_hot and 3.6 V, because the clipped inn-side chains no longer load out with their 0.6 pF each, and it brings the follower's own pole into the auxiliary path (doc/notes/04), which 30 uA followers (attempts 2 and 3) push back out. The clamps of attempts 4 to 6 hold a clipped chain's gate below its rail so that the lift source stays saturated. On the replica nodes pbot and ntop they disturbed the replica loops, and on pb_d and nc_d they worked but moved the settling by less than 1 ns once the followers ran at 30 uA, because the doublet of section 1 then sets the tail. They are not kept.
 
 Smaller bypass capacitors (attempts 7, 9, 10) shorten tau and cost flatness. A shorter tau from smaller resistors (attempt 8) needs more shift current, which at 13.3 kohm would have put the supply near 1.3 mA. Attempt 11 pays for 16 kohm shift resistors at 1.25 times the chain current by running each replica branch at half its current through two shift strips in series: the shunts XPSH, XNSH, XPSC and XNSD are half the width of the chain devices, finger for finger, the take-back copies XSCPA/B and XSCNA/B are twice XPCA and XPCD, and the replica follower copies are half the followers at half their current. Attempt 11 is kept. Supply current 1.111 mA at tt, switch-over gaps -13.6 to +22.0 mV (low) and -12.3 to +11.8 mV (high), the internal loops at least 48.3 deg (ff_cold), and the 1 V step settles in 23 to 37 ns, against 53 to 79 ns before, because the source no longer carries bypass current.
 
@@ -54,4 +54,19 @@ Magic's extraction carries no n-well capacitance (signoff/pending, well_capacita
 
 None reaches 100 ns at ss_cold_3v6 alone, and each costs a margin that a locked row or a design aim needs, so the crossing miss stays listed in signoff/pending (crossing_swing_fall). A faster slew (larger tails or a slew boost) is the way that has not been tried.
 
-Source: the schematic runs named above, and the extracted crossing runs of this section. The figures of the drawn design are in README section 2.
+## 5 Common shift and differential lag
+
+Every edge kicks the chain lines plift, ndrop, nshift and pshift (doc/notes/23, section 4), and since each line sets both chains of a side, the kick shifts both auxiliary gates together. With the lines free the inp-side chain then looks like the laggard at ss_cold, and the inn-side lag of section 1 shows only with the four lines held by ideal sources. The following table gives, 60, 80 and 100 ns after the falling edge of the swing bench at ss_cold, each P-side gate against its final level less the move of its input (out for gate_pa, inp for gate_pb), from the two runs of doc/notes/23 section 4 (`signoff sim signoff/sample_buffer.toml swing --corner ss_cold --schematic` at commit 09bd4cb, and a scratch copy with the four lines held).
+
+| Lines | Figure (mV) | 60 ns | 80 ns | 100 ns |
+|---|---|---|---|---|
+| free | gate_pa against out | -2.3 | -15.3 | -6.0 |
+| free | gate_pb against inp | -55.5 | -23.3 | -7.1 |
+| free | gate_pa - gate_pb | 31.1 | 2.0 | 0.3 |
+| held | gate_pa against out | +39.4 | +6.7 | +1.3 |
+| held | gate_pb against inp | -13.1 | -1.2 | +0.2 |
+| held | gate_pa - gate_pb | 30.9 | 2.0 | 0.3 |
+
+The difference of the two gates, which the auxiliary pair reads, is the same in both runs, so the free lines add a shift common to both chains and leave the differential lag as it is. Work on the settling tail should judge the inn-side lag with the lines held or from the difference of the gates, and treat the common shift as a move of the switch-over (doc/notes/23).
+
+Source: the schematic runs named above, the extracted crossing runs of section 4, and the ss_cold swing runs of sections 2 and 5 (schematic, commit 09bd4cb). The figures of the drawn design are in README section 2.
