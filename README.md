@@ -1,6 +1,6 @@
 # triad-follower
 
-A rail-to-rail unity-gain sample buffer for the column readout of a CMOS image sensor, in IHP SG13G2 sg13_hv MOS at 3.3 V. It drives a 2 pF sampling capacitor with a unity-gain bandwidth above 30 MHz that stays flat while the pixel level walks from one rail to the other, and settles a full-swing pixel step within 1 mV in under 100 ns, with an input offset sigma under 3 mV from 0.3 V to VDD - 0.3 V. The input stage has four pairs: main N and P pairs, and auxiliary P and N pairs whose gates are shifted up and down by a source follower and an rppd resistor. The resistor current is mirrored from a supply replica branch, so each switch-over tracks supply, threshold and temperature, and each shift resistor is bypassed from its follower source, so that a chain clipped at a rail keeps its shift. All four pairs feed a folded-cascode summing stage that drives a class-AB output stage, with Miller compensation through nulling resistors.
+A rail-to-rail unity-gain sample buffer for the column readout of a CMOS image sensor, in IHP SG13G2 sg13_hv MOS at 3.3 V. It drives a 2 pF sampling capacitor with a unity-gain bandwidth above 30 MHz that stays flat while the pixel level walks from one rail to the other, with an input offset sigma under 3 mV from 0.3 V to VDD - 0.3 V. A full-swing pixel step from 0.2 V to VDD - 0.2 V and back, driven from 1 kohm into 2 pF, settles within 1 mV in under 100 ns at the five corners with 10 uA into ibias (at most 98.5 ns, falling at ss_cold, in the sign-off run of sample_buffer at 2a1db40 with extracted input and summing stages). The input stage has four pairs: main N and P pairs, and auxiliary P and N pairs whose gates are shifted up and down by a source follower and an rppd resistor. The resistor current is mirrored from a supply replica branch, so each switch-over tracks supply, threshold and temperature, and each shift resistor is bypassed from its follower source, so that a chain clipped at a rail keeps its shift. All four pairs feed a folded-cascode summing stage that drives a class-AB output stage, with Miller compensation through nulling resistors.
 
 The datasheet, doc/datasheet.md, gives the pins, operating conditions, electrical characteristics with their sources, typical curves, noise, power-down and enable timing, layout and limitations.
 
