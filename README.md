@@ -41,7 +41,7 @@ The follower is made outside the cell by tying inn to out. Ports of the top leve
 
 ## 2 Results
 
-The table below is build/signoff/sample_buffer/spec/table.md of `signoff run signoff/sample_buffer.toml` at commit 2a1db40 in the project tree (five corners, both supply ends of the slow and fast corners for the flatness, and 40 mismatch samples for each offset). Every row is met except the output noise at 0.3 V and at VDD - 0.3 V, which signoff/pending lists with three attempts (doc/notes/24-rail-offset-and-noise.md), so the verdict with that list is SIGNOFF OPEN. input_stage and summing_stage are simulated from their extracted layouts (Magic, capacitance only) and the other three blocks from their schematics, which the status column calls "on the schematic" because not every block is drawn. The model rows come from the real-number model (model/sample_buffer.sv), fitted at each corner from block runs of the same netlist in the same run and run in Icarus Verilog and Verilator.
+The table below is build/signoff/sample_buffer/spec/table.md of `signoff run signoff/sample_buffer.toml` at commit 2a1db40 in the project tree (five corners, both supply ends of the slow and fast corners for the flatness, and 40 mismatch samples for each offset). Every row is met except the output noise at 0.3 V and at VDD - 0.3 V, which signoff/pending lists with three attempts (doc/notes/24-rail-offset-and-noise.md), so the verdict with that list is SIGNOFF OPEN. input_stage and summing_stage are simulated from their extracted layouts (Magic, capacitance only) and the other three blocks from their schematics, which the status column calls "on the schematic" because not every block is drawn. The model rows come from the real-number model (model/sample_buffer.sv), fitted at each corner by benches/model.py from runs of the same netlist in the same run. Its settling rows (model_settling, model_settle_rise and model_settle_fall) come from its step simulated in Icarus Verilog and Verilator, the worse of the two. model_ugb_min is not simulated. It is computed from the fitted parameters as the lowest crossover, over the gm table, of a loop gain with its dominant pole at gm over 2 pi C_m A_0 and the fitted pole pair (model_ugb in measure/model_fit.py), and C_m and A_0 are themselves fitted from the transistors' loop gain, so the row follows the fit and does not exercise the model (doc/design_review.rst, finding F2).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -249,7 +249,7 @@ The command bench benches/model.py (bench model of signoff/sample_buffer.toml) f
 | ff_cold | 2.148 | 637800 | 160 to 182 | 0.72 to 1.18 | 307 | 135 | -32 |
 | ff_hot | 2.153 | 200900 | 129 to 168 | 0.52 to 0.93 | 361 | 136 | -49 |
 
-The model's agreement with the transistors in the same run is listed in the following table. Icarus Verilog and Verilator agree to the printed digit.
+The model's agreement with the transistors in the same run is listed in the following table. The model's settling comes from its step in Icarus Verilog and Verilator, which agree to the printed digit. Its lowest UGB is not simulated. benches/model.py computes it from the fitted parameters as the first crossover of A_0 / ((1 + j f / f_1)(1 - (f / f_p)^2 + j f / (Q f_p))) with f_1 = gm / (2 pi C_m A_0), lowest over the gm table (model_ugb in measure/model_fit.py). C_m and A_0 are fitted from the transistors' loop gain at seven common modes, so that column and the row model_ugb_min follow the fit and do not exercise model/sample_buffer.sv (doc/design_review.rst, finding F2).
 
 | Corner | Transistor rise / fall (ns) | Model rise / fall (ns) | Settling error (%) | Lowest UGB, model (MHz) | Lowest UGB, transistors (MHz) |
 |---|---|---|---|---|---|
