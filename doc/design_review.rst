@@ -509,3 +509,130 @@ records were run once on the same circuit:
 * ``make crossings`` at commit ddf73a3: the full swing misses 100 ns at
   three crossings with wcs passives and the flatness reaches 31.15 % at
   ff, -20 C, 3.6 V with wcs passives, all listed in signoff/pending.
+
+9 Review of the rows and documents
+==================================
+
+The findings F1 to F9 come from a reading of the netlists, benches,
+measurements, model bench and documents, with three swing simulations at
+ss_cold, and F9 from following the README on a fresh clone. They are listed
+in the following table. The swing runs at ss_cold named in F3, F4, F7 and
+F8 are ``signoff sim signoff/sample_buffer.toml swing --corner ss_cold
+--schematic`` at commit 09bd4cb and scratch copies of its run folder
+(doc/notes/23, section 4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - F1
+     - The full-swing rows miss within the reference-current range of the
+       datasheet (8.5 to 10 uA), which ``make ibias`` checks at tt only: the
+       falling swing reads 104.8 ns at ss_cold and 8.5 uA (commit c6bd693,
+       extracted) and 107.4 ns on the schematic of 09bd4cb (the same swing run
+       with ``--at ibias=8.5u``). The full swing also misses at crossing
+       corners (crossing_swing_fall and crossing_swing_rise in
+       signoff/pending).
+     - serious
+     - Rows swing_rise_iref and swing_fall_iref, the swing bench at 8.5 uA and
+       11.5 uA at every corner, at most 100 ns; a faster slew and chain
+       recovery.
+     - rows swing_rise_iref and swing_fall_iref, and ``make crossings``.
+   * - F2
+     - model_ugb_min is not a figure of the model's simulation.
+       benches/model.py computes it from the fitted parameters (model_ugb in
+       measure/model_fit.py: gm over 2 pi C_m with the DC gain and the pole
+       pair), and C_m is fitted from the transistors' loop gain, so the row
+       cannot disagree with the parameters and a broken small-signal path in
+       model/sample_buffer.sv would pass it. README section 2 said that the
+       model rows are run in Icarus Verilog and Verilator.
+     - serious
+     - Open, closed by the model work that follows. README section 2 and
+       datasheet section 8 now say that the settling rows come from the model's
+       simulation and model_ugb_min from the fitted parameters.
+     - none yet.
+   * - F3
+     - The swing measurement takes each edge's final level as the output's own
+       mean over the last 25 ns of the 500 ns hold, so a buffer that creeps
+       passes. A synthetic record whose output creeps its last 10 mV toward the
+       input with a 10 us time constant reads under 70 ns, and one with a 3 mV
+       creep and 1 us under 85 ns. Added to the ss_cold swing record, the same
+       two tails shorten the falling reading from 98.6 ns to 95.3 and 92.0 ns.
+       Every hold of that record ends within 0.22 mV of inp, so no creep hides
+       there now.
+     - serious
+     - The swing bench judges against the input level plus the buffer's static
+       offset at that level, from a DC operating point in the same deck, and
+       tests with a 10 mV, 10 us and a 3 mV, 1 us tail must fail.
+     - benches/swing.sp and tests/test_measure_swing.py.
+   * - F4
+     - The bias_kick row watches nbias and pbias only. A full-swing edge at
+       ss_cold moves ncasc and nbot by up to 174 mV, ptop by 118 mV, ndrop by
+       63 mV, plift by 32 mV and nshift and pshift by up to 23 mV, and the
+       lines take 60 to 300 ns to return within 1 mV. The chain lines shift
+       both auxiliary gates of a side together, which moves the switch-over for
+       100 to 200 ns after every edge.
+     - minor
+     - Recorded in doc/notes/23 section 4 with the lines that stay quiet
+       (nbias, pbias and psum, within 5.3 mV).
+     - swing at ss_cold with every output line of bias_network saved; with
+       plift, ndrop, nshift and pshift held by ideal sources the settling moved
+       from 89.06 to 90.74 ns rising and from 98.56 to 98.53 ns falling.
+   * - F5
+     - The isolbox junction of each N follower (16 by 12.5 um, about 160 fF at
+       zero bias by the kit's isolation-diode figures) sits on follow_na and
+       follow_nb, which drive the N-side bypass capacitors, and is in neither
+       netlist. The well_capacitance stand-in covers the P followers only.
+     - minor
+     - The junction goes into that estimate run (loop at ff_hot and 3.6 V,
+       swing at ss_cold) and into the reason of isolbox_netlist.
+     - the well-capacitance estimate of doc/notes/22 section 3.
+   * - F6
+     - The opening paragraphs of README and datasheet promised full-swing
+       settling under 100 ns without conditions, and datasheet sections 8 and
+       10 said that the model settles faster than the transistors on a full
+       swing, which was not run after the refit.
+     - minor
+     - Every such sentence names its conditions and run, or goes. The opening
+       paragraph of both now gives 0.2 V to VDD - 0.2 V, 2 pF, 1 kohm, the five
+       corners at 10 uA and the run, and the model sentences say that the full
+       swing was not run after the refit.
+     - signoff run of sample_buffer at 2a1db40 (extracted input and summing
+       stages): at most 98.5 ns, falling at ss_cold.
+   * - F7
+     - With the chain lines free, the kick of F4 shifts both chains of a side
+       together and makes the inp side look like the laggard at ss_cold. The
+       inn-side lag of doc/notes/22 shows only with the lines held (gate_pa 39
+       mV behind out 60 ns after the falling edge). Note 22 also said that a
+       clipped chain keeps most of its shift, while at ss_cold it keeps 0.16 V
+       of 0.64 V on the P side and 0.24 V of 0.70 V on the N side.
+     - minor
+     - Both stated in doc/notes/22 (sections 2 and 5), so that later work on
+       the tail separates the common shift from the differential lag.
+     - the two swing runs at ss_cold of F4.
+   * - F8
+     - On a falling swing at ss_cold the input pin dips by up to 27 mV from
+       about 16 to 49 ns, so up to 27 uA flow through the 1 kohm source, drawn
+       by the main P pair while its tail node comes down. The datasheet gives
+       only the typical 1 kohm source.
+     - minor
+     - State the source resistance over which the swing rows hold.
+     - a sweep of rsource with the swing bench at ss_cold.
+   * - F9
+     - ``make bench``, the README's command for the main function, stopped on a
+       fresh clone with "layout of input_stage: there is no file
+       build/gds/input_stage.gds", because only ``make check`` drew the layouts
+       first, and .ci/run, which ran ``make check`` alone, hid it.
+     - serious
+     - Made at commit f6b133f: the Makefile has ``bench: deps layout``, and
+       .ci/run runs ``make bench`` and then ``make check`` (both read at
+       09bd4cb).
+     - clean-clone CI run of 575fc04 (.ci/run, empty HOME): exit 0, 26 min.
+
+The covering runs of F1, F3, F5 and F8 belong to the circuit and bench
+changes that follow and have not been run here.
