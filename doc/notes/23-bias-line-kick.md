@@ -63,6 +63,6 @@ The bias_kick row watches nbias and pbias only, while every output line of bias_
 
 nbias, pbias and psum are the quiet lines, within 5.3 mV. Their recovery times are long because they drift back by a few millivolts over some 100 ns, not because they are kicked far. Every other line moves by 11 mV or more. The replica nodes ptop and nbot and the cascode line ncasc move most, and the chain lines plift, ndrop, nshift and pshift move by 11 to 63 mV and take 68 to 194 ns to return within 1 mV.
 
-The chain lines set both chains of a side at once, so their kick shifts both auxiliary gates of that side together. In a second copy of the run folder plift, ndrop, nshift and pshift were held by ideal sources at their operating-point values (1.96267, 0.97640, 0.83889 and 2.01781 V). The settling moved from 89.06 to 90.74 ns rising and from 98.56 to 98.53 ns falling, and the difference of the two P-side gates on the falling edge was the same in both runs (31 mV at 60 ns, 2.0 mV at 80 ns). The disturbance is therefore common to both auxiliary gates and hardly moves the settling. It does move the switch-over after every edge: with the lines free, both N-side gates stand 135 mV above their final level 60 ns after a rising edge and 94 mV at 100 ns, against under 5 mV with the lines held, and they come within 4 mV only after about 200 ns. No row judges this. The split into a common shift and a differential lag is described in doc/notes/22, section 5.
+The chain lines set both chains of a side at once, so their kick shifts both auxiliary gates of that side together. In a second copy of the run folder plift, ndrop, nshift and pshift were held by ideal sources at their operating-point values (1.96267, 0.97640, 0.83889 and 2.01781 V). The settling moved from 89.06 to 90.74 ns rising and from 98.56 to 98.53 ns falling, and the difference of the two P-side gates on the falling edge was the same in both runs (31 mV at 60 ns, 2.0 mV at 80 ns). The disturbance is therefore common to both auxiliary gates and moves the settling by at most 1.7 ns. It does move the switch-over after every edge: with the lines free, both N-side gates stand 135 to 140 mV above their final level 60 ns after a rising edge and 94 mV at 100 ns, against under 5 mV with the lines held, and they come within 4 mV only after about 200 ns. No row judges this. The split into a common shift and a differential lag is described in doc/notes/22, section 5.
 
 Source: the schematic runs named above, the extracted runs of section 3, and the two ss_cold swing runs of section 4 (schematic, commit 09bd4cb).
