@@ -188,6 +188,7 @@ class SchematicDevices(unittest.TestCase):
         "summing_stage": ".subckt summing_stage vdd vss\n.ends\n",
         "output_stage":  ".subckt output_stage vdd vss\n.ends\n",
         "compensation":  ".subckt compensation vdd vss\n.ends\n",
+        "slew_boost":    ".subckt slew_boost vdd vss\n.ends\n",
     }
     TOP = ".subckt sample_buffer vdd vss\nx1 vdd vss bias_network\nx2 vdd vss a input_stage\n.ends\n"
     # the drawn input stage: XM1 as two fingers, XR1 as two halves
