@@ -17,6 +17,8 @@ LEVEL_MATCH  = 1e-3
 OFFSET_LIMIT = 50e-3
 LEVEL_WINDOW = 10e-9
 CUT_SHARE    = 0.9
+SLEW_FROM    = 0.2
+SLEW_TO      = 0.8
 MIN_ROWS     = 10
 
 
@@ -108,6 +110,33 @@ def settling(t, vout, target, midpoint, end):
     return entered - midpoint, True
 
 
+def crossing(t, share, index, value):
+    # time at which share passes value, between sample index - 1 and index
+    if index == 0:
+        return t[0]
+    before, after = share[index - 1], share[index]
+    return t[index - 1] + (value - before) / (after - before) * (t[index] - t[index - 1])
+
+
+def slew(t, vout, start_level, target, midpoint, end):
+    """Output slope from SLEW_FROM to SLEW_TO of the way from the level before
+    the edge to the target after it, in V/s."""
+    step = target - start_level
+    if step == 0:
+        raise MeasureError(f"the edge at {midpoint:.6g} s does not move the reference")
+    t_span, y_span = window(t, vout, midpoint, end)
+    share = (y_span - start_level) / step
+    begin = np.flatnonzero(share >= SLEW_FROM)
+    finish = np.flatnonzero(share >= SLEW_TO)
+    if len(begin) == 0 or len(finish) == 0:
+        raise MeasureError(f"output never reaches {SLEW_TO:.0%} of the edge at {midpoint:.6g} s")
+    span = crossing(t_span, share, finish[0], SLEW_TO) - crossing(t_span, share, begin[0], SLEW_FROM)
+    if span <= 0:
+        raise MeasureError(f"output crosses {SLEW_FROM:.0%} and {SLEW_TO:.0%} of the edge at "
+                           f"{midpoint:.6g} s out of order")
+    return (SLEW_TO - SLEW_FROM) * abs(step) / span
+
+
 def kick(t, line, segment):
     if segment["start"] - LEVEL_WINDOW < t[0]:
         raise MeasureError(f"no {1e9 * LEVEL_WINDOW:g} ns of data before the edge at "
@@ -123,6 +152,7 @@ def measure(t, vsrc, vout, nbias, pbias, levels, outputs, count=2):
 
     report = Report()
     rise, fall, nbias_kick, pbias_kick = 0.0, 0.0, 0.0, 0.0
+    slowest = {True: np.inf, False: np.inf}
     hold_end = {True: 0.0, False: 0.0}
     for segment in found:
         rising = segment["rising"]
@@ -133,6 +163,8 @@ def measure(t, vsrc, vout, nbias, pbias, levels, outputs, count=2):
             rise = max(rise, time)
         else:
             fall = max(fall, time)
+        rate = slew(t, vout, target[not rising], target[rising], segment["midpoint"], segment["end"])
+        slowest[rising] = min(slowest[rising], rate)
         nbias_kick = max(nbias_kick, kick(t, nbias, segment))
         pbias_kick = max(pbias_kick, kick(t, pbias, segment))
 
@@ -142,6 +174,8 @@ def measure(t, vsrc, vout, nbias, pbias, levels, outputs, count=2):
 
     report.figures["settle_rise_ns"] = 1e9 * rise
     report.figures["settle_fall_ns"] = 1e9 * fall
+    report.figures["slew_rise_v_us"] = 1e-6 * slowest[True]
+    report.figures["slew_fall_v_us"] = 1e-6 * slowest[False]
     report.figures["nbias_kick_mv"] = 1e3 * nbias_kick
     report.figures["pbias_kick_mv"] = 1e3 * pbias_kick
     report.figures["bias_kick_mv"] = 1e3 * max(nbias_kick, pbias_kick)

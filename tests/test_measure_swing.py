@@ -63,6 +63,11 @@ def measure(columns, outputs=LEVELS, levels=LEVELS):
     return swing.measure(*columns, np.asarray(levels), np.asarray(outputs))
 
 
+def slew_v_us(tau, swing_v=HIGH - LOW):
+    # an exponential crosses 20 % and 80 % of its step tau ln 4 apart
+    return 0.6 * swing_v / (tau * math.log(4)) * 1e-6
+
+
 def settle_ns(tau, swing_v=HIGH - LOW):
     return tau * math.log(swing_v / 1e-3) * 1e9
 
@@ -94,6 +99,47 @@ class Swing(unittest.TestCase):
         report = measure(record([10e-9, 10e-9, 10e-9, 200e-9]))
         self.assertAlmostEqual(report.figures["settle_fall_ns"], 500.5, delta=0.01)
         self.assertEqual(report.warnings, ["not settled"])
+
+    def test_slew_of_exponential(self):
+        report = measure(record([10e-9, 12e-9, 10e-9, 12e-9]))
+        self.assertAlmostEqual(report.figures["slew_rise_v_us"], slew_v_us(10e-9), delta=0.5)
+        self.assertAlmostEqual(report.figures["slew_fall_v_us"], slew_v_us(12e-9), delta=0.5)
+
+    def test_slowest_slew_of_each_direction(self):
+        report = measure(record([14e-9, 9e-9, 10e-9, 16e-9]))
+        self.assertAlmostEqual(report.figures["slew_rise_v_us"], slew_v_us(14e-9), delta=0.5)
+        self.assertAlmostEqual(report.figures["slew_fall_v_us"], slew_v_us(16e-9), delta=0.5)
+
+        report = measure(record([9e-9, 16e-9, 14e-9, 10e-9]))
+        self.assertAlmostEqual(report.figures["slew_rise_v_us"], slew_v_us(14e-9), delta=0.5)
+        self.assertAlmostEqual(report.figures["slew_fall_v_us"], slew_v_us(16e-9), delta=0.5)
+
+    def test_slew_of_ramp(self):
+        # 100 V/us up and 50 V/us down, then held
+        t, vsrc, vout, nbias, pbias = record([10e-9] * 4)
+        vout = np.full_like(t, LOW)
+        level = LOW
+        for midpoint in source()[2]:
+            after = t > midpoint
+            elapsed = t[after] - midpoint
+            if level == LOW:
+                vout[after] = np.minimum(LOW + 100e6 * elapsed, HIGH)
+                level = HIGH
+            else:
+                vout[after] = np.maximum(HIGH - 50e6 * elapsed, LOW)
+                level = LOW
+        report = measure((t, vsrc, vout, nbias, pbias))
+        self.assertAlmostEqual(report.figures["slew_rise_v_us"], 100, delta=0.5)
+        self.assertAlmostEqual(report.figures["slew_fall_v_us"], 50, delta=0.5)
+
+    def test_slew_of_stalled_edge(self):
+        # the second rising edge stops halfway
+        t, vsrc, vout, nbias, pbias = record([10e-9] * 4)
+        midpoints = source()[2]
+        inside = (t > midpoints[2]) & (t < midpoints[3])
+        vout[inside] = np.minimum(vout[inside], 0.5 * (LOW + HIGH))
+        with self.assertRaisesRegex(MeasureError, "never reaches 80%"):
+            measure((t, vsrc, vout, nbias, pbias))
 
     def test_bias_kick_largest_of_both_lines(self):
         report = measure(record([10e-9] * 4, kicks=(0.004, -0.012, 0.003, 0.002),
