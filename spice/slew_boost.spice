@@ -10,7 +10,8 @@
 *------------------------------------------------------------------------------
 * Rising edge: inp above out pulls both gates down
 *------------------------------------------------------------------------------
-XSN   rise_a  inp     rise_s  out  sg13_hv_nmos w=4u  l=0.5u ng=1  $ own p-well on out, in an isolbox on vdd, so its threshold stays near 0.7 V at the top of the swing
+XSN   rise_a  inp     rise_s  out  sg13_hv_nmos w=4u  l=0.5u ng=1  $ own p-well on out, so its threshold stays near 0.7 V at the top of the swing
+XSNI  out     vdd     vss     isolbox w=8u l=6u                  $ the isolbox of that p-well, n-isolation on vdd
 XRSN  rise_s  out     vss     rppd w=0.5u l=18.6u                $ 10 kohm, limits the first burst, which sets the pbias kick at ff, and leaves the late slew to the 1:8 mirror
 XPD   rise_a  rise_a  vdd     vdd  sg13_hv_pmos w=4u  l=0.5u ng=1
 XPM   rise_b  rise_a  vdd     vdd  sg13_hv_pmos w=4u  l=0.5u ng=1
