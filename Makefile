@@ -9,7 +9,7 @@ JOBS     ?= $(shell nproc)
 BLOCKS   := input_stage summing_stage
 CASES    := follower_n
 
-.PHONY: deps bench test signoff check gm headroom crossings records sensitivity noise ibias plots pending clean layout layout-rules layout-png model model-params
+.PHONY: deps bench test signoff check gm headroom supply-blocks crossings records sensitivity noise ibias plots pending clean layout layout-rules layout-png model model-params
 
 # tools and packages
 deps:
@@ -62,6 +62,10 @@ gm: deps
 
 headroom: deps
 	signoff sim $(CONFIG) headroom --corner tt
+
+# supply current of each block at tt, extracted input and summing stages
+supply-blocks: deps layout
+	signoff sim $(CONFIG) supply_blocks --corner tt
 
 # crossing corners, once, outside sign-off
 crossings: deps
