@@ -191,8 +191,8 @@ findings above and have had no separate review yet.
   auxiliary gate, spanning follower and resistor, so the follower's own pole
   stayed out of the signal path (doc/notes/04). After finding E1 it runs
   from the follower source, with the followers at 30 uA to keep their pole
-  far out, so a clipped chain keeps its shift and the input pin carries no
-  bypass current (doc/notes/22).
+  far out, so the input pin carries no bypass current (doc/notes/22). A
+  clipped chain keeps only part of its shift there (finding F7).
 * **Ports.** nsum is dropped from bias_network and summing_stage, because the
   bottom sources of the summing stage form a mirror driven from side a.
   plift and ndrop are added to bias_network and input_stage for the shift

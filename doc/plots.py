@@ -22,7 +22,9 @@ from measure.injection import bode                                # noqa: E402
 from measure.loop import measure_curve, point_count, read_phasors  # noqa: E402
 from measure.offset import offset_mv                              # noqa: E402
 from measure.readout import sampled_errors                        # noqa: E402
+from measure.swing import reference as swing_reference            # noqa: E402
 from measure.swing import segments as swing_segments              # noqa: E402
+from measure.swing import targets as swing_targets                # noqa: E402
 from measure.waves import check_scale                             # noqa: E402
 
 CORNERS     = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
@@ -240,12 +242,12 @@ def plot_swing(run, label, out):
         vsrc, vout = table.column("vsrc"), table.column("vout")
         lines = {"nbias": table.column("nbias"), "pbias": table.column("pbias")}
         segments = swing_segments(t, vsrc, 2)
+        final = swing_targets(*swing_reference(os.path.join(path, "swing_dc.dat")), segments)
         for column, rising in enumerate((True, False)):
             segment = [s for s in segments if s["rising"] == rising][-1]
-            edge, stop = segment["midpoint"], segment["end"]
+            edge = segment["midpoint"]
             inside = (t >= edge - 20e-9) & (t <= edge + 180e-9)
-            final = vout[(t > stop - 20e-9) & (t <= stop)].mean()
-            axes[0][column].plot((t[inside] - edge) * 1e9, (vout[inside] - final) * 1e3, label=corner)
+            axes[0][column].plot((t[inside] - edge) * 1e9, (vout[inside] - final[rising]) * 1e3, label=corner)
             before = (t > segment["start"] - 10e-9) & (t <= segment["start"])
             line = lines["nbias" if rising else "pbias"]
             axes[1][column].plot((t[inside] - edge) * 1e9, (line[inside] - line[before].mean()) * 1e3,
@@ -259,7 +261,7 @@ def plot_swing(run, label, out):
             axes[1][column].axhline(band, color="k", linestyle=":", linewidth=1)
         axes[1][column].set_xlabel("time after the edge (ns)")
         axes[1][column].set_ylabel(f"{name.split(', ')[1]} kick (mV)")
-    axes[0][0].set_ylabel("error to final (mV)")
+    axes[0][0].set_ylabel("error to the dc output (mV)")
     axes[0][0].legend(fontsize=7, loc="lower right")
     figure.suptitle(f"Follower swing 0.2 V <-> VDD - 0.2 V, 1 ns edges, 2 pF\n{label}\n{netlist_source(path)}",
                     fontsize=8.5)

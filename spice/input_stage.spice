@@ -44,10 +44,11 @@ XIFPA  follow_pa pbias vdd vdd sg13_hv_pmos w=30u l=1u ng=6          $ 30 uA, so
 XIFPB  follow_pb pbias vdd vdd sg13_hv_pmos w=30u l=1u ng=6
 
 * shift resistors, bypassed from the follower source
-* The bypass hangs on the follower source, not on the input pin. A clipped
-* chain then keeps most of its shift on the capacitor, the source resistance
-* carries no bypass current, and R times the bypass and gate load sets the
-* doublet that the inn-side chain puts into the loop after a full swing.
+* The bypass hangs on the follower source, not on the input pin, so the
+* source resistance carries no bypass current. A clipped chain keeps only
+* (2 I_rep - I_f) R of its shift, which returns within the boosted slew, and
+* R times the bypass and gate load sets the doublet that the inn-side chain
+* puts into the loop after a full swing.
 XRPA   gate_pa follow_pa vss rppd w=1.4u l=85.7u                     $ 16 kohm, same strip as the replica resistor; twice the area of a 1 um strip, 0.17 % sigma; R times C is the settling tail of a full swing
 XRPB   gate_pb follow_pb vss rppd w=1.4u l=85.7u
 XCPA   gate_pa follow_pa cap_cmim w=18.3u l=18.3u                    $ 0.5 pF, about three times the auxiliary gate load: the bandwidth near ground against the tail

@@ -1,6 +1,6 @@
 # triad-follower
 
-A rail-to-rail unity-gain sample buffer for the column readout of a CMOS image sensor, in IHP SG13G2 sg13_hv MOS at 3.3 V. It drives a 2 pF sampling capacitor with a unity-gain bandwidth above 30 MHz that stays flat while the pixel level walks from one rail to the other, with an input offset sigma under 3 mV from 0.3 V to VDD - 0.3 V. A full-swing pixel step from 0.2 V to VDD - 0.2 V and back, driven from 1 kohm into 2 pF, settles within 1 mV in under 100 ns at the five corners with 10 uA into ibias (at most 98.5 ns, falling at ss_cold, in the sign-off run of sample_buffer at 2a1db40 with extracted input and summing stages). The input stage has four pairs: main N and P pairs, and auxiliary P and N pairs whose gates are shifted up and down by a source follower and an rppd resistor. The resistor current is mirrored from a supply replica branch, so each switch-over tracks supply, threshold and temperature, and each shift resistor is bypassed from its follower source, so that a chain clipped at a rail keeps its shift. All four pairs feed a folded-cascode summing stage that drives a class-AB output stage, with Miller compensation through nulling resistors.
+A rail-to-rail unity-gain sample buffer for the column readout of a CMOS image sensor, in IHP SG13G2 sg13_hv MOS at 3.3 V. It drives a 2 pF sampling capacitor with a unity-gain bandwidth above 30 MHz that stays flat while the pixel level walks from one rail to the other, with an input offset sigma under 3 mV from 0.3 V to VDD - 0.3 V. A full-swing pixel step from 0.2 V to VDD - 0.2 V and back, driven from 1 kohm into 2 pF, settles within 1 mV in under 100 ns at the five corners with 10 uA into ibias (at most 98.5 ns, falling at ss_cold, in the sign-off run of sample_buffer at 2a1db40 with extracted input and summing stages). The input stage has four pairs: main N and P pairs, and auxiliary P and N pairs whose gates are shifted up and down by a source follower and an rppd resistor. The resistor current is mirrored from a supply replica branch, so each switch-over tracks supply, threshold and temperature, and each shift resistor is bypassed from its follower source, so that the input pin carries no bypass current. All four pairs feed a folded-cascode summing stage that drives a class-AB output stage, with Miller compensation through nulling resistors.
 
 The datasheet, doc/datasheet.md, gives the pins, operating conditions, electrical characteristics with their sources, typical curves, noise, power-down and enable timing, layout and limitations.
 
@@ -77,7 +77,7 @@ The table below is build/signoff/sample_buffer/spec/table.md of `signoff run sig
 | Settling within 1 mV after the rising step, real-number model | at most 100 | 39.941 | ns | ss_hot | 25.321 | 39.941 | met on the schematic |
 | Settling within 1 mV after the falling step, real-number model | at most 100 | 41.871 | ns | ss_hot | 27.341 | 41.871 | met on the schematic |
 
-The last rows are the project's own: the gm dip flag, the switch-over gaps of the auxiliary pairs (30 mV tolerance), the saturation margin of the summing stage, the margin of the internal loops, the power-down current, the full-swing settling and the kick of the master bias lines (benches/swing.sp, 0.2 V <-> VDD - 0.2 V with 1 ns edges), the offset near both rails (the offset bench at 0.3 V and VDD - 0.3 V, 40 samples each), the output noise at three levels (benches/noise.sp, `.noise`), and the model's own bandwidth and settling. doc/design_review.rst records the review findings and the runs that cover them, doc/crossings.md the crossing corners (`make crossings`), and doc/notes/ keeps each design failure met on the way with its cause and fix.
+The last rows are the project's own: the gm dip flag, the switch-over gaps of the auxiliary pairs (30 mV tolerance), the saturation margin of the summing stage, the margin of the internal loops, the power-down current, the full-swing settling and the kick of the master bias lines (benches/swing.sp, 0.2 V <-> VDD - 0.2 V with 1 ns edges), the offset near both rails (the offset bench at 0.3 V and VDD - 0.3 V, 40 samples each), the output noise at three levels (benches/noise.sp, `.noise`), the model's bandwidth, which is computed from its fitted parameters and not simulated (finding F2, open), and the model's settling from its own simulation. doc/design_review.rst records the review findings and the runs that cover them, doc/crossings.md the crossing corners (`make crossings`), and doc/notes/ keeps each design failure met on the way with its cause and fix.
 
 The drawn blocks have their own configurations, each with DRC, LVS, extraction and one row on that block at tt and two extreme corners, listed in the following table from `signoff run` of each configuration at commit 81701c7 (input_stage, follower_n) and 6a1394c (summing_stage).
 
@@ -92,7 +92,7 @@ Each of the three configurations ends in SIGNOFF PASS. The planted faults, each 
 | Fault | Slip | Caught by |
 |---|---|---|
 | p_shift_return_doubled (input_stage) | the two P-side shift return sources drawn at the N-side width, in schematic and layout | row switch_low_gap |
-| reference_diode_doubled (sample_buffer) | the bias reference diode drawn at twice its width, so every bias current halves | row model_ugb_min, the model's own bandwidth |
+| reference_diode_doubled (sample_buffer) | the bias reference diode drawn at twice its width, so every bias current halves | row model_ugb_min, the model's bandwidth from its fitted parameters |
 | miller_capacitors_doubled (sample_buffer) | each Miller capacitor drawn at the 2.2 pF of both together | row ugb_min |
 | mirror_tie_left_out (summing_stage) | a substrate tie strip of the bottom mirror left out of the layout | the project's rule check, layout/rules.py, which also runs on every drawn block in `make check` |
 
