@@ -14,7 +14,8 @@ from measure.gm import auxiliary_current
 # scalar parameters, in the order of model/sample_buffer.sv
 SCALARS = ("supply", "source_ohm", "offset", "c_miller", "dc_gain",
            "c_tail", "fold_limit", "in_gap_low", "in_gap_high", "out_gap_low", "out_gap_high")
-TABLES  = {"gm": 2, "aux": 3, "pair": 3, "tail": 3, "static": 3, "chain_p": 3, "chain_n": 3, "input": 2}
+TABLES  = {"gm": 2, "aux": 3, "pair": 3, "tail": 3, "static": 3, "chain_p": 3, "chain_n": 3, "input": 2,
+           "boost": 2}
 
 SLEW_FROM   = 0.3
 SLEW_TO     = 0.7
@@ -35,6 +36,7 @@ Q_FLOOR     = 0.25
 AUX_SHARE   = 0.5
 AUX_FLOOR   = 0.02
 AUX_SLOPE   = 0.2
+BOOST_REST  = 0.1e-6
 
 
 # ------------------------------------------------------------------------------
@@ -342,23 +344,86 @@ def slew(t, vout, start, stop, low, high):
     return _ramp(t, vout, start, stop, low, high)[0]
 
 
-def tail_capacitance(t, vin, vout, level, tail_n, tail_p, c_miller, start, stop, low, high):
+def boost_table(drive, current):
+    """Rows of inp - out and the current that the slew boost pulls out of
+    gate_p and gate_n together, sorted by the drive.
+
+    The current is positive where it pulls the gates down (inp above out). It
+    must stay within BOOST_REST of zero at balance and never oppose the drive.
+    """
+    drive, current = (np.asarray(values, dtype=float) for values in (drive, current))
+    if len(drive) != len(current) or len(drive) < 2:
+        raise MeasureError("slew boost: drive and current differ in length or hold fewer than 2 points")
+    if not (np.all(np.isfinite(drive)) and np.all(np.isfinite(current))):
+        raise MeasureError("slew boost: the sweep holds NaN or infinity")
+    if np.all(np.diff(drive) < 0):
+        drive, current = drive[::-1], current[::-1]
+    if not np.all(np.diff(drive) > 0):
+        raise MeasureError("slew boost: the drive is not monotonic")
+    if not drive[0] < 0 < drive[-1]:
+        raise MeasureError("slew boost: the sweep does not span balance")
+    rest = float(np.interp(0.0, drive, current))
+    if abs(rest) > BOOST_REST:
+        raise MeasureError(f"slew boost: {rest * 1e6:.4g} uA at balance, more than {BOOST_REST * 1e6:.4g} uA")
+    against = current * np.sign(drive) < -BOOST_REST
+    if np.any(against):
+        where = drive[np.flatnonzero(against)[0]]
+        raise MeasureError(f"slew boost: the current at {where:.3g} V opposes the drive")
+    return list(zip(drive, current))
+
+
+def _mean(t, values, window):
+    # The simulator takes short steps where the boost turns on or off, so a
+    # plain mean over the samples would weight those instants too much.
+    times, values = t[window], values[window]
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / (2 * (times[-1] - times[0])))
+
+
+def _boost(rows, drive):
+    # table current at each drive, held at the ends
+    level = np.array([row[0] for row in rows], dtype=float)
+    current = np.array([row[1] for row in rows], dtype=float)
+    if len(level) < 2 or np.any(np.diff(level) <= 0):
+        raise MeasureError("the boost table does not increase")
+    return np.interp(drive, level, current)
+
+
+def tail_capacitance(t, vin, vout, level, tail_n, tail_p, boost, c_miller, start, stop, low, high):
     """Tail capacitance that the steered pairs charge, from a rising step.
 
     On the ramp the N pairs carry their tail current at the input and the P
-    pairs theirs at the output, whose tail node rises with it. The Miller
-    capacitance and the P tail capacitance share that current.
+    pairs theirs at the output, whose tail node rises with it, and the slew
+    boost adds its pull at inp - out. The Miller capacitance and the P tail
+    capacitance share that current, averaged over time.
     """
     if np.any(np.diff(level) <= 0):
         raise MeasureError("tail capacitance: the tail table does not increase")
     rate, window = _ramp(t, vout, start, stop, low, high)
     if not high > low:
         raise MeasureError("tail capacitance: the step does not rise")
-    current = np.mean(np.interp(vin[window], level, tail_n) + np.interp(vout[window], level, tail_p))
-    value = float(current / rate - c_miller)
+    tails = _mean(t, np.interp(vin, level, tail_n) + np.interp(vout, level, tail_p), window)
+    pull = _mean(t, _boost(boost, vin - vout), window)
+    value = float((tails + pull) / rate - c_miller)
     if not value > 0:
-        raise MeasureError(f"tail capacitance {value * 1e12:.4g} pF is not positive: "
-                           f"{current * 1e6:.4g} uA drive only {rate / 1e6:.4g} V/us")
+        raise MeasureError(f"tail capacitance {value * 1e12:.4g} pF is not positive: {tails * 1e6:.4g} uA "
+                           f"of the tails and {pull * 1e6:.4g} uA of the boost drive only {rate / 1e6:.4g} V/us")
+    return value
+
+
+def fold_limit(t, vin, vout, boost, c_miller, start, stop, high, low):
+    """Largest falling current of the summing stage, from a falling step.
+
+    On the ramp the Miller capacitance takes the fold current and the push of
+    the slew boost at inp - out, averaged over time.
+    """
+    if not high > low:
+        raise MeasureError("fold limit: the step does not fall")
+    rate, window = _ramp(t, vout, start, stop, high, low)
+    push = -_mean(t, _boost(boost, vin - vout), window)
+    value = float(c_miller * rate - push)
+    if not value > 0:
+        raise MeasureError(f"fold limit {value * 1e6:.4g} uA is not positive: the boost pushes {push * 1e6:.4g} uA "
+                           f"and the ramp of {rate / 1e6:.4g} V/us takes {c_miller * rate * 1e6:.4g} uA")
     return value
 
 

@@ -54,7 +54,27 @@ def tables():
             "static": [(0.0, 2.0, 0.15), (3.3, 3.13, 1.3)],
             "chain_p": [(2.0, 1.5e-8, 0.8), (3.1, 7e-9, 0.6)],
             "chain_n": [(0.15, 7e-9, 0.7), (1.3, 1.3e-8, 0.8)],
-            "input": [(-1.0, 2.6e-13), (0.0, 4.6e-13), (1.0, 5.3e-13)]}
+            "input": [(-1.0, 2.6e-13), (0.0, 4.6e-13), (1.0, 5.3e-13)],
+            "boost": [(-2.3, -1e-3), (0.0, 0.0), (2.3, 1.2e-3)]}
+
+
+OFF = [(-2.5, 0.0), (2.5, 0.0)]
+
+
+def dead_zone(drive):
+    # 400 uA/V beyond 1 V either way, the sign of the drive
+    return np.sign(drive) * 400e-6 * np.maximum(np.abs(drive) - 1.0, 0.0)
+
+
+def dead_zone_rows():
+    drive = np.linspace(-2.5, 2.5, 501)
+    return list(zip(drive, dead_zone(drive)))
+
+
+# Mean of dead_zone over a ramp of inp - out from 0.89 V to 1.81 V, the window
+# from 30 % to 70 % of a step from 0.5 V to 2.8 V against an input at 3.0 V
+# (or the mirror image): 400 uA/V * 0.81^2 / 2 / 0.92.
+DEAD_ZONE_MEAN = 400e-6 * 0.81 ** 2 / 2 / 0.92
 
 
 class OpenLoop(unittest.TestCase):
@@ -325,22 +345,86 @@ class LargeSignal(unittest.TestCase):
         tail_p = np.array([100e-6, 60e-6, 20e-6, 0.0])
         current = 60e-6 + 40e-6 / 1.3 + (36.2e-6 * 0.81 + (20e-6 - 20e-6 / 1.3 * 0.055) * 0.11) / 0.92
         t, vin, vout = self.ramp(current / 2.2e-12)
-        found = model_fit.tail_capacitance(t, vin, vout, level, tail_n, tail_p, 2e-12, 0, 100e-9, 0.5, 2.8)
+        found = model_fit.tail_capacitance(t, vin, vout, level, tail_n, tail_p, OFF, 2e-12, 0, 100e-9, 0.5, 2.8)
         self.assertAlmostEqual(found / 0.2e-12, 1, delta=0.01)
+
+    def boosted(self, rate, rising):
+        """Ramp with an input 0.2 V beyond its far end, sampled 20 times more
+        densely while inp - out lies inside the dead zone, as the simulator
+        does once the boost turns off."""
+        start = 5e-9
+        calm = start + 1.5 / rate
+        t = np.unique(np.concatenate([np.linspace(0, 100e-9, 5001), np.linspace(calm, calm + 0.8 / rate, 20001)]))
+        ramp = np.clip(rate * (t - start), 0, 2.3)
+        if rising:
+            return t, np.full(len(t), 3.0), 0.5 + ramp
+        return t, np.full(len(t), 0.3), 2.8 - ramp
+
+    def test_tail_capacitance_with_the_boost(self):
+        level = np.array([0.0, 3.3])
+        tail = np.array([50e-6, 50e-6])
+        t, vin, vout = self.boosted((100e-6 + DEAD_ZONE_MEAN) / 2.2e-12, True)
+        found = model_fit.tail_capacitance(t, vin, vout, level, tail, tail, dead_zone_rows(), 2e-12,
+                                           0, 100e-9, 0.5, 2.8)
+        self.assertAlmostEqual(found / 0.2e-12, 1, delta=0.01)
+
+    def test_tail_capacitance_refuses_a_boost_against_the_step(self):
+        level = np.array([0.0, 3.3])
+        tail = np.array([50e-6, 50e-6])
+        t, vin, vout = self.boosted((100e-6 + DEAD_ZONE_MEAN) / 2.2e-12, True)
+        against = [(x, -i) for x, i in dead_zone_rows()]
+        with self.assertRaisesRegex(MeasureError, "not positive"):
+            model_fit.tail_capacitance(t, vin, vout, level, tail, tail, against, 2e-12, 0, 100e-9, 0.5, 2.8)
 
     def test_tail_capacitance_refuses_a_fast_ramp(self):
         level = np.array([0.0, 3.3])
         tail = np.array([60e-6, 60e-6])
         t, vin, vout = self.ramp(120e-6 / 1.8e-12)
         with self.assertRaisesRegex(MeasureError, "not positive"):
-            model_fit.tail_capacitance(t, vin, vout, level, tail, tail, 2e-12, 0, 100e-9, 0.5, 2.8)
+            model_fit.tail_capacitance(t, vin, vout, level, tail, tail, OFF, 2e-12, 0, 100e-9, 0.5, 2.8)
 
     def test_tail_capacitance_needs_the_step(self):
         level = np.array([0.0, 3.3])
         tail = np.array([60e-6, 60e-6])
         t, vin, vout = self.ramp(50e6, stop=1.0)
         with self.assertRaisesRegex(MeasureError, "never crosses"):
-            model_fit.tail_capacitance(t, vin, vout, level, tail, tail, 2e-12, 0, 100e-9, 0.5, 2.8)
+            model_fit.tail_capacitance(t, vin, vout, level, tail, tail, OFF, 2e-12, 0, 100e-9, 0.5, 2.8)
+
+    def test_tail_capacitance_refuses_a_garbled_boost_table(self):
+        level = np.array([0.0, 3.3])
+        tail = np.array([60e-6, 60e-6])
+        t, vin, vout = self.ramp(50e6)
+        with self.assertRaisesRegex(MeasureError, "boost table does not increase"):
+            model_fit.tail_capacitance(t, vin, vout, level, tail, tail, OFF[::-1], 2e-12, 0, 100e-9, 0.5, 2.8)
+
+    def test_fold_limit_without_the_boost(self):
+        t, vin, vout = self.boosted(60e6, False)
+        found = model_fit.fold_limit(t, vin, vout, OFF, 2e-12, 0, 100e-9, 2.8, 0.5)
+        self.assertAlmostEqual(found / 120e-6, 1, delta=0.01)
+
+    def test_fold_limit_less_the_boost(self):
+        t, vin, vout = self.boosted((130e-6 + DEAD_ZONE_MEAN) / 2e-12, False)
+        found = model_fit.fold_limit(t, vin, vout, dead_zone_rows(), 2e-12, 0, 100e-9, 2.8, 0.5)
+        self.assertAlmostEqual(found / 130e-6, 1, delta=0.01)
+
+    def test_fold_limit_reads_the_falling_side(self):
+        # a boost on the rising side only leaves the fall to the fold current
+        rows = [(x, max(i, 0.0)) for x, i in dead_zone_rows()]
+        t, vin, vout = self.boosted(65e6, False)
+        found = model_fit.fold_limit(t, vin, vout, rows, 2e-12, 0, 100e-9, 2.8, 0.5)
+        self.assertAlmostEqual(found / 130e-6, 1, delta=0.01)
+
+    def test_fold_limit_refuses_a_boost_beyond_the_ramp(self):
+        t, vin, vout = self.boosted(0.5 * DEAD_ZONE_MEAN / 2e-12, False)
+        with self.assertRaisesRegex(MeasureError, "fold limit .* is not positive"):
+            model_fit.fold_limit(t, vin, vout, dead_zone_rows(), 2e-12, 0, 100e-9, 2.8, 0.5)
+
+    def test_fold_limit_needs_a_falling_step(self):
+        t, vin, vout = self.boosted(60e6, True)
+        with self.assertRaisesRegex(MeasureError, "does not fall"):
+            model_fit.fold_limit(t, vin, vout, OFF, 2e-12, 0, 100e-9, 0.5, 2.8)
+        with self.assertRaisesRegex(MeasureError, "crosses its levels out of order"):
+            model_fit.fold_limit(t, vin, vout, OFF, 2e-12, 0, 100e-9, 2.8, 0.5)
 
     def test_range_gaps(self):
         level = np.linspace(0, 3.3, 331)
@@ -351,6 +435,60 @@ class LargeSignal(unittest.TestCase):
 
     def test_swing_gaps(self):
         self.assertEqual(model_fit.swing_gaps(np.array([0.05, 1.0, 3.2]), 3.3), (0.05, 3.3 - 3.2))
+
+
+class SlewBoost(unittest.TestCase):
+
+    def test_table_in_either_order(self):
+        drive = np.linspace(-2.3, 2.3, 231)
+        current = dead_zone(drive)
+        rising = model_fit.boost_table(drive, current)
+        falling = model_fit.boost_table(drive[::-1], current[::-1])
+        self.assertEqual(rising, falling)
+        self.assertEqual(len(rising), 231)
+        self.assertAlmostEqual(rising[-1][1], 520e-6, delta=1e-12)
+        self.assertAlmostEqual(rising[0][1], -520e-6, delta=1e-12)
+
+    def test_table_must_be_monotonic(self):
+        drive = np.array([-1.0, 0.0, 2.0, 1.0])
+        with self.assertRaisesRegex(MeasureError, "not monotonic"):
+            model_fit.boost_table(drive, dead_zone(drive))
+        with self.assertRaisesRegex(MeasureError, "not monotonic"):
+            model_fit.boost_table([-1.0, 0.0, 0.0, 1.0], [0.0, 0.0, 0.0, 0.0])
+
+    def test_table_must_span_balance(self):
+        drive = np.linspace(0.1, 2.3, 111)
+        with self.assertRaisesRegex(MeasureError, "does not span balance"):
+            model_fit.boost_table(drive, dead_zone(drive))
+        with self.assertRaisesRegex(MeasureError, "does not span balance"):
+            model_fit.boost_table(-drive, dead_zone(-drive))
+
+    def test_boost_on_at_balance_fails(self):
+        drive = np.linspace(-2.3, 2.3, 231)
+        with self.assertRaisesRegex(MeasureError, "at balance"):
+            model_fit.boost_table(drive, dead_zone(drive) + 0.5e-6)
+        with self.assertRaisesRegex(MeasureError, "at balance"):
+            model_fit.boost_table(drive, dead_zone(drive) - 0.5e-6)
+        model_fit.boost_table(drive, dead_zone(drive) + 0.05e-6)
+
+    def test_boost_against_the_drive_fails(self):
+        drive = np.linspace(-2.3, 2.3, 231)
+        with self.assertRaisesRegex(MeasureError, "opposes the drive"):
+            model_fit.boost_table(drive, -dead_zone(drive))
+        with self.assertRaisesRegex(MeasureError, "at -2.3 V opposes"):
+            model_fit.boost_table(drive, np.abs(dead_zone(drive)))
+
+    def test_garbled_sweep(self):
+        drive = np.linspace(-2.3, 2.3, 231)
+        current = dead_zone(drive)
+        broken = current.copy()
+        broken[5] = np.nan
+        with self.assertRaisesRegex(MeasureError, "NaN"):
+            model_fit.boost_table(drive, broken)
+        with self.assertRaisesRegex(MeasureError, "differ in length"):
+            model_fit.boost_table(drive, current[:-1])
+        with self.assertRaisesRegex(MeasureError, "fewer than 2"):
+            model_fit.boost_table([0.5], [0.0])
 
 
 class Settling(unittest.TestCase):
