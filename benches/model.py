@@ -33,6 +33,7 @@ BIG_GAP      = 0.5
 CHAIN_ENDS   = (-0.15, 0.15, 0.45, 0.75)                  # V from mid-rail, away from the far rail
 CHAIN_HOLD   = 200                                        # ns a level
 LOOP_LEVELS  = (0.2, 0.6, 1.0, 1.5, 2.0, -0.6, -0.2)     # negative: below VDD
+BOOST_STEP   = 0.02
 SOURCES      = ("model/sample_buffer.sv", "model/tb_sample_buffer.sv")
 SIMULATORS   = ("icarus", "verilator")
 
@@ -244,6 +245,44 @@ let tails_p = i(vna) + i(vnb)
 wrdata drive_down.dat vin vout gate_p gate_n tails_n tails_p"""
 
 
+# The slew boost alone, with inp and out about mid-rail and apart by the
+# swept drive, out to the levels of the large step. The nets that it shares
+# with the buffer are held at their mid-rail operating point, and its pull on
+# the gates is the current that the sources of gate_p and gate_n return.
+BOOST = """\
+* sample_buffer model fit, slew boost
+.include {header}
+.include {cells}
+
+* supply and held nets
+vdd     vdd     0       {{vdd}}
+ven     en      0       {en}
+venb    enb     0       {enb}
+vgp     gate_p  0       {gate_p}
+vgn     gate_n  0       {gate_n}
+
+* inp and out apart by the drive
+vhalf   half    0       {half}
+vdrive  drive   0       0
+einp    inp     half    drive   0       0.5
+eout    out     half    drive   0       -0.5
+
+xsb     vdd 0 inp out gate_p gate_n en enb slew_boost
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc vdrive -{span} {span} {step}
+let drive = v(inp) - v(out)
+let boost = -(i(vgp) + i(vgn))
+wrdata boost.dat drive boost
+.endc
+
+.end
+"""
+
+
 def chain_source(vdd):
     # N-side rises, then P-side falls
     low, high = BIG_GAP, vdd - BIG_GAP
@@ -273,8 +312,8 @@ def level_text(value):
 # Runs
 # ------------------------------------------------------------------------------
 
-def nodesets(folder):
-    # Every net of the top level and of the blocks, from the mid-rail operating point
+def operating_point(folder):
+    # name and value of every vector of op.raw
     with open(os.path.join(folder, "op.raw")) as stream:
         lines = stream.read().splitlines()
     count = next(int(line.split(":")[1]) for line in lines if line.startswith("No. Variables"))
@@ -284,7 +323,12 @@ def nodesets(folder):
     numbers = [float(values[0].split()[1])] + [float(line) for line in values[1:count]]
     if len(numbers) != count:
         raise MeasureError(f"op.raw holds {len(numbers)} values for {count} vectors")
-    chosen = [f".nodeset {name}={value:.9g}" for name, value in zip(names, numbers)
+    return dict(zip(names, numbers))
+
+
+def nodesets(point):
+    # Every net of the top level and of the blocks, from the mid-rail operating point
+    chosen = [f".nodeset {name}={value:.9g}" for name, value in point.items()
               if name.startswith("v(") and "#" not in name and name.count(".") <= 1]
     if not any(line.startswith(".nodeset v(out)=") for line in chosen):
         raise MeasureError("op.raw holds no v(out)")
@@ -426,17 +470,22 @@ def fit(folder, vdd):
     sweep = read_table(os.path.join(folder, "input.dat"), 5)
     tables["input"] = model_fit.input_table(sweep.column("vd"), sweep.column("cin"))
 
+    # slew boost alone over inp - out
+    sweep = read_table(os.path.join(folder, "boost.dat"), 10)
+    tables["boost"] = model_fit.boost_table(sweep.column("drive"), sweep.column("boost"))
+
     # large step: tail capacitance on the rise, fold limit on the fall
     big = read_table(os.path.join(folder, "big.dat"), 100)
     t = check_scale(big)
     low, high = BIG_GAP, vdd - BIG_GAP
     scalars["c_tail"] = model_fit.tail_capacitance(t, big.column("vin"), big.column("vout"),
                                                    *[np.array(column) for column in zip(*tables["tail"])],
-                                                   scalars["c_miller"], 0.2e-6, 0.7e-6, low, high)
+                                                   tables["boost"], scalars["c_miller"], 0.2e-6, 0.7e-6, low, high)
 
     # The summing stage passes less than the tail currents on the falling ramp,
-    # so its limit is the Miller current there.
-    scalars["fold_limit"] = scalars["c_miller"] * model_fit.slew(t, big.column("vout"), 0.7e-6, 1.2e-6, high, low)
+    # so its limit is the Miller current there, less the push of the boost.
+    scalars["fold_limit"] = model_fit.fold_limit(t, big.column("vin"), big.column("vout"), tables["boost"],
+                                                 scalars["c_miller"], 0.7e-6, 1.2e-6, high, low)
     return scalars, tables
 
 
@@ -453,8 +502,14 @@ def main():
     # mid-rail operating point from scratch, then nodesets for every other deck
     simulate(folder, "op", deck("operating point", setting, f"vsig    vsrc    0       {half}", FOLLOWER,
                                 OP.format(check=CHECK.format(level=half, gap=FOLLOW_GAP))))
-    known = nodesets(folder)
+    point = operating_point(folder)
+    known = nodesets(point)
     hinted, hints = hinted_nodesets(known)
+    held = {}
+    for net in ("en", "enb", "gate_p", "gate_n"):
+        if f"v({net})" not in point:
+            raise MeasureError(f"op.raw holds no v({net})")
+        held[net] = level_text(point[f"v({net})"])
 
     first, points = sweep_points(vdd)
     loop = "\n".join(LOOP_POINT.format(level=level_text(level), index=k,
@@ -483,6 +538,7 @@ def main():
                                    step=INPUT_STEP, half=half, at=f"{INPUT_AT:g}", hints=hints), hinted),
         "drive": deck("rail-to-rail drive", setting, f"vsig    vsrc    0       {half}", FOLLOWER,
                       DRIVE.format(half=half, vdd=level_text(vdd), step=0.01), known),
+        "boost": BOOST.format(half=half, span=level_text(vdd - 2 * BIG_GAP), step=BOOST_STEP, **held, **setting),
     }
     in_parallel([lambda label=label, text=text: simulate(folder, label, text) for label, text in decks.items()])
     spice_seconds = time.monotonic() - started
@@ -518,6 +574,8 @@ def main():
     print(f"* model UGB lowest at vcm {ugb_vcm:.3g} V; pole pair {pair[1] / 1e6:.4g} MHz, Q {pair[2]:.3g} "
           f"at {pair[0]:.3g} V, Miller {scalars['c_miller'] * 1e12:.4g} pF, tail {scalars['c_tail'] * 1e12:.4g} pF, "
           f"fold limit {scalars['fold_limit'] * 1e6:.4g} uA")
+    print(f"* slew boost: {tables['boost'][-1][1] * 1e6:.4g} uA at {tables['boost'][-1][0]:.3g} V, "
+          f"{tables['boost'][0][1] * 1e6:.4g} uA at {tables['boost'][0][0]:.3g} V")
     print(f"* run time: {spice_seconds:.0f} s in ngspice, {time.monotonic() - started:.0f} s in all")
 
 
