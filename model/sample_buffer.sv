@@ -24,11 +24,13 @@ module sample_buffer (
     localparam int CHAIN_P = 5;    // P-side gate, time constant, fast share
     localparam int CHAIN_N = 6;    // N-side gate, time constant, fast share
     localparam int INPUT   = 7;    // vin - out, input capacitance
-    localparam int TABLES  = 8;
+    localparam int BOOST   = 8;    // vin - out, boost current out of both gates
+    localparam int TABLES  = 9;
 
-    localparam int SCALARS = 11;
-    localparam bit PIN     = 1'b0;   // lookup slot of the input side
-    localparam bit OUT     = 1'b1;   // lookup slot of the output side
+    localparam int  SCALARS    = 11;
+    localparam bit  PIN        = 1'b0;     // lookup slot of the input side
+    localparam bit  OUT        = 1'b1;     // lookup slot of the output side
+    localparam real BOOST_REST = 0.1e-6;   // A, largest boost current at balance
 
     function automatic string scalar_name(input int index);
         case (index)
@@ -68,6 +70,7 @@ module sample_buffer (
         if (name == "chain_p") return CHAIN_P;
         if (name == "chain_n") return CHAIN_N;
         if (name == "input")   return INPUT;
+        if (name == "boost")   return BOOST;
         return -1;
     endfunction
 
@@ -98,7 +101,7 @@ module sample_buffer (
                 continue;
             end
             which = table_index(key);
-            if (which == GM || which == INPUT) begin
+            if (which == GM || which == INPUT || which == BOOST) begin
                 code = $fscanf(fd, "%f %f", x, y);
                 if (code != 2) $fatal(1, "sample_buffer: %s: row of %s does not read as two numbers", path, key);
                 z = 0.0;
@@ -137,6 +140,12 @@ module sample_buffer (
         for (int i = 0; i < rows[TAIL]; i++)
             if (table_y[TAIL][i] < 0.0 || table_z[TAIL][i] < 0.0)
                 $fatal(1, "sample_buffer: %s: tail current at %g V is negative", path, table_x[TAIL][i]);
+        if (table_x[BOOST][0] >= 0.0 || table_x[BOOST][rows[BOOST] - 1] <= 0.0)
+            $fatal(1, "sample_buffer: %s: slew boost table does not span balance", path);
+        for (int i = 0; i < rows[BOOST]; i++)
+            if ((table_x[BOOST][i] > 0.0 && table_y[BOOST][i] < -BOOST_REST) ||
+                (table_x[BOOST][i] < 0.0 && table_y[BOOST][i] > BOOST_REST))
+                $fatal(1, "sample_buffer: %s: slew boost at %g V opposes the drive", path, table_x[BOOST][i]);
     endtask
 
     initial begin
@@ -157,6 +166,8 @@ module sample_buffer (
         if (source_ohm <= 0.0 || c_miller <= 0.0 || dc_gain <= 0.0 ||
             c_tail <= 0.0 || fold_limit <= 0.0)
             $fatal(1, "sample_buffer: %s: a resistance, capacitance, gain or current is not positive", path);
+        if (lookup(BOOST, PIN, 0.0, 1'b0) > BOOST_REST || lookup(BOOST, PIN, 0.0, 1'b0) < -BOOST_REST)
+            $fatal(1, "sample_buffer: %s: slew boost is not off at balance", path);
         c_balance = lookup(INPUT, PIN, 0.0, 1'b0);
         loaded    = 1'b1;
     end
@@ -207,7 +218,7 @@ module sample_buffer (
 
     always @(posedge tick) begin
         real static_pb, static_nb, static_pa, static_na;
-        real c_pin, dvin, vcm, lag_p, lag_n, drive, kick, up, down, rate, omega, accel;
+        real c_pin, dvin, vcm, lag_p, lag_n, drive, kick, up, down, boost, rate, omega, accel;
         real next_speed, next_level, low, high;
 
         if (loaded && !settled) begin
@@ -244,6 +255,12 @@ module sample_buffer (
             up   = lookup(TAIL, PIN, vin, 1'b0) + lookup(TAIL, OUT, level, 1'b1) + kick;
             down = lookup(TAIL, PIN, vin, 1'b1) + lookup(TAIL, OUT, level, 1'b0) - kick;
             if (down > fold_limit) down = fold_limit;
+
+            // The slew boost pulls both gates down while the input runs a
+            // threshold above the output and pushes them up while it runs below.
+            boost = lookup(BOOST, PIN, vin - level, 1'b0);
+            if (boost > 0.0) up   = up + boost;
+            else             down = down - boost;
 
             // A tail node that moves faster than its current allows leaves its
             // pair nothing to steer; the floor keeps the division defined.

@@ -2,6 +2,7 @@
 # test_model_sv.py  Model testbench in Icarus Verilog and Verilator
 # ==============================================================================
 
+import math
 import os
 import shutil
 import subprocess
@@ -99,6 +100,38 @@ class ModelTestbench(unittest.TestCase):
             self.assertNotEqual(done.returncode, 0, simulator)
             self.assertIn("pole pair", done.stdout + done.stderr)
 
+    def boost_edited(self, name, change):
+        def edit(lines):
+            rows = [line.split() for line in lines]
+            return [change(float(row[1]), float(row[2])) if row and row[0] == "boost" else line
+                    for row, line in zip(rows, lines)]
+        return self.edited(name, edit)
+
+    def test_boost_against_the_drive_fails(self):
+        path = self.boost_edited("boost_against.txt", lambda drive, current: f"boost {drive!r} {-current!r}\n")
+        for simulator in self.images:
+            done = self.run_bench(simulator, f"+params={path}")
+            self.assertNotEqual(done.returncode, 0, simulator)
+            self.assertIn("opposes the drive", done.stdout + done.stderr)
+
+    def test_boost_on_at_balance_fails(self):
+        _, tables = model_fit.read_params(PARAMS)
+        nearest = min((row[0] for row in tables["boost"]), key=abs)
+        path = self.boost_edited("boost_on.txt", lambda drive, current: f"boost {drive!r} "
+                                 f"{math.copysign(1e-6, drive) if drive == nearest else current!r}\n")
+        for simulator in self.images:
+            done = self.run_bench(simulator, f"+params={path}")
+            self.assertNotEqual(done.returncode, 0, simulator)
+            self.assertIn("slew boost is not off at balance", done.stdout + done.stderr)
+
+    def test_boost_one_sided_fails(self):
+        path = self.boost_edited("boost_rising.txt",
+                                 lambda drive, current: f"boost {drive!r} {current!r}\n" if drive > 0 else "")
+        for simulator in self.images:
+            done = self.run_bench(simulator, f"+params={path}")
+            self.assertNotEqual(done.returncode, 0, simulator)
+            self.assertIn("slew boost table does not span balance", done.stdout + done.stderr)
+
     def test_garbled_value_fails(self):
         path = self.edited("garbled.txt", lambda lines: [line.replace("c_miller", "c_miller  x")
                                                          for line in lines])
@@ -128,6 +161,8 @@ class ModelTestbench(unittest.TestCase):
         self.assertEqual(len(tables["pair"]), 7)
         self.assertLess(min(row[0] for row in tables["input"]), 0)
         self.assertGreater(max(row[0] for row in tables["input"]), 0)
+        self.assertLess(tables["boost"][0][1], 0)
+        self.assertGreater(tables["boost"][-1][1], 0)
 
 
 if __name__ == "__main__":
