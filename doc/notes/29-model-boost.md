@@ -11,7 +11,7 @@ The other equations of doc/notes/17-model.md section 1 are unchanged.
 
 The boost table comes from a DC sweep in benches/model.py (deck boost.sp) of the slew_boost block alone, on the netlist of the corner. inp and out are driven to VDD/2 + v_d/2 and VDD/2 - v_d/2, with v_d from -(VDD - 1) to VDD - 1 V in 20 mV steps, so that the ends reach the levels of the large step (0.5 V and VDD - 0.5 V). en, enb, gate_p and gate_n are held by voltage sources at their values in the mid-rail operating point (op.raw), and I_b is the current that the sources of gate_p and gate_n return. The deck takes about 0.4 s at tt.
 
-measure/model_fit.py (boost_table) accepts the sweep in either order and stops the fit if the drive is not monotonic, does not span balance, holds NaN, carries more than 0.1 uA at balance, or pulls against the drive anywhere by more than 0.1 uA. The model repeats the last three checks when it loads the file.
+measure/model_fit.py (boost_table) accepts the sweep in either order and stops the fit if the drive is not monotonic, does not span balance, holds NaN, carries more than 0.1 uA at balance, or pulls against the drive anywhere by more than 0.1 uA. When it loads the file, the model stops with `$fatal` if the table does not increase, does not span balance, carries more than 0.1 uA at balance or pulls against the drive.
 
 With the boost on, the tail capacitance C_t and the fold limit I_fold are fitted from the large step as before, with the boost current added to the ramp's drive. Both are means over the 30 % to 70 % window of the ramp, weighted by time. The simulator takes short steps where the boost switches on and off, and a plain mean over the samples overweights them. At tt the plain mean gives 218 uA of boost on the rising ramp against 157 uA weighted by time, which puts C_t at 0.63 pF and the model's settling error at 13.4 % (section 3).
 
