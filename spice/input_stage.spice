@@ -85,8 +85,8 @@ XIFNB  follow_nb nbias vss vss sg13_hv_nmos w=15u l=1u ng=6
 * shift resistors, bypassed from the follower source
 XRNA   follow_na gate_na vss rppd w=2u l=122.4u                      $ 16 kohm, four times the area of a 1 um strip, 0.12 % sigma
 XRNB   follow_nb gate_nb vss rppd w=2u l=122.4u
-XCNA   follow_na gate_na cap_cmim w=18.3u l=18.3u                    $ 0.5 pF, as the P side; 0.6 pF gave no flatness near VDD and 4 ns more rising swing
-XCNB   follow_nb gate_nb cap_cmim w=18.3u l=18.3u
+XCNA   follow_na gate_na cap_cmim w=20u l=20u                        $ 0.6 pF, about five times the auxiliary gate load; the bandwidth near VDD has more margin
+XCNB   follow_nb gate_nb cap_cmim w=20u l=20u
 
 * shift current sources, twice the replica shunt XPSC
 XSPNA  follow_na pshift vdd vdd sg13_hv_pmos w=90u l=2u ng=12

@@ -12,12 +12,12 @@
 *------------------------------------------------------------------------------
 XSN   rise_a  inp     rise_s  out  sg13_hv_nmos w=4u  l=0.5u ng=1  $ own p-well on out, so its threshold stays near 0.7 V at the top of the swing
 XSNI  out     vdd     vss     isolbox w=8u l=6u                  $ the isolbox of that p-well, n-isolation on vdd
-XRSN  rise_s  out     vss     rppd w=0.5u l=18.6u                $ 10 kohm, limits the first burst, which sets the pbias kick at ff, and leaves the late slew to the 1:8 mirror
+XRSN  rise_s  out     vss     rppd w=0.5u l=9.3u                 $ 5 kohm, limits the first burst, which sets the pbias kick at ff
 XPD   rise_a  rise_a  vdd     vdd  sg13_hv_pmos w=4u  l=0.5u ng=1
 XPM   rise_b  rise_a  vdd     vdd  sg13_hv_pmos w=4u  l=0.5u ng=1
 XND   rise_b  rise_b  vss     vss  sg13_hv_nmos w=2u  l=0.5u ng=1
-XNP   gate_p  rise_b  vss     vss  sg13_hv_nmos w=16u l=0.5u ng=4  $ 1:8, both gates alike so that the class-AB pair stays balanced
-XNN   gate_n  rise_b  vss     vss  sg13_hv_nmos w=16u l=0.5u ng=4
+XNP   gate_p  rise_b  vss     vss  sg13_hv_nmos w=8u  l=0.5u ng=2  $ 1:4, both gates alike so that the class-AB pair stays balanced; 1:8 bursts faster than the model's static boost table follows
+XNN   gate_n  rise_b  vss     vss  sg13_hv_nmos w=8u  l=0.5u ng=2
 XNOB  rise_b  enb     vss     vss  sg13_hv_nmos w=1u  l=0.5u ng=1  $ holds the pull-downs off with en low
 
 * Idle mirror nodes carry only leakage, which leaves the operating point
@@ -30,12 +30,12 @@ XLB   rise_b  vdd     vss     vss  sg13_hv_nmos w=0.5u l=20u ng=1
 * Falling edge: out above inp pulls both gates up
 *------------------------------------------------------------------------------
 XSP   fall_c  inp     fall_s  out  sg13_hv_pmos w=8u  l=0.5u ng=1  $ own n-well on out
-XRSP  fall_s  out     vss     rppd w=0.5u l=18.6u                $ 10 kohm, as the rising side
+XRSP  fall_s  out     vss     rppd w=0.5u l=9.3u                 $ 5 kohm, as the rising side
 XNE   fall_c  fall_c  vss     vss  sg13_hv_nmos w=2u  l=0.5u ng=1
 XNM   fall_d  fall_c  vss     vss  sg13_hv_nmos w=2u  l=0.5u ng=1
 XPE   fall_d  fall_d  vdd     vdd  sg13_hv_pmos w=4u  l=0.5u ng=1
-XPP   gate_p  fall_d  vdd     vdd  sg13_hv_pmos w=32u l=0.5u ng=4  $ 1:8
-XPN   gate_n  fall_d  vdd     vdd  sg13_hv_pmos w=32u l=0.5u ng=4
+XPP   gate_p  fall_d  vdd     vdd  sg13_hv_pmos w=16u l=0.5u ng=2  $ 1:4
+XPN   gate_n  fall_d  vdd     vdd  sg13_hv_pmos w=16u l=0.5u ng=2
 XPOD  fall_d  en      vdd     vdd  sg13_hv_pmos w=2u  l=0.5u ng=1  $ holds the pull-ups off with en low
 XLC   fall_c  vdd     vss     vss  sg13_hv_nmos w=0.5u l=20u ng=1
 XLD   fall_d  vss     vdd     vdd  sg13_hv_pmos w=0.5u l=20u ng=1
