@@ -34,7 +34,17 @@ CHAIN_ENDS   = (-0.15, 0.15, 0.45, 0.75)                  # V from mid-rail, awa
 CHAIN_HOLD   = 200                                        # ns a level
 LOOP_LEVELS  = (0.2, 0.6, 1.0, 1.5, 2.0, -0.6, -0.2)     # negative: below VDD
 BOOST_STEP   = 0.02
+BOOST_JUMP   = 0.75                                       # of the large step, each way
 SOURCES      = ("model/sample_buffer.sv", "model/tb_sample_buffer.sv")
+
+# The large step and the input-capacitance sweep run with the boost's sense
+# gates on out. The large step then measures the tails and the fold alone, as
+# a burst of the boost ramps faster than its static table can account for.
+# The open-loop sweep holds inn, not out, near inp, so the boost would sense
+# the railed output there and load inp with a sense device turned on.
+BOOST_ON     = "xsb     vdd 0 inp out gate_p gate_n en enb"
+BOOST_OFF    = "xsb     vdd 0 out out gate_p gate_n en enb"
+NO_BOOST     = [(-1.0, 0.0), (1.0, 0.0)]
 SIMULATORS   = ("icarus", "verilator")
 
 # ------------------------------------------------------------------------------
@@ -248,7 +258,8 @@ wrdata drive_down.dat vin vout gate_p gate_n tails_n tails_p"""
 # The slew boost alone, with inp and out about mid-rail and apart by the
 # swept drive, out to the levels of the large step. The nets that it shares
 # with the buffer are held at their mid-rail operating point, and its pull on
-# the gates is the current that the sources of gate_p and gate_n return.
+# the gates is the current that the sources of gate_p and gate_n return. Two
+# steps of the drive from balance, one each way, give its turn-on charge.
 BOOST = """\
 * sample_buffer model fit, slew boost
 .include {header}
@@ -263,7 +274,8 @@ vgn     gate_n  0       {gate_n}
 
 * inp and out apart by the drive
 vhalf   half    0       {half}
-vdrive  drive   0       0
+vdrive  drive   0       dc 0 pwl(0 0  10n 0  10.1n {jump}  50n {jump}  50.1n 0  90n 0  90.1n -{jump}
++                               130n -{jump}  130.1n 0  140n 0)
 einp    inp     half    drive   0       0.5
 eout    out     half    drive   0       -0.5
 
@@ -277,6 +289,10 @@ dc vdrive -{span} {span} {step}
 let drive = v(inp) - v(out)
 let boost = -(i(vgp) + i(vgn))
 wrdata boost.dat drive boost
+tran 0.02n 140n
+let drive = v(inp) - v(out)
+let boost = -(i(vgp) + i(vgn))
+wrdata boost_step.dat drive boost
 .endc
 
 .end
@@ -297,6 +313,12 @@ def chain_source(vdd):
         points.append(f"{k * CHAIN_HOLD}n {level_text(levels[k - 1])}  {k * CHAIN_HOLD + 1}n {level_text(levels[k])}")
     stop = f"{len(levels) * CHAIN_HOLD}n"
     return f"vsig    vsrc    0       pwl({'  '.join(points)}  {stop} {level_text(levels[-1])})", stop
+
+
+def boost_held_off(text):
+    if text.count(BOOST_ON) != 1:
+        raise MeasureError("the deck holds no single slew_boost instance to hold off")
+    return text.replace(BOOST_ON, BOOST_OFF)
 
 
 def deck(label, setting, source, feedback, control, nodesets=""):
@@ -473,18 +495,22 @@ def fit(folder, vdd):
     # slew boost alone over inp - out
     sweep = read_table(os.path.join(folder, "boost.dat"), 10)
     tables["boost"] = model_fit.boost_table(sweep.column("drive"), sweep.column("boost"))
+    steps = read_table(os.path.join(folder, "boost_step.dat"), 100)
+    scalars["boost_charge"] = model_fit.boost_charge(check_scale(steps), steps.column("drive"),
+                                                     steps.column("boost"))
 
-    # large step: tail capacitance on the rise, fold limit on the fall
+    # Large step, boost held off: tail capacitance on the rise, fold limit on
+    # the fall. The boost table adds to both in the model.
     big = read_table(os.path.join(folder, "big.dat"), 100)
     t = check_scale(big)
     low, high = BIG_GAP, vdd - BIG_GAP
     scalars["c_tail"] = model_fit.tail_capacitance(t, big.column("vin"), big.column("vout"),
                                                    *[np.array(column) for column in zip(*tables["tail"])],
-                                                   tables["boost"], scalars["c_miller"], 0.2e-6, 0.7e-6, low, high)
+                                                   NO_BOOST, scalars["c_miller"], 0.2e-6, 0.7e-6, low, high)
 
     # The summing stage passes less than the tail currents on the falling ramp,
-    # so its limit is the Miller current there, less the push of the boost.
-    scalars["fold_limit"] = model_fit.fold_limit(t, big.column("vin"), big.column("vout"), tables["boost"],
+    # so its limit is the Miller current there.
+    scalars["fold_limit"] = model_fit.fold_limit(t, big.column("vin"), big.column("vout"), NO_BOOST,
                                                  scalars["c_miller"], 0.7e-6, 1.2e-6, high, low)
     return scalars, tables
 
@@ -527,18 +553,19 @@ def main():
                       "lbreak  out     inn     1g\ncground inn     0       1",
                       GM.format(points=points, first=first, step=GM_STEP, gap=FOLLOW_GAP, chain_at=f"{CHAIN_AT:g}"),
                       known),
-        "big":   deck("large step", setting,
+        "big":   boost_held_off(deck("large step", setting,
                       f"vsig    vsrc    0       pwl(0 {low}  0.2u {low}  0.201u {high}  0.701u {high}  "
                       f"0.702u {low}  1.2u {low})",
-                      FOLLOWER, TRANSIENT.format(stop="1.2u", name="big"), known),
+                      FOLLOWER, TRANSIENT.format(stop="1.2u", name="big"), known)),
         "loop":  deck("open loop", setting, f"vsig    vsrc    0       {half}", LOOP_FEEDBACK, loop, known),
-        "input": deck("input capacitance", setting, f"vsig    vsrc    0       dc {half} ac 1",
+        "input": boost_held_off(deck("input capacitance", setting, f"vsig    vsrc    0       dc {half} ac 1",
                       f"vinn    inn     0       dc {half}",
                       INPUT.format(points=int(round(2 * INPUT_SPAN / INPUT_STEP)) + 1, span=INPUT_SPAN,
-                                   step=INPUT_STEP, half=half, at=f"{INPUT_AT:g}", hints=hints), hinted),
+                                   step=INPUT_STEP, half=half, at=f"{INPUT_AT:g}", hints=hints), hinted)),
         "drive": deck("rail-to-rail drive", setting, f"vsig    vsrc    0       {half}", FOLLOWER,
                       DRIVE.format(half=half, vdd=level_text(vdd), step=0.01), known),
-        "boost": BOOST.format(half=half, span=level_text(vdd - 2 * BIG_GAP), step=BOOST_STEP, **held, **setting),
+        "boost": BOOST.format(half=half, span=level_text(vdd - 2 * BIG_GAP), step=BOOST_STEP,
+                              jump=level_text(BOOST_JUMP * (vdd - 2 * BIG_GAP)), **held, **setting),
     }
     in_parallel([lambda label=label, text=text: simulate(folder, label, text) for label, text in decks.items()])
     spice_seconds = time.monotonic() - started

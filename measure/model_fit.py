@@ -13,7 +13,8 @@ from measure.gm import auxiliary_current
 
 # scalar parameters, in the order of model/sample_buffer.sv
 SCALARS = ("supply", "source_ohm", "offset", "c_miller", "dc_gain",
-           "c_tail", "fold_limit", "in_gap_low", "in_gap_high", "out_gap_low", "out_gap_high")
+           "c_tail", "fold_limit", "in_gap_low", "in_gap_high", "out_gap_low", "out_gap_high",
+           "boost_charge")
 TABLES  = {"gm": 2, "aux": 3, "pair": 3, "tail": 3, "static": 3, "chain_p": 3, "chain_n": 3, "input": 2,
            "boost": 2}
 
@@ -37,6 +38,8 @@ AUX_SHARE   = 0.5
 AUX_FLOOR   = 0.02
 AUX_SLOPE   = 0.2
 BOOST_REST  = 0.1e-6
+BOOST_ONSET = 0.1
+BOOST_HOLD  = 5e-9
 
 
 # ------------------------------------------------------------------------------
@@ -370,6 +373,56 @@ def boost_table(drive, current):
         where = drive[np.flatnonzero(against)[0]]
         raise MeasureError(f"slew boost: the current at {where:.3g} V opposes the drive")
     return list(zip(drive, current))
+
+
+def boost_charge(t, drive, current):
+    """Charge that the slew boost passes before it turns on, from steps of the
+    drive away from balance.
+
+    Each step starts from balance with the boost off. The boost's current
+    reaches BOOST_ONSET of its final value only once its sense device has
+    charged the mirror's diode node from the rail, so the time to that point
+    times the final current is a charge, the mean over the steps.
+    """
+    t, drive, current = (np.asarray(values, dtype=float) for values in (t, drive, current))
+    if not (len(t) == len(drive) == len(current)) or len(t) < 10:
+        raise MeasureError("boost steps: time, drive and current differ in length or hold fewer than 10 points")
+    if not (np.all(np.isfinite(drive)) and np.all(np.isfinite(current))):
+        raise MeasureError("boost steps: the record holds NaN or infinity")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("boost steps: time does not increase")
+    away = np.abs(drive) > 0.5 * np.max(np.abs(drive))
+    starts = np.flatnonzero(away[1:] & ~away[:-1]) + 1
+    ends = np.flatnonzero(~away[1:] & away[:-1]) + 1
+    ends = ends[ends > starts[0]] if len(starts) else ends
+    if len(starts) < 2 or len(ends) < len(starts) - 1:
+        raise MeasureError(f"boost steps: {len(starts)} steps away from balance found, at least 2 needed")
+    signs = {float(np.sign(drive[k])) for k in starts}
+    if signs != {-1.0, 1.0}:
+        raise MeasureError("boost steps: the record does not step both ways")
+
+    charges = []
+    for k, start in enumerate(starts):
+        stop = ends[k] if k < len(ends) else len(t) - 1
+        begin = t[start]
+        if t[stop] - begin < 2 * BOOST_HOLD:
+            raise MeasureError(f"boost steps: the step at {begin:.6g} s is held less than {2e9 * BOOST_HOLD:g} ns")
+        settled = (t >= t[stop] - BOOST_HOLD) & (t <= t[stop])
+        final = float(np.mean(current[settled]))
+        if final * np.sign(drive[start]) <= BOOST_REST:
+            raise MeasureError(f"boost steps: the boost does not turn on for the step at {begin:.6g} s")
+        inside = np.arange(start, stop + 1)
+        share = current[inside] / final
+        onset = np.flatnonzero(share >= BOOST_ONSET)
+        first = onset[0]
+        if first == 0:
+            moment = t[inside[0]]
+        else:
+            before, after = share[first - 1], share[first]
+            moment = t[inside[first - 1]] + (BOOST_ONSET - before) / (after - before) * \
+                (t[inside[first]] - t[inside[first - 1]])
+        charges.append((moment - begin) * abs(final))
+    return float(np.mean(charges))
 
 
 def _mean(t, values, window):

@@ -27,7 +27,7 @@ module sample_buffer (
     localparam int BOOST   = 8;    // vin - out, boost current out of both gates
     localparam int TABLES  = 9;
 
-    localparam int  SCALARS    = 11;
+    localparam int  SCALARS    = 12;
     localparam bit  PIN        = 1'b0;     // lookup slot of the input side
     localparam bit  OUT        = 1'b1;     // lookup slot of the output side
     localparam real BOOST_REST = 0.1e-6;   // A, largest boost current at balance
@@ -45,6 +45,7 @@ module sample_buffer (
             8 : return "in_gap_high";  // V, input range below vdd
             9 : return "out_gap_low";  // V, output swing above vss
             10: return "out_gap_high"; // V, output swing below vdd
+            11: return "boost_charge"; // C, charge the slew boost passes before it turns on
             default: return "";
         endcase
     endfunction
@@ -59,7 +60,7 @@ module sample_buffer (
     bit  loaded = 1'b0;
 
     real supply, source_ohm, offset, c_miller, dc_gain, c_tail, fold_limit;
-    real in_gap_low, in_gap_high, out_gap_low, out_gap_high, c_balance;
+    real in_gap_low, in_gap_high, out_gap_low, out_gap_high, c_balance, boost_charge;
 
     function automatic int table_index(input string name);
         if (name == "gm")      return GM;
@@ -163,8 +164,9 @@ module sample_buffer (
         in_gap_high  = scalar[8];
         out_gap_low  = scalar[9];
         out_gap_high = scalar[10];
+        boost_charge = scalar[11];
         if (source_ohm <= 0.0 || c_miller <= 0.0 || dc_gain <= 0.0 ||
-            c_tail <= 0.0 || fold_limit <= 0.0)
+            c_tail <= 0.0 || fold_limit <= 0.0 || boost_charge <= 0.0)
             $fatal(1, "sample_buffer: %s: a resistance, capacitance, gain or current is not positive", path);
         if (lookup(BOOST, PIN, 0.0, 1'b0) > BOOST_REST || lookup(BOOST, PIN, 0.0, 1'b0) < -BOOST_REST)
             $fatal(1, "sample_buffer: %s: slew boost is not off at balance", path);
@@ -213,7 +215,7 @@ module sample_buffer (
     logic tick = 1'b0;
     always #0.005 tick = ~tick;
 
-    real vin, gate_pb, gate_nb, gate_pa, gate_na, stage, level, speed;
+    real vin, gate_pb, gate_nb, gate_pa, gate_na, stage, level, speed, primed;
     bit  settled = 1'b0;
 
     always @(posedge tick) begin
@@ -231,6 +233,7 @@ module sample_buffer (
             stage   <= clip(inp, in_gap_low, vdd - in_gap_high) + offset;
             level   <= clip(inp, in_gap_low, vdd - in_gap_high) + offset;
             speed   <= 0.0;
+            primed  <= 0.0;
             settled <= 1'b1;
         end else if (settled && en === 1'b1) begin
             // Input node behind the source resistance. The capacitance that the
@@ -258,9 +261,13 @@ module sample_buffer (
 
             // The slew boost pulls both gates down while the input runs a
             // threshold above the output and pushes them up while it runs below.
+            // It acts only once it has passed its turn-on charge, which its
+            // sense device spends on the mirror's diode node.
             boost = lookup(BOOST, PIN, vin - level, 1'b0);
-            if (boost > 0.0) up   = up + boost;
-            else             down = down - boost;
+            if (primed >= boost_charge) begin
+                if (boost > 0.0) up   = up + boost;
+                else             down = down - boost;
+            end
 
             // A tail node that moves faster than its current allows leaves its
             // pair nothing to steer; the floor keeps the division defined.
@@ -284,6 +291,7 @@ module sample_buffer (
             gate_pa <= gate_pa + chain(CHAIN_P, OUT, gate_pa, static_pa, speed) * STEP_S;
             gate_na <= gate_na + chain(CHAIN_N, OUT, gate_na, static_na, speed) * STEP_S;
             stage   <= clip(stage + rate * STEP_S, low, high);
+            primed  <= (boost > BOOST_REST || boost < -BOOST_REST) ? primed + (boost > 0.0 ? boost : -boost) * STEP_S : 0.0;
             speed   <= next_speed;
             level   <= clip(next_level, low, high);
         end

@@ -491,6 +491,63 @@ class SlewBoost(unittest.TestCase):
             model_fit.boost_table([0.5], [0.0])
 
 
+def boost_steps(delays, finals, jump=1.7, hold=40e-9, rise=0.5e-9, step=0.02e-9):
+    # drive steps from balance to +jump and to -jump; the current stays at
+    # zero for the delay of each step and then rises linearly over rise
+    t = np.arange(0, 2 * hold + 20e-9, step)
+    drive = np.zeros_like(t)
+    current = np.zeros_like(t)
+    for k, (delay, final) in enumerate(zip(delays, finals)):
+        begin = 10e-9 + k * hold
+        inside = (t >= begin) & (t < begin + hold - 10e-9)
+        drive[inside] = jump if k == 0 else -jump
+        ramp = np.clip((t[inside] - begin - delay) / rise, 0.0, 1.0)
+        current[inside] = final * ramp
+    return t, drive, current
+
+
+class BoostCharge(unittest.TestCase):
+
+    def charge(self, delay, final):
+        # the onset point lies BOOST_ONSET of the rise after the delay
+        return (delay + model_fit.BOOST_ONSET * 0.5e-9) * abs(final)
+
+    def test_known_charge(self):
+        t, drive, current = boost_steps((2e-9, 3e-9), (600e-6, -400e-6))
+        expected = 0.5 * (self.charge(2e-9, 600e-6) + self.charge(3e-9, -400e-6))
+        self.assertAlmostEqual(model_fit.boost_charge(t, drive, current), expected, delta=0.01 * expected)
+
+    def test_steps_in_either_order(self):
+        t, drive, current = boost_steps((1e-9, 4e-9), (300e-6, -800e-6))
+        first = model_fit.boost_charge(t, drive, current)
+        t, drive, current = boost_steps((4e-9, 1e-9), (800e-6, -300e-6))
+        second = model_fit.boost_charge(t, -drive, -current)
+        self.assertAlmostEqual(first, second, delta=0.01 * first)
+        expected = 0.5 * (self.charge(1e-9, 300e-6) + self.charge(4e-9, -800e-6))
+        self.assertAlmostEqual(first, expected, delta=0.01 * expected)
+
+    def test_current_against_the_drive_fails(self):
+        t, drive, current = boost_steps((2e-9, 2e-9), (600e-6, 400e-6))
+        with self.assertRaisesRegex(MeasureError, "does not turn on"):
+            model_fit.boost_charge(t, drive, current)
+
+    def test_one_way_fails(self):
+        t, drive, current = boost_steps((2e-9, 2e-9), (600e-6, -400e-6))
+        with self.assertRaisesRegex(MeasureError, "both ways"):
+            model_fit.boost_charge(t, np.abs(drive), np.abs(current))
+
+    def test_garbled_record(self):
+        t, drive, current = boost_steps((2e-9, 2e-9), (600e-6, -400e-6))
+        broken = current.copy()
+        broken[100] = np.nan
+        with self.assertRaisesRegex(MeasureError, "NaN"):
+            model_fit.boost_charge(t, drive, broken)
+        with self.assertRaisesRegex(MeasureError, "differ in length"):
+            model_fit.boost_charge(t, drive, current[:-1])
+        with self.assertRaisesRegex(MeasureError, "at least 2 needed"):
+            model_fit.boost_charge(t, np.zeros_like(t), current)
+
+
 class Settling(unittest.TestCase):
 
     def test_known_exponential(self):
