@@ -542,7 +542,13 @@ F8 are ``signoff sim signoff/sample_buffer.toml swing --corner ss_cold
      - Rows swing_rise_iref and swing_fall_iref, the swing bench at 8.5 uA and
        11.5 uA at every corner, at most 100 ns; a faster slew and chain
        recovery.
-     - rows swing_rise_iref and swing_fall_iref, and ``make crossings``.
+     - rows swing_rise_iref and swing_fall_iref, and ``make crossings``. With
+       the slew boost of doc/notes/28, the signoff run of sample_buffer at
+       d3196d8 (extracted input and summing stages) reads at most 87.5 ns
+       rising and 78.5 ns falling at 8.5 and 11.5 uA (ss_cold, 8.5 uA) and
+       84.0 / 75.0 ns at 10 uA, and ``make crossings`` at d3196d8 reads at most
+       84.4 ns. crossing_swing_fall and crossing_swing_rise left
+       signoff/pending.
    * - F2
      - model_ugb_min is not a figure of the model's simulation.
        benches/model.py computes it from the fitted parameters (model_ugb in
@@ -569,7 +575,12 @@ F8 are ``signoff sim signoff/sample_buffer.toml swing --corner ss_cold
      - The swing bench judges against the input level plus the buffer's static
        offset at that level, from a DC operating point in the same deck, and
        tests with a 10 mV, 10 us and a 3 mV, 1 us tail must fail.
-     - benches/swing.sp and tests/test_measure_swing.py.
+     - benches/swing.sp (a DC sweep of both levels ahead of the transient) and
+       tests/test_measure_swing.py: the two tails now read the segment length,
+       not settled, and a static offset of +3 mV / -4 mV carried by the
+       reference reads its known time (doc/notes/26). On the runs at tt and
+       ss_cold of commit 09bd4cb every hold ends within 3.1 uV of its
+       reference.
    * - F4
      - The bias_kick row watches nbias and pbias only. A full-swing edge at
        ss_cold moves ncasc and nbot by up to 174 mV, ptop by 118 mV, ndrop by
@@ -591,7 +602,11 @@ F8 are ``signoff sim signoff/sample_buffer.toml swing --corner ss_cold
      - minor
      - The junction goes into that estimate run (loop at ff_hot and 3.6 V,
        swing at ss_cold) and into the reason of isolbox_netlist.
-     - the well-capacitance estimate of doc/notes/22 section 3.
+     - the well-capacitance estimate of doc/notes/22 section 3, on the circuit
+       of d3196d8 (schematic): the kit's isolbox on each N follower moves the
+       phase margin at ff_hot and 3.6 V from 63.70 to 62.19 deg, the flatness
+       from 29.01 to 28.97 % and the swing at ss_cold by under 0.1 ns, on top
+       of the well estimates.
    * - F6
      - The opening paragraphs of README and datasheet promised full-swing
        settling under 100 ns without conditions, and datasheet sections 8 and
@@ -622,7 +637,10 @@ F8 are ``signoff sim signoff/sample_buffer.toml swing --corner ss_cold
        only the typical 1 kohm source.
      - minor
      - State the source resistance over which the swing rows hold.
-     - a sweep of rsource with the swing bench at ss_cold.
+     - the swing bench with ``--at rsource=2e3`` and ``5e3`` at the five corners
+       (schematic, circuit of d3196d8): every edge at 8.5, 10 and 11.5 uA
+       settles within 81.9 ns with 2 kohm; with 5 kohm the rising edge at
+       ff_hot reads 110 to 120 ns. The datasheet gives up to 2 kohm.
    * - F9
      - ``make bench``, the README's command for the main function, stopped on a
        fresh clone with "layout of input_stage: there is no file
@@ -634,5 +652,6 @@ F8 are ``signoff sim signoff/sample_buffer.toml swing --corner ss_cold
        09bd4cb).
      - clean-clone CI run of 575fc04 (.ci/run, empty HOME): exit 0, 26 min.
 
-The covering runs of F1, F3, F5 and F8 belong to the circuit and bench
-changes that follow and have not been run here.
+The covering runs of F1, F5 and F8 were made on the circuit of commit
+d3196d8, which adds the slew boost of doc/notes/28, and the bench and tests
+of F3 at commit 0615a3f.

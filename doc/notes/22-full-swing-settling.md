@@ -41,6 +41,16 @@ Smaller bypass capacitors (attempts 7, 9, 10) shorten tau and cost flatness. A s
 
 Magic's extraction carries no n-well capacitance (signoff/pending, well_capacitance), and the P followers now drive the bypass capacitors. Adding the estimates of finding D2 (48 fF on each P follower source, 68 fF on tail_ap, 93 fF on tail_mp, 24 fF on float_hi) to a scratch copy of attempt 11 moved the flatness at ff_hot and 3.6 V from 26.7 % to 27.3 % and the falling swing at ss_cold from 91.6 ns to 91.9 ns (schematic, with the line decoupling of doc/notes/23).
 
+The N followers sit in isolboxes of 16 um by 12.5 um whose p-well is on follow_na and follow_nb, the nodes that drive the N-side bypass capacitors, and neither netlist holds them (finding F5). The estimate was run again on the circuit of commit d3196d8 (with the slew boost of doc/notes/28), first with the well estimates above and then with the kit's isolbox device (w=16u l=12.5u, p-well on the follower source, n-isolation on vdd) added on each N follower, in scratch copies of `signoff sim signoff/sample_buffer.toml loop --corner ff_hot --schematic` (3.6 V) and of the swing bench at ss_cold (schematic). The following table gives the result.
+
+| Netlist | Flatness, ff_hot, 3.6 V (%) | Phase margin, ff_hot, 3.6 V (deg) | Swing at ss_cold, rise / fall (ns) |
+|---|---|---|---|
+| schematic | 28.46 | 64.20 | 77.09 / 74.94 |
+| with the well estimates | 29.01 | 63.70 | 77.94 / 74.87 |
+| with the well estimates and the N-follower isolboxes | 28.97 | 62.19 | 77.92 / 74.85 |
+
+The isolbox junctions cost 1.5 deg of phase margin at ff_hot and 3.6 V and leave the flatness and the full swing where the well estimates put them. The flatness with both estimates stays 1 point under the 30 % of the row on the schematic.
+
 ## 4 Crossing corners
 
 `make crossings` at commit 7b04793 (extracted input and summing stages, 1.1 pF Miller capacitors of doc/notes/16) reads a falling swing of 106.4 ns at ss, -20 C and 3.6 V with wcs passives (ss_cold_3v6) and 102.5 ns at ff, -20 C and 3.6 V with wcs passives (ff_wcs), over the 100 ns of the row, and 98.2 ns at tt with wcs passives. At 3.6 V the step is 3.2 V, so the slew takes about 58 ns, and the wcs passives lengthen the chain time constant of section 1. Three attempts were run on scratch copies of those two crossing run folders, each alone. The following table lists them.

@@ -52,3 +52,24 @@ The 1 V step of the settling rows reaches v_d of about 1 V at the start of each 
 The extracted layout was not run. Neither were mismatch samples nor crossing corners. The scratch runs of sections 1 and 3 were made only at tt.
 
 Source: model and schematic, `signoff sim signoff/sample_buffer.toml model --corner C --schematic` as given in section 2. The scratch decks of section 3 (big.sp with ammeters and the two common-mode sweeps of boost.sp) and the refits of sections 1 and 3 with the model in Icarus Verilog used the tt run folder /tmp/model15/tt and are not part of the project.
+
+## 5 Turn-on charge, and decks with the boost held off
+
+The fit of sections 1 to 3 failed on the extracted netlists. In the signoff run of commit becd690 the model's 1 V fall at tt read 27.9 ns against 35.0 ns of the transistors (20.2 % against the 15 % of model_settling), and under the planted reference fault the tail-capacitance fit stopped on a negative value at ff_hot. Three changes, made in this order, brought it back. The model bench was run with `signoff sim signoff/sample_buffer.toml model --corner C` (extracted) for each.
+
+| Change | tt (%) | ss_cold (%) | ss_hot (%) | ff_cold (%) | ff_hot (%) |
+|---|---|---|---|---|---|
+| fit of sections 1 to 3 (signoff run of becd690) | 20.16 | 9.73 | 13.82 | 12.54 | 8.08 |
+| large step with the boost held off | 16.24 | not run | 10.37 | not run | not run |
+| and the turn-on charge | 10.53 | 6.16 | 10.64 | 22.73 | 13.47 |
+| and the input-admittance sweep with the boost held off (kept, commit d3196d8) | 8.55 | 4.15 | 1.40 | 11.42 | 13.54 |
+
+The large step now runs with the sense gates of the boost tied to out (BOOST_OFF in benches/model.py), so C_t and I_fold describe the pairs and the fold alone, as before the boost, and read 0.09 to 0.37 pF and 134 to 139 uA over the corners. A burst of the boost ramps the output faster than the static table allows, and fitting through it had moved both constants.
+
+A step of v_d from balance turns the boost on only after a delay that shrinks as v_d grows. In two steps of the boost alone at tt (a transient after the DC sweep of deck boost.sp), the current reached 10 % of its final value after 1.0 ns for a step to 1.5 V (558 uA) and 0.55 ns for 2.3 V (1195 uA), and after 1.47 ns for -1.5 V (-437 uA) and 3.5 ns for -1.0 V (-124 uA). The products lie between 0.44 and 0.66 pC, the charge that the sense device spends on the diode node of its mirror before the mirror conducts. The model holds the boost off until the table current integrated since the boost last sat at zero reaches that charge, q_b:
+
+    I_b,model = I_b(v_in - out)   once   integral of |I_b(v_in - out)| dt >= q_b,   else 0
+
+measure/model_fit.py (boost_charge) takes q_b as the mean over a step each way to 0.75 times the large step of the time to 10 % of the final current times that current, and stops the fit on a step that is missing, held too briefly or turned the wrong way. It reads 565 to 707 fC over the corners. The 1 V step of the settling rows then gets almost none of the boost, as the transistors do.
+
+The input-admittance sweep drives inp open loop with inn held at mid-rail, while out sits at a rail. The boost senses inp - out, so there it saw the railed output, turned on and loaded inp with a sense device in conduction, which moved the input-capacitance table by up to 54 % at ff_cold and lengthened the model's 1 V rise there from 25.3 to 30.5 ns with every other parameter of the older fit kept. That sweep now also runs with the boost held off.
