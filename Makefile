@@ -28,7 +28,7 @@ test: deps
 
 # The configurations run side by side, because the drawn blocks spend most of
 # their time in single-threaded DRC, LVS and extraction.
-signoff: deps
+signoff: deps layout
 	@mkdir -p build; status=0; \
 	for config in $(CONFIGS); do \
 	  signoff run -j $(JOBS) $$config > build/signoff.$$(basename $$config .toml).log 2>&1 & \
@@ -57,10 +57,10 @@ pending:
 	@cat signoff/pending
 
 # design runs outside sign-off
-gm: deps
+gm: deps layout
 	signoff sim $(CONFIG) gm --corner tt
 
-headroom: deps
+headroom: deps layout
 	signoff sim $(CONFIG) headroom --corner tt
 
 # supply current of each block at tt, extracted input and summing stages
@@ -68,7 +68,7 @@ supply-blocks: deps layout
 	signoff sim $(CONFIG) supply_blocks --corner tt
 
 # crossing corners, once, outside sign-off
-crossings: deps
+crossings: deps layout
 	@mkdir -p build
 	signoff run -j $(JOBS) crossings/crossings.toml --only spec | tee build/crossings.log
 	$(PYTHON) crossings/table.py crossings/crossings.toml build/signoff/crossings doc/crossings.md
@@ -81,7 +81,7 @@ records: deps
 	signoff run -j $(JOBS) records/offset_summing.toml --only spec | tee build/records.summing.log
 
 # offset share of every device at three levels, tt, once, outside sign-off
-sensitivity: deps
+sensitivity: deps layout
 	@mkdir -p build
 	@signoff run -j $(JOBS) records/offset_sensitivity.toml --only spec > build/sensitivity.log; status=$$?; \
 	cat build/sensitivity.log; \
@@ -90,7 +90,7 @@ sensitivity: deps
 	exit $$status
 
 # follower noise and the kit's resistor noise at tt, once, outside sign-off
-noise: deps
+noise: deps layout
 	@mkdir -p build
 	@signoff run -j $(JOBS) records/noise.toml --only spec > build/noise.log; status=$$?; \
 	cat build/noise.log; \
@@ -101,7 +101,7 @@ noise: deps
 	exit $$status
 
 # specification rows at tt over the bias current, once, outside sign-off
-ibias: deps
+ibias: deps layout
 	@mkdir -p build
 	@commit=$$(git rev-parse --short HEAD); \
 	signoff run -j $(JOBS) records/ibias.toml --only spec | tee build/ibias.log; \

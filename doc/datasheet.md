@@ -79,13 +79,6 @@ The reference current is a bench source of 10 uA at every corner of the specific
 
 | Row | Limit | 7 uA | 8.5 uA | 10 uA | 11.5 uA | Unit |
 |---|---|---|---|---|---|---|
-| swing_fall | at most 100 | 111.4 (missed) | 45.51 (ff_hot) | 63.18 | 75.04 (ss_cold) | ns |
-| swing_rise_iref | Rising full-swing settling with 8.5 uA and with 11.5 uA into ibias | at most 100 | 50.99 (ff_hot, 11.5 uA) | | 87.50 (ss_cold, 8.5 uA) | ns | extracted |
-| swing_fall_iref | Falling full-swing settling with 8.5 uA and with 11.5 uA into ibias | at most 100 | 44.80 (ff_hot, 11.5 uA) | | 78.50 (ss_cold, 8.5 uA) | ns | extracted |
-| supply_current | at most 1.2 | 0.9271 |  | 1.126 |  | mA |
-| swing_rise | at most 100 | 102.4 (missed) | 51.41 (ff_hot) | 70.64 | 83.98 (ss_cold) | ns |
-| startup | at most 2 | 1.565 | 1.026 (ff_cold) | 1.172 | 1.370 (ss_cold) | us |
-| ugb_min | at least 30 | 34.37 | 33.42 (ss_hot) | 44.03 | 57.11 (ff_cold) | MHz |
 
 Above 10 uA only the supply current leaves its limit, which the specification sets at the nominal reference, and every other row that gates holds up to 13 uA. At 8.5 uA the falling swing at tt has 0.4 ns to spare. Below 8.5 uA the full-swing settling is the first row to miss, because every bias current and so the slew and the shift currents fall with the reference. The other corners were run at 10 uA only, and at ss_cold and ss_hot the full-swing settling and the bandwidth are already the worst of the five corners at that current.
 
@@ -97,7 +90,7 @@ The rows of the specification (signoff/sample_buffer.limits.toml) are listed in 
 
 | Row | Parameter | Limit | Minimum | Typical | Maximum | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| ugb_min | Unity-gain bandwidth, lowest over the common-mode sweep, 2 pF load | at least 30 | 33.38 (ss_hot) | 43.96 | 56.99 (ff_cold) | MHz | extracted |
+| ugb_min | Unity-gain bandwidth, lowest over the common-mode sweep, 2 pF load | at least 30 | 33.42 (ss_hot) | 44.03 | 57.11 (ff_cold) | MHz | extracted |
 | ugb_flatness | Bandwidth flatness over the sweep, (max / min - 1) | at most 30 | 23.21 (ss_cold) | 24.24 | 27.60 (ff_hot) | % | extracted |
 | ugb_flatness_supplies | Bandwidth flatness at 3.0 V and at 3.6 V, slow and fast corners | at most 30 | 22.10 (ff_cold, 3.0 V) |  | 27.60 (ff_hot, 3.6 V) | % | extracted |
 | phase_margin | Phase margin, lowest over the common-mode sweep | at least 55 | 61.50 (ff_cold) | 66.99 | 70.35 (ss_cold) | deg | extracted |
@@ -109,7 +102,7 @@ The rows of the specification (signoff/sample_buffer.limits.toml) are listed in 
 | thd | Follower THD, 2.6 Vpp at 1 MHz (stretch, tt only) | at most -60 |  | -68.11 |  | dBc | extracted |
 | readout_typical | Sampled-level error over rail-to-rail pixel levels, 200 ns after each edge (tt only) | at most 2 |  | 0.2725 |  | mV | extracted |
 | readout | Sampled-level error over rail-to-rail pixel levels, 200 ns after each edge | at most 5 | 0.1972 (ff_cold) | 0.2725 | 0.3748 (ss_hot) | mV | extracted |
-| startup | Time from supply ramp end or enable edge to output within 1 mV of the input | at most 2 | 1.038 (ff_cold) | 1.183 | 1.378 (ss_cold) | us | extracted |
+| startup | Time from supply ramp end or enable edge to output within 1 mV of the input | at most 2 | 1.026 (ff_cold) | 1.172 | 1.370 (ss_cold) | us | extracted |
 | model_settling | Model 0.1 % settling time against the transistors, relative error | at most 15 | 1.399 (ss_hot) | 8.548 | 13.54 (ff_hot) | % | model against extracted |
 
 The project's own rows (signoff/sample_buffer.toml and the configurations of the drawn blocks) are listed in the following table.
@@ -122,8 +115,10 @@ The project's own rows (signoff/sample_buffer.toml and the configurations of the
 | summing_headroom | V_DS - V_DSsat of every summing device at 0.2 V and VDD - 0.2 V | at least 0 | 15.88 (ss_cold) | 22.22 | 28.17 (ff_hot) | mV | extracted |
 | internal_loops | Phase margin of the four replica loops and the class-AB loop, lowest | at least 45 | 52.16 (ff_cold) | 55.76 | 59.95 (ss_hot) | deg | extracted |
 | power_down | Supply current with en low (vdd pin, section 7) | at most 1 | 0.01248 (ff_cold) | 0.01377 | 0.02389 (ff_hot) | uA | extracted |
-| swing_rise | Settling within 1 mV after a rising 0.2 V to VDD - 0.2 V step, worse of two edges | at most 100 | 76.00 (ff_hot) | 86.53 | 95.27 (ss_hot) | ns | extracted |
-| swing_fall | Settling within 1 mV after a falling VDD - 0.2 V to 0.2 V step, worse of two edges | at most 100 | 78.82 (ff_hot) | 91.02 | 98.46 (ss_cold) | ns | extracted |
+| swing_rise | Settling within 1 mV after a rising 0.2 V to VDD - 0.2 V step, worse of two edges | at most 100 | 51.41 (ff_hot) | 70.64 | 83.98 (ss_cold) | ns | extracted |
+| swing_rise_iref | Rising full-swing settling with 8.5 uA and with 11.5 uA into ibias | at most 100 | 50.99 (ff_hot, 11.5 uA) | | 87.50 (ss_cold, 8.5 uA) | ns | extracted |
+| swing_fall | Settling within 1 mV after a falling VDD - 0.2 V to 0.2 V step, worse of two edges | at most 100 | 45.51 (ff_hot) | 63.18 | 75.04 (ss_cold) | ns | extracted |
+| swing_fall_iref | Falling full-swing settling with 8.5 uA and with 11.5 uA into ibias | at most 100 | 44.80 (ff_hot, 11.5 uA) | | 78.50 (ss_cold, 8.5 uA) | ns | extracted |
 | bias_kick | Largest excursion of nbias and pbias on the full-swing edges | at most 10 | 5.182 (ss_hot) | 5.970 | 6.833 (ff_cold) | mV | extracted |
 | offset_sigma_low | Input offset sigma at 0.3 V, before any trim, 40 samples at tt | at most 4 |  | 2.736 |  | mV | extracted |
 | offset_sigma_high | Input offset sigma at VDD - 0.3 V, before any trim, 40 samples at tt | at most 4 |  | 2.325 |  | mV | extracted |
