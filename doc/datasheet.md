@@ -75,12 +75,19 @@ The five corners of the specification combine process, supply, temperature and p
 
 The flatness row is also judged at 3.0 V and at 3.6 V at each slow and fast corner. Six further crossings of process, supply, temperature and passives are in doc/crossings.md (`make crossings` at commit d3196d8, extracted), where every row holds except the flatness at ff, -20 C, 3.6 V with wcs passives (31.54 %), section 10. The full swing there settles within 84.4 ns (rising at ss, -20 C, 3.6 V with wcs passives).
 
-The reference current is a bench source of 10 uA at every corner of the specification. `make ibias` runs the row benches at tt with 7, 8.5, 10, 11.5 and 13 uA (records/ibias.toml, 40 mismatch samples at each current for the offset), and records/ibias_table.py writes the results into doc/ibias.md. In that run (commit ddf73a3, extracted) every row that gates holds from 8.5 uA to 10 uA. The rows that limit the range are listed in the following table.
+The reference current is a bench source of 10 uA at every corner of the specification. The rows swing_rise_iref and swing_fall_iref run the full swing at 8.5 uA and 11.5 uA at all five corners, and they hold there (section 4), so 8.5 to 11.5 uA is the range stated in section 2. `make ibias` runs the row benches at tt with 7, 8.5, 10, 11.5 and 13 uA (records/ibias.toml, 40 mismatch samples at each current for the offset), and records/ibias_table.py writes the results into doc/ibias.md. In that run (commit 094d4e5, extracted) every row that gates holds at tt from 7 uA to 13 uA except the supply current, which the specification sets at the nominal reference. The rows that move most with the reference are listed in the following table.
 
-| Row | Limit | 7 uA | 8.5 uA | 10 uA | 11.5 uA | Unit |
-|---|---|---|---|---|---|---|
+| Row | Limit | 7 uA | 8.5 uA | 10 uA | 11.5 uA | 13 uA | Unit |
+|---|---|---|---|---|---|---|---|
+| ugb_min | at least 30 | 34.40 | 39.25 | 44.03 | 48.81 | 53.67 | MHz |
+| ugb_flatness | at most 30 | 20.21 | 22.12 | 24.24 | 26.73 | 29.51 | % |
+| swing_rise | at most 100 | 76.24 | 73.08 | 70.64 | 68.85 | 67.44 | ns |
+| swing_fall | at most 100 | 68.54 | 65.71 | 63.18 | 60.86 | 58.91 | ns |
+| supply_current | at most 1.2 | 0.9271 | 1.023 | 1.126 | 1.233 | 1.340 | mA |
+| internal_loops | at least 45 | 61.39 | 58.81 | 55.76 | 53.16 | 50.87 | deg |
+| dc_gain (stretch) | at least 90 | 94.92 | 93.28 | 91.73 | 90.25 | 88.81 (missed) | dB |
 
-Above 10 uA only the supply current leaves its limit, which the specification sets at the nominal reference, and every other row that gates holds up to 13 uA. At 8.5 uA the falling swing at tt has 0.4 ns to spare. Below 8.5 uA the full-swing settling is the first row to miss, because every bias current and so the slew and the shift currents fall with the reference. The other corners were run at 10 uA only, and at ss_cold and ss_hot the full-swing settling and the bandwidth are already the worst of the five corners at that current.
+Above 11.5 uA the flatness comes within 0.5 point of its limit at tt and the stretch gain falls below 90 dB. The full swing at tt still holds at 7 uA, but the slow corners were run only at 8.5, 10 and 11.5 uA, and at ss_cold the rising edge reads 87.5 ns at 8.5 uA (section 4).
 
 ## 4 Electrical characteristics
 
