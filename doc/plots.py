@@ -25,7 +25,7 @@ from measure.readout import sampled_errors                        # noqa: E402
 from measure.swing import reference as swing_reference            # noqa: E402
 from measure.swing import segments as swing_segments              # noqa: E402
 from measure.swing import targets as swing_targets                # noqa: E402
-from measure.waves import check_scale                             # noqa: E402
+from measure.waves import check_scale, mean_over                  # noqa: E402
 
 CORNERS     = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 SUPPLY      = {"tt": 3.3, "ss_cold": 3.0, "ss_hot": 3.0, "ff_cold": 3.6, "ff_hot": 3.6}
@@ -178,7 +178,7 @@ def plot_step(run, label, out):
         error.plot((t[inside] - edge) * 1e9, (vout[inside] - final) * 1e3, color="tab:blue")
         for times, output, text, colour in traces:
             span = (times >= start) & (times <= stop)
-            settled = output[(times > stop - 20e-9) & (times <= stop)].mean()
+            settled = mean_over(times, output, stop - 20e-9, stop)
             wave.plot((times[span] - edge) * 1e9, output[span], color=colour, linestyle="--", label=text)
             error.plot((times[span] - edge) * 1e9, (output[span] - settled) * 1e3, color=colour, linestyle="--")
         for band in (-1, 1):

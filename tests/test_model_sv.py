@@ -16,6 +16,11 @@ SOURCES = [os.path.join(ROOT, "model", name) for name in ("sample_buffer.sv", "t
 PARAMS  = os.path.join(ROOT, "model", "params", "tt.txt")
 FIGURES = ("settle_rise_ns", "settle_fall_ns")
 TIMEOUT = 300
+RISE_AT = 2.0e-6
+FALL_AT = 3.001e-6
+QUIET   = (2.5e-6, 3.0e-6)
+WAKE    = 2e-9
+SETTLE  = 200e-9
 
 
 def tool(name):
@@ -61,18 +66,42 @@ class ModelTestbench(unittest.TestCase):
             stream.writelines(change(lines))
         return path
 
+    def step_wave(self, simulator):
+        wave = os.path.join(self.folder.name, f"step_{simulator}.dat")
+        done = self.run_bench(simulator, f"+params={PARAMS}", f"+wave={wave}")
+        self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
+        with open(wave) as stream:
+            self.assertEqual(stream.readline().split(), ["time", "input", "output"])
+            rows = [[float(value) for value in line.split()] for line in stream]
+        return done, rows
+
     def test_step_in_both(self):
         found = {}
         for simulator in self.images:
-            wave = os.path.join(self.folder.name, f"step_{simulator}.dat")
-            done = self.run_bench(simulator, f"+params={PARAMS}", f"+wave={wave}")
-            self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
+            done, _ = self.step_wave(simulator)
             found[simulator] = model_fit.figures(done.stdout, FIGURES)
-            with open(wave) as stream:
-                self.assertEqual(stream.readline().split(), ["time", "input", "output"])
         for name in FIGURES:
             self.assertAlmostEqual(found["icarus"][name], found["verilator"][name], delta=0.02)
             self.assertTrue(15 < found["icarus"][name] < 100, found)
+
+    # The testbench records the output on each of its changes, so a settled
+    # model leaves no rows until the next edge.
+    def test_quiet_while_input_holds(self):
+        for simulator in self.images:
+            _, rows = self.step_wave(simulator)
+            held = [row for row in rows if QUIET[0] < row[0] < QUIET[1]]
+            self.assertEqual(held, [], simulator)
+            before = [row[2] for row in rows if row[0] <= QUIET[0]]
+            self.assertLess(abs(before[-1] - 2.0), 1e-3, simulator)
+
+    def test_edge_wakes(self):
+        for simulator in self.images:
+            _, rows = self.step_wave(simulator)
+            for edge, level in ((RISE_AT, 2.0), (FALL_AT, 1.0)):
+                moved = [row for row in rows if edge < row[0] < edge + WAKE]
+                self.assertTrue(moved, f"{simulator}: no output change within {WAKE * 1e9:g} ns of {edge * 1e6:g} us")
+                after = [row[2] for row in rows if row[0] <= edge + SETTLE]
+                self.assertLess(abs(after[-1] - level), 1e-3, simulator)
 
     def test_missing_parameter_fails(self):
         path = self.edited("short.txt", lambda lines: [line for line in lines if not line.startswith("fold_limit")])
