@@ -9,7 +9,7 @@ JOBS     ?= $(shell nproc)
 BLOCKS   := input_stage summing_stage
 CASES    := follower_n
 
-.PHONY: deps bench test signoff check gm headroom supply-blocks crossings records sensitivity noise ibias plots pending clean layout layout-rules layout-png model model-params
+.PHONY: deps bench test signoff check gm headroom supply-blocks crossings records sensitivity noise ibias plots pending clean layout layout-rules layout-png model model-params model-speed
 
 # tools and packages
 deps:
@@ -128,6 +128,16 @@ model: $(MODEL_SOURCES) $(MODEL_PARAMS)
 	verilator --binary --timing --top-module tb_sample_buffer -Mdir build/model/verilator \
 	  -o tb_sample_buffer $(MODEL_SOURCES) >build/model/verilator.log
 	build/model/verilator/tb_sample_buffer +params=$(MODEL_PARAMS) +wave=build/model/step_verilator.dat
+
+# Run time of the 4 us step at tt: the extracted step deck again in ngspice,
+# and the model with the committed parameters in both simulators, three runs
+# each, one thread each. Outside sign-off; it gates nothing.
+model-speed: deps layout
+	@command -v iverilog >/dev/null || { echo "model-speed: iverilog is needed on PATH"; exit 1; }
+	@command -v verilator >/dev/null || { echo "model-speed: verilator is needed on PATH"; exit 1; }
+	@mkdir -p build/model_speed
+	signoff sim $(CONFIG) step --corner tt --out build/model_speed/step
+	$(PYTHON) benches/model_speed.py build/model_speed/step build/model_speed
 
 # committed parameters from a model bench run folder at tt, RUN=.../spec/model/tt
 model-params:
