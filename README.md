@@ -117,7 +117,7 @@ make bench     # main function: readout bench at the typical corner
 make check     # tests, layouts and their own rule check, then signoff run on every configuration
 ```
 
-CI (.ci/run) runs `make bench` and then `make check`. On a clean clone of commit 575fc04 with an empty HOME it took 26 min on 8 cores and 159 min of CPU (`/usr/bin/time`), and it repeated the table of section 2 exactly, with SIGNOFF OPEN for sample_buffer and SIGNOFF PASS for the three drawn-block configurations. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make check` prints. While designing, one bench at one corner runs with `signoff sim signoff/sample_buffer.toml BENCH --corner tt`. `make gm` and `make headroom` run the design benches at tt, and `make supply-blocks` gives the supply current of each block; `make crossings` and `make records` run the crossing corners and the offset records once, outside sign-off, and `make sensitivity` lists every device's share of the offset at three input levels. `make model` runs the model's step testbench in both simulators with the committed tt parameters. `make noise` and `make ibias` run the noise benches (with every device's share of the noise) and the bias-current sweep at tt, also outside sign-off, and `make plots RUN=build/signoff RUN_NAME="..."` draws the datasheet curves from the run folders of one run.
+CI (.ci/run) runs `make bench` and then `make check`. On a clean clone of commit 575fc04 with an empty HOME it took 26 min on 8 cores and 159 min of CPU (`/usr/bin/time`), and it repeated the table of section 2 exactly, with SIGNOFF OPEN for sample_buffer and SIGNOFF PASS for the three drawn-block configurations. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make check` prints. While designing, one bench at one corner runs with `signoff sim signoff/sample_buffer.toml BENCH --corner tt`. `make gm` and `make headroom` run the design benches at tt, and `make supply-blocks` gives the supply current of each block; `make crossings` and `make records` run the crossing corners and the offset records once, outside sign-off, and `make sensitivity` lists every device's share of the offset at three input levels. `make model` runs the model's step testbench in both simulators with the committed tt parameters, and `make model-speed` times that step in ngspice on the transistors, in Icarus Verilog and in Verilator (doc/notes/30-model-speed.md). `make noise` and `make ibias` run the noise benches (with every device's share of the noise) and the bias-current sweep at tt, also outside sign-off, and `make plots RUN=build/signoff RUN_NAME="..."` draws the datasheet curves from the run folders of one run.
 
 ## 4 Layout of the repository
 

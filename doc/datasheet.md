@@ -246,7 +246,7 @@ The supply current with en low counts the vdd pin only. While disabled, XRDV kee
 
 ## 8 Model
 
-model/sample_buffer.sv is a real-number SystemVerilog model of the buffer in unity-gain feedback, driven through the source resistance of the benches and loaded by its 2 pF. It reads its parameters at time 0 from the file named by the plusarg `+params=FILE`, one file a corner, and stops with `$fatal` on a missing, unreadable or garbled parameter. Its equations and fit are given in doc/notes/17-model.md, and those of the slew boost in doc/notes/29-model-boost.md. The ports are listed in the following table.
+model/sample_buffer.sv is a real-number SystemVerilog model of the buffer in unity-gain feedback, driven through the source resistance of the benches and loaded by its 2 pF. It reads its parameters at time 0 from the file named by the plusarg `+params=FILE`, one file a corner, and stops with `$fatal` on a missing, unreadable or garbled parameter. Its equations and fit are given in doc/notes/17-model.md, and those of the slew boost in doc/notes/29-model-boost.md. It steps on events and sleeps while it has settled, so the 4 us step at tt runs in 0.16 s in Icarus Verilog and 7 ms in Verilator, against 46 s in ngspice on the transistors (doc/notes/30-model-speed.md, `make model-speed` at commit f7e466d). The ports are listed in the following table.
 
 | Port | Type | Function |
 |---|---|---|

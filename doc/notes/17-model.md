@@ -11,7 +11,7 @@ model/sample_buffer.sv is a real-number SystemVerilog model of the buffer in uni
 
 ## 1 Equations
 
-The state advances every 10 ps by forward Euler, except that the output pole pair updates its velocity before its position. The input node v_in sits behind the source resistance R_s. The bypass capacitors of the shift chains hang on the follower sources, so the input pin carries none of their current. Its capacitance C_in(v_d) depends on the differential input v_d = v_in - out, because the gate of the off device of a steered pair faces a tail node that follows the other input. That part of the capacitance lies between inp and out. Its share at balance is already inside the measured loop gain, so only its change from balance is charged against the output:
+The state advances on events, in steps of varying length, and the model sleeps once it has settled (doc/notes/30-model-speed.md). The input node v_in sits behind the source resistance R_s. The bypass capacitors of the shift chains hang on the follower sources, so the input pin carries none of their current. Its capacitance C_in(v_d) depends on the differential input v_d = v_in - out, because the gate of the off device of a steered pair faces a tail node that follows the other input. That part of the capacitance lies between inp and out. Its share at balance is already inside the measured loop gain, so only its change from balance is charged against the output:
 
     C_in(v_d) dv_in/dt = (v_src - v_in) / R_s + (C_in(v_d) - C_in(0)) dout/dt
 
@@ -75,7 +75,7 @@ The table below holds the figures of `signoff sim signoff/sample_buffer.toml mod
 
 The locked row model_settling (at most 15 %) holds at all five corners, but at ff_cold only by 0.5 points, and the aim of 10 % is missed there. The falling step at ff_cold rings through a lobe of 1.13 mV at 28 ns, which is what sets its 28.79 ns, while the model's lobe at that time is 0.64 mV and the model stays inside the 1 mV band from 24.61 ns on. Much of the remaining difference at the slow end of the falls comes from the bottom-cascode gate line ncasc. The falling edge turns off the side-b bottom cascode, its source jumps by about 0.8 V, and the line is kicked by 140 mV and then by -40 to -50 mV at the end of the slew, from which it recovers with a time constant near 10 ns. On a scratch copy of the step deck of section 6 with 20 pF added from ncasc to ground the transistor settles in 27.82 / 27.90 ns at tt, 22.98 / 23.18 ns at ff_cold and 34.69 / 35.93 ns at ss_hot, and the ff_cold lobe falls to 0.92 mV. The model describes no bias line, and against those three figures its error would be at most 6.2 % (ff_cold, fall).
 
-With the Miller capacitors at 1.1 pF (commit 7b04793, doc/notes/16-phase-margin.md) and the extracted input and summing stages, `signoff run signoff/sample_buffer.toml` at commit 6e3b880 reads errors of 9.70 % at tt, 2.19 % at ss_cold, 0.53 % at ss_hot, 11.55 % at ff_cold and 4.93 % at ff_hot, and a lowest model bandwidth of 35.0 MHz (ss_hot); doc/datasheet.md section 8 lists that run corner by corner. A pole-pair fit with a quadratic term that is not positive, as at VDD - 0.6 V at ff_hot with every bias current halved, is held at Q = 0.25 with the measured first-order lag (measure/model_fit.py, Q_FLOOR), because the model then has no curvature to reproduce and a larger spread of its two real poles would put the far pole beyond the 10 ps step.
+With the Miller capacitors at 1.1 pF (commit 7b04793, doc/notes/16-phase-margin.md) and the extracted input and summing stages, `signoff run signoff/sample_buffer.toml` at commit 6e3b880 reads errors of 9.70 % at tt, 2.19 % at ss_cold, 0.53 % at ss_hot, 11.55 % at ff_cold and 4.93 % at ff_hot, and a lowest model bandwidth of 35.0 MHz (ss_hot); doc/datasheet.md section 8 lists that run corner by corner. A pole-pair fit with a quadratic term that is not positive, as at VDD - 0.6 V at ff_hot with every bias current halved, is held at Q = 0.25 with the measured first-order lag (measure/model_fit.py, Q_FLOOR), because the model then has no curvature to reproduce and a larger spread of its two real poles would have put the far pole beyond the 10 ps step of the model at the time.
 
 With the reference diode doubled (tests/faults/reference_width.patch applied with `patch -p1` to a scratch copy of commit 43763cc, model bench at ss_hot on the schematic) every bias current halves, and the transistor step settles in 52.29 / 51.41 ns and the model in 50.51 / 54.64 ns (6.29 %). The model row model_settle_fall (at most 100 ns) therefore no longer catches that fault, because the transistor step itself now settles well inside 100 ns. The fault is now caught by the model's lowest bandwidth, row model_ugb_min (doc/notes/18-circuit-faults.md, section 3).
 
