@@ -36,6 +36,9 @@ LOOP_LEVELS  = (0.2, 0.6, 1.0, 1.5, 2.0, -0.6, -0.2)     # negative: below VDD
 BOOST_STEP   = 0.02
 BOOST_JUMP   = 0.75                                       # of the large step, each way
 SOURCES      = ("model/sample_buffer.sv", "model/tb_sample_buffer.sv")
+UGB_SOURCES  = ("model/sample_buffer.sv", "model/tb_ugb.sv")
+UGB_EVERY    = 1                                          # gm rows from one step level to the next
+UGB_TIMEOUT  = 1800                                       # s, Icarus at a 10 ps step
 
 # The large step and the input-capacitance sweep run with the boost's sense
 # gates on out. The large step then measures the tails and the fold alone, as
@@ -379,26 +382,26 @@ def in_parallel(jobs):
             future.result()
 
 
-def run_model(folder, simulator, params):
-    wave = os.path.join(folder, f"model_step_{simulator}.dat")
-    log_path = os.path.join(folder, f"model_{simulator}.log")
-    sources = [os.path.join(ROOT, name) for name in SOURCES]
-    plusargs = [f"+params={params}", f"+wave={wave}"]
+def run_testbench(folder, simulator, name, top, sources, plusargs, timeout=TIMEOUT):
+    """Builds and runs a model testbench; returns its output and the seconds of the run alone."""
+    log_path = os.path.join(folder, f"{name}_{simulator}.log")
+    sources = [os.path.join(ROOT, source) for source in sources]
     if simulator == "icarus":
-        image = os.path.join(folder, "model_icarus.vvp")
+        image = os.path.join(folder, f"{name}_icarus.vvp")
         steps = [["iverilog", "-g2012", "-o", image, *sources], ["vvp", "-n", image, *plusargs]]
     else:
-        build = os.path.join(folder, "model_verilator")
-        steps = [["verilator", "--binary", "--timing", "--top-module", "tb_sample_buffer",
-                  "-Mdir", build, "-o", "tb_sample_buffer", *sources],
-                 [os.path.join(build, "tb_sample_buffer"), *plusargs]]
+        build = os.path.join(folder, f"{name}_verilator")
+        steps = [["verilator", "--binary", "--timing", "--top-module", top,
+                  "-Mdir", build, "-o", top, *sources],
+                 [os.path.join(build, top), *plusargs]]
     output = []
     with open(log_path, "w") as log:
         for command in steps:
             if shutil.which(command[0]) is None and not os.path.isfile(command[0]):
                 raise MeasureError(f"{command[0]} is not on PATH")
+            started = time.monotonic()
             try:
-                done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
+                done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=timeout)
             except subprocess.TimeoutExpired:
                 raise MeasureError(f"{simulator} timed out; see {os.path.basename(log_path)}") from None
             log.write(" ".join(command) + "\n" + done.stdout + done.stderr)
@@ -406,8 +409,28 @@ def run_model(folder, simulator, params):
                 raise MeasureError(f"{simulator} failed ({os.path.basename(command[0])} exit status "
                                    f"{done.returncode}); see {os.path.basename(log_path)}")
             output.append(done.stdout)
-    found = model_fit.figures(output[-1], ("settle_rise_ns", "settle_fall_ns"))
+    return output[-1], time.monotonic() - started
+
+
+def run_model(folder, simulator, params):
+    wave = os.path.join(folder, f"model_step_{simulator}.dat")
+    output, _ = run_testbench(folder, simulator, "model", "tb_sample_buffer", SOURCES,
+                              [f"+params={params}", f"+wave={wave}"])
+    found = model_fit.figures(output, ("settle_rise_ns", "settle_fall_ns"))
     return found["settle_rise_ns"], found["settle_fall_ns"]
+
+
+def run_ugb(folder, simulator, params, levels_path, levels, source_tau):
+    """Lowest unity-gain frequency of the model follower over the levels, its
+    level, and the seconds of the simulation."""
+    wave = os.path.join(folder, f"ugb_{simulator}.dat")
+    _, seconds = run_testbench(folder, simulator, "ugb", "tb_ugb", UGB_SOURCES,
+                               [f"+params={params}", f"+levels={levels_path}", f"+wave={wave}"], UGB_TIMEOUT)
+    try:
+        ugb, level = model_fit.follower_ugb(*model_fit.follower_record(wave), levels, source_tau)
+    except MeasureError as error:
+        raise MeasureError(f"{os.path.basename(wave)}: {error}") from None
+    return ugb, level, seconds
 
 
 # ------------------------------------------------------------------------------
@@ -573,7 +596,7 @@ def main():
     scalars, tables = fit(folder, vdd)
     params = os.path.join(folder, "model_params.txt")
     model_fit.write_params(params, scalars, tables, f"benches/model.py at corner {corner}")
-    model_fit.read_params(params)
+    written, rows = model_fit.read_params(params)
 
     # transistor step and its settling
     step = read_table(os.path.join(folder, "step.dat"), 100)
@@ -586,8 +609,19 @@ def main():
 
     model = {simulator: run_model(folder, simulator, params) for simulator in SIMULATORS}
     error, (simulator, edge) = model_fit.settle_error(model, transistor)
-    ugb, ugb_vcm = model_fit.model_ugb(vcm=[row[0] for row in tables["gm"]], gm=[row[1] for row in tables["gm"]],
-                                       c_miller=scalars["c_miller"], gain=scalars["dc_gain"], pairs=tables["pair"])
+
+    # small steps at the gm levels, both simulators side by side
+    levels = [float(f"{row[0]:.6f}") for row in rows["gm"]][::UGB_EVERY]
+    levels_path = os.path.join(folder, "ugb_levels.txt")
+    with open(levels_path, "w") as stream:
+        stream.writelines(f"{level:.6f}\n" for level in levels)
+    source_tau = model_fit.source_time_constant(written, rows)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {name: pool.submit(run_ugb, folder, name, params, levels_path, levels, source_tau)
+                for name in SIMULATORS}
+        bandwidth = {name: job.result() for name, job in jobs.items()}
+    ugb_simulator = min(bandwidth, key=lambda name: bandwidth[name][0])
+    ugb, ugb_vcm, _ = bandwidth[ugb_simulator]
 
     print(f"settle_error_pct = {error:.6g}")
     print(f"settle_rise_ns = {max(times[0] for times in model.values()):.6g}")
@@ -597,9 +631,12 @@ def main():
     print(f"* transistor settling: rise {transistor[0]:.4g} ns, fall {transistor[1]:.4g} ns")
     for name, (rise, fall) in model.items():
         print(f"* model settling in {name}: rise {rise:.4g} ns, fall {fall:.4g} ns")
+    print(f"* model UGB lowest at vcm {ugb_vcm:.4g} V in {ugb_simulator}, over {len(levels)} levels: "
+          + ", ".join(f"{name} {found[0] / 1e6:.6g} MHz at {found[1]:.4g} V in {found[2]:.0f} s"
+                      for name, found in bandwidth.items()))
     pair = min(tables["pair"], key=lambda row: abs(row[0] - vdd / 2))
-    print(f"* model UGB lowest at vcm {ugb_vcm:.3g} V; pole pair {pair[1] / 1e6:.4g} MHz, Q {pair[2]:.3g} "
-          f"at {pair[0]:.3g} V, Miller {scalars['c_miller'] * 1e12:.4g} pF, tail {scalars['c_tail'] * 1e12:.4g} pF, "
+    print(f"* pole pair {pair[1] / 1e6:.4g} MHz, Q {pair[2]:.3g} at {pair[0]:.3g} V, "
+          f"Miller {scalars['c_miller'] * 1e12:.4g} pF, tail {scalars['c_tail'] * 1e12:.4g} pF, "
           f"fold limit {scalars['fold_limit'] * 1e6:.4g} uA")
     print(f"* slew boost: {tables['boost'][-1][1] * 1e6:.4g} uA at {tables['boost'][-1][0]:.3g} V, "
           f"{tables['boost'][0][1] * 1e6:.4g} uA at {tables['boost'][0][0]:.3g} V")

@@ -9,6 +9,7 @@ import numpy as np
 
 from measure import MeasureError
 from measure import step
+from measure.data import read_table
 from measure.gm import auxiliary_current
 
 # scalar parameters, in the order of model/sample_buffer.sv
@@ -40,6 +41,14 @@ AUX_SLOPE   = 0.2
 BOOST_REST  = 0.1e-6
 BOOST_ONSET = 0.1
 BOOST_HOLD  = 5e-9
+UGB_FROM    = 1e6       # Hz, crossover search
+UGB_TO      = 1e9       # Hz
+UGB_DECADE  = 40        # points a decade
+MIN_STEP    = 0.1e-3    # V
+STEP_ROWS   = 20
+STILL       = 1e-2      # of the step, movement ahead of it and at the end of its record
+STILL_SHARE = 0.2       # of the record, its end
+LEVEL_MATCH = 1e-6      # V
 
 
 # ------------------------------------------------------------------------------
@@ -101,43 +110,9 @@ def pole_pair(frequency, response, gain, first):
     return 1 / math.sqrt(square), math.sqrt(square) / linear
 
 
-def loop_magnitude(f, gain, first, pair, q):
-    x = f / pair
-    return gain / abs((1 + 1j * f / first) * (1 - x * x + 1j * x / q))
-
-
-def crossover(gain, first, pair, q):
-    """First frequency at which the model loop gain falls through 1."""
-    grid = np.logspace(math.log10(first), math.log10(first * gain * 10), 400)
-    above = [loop_magnitude(f, gain, first, pair, q) >= 1 for f in grid]
-    falls = [i for i in range(len(grid) - 1) if above[i] and not above[i + 1]]
-    if not above[0] or not falls:
-        raise MeasureError("model loop gain never falls through 1")
-    low, high = grid[falls[0]], grid[falls[0] + 1]
-    for _ in range(60):
-        middle = math.sqrt(low * high)
-        if loop_magnitude(middle, gain, first, pair, q) >= 1:
-            low = middle
-        else:
-            high = middle
-    return math.sqrt(low * high)
-
-
 def miller(gm, gain, first):
     # dominant pole of an integrator: gain times first pole is gm / (2 pi C)
     return gm / (2 * math.pi * gain * first)
-
-
-def model_ugb(vcm, gm, c_miller, gain, pairs):
-    """Lowest unity-gain frequency of the model over its gm table, and where.
-
-    pairs holds rows of common mode, pair frequency and Q, as the pair table.
-    """
-    level, pair, q = (np.array([row[k] for row in sorted(pairs)]) for k in range(3))
-    values = [crossover(gain, g / (2 * math.pi * c_miller * gain), np.interp(v, level, pair), np.interp(v, level, q))
-              for v, g in zip(vcm, gm)]
-    low = int(np.argmin(values))
-    return values[low], vcm[low]
 
 
 # ------------------------------------------------------------------------------
@@ -546,6 +521,121 @@ def figures(text, names):
     if missing:
         raise MeasureError(f"no line for {', '.join(missing)}")
     return found
+
+
+# ------------------------------------------------------------------------------
+# Unity-gain bandwidth of the model
+# ------------------------------------------------------------------------------
+
+def _runs(vin):
+    # first row of each run of equal input, and the row after its last
+    change = np.flatnonzero(np.diff(vin) != 0) + 1
+    return list(zip(np.concatenate(([0], change)), np.concatenate((change, [len(vin)]))))
+
+
+def follower_record(path):
+    table = read_table(path, STEP_ROWS)
+    return table.column("time"), table.column("input"), table.column("output")
+
+
+def step_records(t, vin, vout, levels):
+    """One step response a level from a record of model/tb_ugb.sv.
+
+    The input holds each level, then the level plus the step, so runs of equal
+    input alternate between the two. Each step ends at the first row of the
+    next level, where the output has not yet moved, or at the last row.
+    Returns rows of level, time from the step, output and step size.
+    """
+    t, vin, vout = (np.asarray(column, dtype=float) for column in (t, vin, vout))
+    if not len(t) == len(vin) == len(vout):
+        raise MeasureError("time, input and output differ in length")
+    if len(t) < 2:
+        raise MeasureError(f"the record holds {len(t)} rows")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(vin)) and np.all(np.isfinite(vout))):
+        raise MeasureError("the record holds NaN or infinity")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time does not increase")
+    runs = _runs(vin)
+    if len(runs) != 2 * len(levels):
+        raise MeasureError(f"the record holds {len(runs)} runs of equal input for {len(levels)} levels, "
+                           f"{2 * len(levels)} expected")
+
+    steps = []
+    for k, level in enumerate(levels):
+        (first, start), (_, stop) = runs[2 * k], runs[2 * k + 1]
+        if abs(vin[first] - level) > LEVEL_MATCH:
+            raise MeasureError(f"step {k + 1} starts from {vin[first]:.6g} V, not from its level {level:.6g} V")
+        jump = vin[start] - vin[first]
+        if abs(jump) < MIN_STEP:
+            raise MeasureError(f"the step at {level:.4g} V of {jump * 1e3:.3g} mV is below {MIN_STEP * 1e3:g} mV")
+        if stop - start < STEP_ROWS:
+            raise MeasureError(f"the step at {level:.4g} V holds {stop - start} rows, "
+                               f"at least {STEP_ROWS} needed")
+        ahead = vout[first + 1:start + 1]
+        if len(ahead) and np.ptp(ahead) > STILL * abs(jump):
+            raise MeasureError(f"the output still moves by {np.ptp(ahead) * 1e3:.3g} mV ahead of "
+                               f"the step at {level:.4g} V")
+
+        end = min(stop, len(t) - 1)
+        time, output = t[start:end + 1] - t[start], vout[start:end + 1]
+        tail = output[time >= (1 - STILL_SHARE) * time[-1]]
+        if np.max(np.abs(tail - output[-1])) > STILL * abs(jump):
+            raise MeasureError(f"the output has not settled by the end of the step at {level:.4g} V")
+        steps.append((level, time, output, jump))
+    return steps
+
+
+def closed_loop(time, output, jump, frequency):
+    """Response of the follower from a step response, the transform of the
+    output's derivative over the step.
+
+    The output is taken as piecewise linear between rows, so each interval
+    integrates exactly, and an interval without change adds nothing.
+    """
+    slope = np.diff(output) / np.diff(time)
+    moving = slope != 0
+    start, stop, slope = time[:-1][moving], time[1:][moving], slope[moving]
+    w = 2 * math.pi * np.asarray(frequency, dtype=float)
+    response = np.array([np.sum(slope * (np.exp(-1j * x * start) - np.exp(-1j * x * stop))) for x in w])
+    return response / (1j * w * jump)
+
+
+def unity_crossing(frequency, loop):
+    """First frequency at which |loop| falls through 1, interpolated on log scales."""
+    magnitude = np.abs(loop)
+    if not np.all(np.isfinite(magnitude)):
+        raise MeasureError("loop gain holds NaN")
+    if magnitude[0] < 1:
+        raise MeasureError(f"loop gain is {magnitude[0]:.3g} at {frequency[0]:.3g} Hz, already below 1")
+    found = _log_crossing(frequency, np.log10(np.maximum(magnitude, 1e-300)), 0.0)
+    if found is None:
+        raise MeasureError(f"loop gain never falls through 1 below {frequency[-1]:.3g} Hz")
+    return found[0]
+
+
+def source_time_constant(scalars, tables):
+    # source resistance into the input capacitance at balance, as the model charges it
+    drive, capacitance = (np.array(column) for column in zip(*tables["input"]))
+    return scalars["source_ohm"] * float(np.interp(0.0, drive, capacitance))
+
+
+def follower_ugb(t, vin, vout, levels, source_tau=0.0):
+    """Lowest unity-gain frequency of the follower's loop over its levels, and where.
+
+    The source resistance and the input capacitance make a pole ahead of the
+    loop. It is divided out with its time constant source_tau before the loop
+    gain H / (1 - H) of the unity-feedback follower is taken.
+    """
+    decades = math.log10(UGB_TO / UGB_FROM)
+    frequency = np.logspace(math.log10(UGB_FROM), math.log10(UGB_TO), int(round(decades * UGB_DECADE)) + 1)
+    found = []
+    for level, time, output, jump in step_records(t, vin, vout, levels):
+        follower = closed_loop(time, output, jump, frequency) * (1 + 2j * math.pi * frequency * source_tau)
+        try:
+            found.append((unity_crossing(frequency, follower / (1 - follower)), level))
+        except MeasureError as error:
+            raise MeasureError(f"step at {level:.4g} V: {error}") from None
+    return min(found)
 
 
 # ------------------------------------------------------------------------------

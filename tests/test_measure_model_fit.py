@@ -137,34 +137,10 @@ class OpenLoop(unittest.TestCase):
         with self.assertRaisesRegex(MeasureError, "not above 1"):
             model_fit.dominant(FREQUENCY, loop(0.5, 1.5e3, 150e6, 1.1))
 
-    def test_crossover_of_the_model(self):
-        for q in (0.6, 1.4):
-            grid = np.logspace(6, 9, 300001)
-            magnitude = np.abs(loop(30000, 1.5e3, 150e6, q, grid))
-            expected = grid[np.flatnonzero(magnitude < 1)[0]]
-            self.assertAlmostEqual(model_fit.crossover(30000, 1.5e3, 150e6, q) / expected, 1, delta=1e-4)
-
     def test_miller_capacitance(self):
         # 0.7 mS into 2 pF makes 55.7 MHz of gain-bandwidth
         gbw = 0.7e-3 / (2 * math.pi * 2e-12)
         self.assertAlmostEqual(model_fit.miller(0.7e-3, 1e4, gbw / 1e4) * 1e12, 2.0, delta=1e-9)
-
-    def test_model_ugb_takes_the_dip(self):
-        vcm = [0.2, 0.8, 1.6, 2.5, 3.1]
-        gm = [0.7e-3, 0.35e-3, 0.7e-3, 0.6e-3, 0.7e-3]
-        pairs = [(0.2, 1e12, 0.7), (3.1, 1e12, 0.7)]
-        ugb, where = model_fit.model_ugb(vcm, gm, 2e-12, 1e5, pairs)
-        self.assertEqual(where, 0.8)
-        self.assertAlmostEqual(ugb / (0.35e-3 / (2 * math.pi * 2e-12)), 1, delta=1e-3)
-
-    def test_model_ugb_reads_the_pair_of_each_level(self):
-        vcm, gm = [0.2, 1.65, 3.1], [0.7e-3] * 3
-        pairs = [(0.2, 1e12, 0.7), (1.65, 60e6, 0.5), (3.1, 1e12, 0.7)]
-        first = 0.7e-3 / (2 * math.pi * 2e-12 * 1e5)
-        for order in (1, -1):
-            ugb, where = model_fit.model_ugb(vcm, gm, 2e-12, 1e5, pairs[::order])
-            self.assertEqual(where, 1.65)
-            self.assertAlmostEqual(ugb / model_fit.crossover(1e5, first, 60e6, 0.5), 1, delta=1e-6)
 
 
 class ShiftChain(unittest.TestCase):

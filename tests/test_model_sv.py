@@ -13,6 +13,7 @@ from measure import model_fit
 
 ROOT    = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCES = [os.path.join(ROOT, "model", name) for name in ("sample_buffer.sv", "tb_sample_buffer.sv")]
+UGB     = [os.path.join(ROOT, "model", name) for name in ("sample_buffer.sv", "tb_ugb.sv")]
 PARAMS  = os.path.join(ROOT, "model", "params", "tt.txt")
 FIGURES = ("settle_rise_ns", "settle_fall_ns")
 TIMEOUT = 300
@@ -35,10 +36,17 @@ class ModelTestbench(unittest.TestCase):
             "icarus":    [tool("vvp"), "-n", os.path.join(work, "tb.vvp")],
             "verilator": [os.path.join(work, "verilator", "tb_sample_buffer")],
         }
+        cls.ugb_images = {
+            "icarus":    [tool("vvp"), "-n", os.path.join(work, "ugb.vvp")],
+            "verilator": [os.path.join(work, "ugb_verilator", "tb_ugb")],
+        }
         builds = (
             [tool("iverilog"), "-g2012", "-o", os.path.join(work, "tb.vvp"), *SOURCES],
             [tool("verilator"), "--binary", "--timing", "--top-module", "tb_sample_buffer",
              "-Mdir", os.path.join(work, "verilator"), "-o", "tb_sample_buffer", *SOURCES],
+            [tool("iverilog"), "-g2012", "-o", os.path.join(work, "ugb.vvp"), *UGB],
+            [tool("verilator"), "--binary", "--timing", "--top-module", "tb_ugb",
+             "-Mdir", os.path.join(work, "ugb_verilator"), "-o", "tb_ugb", *UGB],
         )
         for command in builds:
             done = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT)
@@ -52,6 +60,16 @@ class ModelTestbench(unittest.TestCase):
     def run_bench(self, simulator, *plusargs):
         return subprocess.run(self.images[simulator] + list(plusargs), cwd=self.folder.name,
                               capture_output=True, text=True, timeout=TIMEOUT)
+
+    def run_ugb(self, simulator, *plusargs):
+        return subprocess.run(self.ugb_images[simulator] + list(plusargs), cwd=self.folder.name,
+                              capture_output=True, text=True, timeout=TIMEOUT)
+
+    def written(self, name, text):
+        path = os.path.join(self.folder.name, name)
+        with open(path, "w") as stream:
+            stream.write(text)
+        return path
 
     def edited(self, name, change):
         with open(PARAMS) as stream:
@@ -73,6 +91,36 @@ class ModelTestbench(unittest.TestCase):
         for name in FIGURES:
             self.assertAlmostEqual(found["icarus"][name], found["verilator"][name], delta=0.02)
             self.assertTrue(15 < found["icarus"][name] < 100, found)
+
+    def test_ugb_in_both(self):
+        levels = [0.475, 1.65]
+        path = self.written("levels.txt", "".join(f"{level:.6f}\n" for level in levels))
+        scalars, tables = model_fit.read_params(PARAMS)
+        found = {}
+        for simulator in self.ugb_images:
+            wave = os.path.join(self.folder.name, f"ugb_{simulator}.dat")
+            done = self.run_ugb(simulator, f"+params={PARAMS}", f"+levels={path}", f"+wave={wave}")
+            self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
+            found[simulator] = model_fit.follower_ugb(*model_fit.follower_record(wave), levels,
+                                                      model_fit.source_time_constant(scalars, tables))
+        self.assertAlmostEqual(found["icarus"][0] / found["verilator"][0], 1, delta=1e-6)
+        self.assertEqual(found["icarus"][1], found["verilator"][1])
+        self.assertTrue(30e6 < found["icarus"][0] < 60e6, found)
+
+    def test_ugb_level_file_refused(self):
+        wave = os.path.join(self.folder.name, "ugb_refused.dat")
+        garbled = self.written("garbled_levels.txt", "0.5\n1.6x5\n")
+        outside = self.written("outside_levels.txt", "0.5\n3.4\n")
+        cases = ((["+levels=" + os.path.join(self.folder.name, "none.txt")], "cannot open level file"),
+                 (["+levels=" + garbled], "does not read as a number"),
+                 (["+levels=" + outside], "lies outside the supply"),
+                 ([], "no +levels=FILE"))
+        for simulator in self.ugb_images:
+            for plusargs, message in cases:
+                with self.subTest(simulator=simulator, message=message):
+                    done = self.run_ugb(simulator, f"+params={PARAMS}", f"+wave={wave}", *plusargs)
+                    self.assertNotEqual(done.returncode, 0)
+                    self.assertIn(message, done.stdout + done.stderr)
 
     def test_missing_parameter_fails(self):
         path = self.edited("short.txt", lambda lines: [line for line in lines if not line.startswith("fold_limit")])
