@@ -37,7 +37,7 @@ The output follows s through the pole pair at the present common mode, with f_p 
 
     d2out/dt2 = (2 pi f_p)^2 (s - out) - (2 pi f_p / Q) dout/dt
 
-Both s and out are clipped to the output swing, from out_gap_low to vdd - out_gap_high. The unity-gain frequency of the model at each common mode is the first crossover of A_0 / ((1 + j f / f_1)(1 - (f / f_p)^2 + j f / (Q f_p))) with f_1 = gm / (2 pi C_m A_0), and model.ugb_min_mhz is its lowest value over the gm table.
+Both s and out are clipped to the output swing, from out_gap_low to vdd - out_gap_high. model.ugb_min_mhz is measured on the model from small steps at the levels of the gm table (doc/notes/31-model-bandwidth.md).
 
 ## 2 Parameter fit
 
