@@ -38,7 +38,8 @@ BOOST_JUMP   = 0.75                                       # of the large step, e
 SOURCES      = ("model/sample_buffer.sv", "model/tb_sample_buffer.sv")
 UGB_SOURCES  = ("model/sample_buffer.sv", "model/tb_ugb.sv")
 UGB_EVERY    = 1                                          # gm rows from one step level to the next
-UGB_TIMEOUT  = 1800                                       # s, Icarus at a 10 ps step
+UGB_TIMEOUT  = 600                                        # s
+UGB_TOLERANCE = 2e-6                                      # V, model step error, a thousandth of the step
 
 # The large step and the input-capacitance sweep run with the boost's sense
 # gates on out. The large step then measures the tails and the fold alone, as
@@ -425,7 +426,8 @@ def run_ugb(folder, simulator, params, levels_path, levels, source_tau):
     level, and the seconds of the simulation."""
     wave = os.path.join(folder, f"ugb_{simulator}.dat")
     _, seconds = run_testbench(folder, simulator, "ugb", "tb_ugb", UGB_SOURCES,
-                               [f"+params={params}", f"+levels={levels_path}", f"+wave={wave}"], UGB_TIMEOUT)
+                               [f"+params={params}", f"+levels={levels_path}", f"+wave={wave}",
+                                f"+tolerance={UGB_TOLERANCE:g}"], UGB_TIMEOUT)
     try:
         ugb, level = model_fit.follower_ugb(*model_fit.follower_record(wave), levels, source_tau)
     except MeasureError as error:

@@ -31,6 +31,7 @@ module sample_buffer (
     localparam bit  PIN        = 1'b0;     // lookup slot of the input side
     localparam bit  OUT        = 1'b1;     // lookup slot of the output side
     localparam real BOOST_REST = 0.1e-6;   // A, largest boost current at balance
+    localparam real TOLERANCE  = 20.0e-6;  // V at the input, error of a step, unless +tolerance=V
     localparam real NEVER      = 1.0e99;   // V, lookup point of an unused slot
 
     function automatic string scalar_name(input int index);
@@ -64,6 +65,7 @@ module sample_buffer (
 
     real supply, source_ohm, offset, c_miller, dc_gain, c_tail, fold_limit;
     real in_gap_low, in_gap_high, out_gap_low, out_gap_high, c_balance, boost_charge;
+    real tolerance;
 
     function automatic int table_index(input string name);
         if (name == "gm")      return GM;
@@ -167,8 +169,12 @@ module sample_buffer (
 
     initial begin
         string path;
+        real   step_error;
+        step_error = 0.0;
         if (!$value$plusargs("params=%s", path)) $fatal(1, "sample_buffer: no +params=FILE given");
         load(path);
+        if ($value$plusargs("tolerance=%f", step_error) && !(step_error > 0.0 && step_error < 1.0e-3))
+            $fatal(1, "sample_buffer: +tolerance=%g is not between 0 and 1 mV", step_error);
         supply       = scalar[0];
         source_ohm   = scalar[1];
         offset       = scalar[2];
@@ -187,6 +193,7 @@ module sample_buffer (
         if (lookup(BOOST, PIN, 0.0, 1'b0) > BOOST_REST || lookup(BOOST, PIN, 0.0, 1'b0) < -BOOST_REST)
             $fatal(1, "sample_buffer: %s: slew boost is not off at balance", path);
         c_balance = lookup(INPUT, PIN, 0.0, 1'b0);
+        tolerance = step_error > 0.0 ? step_error : TOLERANCE;
         loaded    = 1'b1;
     end
 
@@ -368,7 +375,6 @@ module sample_buffer (
     // is solved exactly for the Miller node ramping through the step, and the
     // Miller node and the boost charge move on the midpoint slope. The same
     // step by the trapezoid rule on the start and end slopes gives the error.
-    localparam real TOLERANCE   = 20.0e-6;   // V at the input, error of a step
     localparam real CHAIN_SHARE = 0.1;       // weight of a chain gate's error beyond its pull
     localparam real BEND_SHARE  = 0.003;     // of the distance to settle, line error of a step
     localparam real REST        = 1.0e-6;    // V, travel left in a settled part
@@ -516,18 +522,18 @@ module sample_buffer (
     // Length of the step after one of h with error, which grows as h cubed.
     // The output is recorded once a step and read as a straight line between
     // steps. The ringing of the pole pair and the approach of the loop bend it
-    // away from that line, so the step also keeps the bend within TOLERANCE
+    // away from that line, so the step also keeps the bend within the tolerance
     // and a small share of the distance still to settle.
     function automatic real resized(input real h, input real error);
         real scale, longest, ringing, distance, bend, allowed;
-        scale = error > 0.0 ? 0.9 * $pow(TOLERANCE / error, 1.0 / 3.0) : 3.0;
+        scale = error > 0.0 ? 0.9 * $pow(tolerance / error, 1.0 / 3.0) : 3.0;
         scale = clip(scale, 0.2, 3.0);
 
         ringing  = absolute(state[LEVEL] - state[STAGE] + first[STAGE] / (first_omega * first_quality))
                  + absolute(state[SPEED] - first[STAGE]) / first_omega;
         distance = absolute(state[VIN] + offset - state[LEVEL]);
         bend     = first_omega * first_omega * ringing + distance / (first_loop * first_loop);
-        allowed  = TOLERANCE + BEND_SHARE * distance;
+        allowed  = tolerance + BEND_SHARE * distance;
 
         longest = STRETCH / first_omega;
         if (longest > STEP_MAX) longest = STEP_MAX;
@@ -545,7 +551,7 @@ module sample_buffer (
         while (rest > 0.0) begin
             if (h > rest) h = rest;
             midpoint_step(h, error);
-            if (error > 2.0 * TOLERANCE && h > STEP_MIN) begin
+            if (error > 2.0 * tolerance && h > STEP_MIN) begin
                 h = resized(h, error);
                 continue;
             end

@@ -128,7 +128,8 @@ class ModelTestbench(unittest.TestCase):
         found = {}
         for simulator in self.ugb_images:
             wave = os.path.join(self.folder.name, f"ugb_{simulator}.dat")
-            done = self.run_ugb(simulator, f"+params={PARAMS}", f"+levels={path}", f"+wave={wave}")
+            done = self.run_ugb(simulator, f"+params={PARAMS}", f"+levels={path}", f"+wave={wave}",
+                                "+tolerance=2e-6")
             self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
             found[simulator] = model_fit.follower_ugb(*model_fit.follower_record(wave), levels,
                                                       model_fit.source_time_constant(scalars, tables))
@@ -222,6 +223,23 @@ class ModelTestbench(unittest.TestCase):
             done = self.run_bench(simulator, "+params=" + os.path.join(self.folder.name, "none.txt"))
             self.assertNotEqual(done.returncode, 0, simulator)
             self.assertIn("cannot open parameter file", done.stdout + done.stderr)
+
+    def test_tolerance_out_of_range_fails(self):
+        for simulator in self.images:
+            for value in ("0", "-1e-6", "2e-3"):
+                with self.subTest(simulator=simulator, value=value):
+                    done = self.run_bench(simulator, f"+params={PARAMS}", f"+tolerance={value}")
+                    self.assertNotEqual(done.returncode, 0)
+                    self.assertIn("is not between 0 and 1 mV", done.stdout + done.stderr)
+
+    def test_tighter_tolerance_keeps_settling(self):
+        found = {}
+        for value in ("2e-5", "2e-6"):
+            done = self.run_bench("verilator", f"+params={PARAMS}", f"+tolerance={value}")
+            self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
+            found[value] = model_fit.figures(done.stdout, FIGURES)
+        for name in FIGURES:
+            self.assertAlmostEqual(found["2e-5"][name], found["2e-6"][name], delta=0.1)
 
     def test_no_file_named_fails(self):
         for simulator in self.images:
