@@ -525,6 +525,21 @@ def settle_error(model, transistor):
     return worst, where
 
 
+def swing_error(transistor, model):
+    """Worst relative error in percent of the model's full-swing settling over
+    edges and simulators, and where.
+
+    transistor is (rise, fall, settled) of the transistors' record; model maps
+    each simulator to the same of its record. A model that never settles keeps
+    the length of its segment, which the error then shows.
+    """
+    if len(transistor) != 3 or any(len(times) != 3 for times in model.values()):
+        raise MeasureError("full swing: each record needs a rise, a fall and whether it settled")
+    if not transistor[2]:
+        raise MeasureError("the transistor full swing never settles within 1 mV")
+    return settle_error({name: times[:2] for name, times in model.items()}, transistor[:2])
+
+
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 

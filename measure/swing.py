@@ -146,23 +146,33 @@ def kick(t, line, segment):
     return float(np.max(np.abs(line[inside] - level)))
 
 
+def settle_times(t, vsrc, vout, levels, outputs, count=2):
+    """Worst rising and falling settling in s over count edges each way,
+    against the static output at each level, and whether every edge settled."""
+    found = segments(t, vsrc, count)
+    target = targets(levels, outputs, found)
+    worst = {True: 0.0, False: 0.0}
+    every = True
+    for segment in found:
+        time, settled = settling(t, vout, target[segment["rising"]], segment["midpoint"], segment["end"])
+        worst[segment["rising"]] = max(worst[segment["rising"]], time)
+        every = every and settled
+    return worst[True], worst[False], every
+
+
 def measure(t, vsrc, vout, nbias, pbias, levels, outputs, count=2):
+    rise, fall, settled = settle_times(t, vsrc, vout, levels, outputs, count)
     found = segments(t, vsrc, count)
     target = targets(levels, outputs, found)
 
     report = Report()
-    rise, fall, nbias_kick, pbias_kick = 0.0, 0.0, 0.0, 0.0
+    if not settled:
+        report.warnings.append("not settled")
+    nbias_kick, pbias_kick = 0.0, 0.0
     slowest = {True: np.inf, False: np.inf}
     hold_end = {True: 0.0, False: 0.0}
     for segment in found:
         rising = segment["rising"]
-        time, settled = settling(t, vout, target[rising], segment["midpoint"], segment["end"])
-        if not settled and "not settled" not in report.warnings:
-            report.warnings.append("not settled")
-        if rising:
-            rise = max(rise, time)
-        else:
-            fall = max(fall, time)
         rate = slew(t, vout, target[not rising], target[rising], segment["midpoint"], segment["end"])
         slowest[rising] = min(slowest[rising], rate)
         nbias_kick = max(nbias_kick, kick(t, nbias, segment))
@@ -186,6 +196,17 @@ def measure(t, vsrc, vout, nbias, pbias, levels, outputs, count=2):
         report.comments.append(f"reference {name}: {target[rising]:.7g} V at {level:.6g} V, "
                                f"hold ends {1e3 * hold_end[rising]:+.4f} mV from it at most")
     return report
+
+
+def record_settling(wave, static, count=2):
+    """Rising and falling settling in ns of a swing record (time, vsrc, vout)
+    against its static reference file (level, vout), and whether every edge
+    settled."""
+    table = read_table(wave, MIN_ROWS)
+    t = check_scale(table)
+    levels, outputs = reference(static)
+    rise, fall, settled = settle_times(t, table.column("vsrc"), table.column("vout"), levels, outputs, count)
+    return 1e9 * rise, 1e9 * fall, settled
 
 
 def run(folder, count=2):

@@ -10,7 +10,7 @@ import unittest
 import numpy as np
 
 from measure import MeasureError
-from measure import swing
+from measure import model_fit, swing
 from test_measure_data import write_wrdata
 
 LOW, HIGH = 0.2, 3.1
@@ -312,6 +312,110 @@ class SwingFiles(unittest.TestCase):
             stream.write(" v-sweep level vout\n")
         with self.assertRaisesRegex(MeasureError, "swing_dc.dat: 0 rows"):
             swing.run(self.folder.name)
+
+
+class ModelAgainstTransistors(unittest.TestCase):
+
+    # The transistors settle with 10 ns rising and 12 ns falling, so a swap of
+    # the edges or a share taken twice reads another figure.
+    TRANSISTOR = [10e-9, 12e-9, 10e-9, 12e-9]
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def write(self, name, taus, edges=4, change=None):
+        t, vsrc, vout, _, _ = record(taus, kicks=(0,) * edges, pkicks=(0,) * edges, edges=edges)
+        if change is not None:
+            vout = change(t, vout)
+        wave = os.path.join(self.folder.name, f"{name}.dat")
+        static = os.path.join(self.folder.name, f"{name}_dc.dat")
+        write_wrdata(wave, ["time", "vsrc", "vout"], [t, vsrc, vout])
+        write_wrdata(static, ["level", "vout"], [LEVELS, LEVELS])
+        return wave, static
+
+    def settling(self, name, rise_share, fall_share, **options):
+        taus = [tau * (rise_share if k % 2 == 0 else fall_share) for k, tau in enumerate(self.TRANSISTOR)]
+        return swing.record_settling(*self.write(name, taus, **options))
+
+    def error(self, model):
+        transistor = self.settling("transistor", 1.0, 1.0)
+        return model_fit.swing_error(transistor, model)
+
+    def test_known_share(self):
+        model = {"icarus": self.settling("icarus", 1.08, 0.97), "verilator": self.settling("verilator", 1.08, 0.97)}
+        self.assertAlmostEqual(model["icarus"][0], 1.08 * settle_ns(10e-9), delta=0.05)
+        self.assertAlmostEqual(model["icarus"][1], 0.97 * settle_ns(12e-9), delta=0.05)
+        error, where = self.error(model)
+        self.assertAlmostEqual(error, 8.0, delta=0.1)
+        self.assertEqual(where, ("icarus", "rise"))
+
+    def test_share_of_the_falling_edge(self):
+        error, where = self.error({"icarus": self.settling("icarus", 1.0, 0.75)})
+        self.assertAlmostEqual(error, 25.0, delta=0.1)
+        self.assertEqual(where, ("icarus", "fall"))
+
+    def test_worst_of_unequal_errors_either_order(self):
+        small = self.settling("small", 1.04, 1.0)
+        large = self.settling("large", 1.0, 0.88)
+        self.assertEqual(self.error({"icarus": small, "verilator": large})[1], ("verilator", "fall"))
+        self.assertEqual(self.error({"icarus": large, "verilator": small})[1], ("icarus", "fall"))
+        for order in ({"icarus": small, "verilator": large}, {"icarus": large, "verilator": small}):
+            self.assertAlmostEqual(self.error(order)[0], 12.0, delta=0.1)
+
+        rising = self.settling("rising", 1.10, 1.05)
+        falling = self.settling("falling", 1.05, 1.10)
+        self.assertEqual(self.error({"icarus": rising})[1], ("icarus", "rise"))
+        self.assertEqual(self.error({"icarus": falling})[1], ("icarus", "fall"))
+        self.assertAlmostEqual(self.error({"icarus": rising})[0], 10.0, delta=0.1)
+        self.assertAlmostEqual(self.error({"icarus": falling})[0], 10.0, delta=0.1)
+
+    def test_model_that_never_settles_reads_its_segment(self):
+        model = self.settling("icarus", 1.0, 20.0)
+        self.assertFalse(model[2])
+        error, where = self.error({"icarus": model})
+        self.assertAlmostEqual(error, (500.5 / settle_ns(12e-9) - 1) * 100, delta=0.1)
+        self.assertEqual(where, ("icarus", "fall"))
+
+    def test_transistor_that_never_settles_fails(self):
+        transistor = self.settling("transistor", 20.0, 1.0)
+        with self.assertRaisesRegex(MeasureError, "transistor full swing never settles"):
+            model_fit.swing_error(transistor, {"icarus": self.settling("icarus", 1.0, 1.0)})
+
+    def test_missing_file(self):
+        with self.assertRaisesRegex(MeasureError, "cannot read model.dat"):
+            swing.record_settling(os.path.join(self.folder.name, "model.dat"),
+                                  os.path.join(self.folder.name, "model_dc.dat"))
+        wave, _ = self.write("model", self.TRANSISTOR)
+        with self.assertRaisesRegex(MeasureError, "cannot read none_dc.dat"):
+            swing.record_settling(wave, os.path.join(self.folder.name, "none_dc.dat"))
+
+    def test_not_a_number(self):
+        def spoil(t, vout):
+            return np.where(np.abs(t - 1.7e-6) < 1e-9, math.nan, vout)
+        with self.assertRaisesRegex(MeasureError, "model.dat: column vout holds NaN"):
+            swing.record_settling(*self.write("model", self.TRANSISTOR, change=spoil))
+
+    def test_garbled_line(self):
+        wave, static = self.write("model", self.TRANSISTOR)
+        with open(wave, "a") as stream:
+            stream.write("3.6e-06 0.2 0.2x\n")
+        with self.assertRaisesRegex(MeasureError, "does not parse as numbers"):
+            swing.record_settling(wave, static)
+
+    def test_missing_edge(self):
+        with self.assertRaisesRegex(MeasureError, "2 rising and 1 falling edges found, 2 of each expected"):
+            swing.record_settling(*self.write("model", self.TRANSISTOR[:3], edges=3))
+
+    def test_wrong_edge_count(self):
+        with self.assertRaisesRegex(MeasureError, "3 rising and 3 falling edges found, 2 of each expected"):
+            swing.record_settling(*self.write("model", self.TRANSISTOR * 2, edges=6))
+
+    def test_record_without_its_settling(self):
+        with self.assertRaisesRegex(MeasureError, "a rise, a fall and whether it settled"):
+            model_fit.swing_error((60.0, 70.0), {"icarus": (60.0, 70.0, True)})
 
 
 if __name__ == "__main__":
