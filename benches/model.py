@@ -17,6 +17,7 @@ sys.path.insert(0, ROOT)
 
 from measure import MeasureError                         # noqa: E402
 from measure import model_fit                            # noqa: E402
+from measure import swing                                # noqa: E402
 from measure.data import read_table                      # noqa: E402
 from measure.loop import read_phasors                    # noqa: E402
 from measure.waves import check_scale                    # noqa: E402
@@ -46,6 +47,8 @@ BOOST_ON     = "xsb     vdd 0 inp out gate_p gate_n en enb"
 BOOST_OFF    = "xsb     vdd 0 out out gate_p gate_n en enb"
 NO_BOOST     = [(-1.0, 0.0), (1.0, 0.0)]
 SIMULATORS   = ("icarus", "verilator")
+SWING_GAP    = 0.2                                        # V, swing levels from either rail
+SWING_SOURCES = ("model/sample_buffer.sv", "model/tb_swing.sv")
 
 # ------------------------------------------------------------------------------
 # Decks
@@ -299,6 +302,45 @@ wrdata boost_step.dat drive boost
 """
 
 
+# The full swing of benches/swing.sp, with its static output at both levels
+# swept first, as there.
+SWING = """\
+save v(vsrc) v(out)
+dc vsig {low} {high} {span}
+strcmp idle $curplot const
+if $idle = 0
+  echo Error: the dc sweep did not run
+  quit 1
+end
+if length(v(out)) <> 2
+  echo Error: the dc sweep did not give the two levels
+  quit 1
+end
+let level = v(vsrc)
+let vout = v(out)
+wrdata swing_dc.dat level vout
+set sweep = $curplot
+
+tran 0.1n 3.501u 0 0.5n
+strcmp idle $curplot $sweep
+if $idle = 0
+  echo Error: the transient did not run
+  quit 1
+end
+if time[length(time) - 1] < 3.5u
+  echo Error: the transient stopped before 3.501 us
+  quit 1
+end
+let vout = v(out)
+wrdata swing.dat vsrc vout"""
+
+
+def swing_source(vdd):
+    low, high = level_text(SWING_GAP), level_text(vdd - SWING_GAP)
+    return (f"vsig    vsrc    0       pwl(0 {low}  1.5u {low}  1.501u {high}  2.0u {high}  2.001u {low}\n"
+            f"+                           2.5u {low}  2.501u {high}  3.0u {high}  3.001u {low}  3.501u {low})")
+
+
 def chain_source(vdd):
     # N-side rises, then P-side falls
     low, high = BIG_GAP, vdd - BIG_GAP
@@ -408,6 +450,44 @@ def run_model(folder, simulator, params):
             output.append(done.stdout)
     found = model_fit.figures(output[-1], ("settle_rise_ns", "settle_fall_ns"))
     return found["settle_rise_ns"], found["settle_fall_ns"]
+
+
+def run_testbench(folder, simulator, top, sources, plusargs):
+    """Builds and runs one model testbench, and returns what it printed."""
+    log_path = os.path.join(folder, f"{top}_{simulator}.log")
+    paths = [os.path.join(ROOT, name) for name in sources]
+    if simulator == "icarus":
+        image = os.path.join(folder, f"{top}_icarus.vvp")
+        steps = [["iverilog", "-g2012", "-s", top, "-o", image, *paths], ["vvp", "-n", image, *plusargs]]
+    else:
+        build = os.path.join(folder, f"{top}_verilator")
+        steps = [["verilator", "--binary", "--timing", "--top-module", top, "-Mdir", build, "-o", top, *paths],
+                 [os.path.join(build, top), *plusargs]]
+    output = []
+    with open(log_path, "w") as log:
+        for command in steps:
+            if shutil.which(command[0]) is None and not os.path.isfile(command[0]):
+                raise MeasureError(f"{command[0]} is not on PATH")
+            try:
+                done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
+            except subprocess.TimeoutExpired:
+                raise MeasureError(f"{simulator} timed out; see {os.path.basename(log_path)}") from None
+            log.write(" ".join(command) + "\n" + done.stdout + done.stderr)
+            if done.returncode != 0:
+                raise MeasureError(f"{simulator} failed ({os.path.basename(command[0])} exit status "
+                                   f"{done.returncode}); see {os.path.basename(log_path)}")
+            output.append(done.stdout)
+    return output[-1]
+
+
+def run_swing(folder, simulator, params):
+    """Rising and falling settling in ns of the model's full swing, and
+    whether both settled."""
+    wave = os.path.join(folder, f"model_swing_{simulator}.dat")
+    static = os.path.join(folder, f"model_swing_dc_{simulator}.dat")
+    run_testbench(folder, simulator, "tb_swing", SWING_SOURCES,
+                  [f"+params={params}", f"+wave={wave}", f"+reference={static}"])
+    return swing.record_settling(wave, static)
 
 
 # ------------------------------------------------------------------------------
@@ -564,6 +644,9 @@ def main():
                                    step=INPUT_STEP, half=half, at=f"{INPUT_AT:g}", hints=hints), hinted)),
         "drive": deck("rail-to-rail drive", setting, f"vsig    vsrc    0       {half}", FOLLOWER,
                       DRIVE.format(half=half, vdd=level_text(vdd), step=0.01), known),
+        "swing": deck("full swing", setting, swing_source(vdd), FOLLOWER,
+                      SWING.format(low=level_text(SWING_GAP), high=level_text(vdd - SWING_GAP),
+                                   span=level_text(vdd - 2 * SWING_GAP)), known),
         "boost": BOOST.format(half=half, span=level_text(vdd - 2 * BIG_GAP), step=BOOST_STEP,
                               jump=level_text(BOOST_JUMP * (vdd - 2 * BIG_GAP)), **held, **setting),
     }
@@ -603,6 +686,18 @@ def main():
           f"fold limit {scalars['fold_limit'] * 1e6:.4g} uA")
     print(f"* slew boost: {tables['boost'][-1][1] * 1e6:.4g} uA at {tables['boost'][-1][0]:.3g} V, "
           f"{tables['boost'][0][1] * 1e6:.4g} uA at {tables['boost'][0][0]:.3g} V")
+
+    # full swing of the transistors and of the model, each against its own static output
+    transistor = swing.record_settling(os.path.join(folder, "swing.dat"), os.path.join(folder, "swing_dc.dat"))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        full = dict(zip(SIMULATORS, pool.map(lambda simulator: run_swing(folder, simulator, params), SIMULATORS)))
+    error, (simulator, edge) = model_fit.swing_error(transistor, full)
+    print(f"swing_error_pct = {error:.6g}")
+    print(f"* worst full-swing agreement: {edge} edge in {simulator}")
+    print(f"* transistor full swing: rise {transistor[0]:.4g} ns, fall {transistor[1]:.4g} ns")
+    for name, (model_rise, model_fall, model_settled) in full.items():
+        print(f"* model full swing in {name}: rise {model_rise:.4g} ns, fall {model_fall:.4g} ns"
+              + ("" if model_settled else ", not settled within 1 mV"))
     print(f"* run time: {spice_seconds:.0f} s in ngspice, {time.monotonic() - started:.0f} s in all")
 
 
