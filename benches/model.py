@@ -25,6 +25,7 @@ from bench_run import TIMEOUT, environment, run_main, simulate   # noqa: E402
 
 SOURCE_OHM   = 1e3
 CHAIN_AT     = 10e6
+SHARE_AT     = 100e6                                      # Hz, well above every chain pole
 INPUT_AT     = 1e6
 INPUT_SPAN   = 1.0                                        # V differential, each way
 INPUT_STEP   = 0.05
@@ -119,7 +120,7 @@ set filetype=ascii
 write op.raw"""
 
 GM = """\
-echo "vcm gm_n gm_p gate_p gate_n slope_p slope_n chain_p_re chain_p_im chain_n_re chain_n_im" > gm.dat
+echo "vcm gm_n gm_p gate_p gate_n slope_p slope_n chain_p_re chain_p_im chain_n_re chain_n_im share_p share_n" > gm.dat
 let k = 0
 while k < {points}
   let level = {first} + {step}*k
@@ -149,7 +150,12 @@ while k < {points}
   let chain_p_im = imag(chain_p)
   let chain_n_re = real(chain_n)
   let chain_n_im = imag(chain_n)
-  echo "$&level $values $&chain_p_re $&chain_p_im $&chain_n_re $&chain_n_im" >> gm.dat
+  set values = "$values $&chain_p_re $&chain_p_im $&chain_n_re $&chain_n_im"
+
+  ac lin 1 {share_at} {share_at}
+  let share_p = real(v(xi.gate_pb)/v(inp))
+  let share_n = real(v(xi.gate_nb)/v(inp))
+  echo "$&level $values $&share_p $&share_n" >> gm.dat
   destroy all
   let k = k + 1
 end"""
@@ -238,6 +244,28 @@ let vout = v(out)
 let gate_p = v(xi.gate_pb)
 let gate_n = v(xi.gate_nb)
 wrdata {name}.dat vsrc vin vout gate_p gate_n"""
+
+# The chain steps record both chains of each side, so that the fit can take
+# the difference of the gates.
+CHAIN = """\
+save v(vsrc) v(inp) v(out) v(xi.gate_pb) v(xi.gate_nb) v(xi.gate_pa) v(xi.gate_na)
+tran 0.1n {stop} 0 0.5n
+strcmp idle $curplot const
+if $idle = 0
+  echo Error: the transient did not run
+  quit 1
+end
+if time[length(time) - 1] < {stop} - 0.1n
+  echo Error: the transient stopped before {stop}
+  quit 1
+end
+let vin = v(inp)
+let vout = v(out)
+let gate_p = v(xi.gate_pb)
+let gate_n = v(xi.gate_nb)
+let gate_pa = v(xi.gate_pa)
+let gate_na = v(xi.gate_na)
+wrdata chain.dat vsrc vin vout gate_p gate_n gate_pa gate_na"""
 
 DRIVE = """\
 dc vsig {half} {vdd} {step}
@@ -342,12 +370,14 @@ def swing_source(vdd):
 
 
 def chain_source(vdd):
-    # N-side rises, then P-side falls
-    low, high = BIG_GAP, vdd - BIG_GAP
+    # N-side rises, then P-side falls. The steps start from the levels of the
+    # full swing, and the last rising step goes on to the upper level, so that
+    # no edge joins the two.
+    low, high = SWING_GAP, vdd - SWING_GAP
     levels = [low]
     for offset in CHAIN_ENDS:
         levels += [vdd / 2 + offset, low]
-    levels.append(high)
+    levels[-1] = high
     for offset in CHAIN_ENDS:
         levels += [vdd / 2 - offset, high]
     points = [f"0 {level_text(low)}"]
@@ -520,7 +550,8 @@ def fit(folder, vdd):
     for side in ("p", "n"):
         response = sweep.column(f"chain_{side}_re") + 1j * sweep.column(f"chain_{side}_im")
         tables[f"chain_{side}"] = model_fit.chain_table(vcm, sweep.column(f"gate_{side}"),
-                                                        sweep.column(f"slope_{side}"), response, CHAIN_AT)
+                                                        sweep.column(f"slope_{side}"), response, CHAIN_AT,
+                                                        sweep.column(f"share_{side}"))
 
     # slow rail-to-rail drive: chain transfer, tail currents, ranges, offset
     down = read_table(os.path.join(folder, "drive_down.dat"), 10)
@@ -533,15 +564,15 @@ def fit(folder, vdd):
     tables["static"] = list(zip(vin, columns["gate_p"], columns["gate_n"]))
     tables["tail"] = list(zip(vin, np.maximum(columns["tails_n"], 0.0), np.maximum(columns["tails_p"], 0.0)))
 
-    # chain steps: time constants of each gate as it relaxes
+    # chain steps: time constants of each side as its two gates relax
     chain = read_table(os.path.join(folder, "chain.dat"), 100)
     t = check_scale(chain)
     for side in ("p", "n"):
         rows = tables[f"chain_{side}"]
         try:
-            points = model_fit.relaxation(t, chain.column("vin"), chain.column(f"gate_{side}"), vin,
-                                          columns[f"gate_{side}"], [row[0] for row in rows],
-                                          [row[2] for row in rows])
+            points = model_fit.relaxation(t, chain.column("vin"), chain.column("vout"), chain.column(f"gate_{side}"),
+                                          chain.column(f"gate_{side}a"), vin, columns[f"gate_{side}"],
+                                          [row[0] for row in rows], [row[2] for row in rows])
         except MeasureError as error:
             raise MeasureError(f"{side}-side chain steps: {error}") from None
         tables[f"chain_{side}"] = model_fit.relaxed_chain(rows, points)
@@ -624,14 +655,14 @@ def main():
     low, high = level_text(BIG_GAP), level_text(vdd - BIG_GAP)
     chain, chain_stop = chain_source(vdd)
     decks = {
-        "chain": deck("chain steps", setting, chain, FOLLOWER, TRANSIENT.format(stop=chain_stop, name="chain"),
-                      known),
+        "chain": deck("chain steps", setting, chain, FOLLOWER, CHAIN.format(stop=chain_stop), known),
         "step":  deck("transistor step", setting,
                       "vsig    vsrc    0       pwl(0 1.0  2u 1.0  2.001u 2.0  3.001u 2.0  3.002u 1.0  4.002u 1.0)",
                       FOLLOWER, TRANSIENT.format(stop="4.002u", name="step"), known),
         "gm":    deck("gm and shift chains", setting, f"vsig    vsrc    0       dc {half} ac 1",
                       "lbreak  out     inn     1g\ncground inn     0       1",
-                      GM.format(points=points, first=first, step=GM_STEP, gap=FOLLOW_GAP, chain_at=f"{CHAIN_AT:g}"),
+                      GM.format(points=points, first=first, step=GM_STEP, gap=FOLLOW_GAP, chain_at=f"{CHAIN_AT:g}",
+                                share_at=f"{SHARE_AT:g}"),
                       known),
         "big":   boost_held_off(deck("large step", setting,
                       f"vsig    vsrc    0       pwl(0 {low}  0.2u {low}  0.201u {high}  0.701u {high}  "

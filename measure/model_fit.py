@@ -25,7 +25,8 @@ GATE_STEP   = 1e-3
 MAX_SHARE   = 1.2
 MEDIAN_WIDTH = 5
 MIN_PHASE   = 3.0
-RELAX_FLOOR = 10e-3
+RELAX_FLOOR = 5e-3
+RELAX_RATE  = 5e6
 RELAX_REACH = 0.5
 RELAX_BIN   = 20e-3
 RELAX_COUNT = 3
@@ -171,17 +172,26 @@ def running_median(values, width=MEDIAN_WIDTH):
     return np.array([np.median(padded[i:i + width]) for i in range(len(values))])
 
 
-def chain_table(vin, gate, slope, response, frequency):
+def chain_table(vin, gate, slope, response, frequency, fast):
     """Rows of gate voltage, time constant and share, the gate rising.
 
-    Points where the single-pole form does not hold take their values from
-    their neighbours. A gate that barely moves keeps its first point.
+    The time constant comes from the single-pole fit of the response at
+    frequency, and points where that form does not hold take their values from
+    their neighbours. The share is fast, the real part of the gate's transfer
+    well above the chain's pole, because near the knee of a chain the slope
+    lies close to the share and the fit divides one small number by another.
+    A gate that barely moves keeps its first point.
     """
+    fast = np.asarray(fast, dtype=float)
+    if len(fast) != len(vin) or not np.all(np.isfinite(fast)):
+        raise MeasureError("shift chain share differs in length from the sweep or holds NaN")
+    if np.any(fast <= 0) or np.any(fast > MAX_SHARE):
+        raise MeasureError(f"shift chain share {fast.min():.3g} to {fast.max():.3g} lies outside 0 to {MAX_SHARE:g}")
     fits = [chain(s, h, frequency) for s, h in zip(slope, response)]
     valid = np.array([fit is not None for fit in fits])
     if valid.sum() < 2:
         raise MeasureError("shift chain response fits a single pole at fewer than 2 points")
-    share = running_median(np.interp(vin, vin[valid], [fit[0] for fit in fits if fit is not None]))
+    share = fast
     tau = running_median(np.interp(vin, vin[valid], [fit[1] for fit in fits if fit is not None]))
 
     rows, last = [], -math.inf
@@ -194,44 +204,56 @@ def chain_table(vin, gate, slope, response, frequency):
     return rows
 
 
-def relaxation(t, vin, gate, static_vin, static_gate, share_gate, share):
-    """Time constant of a shift chain gate against its voltage, from a transient.
+def relaxation(t, vin, vout, gate_b, gate_a, static_vin, static_gate, share_gate, share):
+    """Time constant of a pair of shift chains against their static level, from
+    a transient of the follower.
 
-    The chain equation dg/dt = k dv_in/dt + (g_s(v_in) - g) / tau is solved for
-    tau at every sample, and the samples are binned by gate voltage.
+    The b-side chain follows vin and the a-side chain vout, each by the chain
+    equation dg/dt = k dv/dt + (g_s(v) - g) / tau with the share k of the
+    static gate at its input. The difference of the two equations is solved for
+    tau at every sample where both inputs hold still, and the samples are binned
+    by the mean static gate of the two inputs.
     """
-    t, vin, gate = (np.asarray(values, dtype=float) for values in (t, vin, gate))
-    if not len(t) == len(vin) == len(gate) or len(t) < 3:
-        raise MeasureError("relaxation: time, input and gate differ in length or hold fewer than 3 samples")
-    if not all(np.all(np.isfinite(values)) for values in (t, vin, gate)):
+    t, vin, vout, gate_b, gate_a = (np.asarray(values, dtype=float) for values in (t, vin, vout, gate_b, gate_a))
+    if not len(t) == len(vin) == len(vout) == len(gate_b) == len(gate_a) or len(t) < 3:
+        raise MeasureError("relaxation: time, inputs and gates differ in length or hold fewer than 3 samples")
+    if not all(np.all(np.isfinite(values)) for values in (t, vin, vout, gate_b, gate_a)):
         raise MeasureError("relaxation: the transient holds NaN or infinity")
     if np.any(np.diff(t) <= 0):
         raise MeasureError("relaxation: time does not increase")
     if np.any(np.diff(static_vin) <= 0) or np.any(np.diff(share_gate) <= 0):
         raise MeasureError("relaxation: the static or share table does not increase")
 
-    coupled = np.interp(gate, share_gate, share) * np.gradient(vin, t)
-    relax = np.gradient(gate, t) - coupled
-    distance = np.interp(vin, static_vin, static_gate) - gate
+    # Every large edge kicks the chain bias lines, which then shift both gates
+    # of a side together for some 100 ns. The difference of the two gates and
+    # the static level of the inputs are free of that shift.
+    static_b = np.interp(vin, static_vin, static_gate)
+    static_a = np.interp(vout, static_vin, static_gate)
+    rate_b, rate_a = np.gradient(vin, t), np.gradient(vout, t)
+    coupled = np.interp(static_b, share_gate, share) * rate_b - np.interp(static_a, share_gate, share) * rate_a
+    relax = np.gradient(gate_b - gate_a, t) - coupled
+    distance = (static_b - static_a) - (gate_b - gate_a)
 
-    # Samples close to the static level, or taken while the input still moves
-    # the gate through its bypass, divide one small number by another. Samples
-    # far from it are dropped too, because there the chain follower is cut off
-    # and the gate slews at a rate set by the size of the step, not by the gate.
-    usable = ((np.abs(distance) >= RELAX_FLOOR) & (np.abs(distance) <= RELAX_REACH)
-              & (np.abs(coupled) < 0.5 * np.abs(relax)) & (distance * relax > 0))
+    # Samples close to the static level divide one small number by another, and
+    # samples while an input moves fast are dominated by the bypass share.
+    # Samples far from it are dropped too, because there the chain follower is
+    # cut off and the gate slews at a rate set by its currents, not by R and C.
+    usable = ((np.abs(rate_b) < RELAX_RATE) & (np.abs(rate_a) < RELAX_RATE)
+              & (np.abs(distance) >= RELAX_FLOOR) & (np.abs(distance) <= RELAX_REACH) & (distance * relax > 0))
     if usable.sum() < RELAX_COUNT:
-        raise MeasureError("relaxation: the gate never relaxes towards its static level")
-    level, tau = gate[usable], distance[usable] / relax[usable]
+        raise MeasureError("relaxation: the gates never relax towards their static level")
+    level, tau = 0.5 * (static_b + static_a)[usable], distance[usable] / relax[usable]
 
-    points = []
-    bins = np.floor(level / RELAX_BIN)
-    for index in np.unique(bins):
-        inside = bins == index
-        if inside.sum() >= RELAX_COUNT:
-            points.append((float(np.median(level[inside])), float(np.median(tau[inside]))))
+    # The samples gather at the levels that the steps hold, so they are grouped
+    # where the level jumps by more than RELAX_BIN rather than on a fixed grid,
+    # whose edges could split one hold.
+    order = np.argsort(level)
+    level, tau = level[order], tau[order]
+    groups = np.split(np.arange(len(level)), np.flatnonzero(np.diff(level) > RELAX_BIN) + 1)
+    points = [(float(np.median(level[group])), float(np.median(tau[group])))
+              for group in groups if len(group) >= RELAX_COUNT]
     if len(points) < 2:
-        raise MeasureError("relaxation: fewer than 2 gate bins hold enough samples")
+        raise MeasureError("relaxation: fewer than 2 held levels give enough samples")
     return points
 
 

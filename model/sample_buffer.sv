@@ -199,10 +199,12 @@ module sample_buffer (
         return x < low ? low : (x > high ? high : x);
     endfunction
 
-    // slope of a shift chain gate whose input moves at rate
+    // Slope of a shift chain gate whose input moves at rate. The gate takes the
+    // share of the static point of its input, because the follower conducts
+    // or not by its input, and relaxes with the time constant at its own level.
     function automatic real chain(input int which, input bit side, input real gate, input real target,
                                   input real rate);
-        return lookup(which, side, gate, 1'b1) * rate + (target - gate) / lookup(which, side, gate, 1'b0);
+        return lookup(which, side, target, 1'b1) * rate + (target - gate) / lookup(which, side, gate, 1'b0);
     endfunction
 
     //--------------------------------------------------------------------------

@@ -26,20 +26,39 @@ def sigmoid(x, centre, width):
     return 1 / (1 + np.exp((x - centre) / width))
 
 
-def relaxing(tau, start, stop, share=0.75, step=2e-11, span=300e-9):
-    """Chain gate after an input step, from the chain equation by forward Euler.
+def relaxing(tau, levels=(1.0, 2.0), share=0.75, step=2e-11, hold=300e-9, shift=0.0, slew=None):
+    """Both chains of one side while the follower steps through levels, by
+    forward Euler.
 
-    The static gate is half the input, and tau maps the gate to its time constant.
+    The static gate is half the input, vin settles with 2 ns and vout with
+    6 ns, and tau maps the gate to its time constant. Every edge kicks both
+    gates by shift, which decays with 100 ns. A gate further than 0.4 V from
+    its static level moves at most at slew (V/s).
     """
-    t = np.arange(0, span, step)
-    vin = stop + (start - stop) * np.exp(-np.maximum(t - 10e-9, 0) / 2e-9)
-    gate = np.empty_like(t)
-    gate[0] = start / 2
-    for i in range(1, len(t)):
-        g = gate[i - 1]
-        gate[i] = g + share * (vin[i] - vin[i - 1]) + (vin[i - 1] / 2 - g) / tau(g) * step
+    t = np.arange(0, hold * len(levels), step)
+    vin = np.full_like(t, levels[0])
+    vout = np.full_like(t, levels[0])
+    common = np.zeros_like(t)
+    for k in range(1, len(levels)):
+        after = t >= k * hold
+        elapsed = t[after] - k * hold
+        vin[after] = levels[k] + (levels[k - 1] - levels[k]) * np.exp(-elapsed / 2e-9)
+        vout[after] = levels[k] + (levels[k - 1] - levels[k]) * np.exp(-elapsed / 6e-9)
+        common[after] = shift * np.exp(-elapsed / 100e-9)
+    gates = []
+    for v in (vin, vout):
+        gate = np.empty_like(t)
+        gate[0] = v[0] / 2
+        for i in range(1, len(t)):
+            g = gate[i - 1]
+            relax = (v[i - 1] / 2 - g) / tau(g)
+            if slew is not None and abs(v[i - 1] / 2 - g) > 0.4:
+                relax = math.copysign(min(abs(relax), slew), relax)
+            gate[i] = g + share * (v[i] - v[i - 1]) + relax * step
+        gates.append(gate + common)
     static = np.array([0.0, 3.3])
-    return t[::10], vin[::10], gate[::10], static, static / 2, np.array([-1.0, 3.0]), np.full(2, share)
+    return (t[::10], vin[::10], vout[::10], gates[0][::10], gates[1][::10], static, static / 2,
+            np.array([-1.0, 3.0]), np.full(2, share))
 
 
 def scalars():
@@ -190,51 +209,85 @@ class ShiftChain(unittest.TestCase):
         gate = np.minimum(vin + 1.9, 3.13)
         x = 2 * math.pi * 10e6 * 8e-9
         response = np.full(30, (0.5 + 1j * x * 0.7) / (1 + 1j * x))
-        rows = model_fit.chain_table(vin, gate, np.full(30, 0.5), response, 10e6)
+        rows = model_fit.chain_table(vin, gate, np.full(30, 0.5), response, 10e6, np.full(30, 0.7))
         gates = [row[0] for row in rows]
         self.assertTrue(all(b > a for a, b in zip(gates, gates[1:])))
         self.assertAlmostEqual(gates[-1], 3.13, delta=0.11)
         self.assertLess(len(rows), 30)
 
-    def test_relaxation_constant(self):
-        for start, stop in ((1.0, 2.0), (2.0, 1.0)):
-            points = model_fit.relaxation(*relaxing(lambda g: 20e-9, start, stop))
-            self.assertGreater(len(points), 5)
-            for gate, tau in points:
-                self.assertAlmostEqual(tau / 20e-9, 1, delta=0.03, msg=f"gate {gate:.3f} V")
+    def test_table_takes_the_fast_share(self):
+        # Near the knee the slope lies close to the share, and the fit of the
+        # phasor is left to its neighbours; the share is read at high frequency.
+        vin = np.linspace(0.2, 3.1, 30)
+        slope = np.where(vin > 2.0, 0.5, 0.7)
+        x = 2 * math.pi * 10e6 * 8e-9
+        response = (slope + 1j * x * 0.7) / (1 + 1j * x)
+        fast = np.linspace(0.3, 0.7, 30)
+        rows = model_fit.chain_table(vin, vin / 2, slope, response, 10e6, fast)
+        np.testing.assert_allclose([row[2] for row in rows], fast)
+        np.testing.assert_allclose([row[1] for row in rows], 8e-9, rtol=1e-6)
 
-    def test_relaxation_follows_the_gate(self):
+    def test_table_refuses_a_garbled_share(self):
+        vin = np.linspace(0.2, 3.1, 30)
+        x = 2 * math.pi * 10e6 * 8e-9
+        response = np.full(30, (0.5 + 1j * x * 0.7) / (1 + 1j * x))
+        for fast in (np.full(29, 0.7), np.where(vin > 1, np.nan, 0.7), np.full(30, -0.1), np.full(30, 1.5)):
+            with self.assertRaisesRegex(MeasureError, "shift chain share"):
+                model_fit.chain_table(vin, vin / 2, np.full(30, 0.5), response, 10e6, fast)
+
+    def test_relaxation_constant(self):
+        for levels in ((1.0, 2.0, 1.0), (2.0, 1.0, 2.0)):
+            points = model_fit.relaxation(*relaxing(lambda g: 20e-9, levels))
+            self.assertEqual([round(level, 2) for level, _ in points], sorted({levels[1] / 2, levels[2] / 2}))
+            for level, tau in points:
+                self.assertAlmostEqual(tau / 20e-9, 1, delta=0.03, msg=f"level {level:.3f} V")
+
+    def test_relaxation_at_each_level(self):
         def tau(g):
-            return 10e-9 + 20e-9 * g
-        points = model_fit.relaxation(*relaxing(tau, 1.0, 2.5))
-        self.assertGreater(points[-1][0] - points[0][0], 0.25)
-        for gate, value in points:
-            self.assertAlmostEqual(value / tau(gate), 1, delta=0.03, msg=f"gate {gate:.3f} V")
+            return 14e-9 + 4e-9 * g
+        points = model_fit.relaxation(*relaxing(tau, (1.0, 2.0, 1.0, 2.6, 1.4, 3.0)))
+        self.assertEqual([round(level, 2) for level, _ in points], [0.5, 0.7, 1.0, 1.3, 1.5])
+        for level, value in points:
+            self.assertAlmostEqual(value / tau(level), 1, delta=0.03, msg=f"level {level:.3f} V")
+
+    def test_relaxation_ignores_a_common_shift(self):
+        # the kicked lines move both gates by 80 mV, more than the lag of either
+        points = model_fit.relaxation(*relaxing(lambda g: 20e-9, (1.0, 2.0, 1.0), shift=0.08))
+        for level, tau in points:
+            self.assertAlmostEqual(tau / 20e-9, 1, delta=0.03, msg=f"level {level:.3f} V")
 
     def test_relaxation_leaves_out_the_far_gate(self):
-        # the gate rises about 0.6 V above its static level of 1.6 V
-        record = relaxing(lambda g: 40e-9, 0.2, 3.2, span=600e-9)
-        points = model_fit.relaxation(*record)
-        self.assertLess(max(gate for gate, _ in points), 1.6 + model_fit.RELAX_REACH)
+        # Both inputs hold still at two levels while the b-side gate returns
+        # from 0.9 V above its static level, at 2 mV/ns down to 0.5 V and then
+        # with 20 ns. Only the reach keeps the slewing samples out.
+        t = np.arange(0, 800e-9, 0.1e-9)
+        level = np.where(t < 400e-9, 2.0, 2.4)
+        elapsed = np.where(t < 400e-9, t, t - 400e-9)
+        slewing = elapsed < 200e-9
+        offset = np.where(slewing, 0.9 - 2e6 * elapsed, 0.5 * np.exp(-(elapsed - 200e-9) / 20e-9))
+        static, share = np.array([0.0, 3.3]), np.full(2, 0.75)
+        record = (t, level, level, level / 2 + offset, level / 2, static, static / 2, np.array([-1.0, 3.0]), share)
+        for _, tau in model_fit.relaxation(*record):
+            self.assertAlmostEqual(tau / 20e-9, 1, delta=0.03)
         with mock.patch.object(model_fit, "RELAX_REACH", 10.0):
-            points = model_fit.relaxation(*record)
-        self.assertGreater(max(gate for gate, _ in points), 1.6 + model_fit.RELAX_REACH + model_fit.RELAX_BIN)
+            for _, tau in model_fit.relaxation(*record):
+                self.assertGreater(tau / 20e-9, 2)
 
     def test_relaxation_needs_a_relaxing_gate(self):
-        t, vin, gate, static, static_gate, share_gate, share = relaxing(lambda g: 20e-9, 1.0, 2.0)
-        with self.assertRaisesRegex(MeasureError, "never relaxes"):
-            model_fit.relaxation(t, vin, vin / 2, static, static_gate, share_gate, share)
+        t, vin, vout, gate_b, gate_a, static, static_gate, share_gate, share = relaxing(lambda g: 20e-9)
+        with self.assertRaisesRegex(MeasureError, "never relax"):
+            model_fit.relaxation(t, vin, vout, vin / 2, vout / 2, static, static_gate, share_gate, share)
 
     def test_relaxation_garbled(self):
-        t, vin, gate, static, static_gate, share_gate, share = relaxing(lambda g: 20e-9, 1.0, 2.0)
-        broken = gate.copy()
+        t, vin, vout, gate_b, gate_a, static, static_gate, share_gate, share = relaxing(lambda g: 20e-9)
+        broken = gate_a.copy()
         broken[40] = np.nan
         with self.assertRaisesRegex(MeasureError, "NaN"):
-            model_fit.relaxation(t, vin, broken, static, static_gate, share_gate, share)
+            model_fit.relaxation(t, vin, vout, gate_b, broken, static, static_gate, share_gate, share)
         with self.assertRaisesRegex(MeasureError, "time does not increase"):
-            model_fit.relaxation(t[::-1], vin, gate, static, static_gate, share_gate, share)
+            model_fit.relaxation(t[::-1], vin, vout, gate_b, gate_a, static, static_gate, share_gate, share)
         with self.assertRaisesRegex(MeasureError, "differ in length"):
-            model_fit.relaxation(t, vin[:-1], gate, static, static_gate, share_gate, share)
+            model_fit.relaxation(t, vin, vout[:-1], gate_b, gate_a, static, static_gate, share_gate, share)
 
     def test_relaxed_chain(self):
         rows = [(0.2, 5e-9, 0.7), (0.6, 15e-9, 0.8), (1.0, 15e-9, 0.8)]
