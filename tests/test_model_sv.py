@@ -9,7 +9,7 @@ import subprocess
 import tempfile
 import unittest
 
-from measure import model_fit
+from measure import model_fit, swing
 
 ROOT    = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCES = [os.path.join(ROOT, "model", name) for name in ("sample_buffer.sv", "tb_sample_buffer.sv")]
@@ -163,6 +163,72 @@ class ModelTestbench(unittest.TestCase):
         self.assertGreater(max(row[0] for row in tables["input"]), 0)
         self.assertLess(tables["boost"][0][1], 0)
         self.assertGreater(tables["boost"][-1][1], 0)
+
+
+class SwingTestbench(unittest.TestCase):
+
+    SOURCES = [os.path.join(ROOT, "model", name) for name in ("sample_buffer.sv", "tb_swing.sv")]
+
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.TemporaryDirectory()
+        work = cls.folder.name
+        cls.images = {
+            "icarus":    [tool("vvp"), "-n", os.path.join(work, "tb_swing.vvp")],
+            "verilator": [os.path.join(work, "verilator", "tb_swing")],
+        }
+        builds = (
+            [tool("iverilog"), "-g2012", "-s", "tb_swing", "-o", os.path.join(work, "tb_swing.vvp"), *cls.SOURCES],
+            [tool("verilator"), "--binary", "--timing", "--top-module", "tb_swing",
+             "-Mdir", os.path.join(work, "verilator"), "-o", "tb_swing", *cls.SOURCES],
+        )
+        for command in builds:
+            done = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT)
+            if done.returncode != 0:
+                raise AssertionError(f"{os.path.basename(command[0])} failed:\n{done.stdout}{done.stderr}")
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+    def run_bench(self, simulator, *plusargs):
+        return subprocess.run(self.images[simulator] + list(plusargs), cwd=self.folder.name,
+                              capture_output=True, text=True, timeout=TIMEOUT)
+
+    def files(self, simulator):
+        return [os.path.join(self.folder.name, f"{name}_{simulator}.dat") for name in ("swing", "swing_dc")]
+
+    # The swing is long for Icarus at a fixed step, so only Verilator runs it
+    # here; the model bench runs it in both.
+    def test_swing_in_verilator(self):
+        wave, static = self.files("verilator")
+        done = self.run_bench("verilator", f"+params={PARAMS}", f"+wave={wave}", f"+reference={static}")
+        self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
+        with open(static) as stream:
+            self.assertEqual(stream.readline().split(), ["level", "vout"])
+            rows = [[float(value) for value in line.split()] for line in stream]
+        self.assertEqual([row[0] for row in rows], [0.2, 3.1])
+        for level, output in rows:
+            self.assertAlmostEqual(output, level, delta=1e-3)
+        rise, fall, settled = swing.record_settling(wave, static)
+        self.assertTrue(settled)
+        self.assertTrue(30 < rise < 150 and 30 < fall < 150, (rise, fall))
+
+    def test_missing_files_fail(self):
+        wave, static = self.files("none")
+        for simulator in self.images:
+            for plusargs, message in (((f"+wave={wave}",), "no +reference=FILE"),
+                                      ((f"+reference={static}",), "no +wave=FILE")):
+                done = self.run_bench(simulator, f"+params={PARAMS}", *plusargs)
+                self.assertNotEqual(done.returncode, 0, simulator)
+                self.assertIn(message, done.stdout + done.stderr)
+
+    def test_unwritable_wave_fails(self):
+        wave = os.path.join(self.folder.name, "no_such_folder", "swing.dat")
+        static = os.path.join(self.folder.name, "swing_dc.dat")
+        done = self.run_bench("verilator", f"+params={PARAMS}", f"+wave={wave}", f"+reference={static}")
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("cannot write", done.stdout + done.stderr)
 
 
 if __name__ == "__main__":

@@ -15,9 +15,9 @@ The state advances every 10 ps by forward Euler, except that the output pole pai
 
     C_in(v_d) dv_in/dt = (v_src - v_in) / R_s + (C_in(v_d) - C_in(0)) dout/dt
 
-Each chain gate g follows the static transfer g_s(v) of the voltage v on its follower's gate through its own time constant tau(g). It takes the share k(g) of every movement of v through the source follower and the divider of the bypass capacitance C_bp with the auxiliary gate load C_g, about the follower gain times C_bp / (C_bp + C_g):
+Each chain gate g follows the static transfer g_s(v) of the voltage v on its follower's gate through its own time constant tau(g). It takes a share k of every movement of v through the source follower and the divider of the bypass capacitance C_bp with the auxiliary gate load C_g, about the follower gain times C_bp / (C_bp + C_g). The share is that of the static point of the present input, k(g_s(v)), because the follower conducts or is cut off by its input and not by the gate. A clipped chain therefore takes almost none of an edge until its input passes the knee of the static transfer (doc/notes/32-model-full-swing.md):
 
-    dg/dt = k(g) dv/dt + (g_s(v) - g) / tau(g)
+    dg/dt = k(g_s(v)) dv/dt + (g_s(v) - g) / tau(g)
 
 The b-side chains (gate_pb, gate_nb) follow v = v_in and the a-side chains (gate_pa, gate_na) follow v = out. The four chains are alike, so both sides use the same tables.
 
@@ -47,8 +47,8 @@ Every parameter comes from the run of the model bench itself, on the netlist of 
 |---|---|---|
 | gm table | gm sweep, 0.2 V to VDD - 0.2 V in 25 mV, port currents at 1 kHz | gm_n + gm_p |
 | auxiliary gate gm G_p, G_n | same sweep, port gm and slope of each inp chain at 1 kHz | port gm less the straight-line share of the main pair (measure/gm.py), divided by the chain slope, from the pair's own end of the sweep to where it falls below 2 % of its gm there |
-| chain share k | same sweep, gate of each inp chain against inp at 1 kHz and 10 MHz | single pole through both phasors |
-| chain time constant tau | chain steps, follower steps from 0.5 V up to VDD/2 - 0.15, + 0.15, + 0.45 and + 0.75 V and back, then from VDD - 0.5 V down to VDD/2 + 0.15, - 0.15, - 0.45 and - 0.75 V and back, 200 ns a level | chain equation solved for tau at every sample, median over 20 mV of gate voltage (section 5) |
+| chain share k | same sweep, gate of each inp chain against inp at 100 MHz | real part |
+| chain time constant tau | chain steps, follower steps from 0.2 V up to VDD/2 - 0.15, + 0.15, + 0.45 and + 0.75 V and back, the last on to VDD - 0.2 V, then down to VDD/2 + 0.15, - 0.15, - 0.45 and - 0.75 V and back, 200 ns a level, both chains of each side | difference of the chain equations of the two chains of a side solved for tau at every sample while both inputs move by less than 5 mV/ns, median at each held level of the static gate (doc/notes/32); elsewhere the single pole through the phasors at 1 kHz and 10 MHz of the sweep |
 | static chain table | slow rail-to-rail drive (DC sweep, 10 mV) | gate voltages against inp |
 | tail currents I_N, I_P | same drive, summed port currents of the N pairs and of the P pairs | as measured |
 | in_gap_low, in_gap_high | same drive, sum of both | range where it holds half its mid-rail value |
@@ -59,7 +59,7 @@ Every parameter comes from the run of the model bench itself, on the netlist of 
 | C_t | follower step from 0.5 V to VDD - 0.5 V | mean of I_N(v_in) + I_P(out) from 30 % to 70 % of the ramp divided by its slope, less C_m |
 | I_fold | same step, back | C_m times the output slope from 30 % to 70 % |
 
-The transistor step (1.0 V to 2.0 V and back, 1 ns edges, 1 kohm, 2 pF, as benches/step.sp) is not used by the fit and serves only as the reference of model.settle_error_pct. The model testbench ends each settling segment where the next edge starts, as measure/step.py does.
+The transistor step (1.0 V to 2.0 V and back, 1 ns edges, 1 kohm, 2 pF, as benches/step.sp) is not used by the fit and serves only as the reference of model.settle_error_pct. The model testbench ends each settling segment where the next edge starts, as measure/step.py does. In the same way the transistor full swing (deck swing, the stimulus and the DC sweep at both levels of benches/swing.sp) serves only as the reference of model.swing_error_pct, and no fit deck holds an edge between its two levels.
 
 ## 3 Agreement
 
@@ -83,7 +83,7 @@ Each bench run took 123 to 149 s, one corner at a time, of which 63 to 82 s in n
 
 ## 4 Failure met: chain time constants at the soft clip
 
-Sections 4 and 5 were met with the bypass capacitors on the input pins (20 kohm shift resistors, 15 uA followers), and the chain fit they describe is kept.
+Sections 4 and 5 were met with the bypass capacitors on the input pins (20 kohm shift resistors, 15 uA followers). The chain fit they describe was kept until the full-swing work of doc/notes/32-model-full-swing.md, which takes the time constant from the difference of both chains of a side and the share at 100 MHz.
 
 The first fit took the time constant and share of each chain from the 10 MHz phasor at every point of the sweep. At ss_hot the model settled after the rising step in 45.4 ns against 69.3 ns on the transistors (34 %). The N-side chain table held 32 ns at a gate of 0.34 V and 4 ns at 0.40 V, around the 0.36 V where that gate settles after the rising step.
 
