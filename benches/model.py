@@ -17,6 +17,7 @@ sys.path.insert(0, ROOT)
 
 from measure import MeasureError                         # noqa: E402
 from measure import model_fit                            # noqa: E402
+from measure import swing                                # noqa: E402
 from measure.data import read_table                      # noqa: E402
 from measure.loop import read_phasors                    # noqa: E402
 from measure.waves import check_scale                    # noqa: E402
@@ -24,6 +25,7 @@ from bench_run import TIMEOUT, environment, run_main, simulate   # noqa: E402
 
 SOURCE_OHM   = 1e3
 CHAIN_AT     = 10e6
+SHARE_AT     = 100e6                                      # Hz, well above every chain pole
 INPUT_AT     = 1e6
 INPUT_SPAN   = 1.0                                        # V differential, each way
 INPUT_STEP   = 0.05
@@ -50,6 +52,8 @@ BOOST_ON     = "xsb     vdd 0 inp out gate_p gate_n en enb"
 BOOST_OFF    = "xsb     vdd 0 out out gate_p gate_n en enb"
 NO_BOOST     = [(-1.0, 0.0), (1.0, 0.0)]
 SIMULATORS   = ("icarus", "verilator")
+SWING_GAP    = 0.2                                        # V, swing levels from either rail
+SWING_SOURCES = ("model/sample_buffer.sv", "model/tb_swing.sv")
 
 # ------------------------------------------------------------------------------
 # Decks
@@ -120,7 +124,7 @@ set filetype=ascii
 write op.raw"""
 
 GM = """\
-echo "vcm gm_n gm_p gate_p gate_n slope_p slope_n chain_p_re chain_p_im chain_n_re chain_n_im" > gm.dat
+echo "vcm gm_n gm_p gate_p gate_n slope_p slope_n chain_p_re chain_p_im chain_n_re chain_n_im share_p share_n" > gm.dat
 let k = 0
 while k < {points}
   let level = {first} + {step}*k
@@ -150,7 +154,12 @@ while k < {points}
   let chain_p_im = imag(chain_p)
   let chain_n_re = real(chain_n)
   let chain_n_im = imag(chain_n)
-  echo "$&level $values $&chain_p_re $&chain_p_im $&chain_n_re $&chain_n_im" >> gm.dat
+  set values = "$values $&chain_p_re $&chain_p_im $&chain_n_re $&chain_n_im"
+
+  ac lin 1 {share_at} {share_at}
+  let share_p = real(v(xi.gate_pb)/v(inp))
+  let share_n = real(v(xi.gate_nb)/v(inp))
+  echo "$&level $values $&share_p $&share_n" >> gm.dat
   destroy all
   let k = k + 1
 end"""
@@ -240,6 +249,28 @@ let gate_p = v(xi.gate_pb)
 let gate_n = v(xi.gate_nb)
 wrdata {name}.dat vsrc vin vout gate_p gate_n"""
 
+# The chain steps record both chains of each side, so that the fit can take
+# the difference of the gates.
+CHAIN = """\
+save v(vsrc) v(inp) v(out) v(xi.gate_pb) v(xi.gate_nb) v(xi.gate_pa) v(xi.gate_na)
+tran 0.1n {stop} 0 0.5n
+strcmp idle $curplot const
+if $idle = 0
+  echo Error: the transient did not run
+  quit 1
+end
+if time[length(time) - 1] < {stop} - 0.1n
+  echo Error: the transient stopped before {stop}
+  quit 1
+end
+let vin = v(inp)
+let vout = v(out)
+let gate_p = v(xi.gate_pb)
+let gate_n = v(xi.gate_nb)
+let gate_pa = v(xi.gate_pa)
+let gate_na = v(xi.gate_na)
+wrdata chain.dat vsrc vin vout gate_p gate_n gate_pa gate_na"""
+
 DRIVE = """\
 dc vsig {half} {vdd} {step}
 let vin = v(inp)
@@ -303,13 +334,54 @@ wrdata boost_step.dat drive boost
 """
 
 
+# The full swing of benches/swing.sp, with its static output at both levels
+# swept first, as there.
+SWING = """\
+save v(vsrc) v(out)
+dc vsig {low} {high} {span}
+strcmp idle $curplot const
+if $idle = 0
+  echo Error: the dc sweep did not run
+  quit 1
+end
+if length(v(out)) <> 2
+  echo Error: the dc sweep did not give the two levels
+  quit 1
+end
+let level = v(vsrc)
+let vout = v(out)
+wrdata swing_dc.dat level vout
+set sweep = $curplot
+
+tran 0.1n 3.501u 0 0.5n
+strcmp idle $curplot $sweep
+if $idle = 0
+  echo Error: the transient did not run
+  quit 1
+end
+if time[length(time) - 1] < 3.5u
+  echo Error: the transient stopped before 3.501 us
+  quit 1
+end
+let vout = v(out)
+wrdata swing.dat vsrc vout"""
+
+
+def swing_source(vdd):
+    low, high = level_text(SWING_GAP), level_text(vdd - SWING_GAP)
+    return (f"vsig    vsrc    0       pwl(0 {low}  1.5u {low}  1.501u {high}  2.0u {high}  2.001u {low}\n"
+            f"+                           2.5u {low}  2.501u {high}  3.0u {high}  3.001u {low}  3.501u {low})")
+
+
 def chain_source(vdd):
-    # N-side rises, then P-side falls
-    low, high = BIG_GAP, vdd - BIG_GAP
+    # N-side rises, then P-side falls. The steps start from the levels of the
+    # full swing, and the last rising step goes on to the upper level, so that
+    # no edge joins the two.
+    low, high = SWING_GAP, vdd - SWING_GAP
     levels = [low]
     for offset in CHAIN_ENDS:
         levels += [vdd / 2 + offset, low]
-    levels.append(high)
+    levels[-1] = high
     for offset in CHAIN_ENDS:
         levels += [vdd / 2 - offset, high]
     points = [f"0 {level_text(low)}"]
@@ -377,8 +449,8 @@ def hinted_nodesets(known):
 
 
 def in_parallel(jobs):
-    # two ngspice runs at a time
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    # three ngspice runs at a time
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         for future in [pool.submit(job) for job in jobs]:
             future.result()
 
@@ -435,6 +507,16 @@ def run_ugb(folder, simulator, params, levels_path, levels, source_tau):
     return ugb, level, seconds
 
 
+def run_swing(folder, simulator, params):
+    """Rising and falling settling in ns of the model's full swing, and
+    whether both settled."""
+    wave = os.path.join(folder, f"model_swing_{simulator}.dat")
+    static = os.path.join(folder, f"model_swing_dc_{simulator}.dat")
+    run_testbench(folder, simulator, "swing", "tb_swing", SWING_SOURCES,
+                  [f"+params={params}", f"+wave={wave}", f"+reference={static}"])
+    return swing.record_settling(wave, static)
+
+
 # ------------------------------------------------------------------------------
 # Fit
 # ------------------------------------------------------------------------------
@@ -465,7 +547,8 @@ def fit(folder, vdd):
     for side in ("p", "n"):
         response = sweep.column(f"chain_{side}_re") + 1j * sweep.column(f"chain_{side}_im")
         tables[f"chain_{side}"] = model_fit.chain_table(vcm, sweep.column(f"gate_{side}"),
-                                                        sweep.column(f"slope_{side}"), response, CHAIN_AT)
+                                                        sweep.column(f"slope_{side}"), response, CHAIN_AT,
+                                                        sweep.column(f"share_{side}"))
 
     # slow rail-to-rail drive: chain transfer, tail currents, ranges, offset
     down = read_table(os.path.join(folder, "drive_down.dat"), 10)
@@ -478,15 +561,15 @@ def fit(folder, vdd):
     tables["static"] = list(zip(vin, columns["gate_p"], columns["gate_n"]))
     tables["tail"] = list(zip(vin, np.maximum(columns["tails_n"], 0.0), np.maximum(columns["tails_p"], 0.0)))
 
-    # chain steps: time constants of each gate as it relaxes
+    # chain steps: time constants of each side as its two gates relax
     chain = read_table(os.path.join(folder, "chain.dat"), 100)
     t = check_scale(chain)
     for side in ("p", "n"):
         rows = tables[f"chain_{side}"]
         try:
-            points = model_fit.relaxation(t, chain.column("vin"), chain.column(f"gate_{side}"), vin,
-                                          columns[f"gate_{side}"], [row[0] for row in rows],
-                                          [row[2] for row in rows])
+            points = model_fit.relaxation(t, chain.column("vin"), chain.column("vout"), chain.column(f"gate_{side}"),
+                                          chain.column(f"gate_{side}a"), vin, columns[f"gate_{side}"],
+                                          [row[0] for row in rows], [row[2] for row in rows])
         except MeasureError as error:
             raise MeasureError(f"{side}-side chain steps: {error}") from None
         tables[f"chain_{side}"] = model_fit.relaxed_chain(rows, points)
@@ -569,14 +652,14 @@ def main():
     low, high = level_text(BIG_GAP), level_text(vdd - BIG_GAP)
     chain, chain_stop = chain_source(vdd)
     decks = {
-        "chain": deck("chain steps", setting, chain, FOLLOWER, TRANSIENT.format(stop=chain_stop, name="chain"),
-                      known),
+        "chain": deck("chain steps", setting, chain, FOLLOWER, CHAIN.format(stop=chain_stop), known),
         "step":  deck("transistor step", setting,
                       "vsig    vsrc    0       pwl(0 1.0  2u 1.0  2.001u 2.0  3.001u 2.0  3.002u 1.0  4.002u 1.0)",
                       FOLLOWER, TRANSIENT.format(stop="4.002u", name="step"), known),
         "gm":    deck("gm and shift chains", setting, f"vsig    vsrc    0       dc {half} ac 1",
                       "lbreak  out     inn     1g\ncground inn     0       1",
-                      GM.format(points=points, first=first, step=GM_STEP, gap=FOLLOW_GAP, chain_at=f"{CHAIN_AT:g}"),
+                      GM.format(points=points, first=first, step=GM_STEP, gap=FOLLOW_GAP, chain_at=f"{CHAIN_AT:g}",
+                                share_at=f"{SHARE_AT:g}"),
                       known),
         "big":   boost_held_off(deck("large step", setting,
                       f"vsig    vsrc    0       pwl(0 {low}  0.2u {low}  0.201u {high}  0.701u {high}  "
@@ -589,6 +672,9 @@ def main():
                                    step=INPUT_STEP, half=half, at=f"{INPUT_AT:g}", hints=hints), hinted)),
         "drive": deck("rail-to-rail drive", setting, f"vsig    vsrc    0       {half}", FOLLOWER,
                       DRIVE.format(half=half, vdd=level_text(vdd), step=0.01), known),
+        "swing": deck("full swing", setting, swing_source(vdd), FOLLOWER,
+                      SWING.format(low=level_text(SWING_GAP), high=level_text(vdd - SWING_GAP),
+                                   span=level_text(vdd - 2 * SWING_GAP)), known),
         "boost": BOOST.format(half=half, span=level_text(vdd - 2 * BIG_GAP), step=BOOST_STEP,
                               jump=level_text(BOOST_JUMP * (vdd - 2 * BIG_GAP)), **held, **setting),
     }
@@ -642,6 +728,18 @@ def main():
           f"fold limit {scalars['fold_limit'] * 1e6:.4g} uA")
     print(f"* slew boost: {tables['boost'][-1][1] * 1e6:.4g} uA at {tables['boost'][-1][0]:.3g} V, "
           f"{tables['boost'][0][1] * 1e6:.4g} uA at {tables['boost'][0][0]:.3g} V")
+
+    # full swing of the transistors and of the model, each against its own static output
+    transistor = swing.record_settling(os.path.join(folder, "swing.dat"), os.path.join(folder, "swing_dc.dat"))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        full = dict(zip(SIMULATORS, pool.map(lambda simulator: run_swing(folder, simulator, params), SIMULATORS)))
+    error, (simulator, edge) = model_fit.swing_error(transistor, full)
+    print(f"swing_error_pct = {error:.6g}")
+    print(f"* worst full-swing agreement: {edge} edge in {simulator}")
+    print(f"* transistor full swing: rise {transistor[0]:.4g} ns, fall {transistor[1]:.4g} ns")
+    for name, (model_rise, model_fall, model_settled) in full.items():
+        print(f"* model full swing in {name}: rise {model_rise:.4g} ns, fall {model_fall:.4g} ns"
+              + ("" if model_settled else ", not settled within 1 mV"))
     print(f"* run time: {spice_seconds:.0f} s in ngspice, {time.monotonic() - started:.0f} s in all")
 
 

@@ -339,10 +339,10 @@ module sample_buffer (
         lag[GATE_NB]    = lookup(CHAIN_N, PIN, gate_nb, 1'b0);
         lag[GATE_PA]    = lookup(CHAIN_P, OUT, gate_pa, 1'b0);
         lag[GATE_NA]    = lookup(CHAIN_N, OUT, gate_na, 1'b0);
-        slope[GATE_PB]  = lookup(CHAIN_P, PIN, gate_pb, 1'b1) * dvin  + (static_pb - gate_pb) / lag[GATE_PB];
-        slope[GATE_NB]  = lookup(CHAIN_N, PIN, gate_nb, 1'b1) * dvin  + (static_nb - gate_nb) / lag[GATE_NB];
-        slope[GATE_PA]  = lookup(CHAIN_P, OUT, gate_pa, 1'b1) * speed + (static_pa - gate_pa) / lag[GATE_PA];
-        slope[GATE_NA]  = lookup(CHAIN_N, OUT, gate_na, 1'b1) * speed + (static_na - gate_na) / lag[GATE_NA];
+        slope[GATE_PB]  = lookup(CHAIN_P, PIN, static_pb, 1'b1) * dvin  + (static_pb - gate_pb) / lag[GATE_PB];
+        slope[GATE_NB]  = lookup(CHAIN_N, PIN, static_nb, 1'b1) * dvin  + (static_nb - gate_nb) / lag[GATE_NB];
+        slope[GATE_PA]  = lookup(CHAIN_P, OUT, static_pa, 1'b1) * speed + (static_pa - gate_pa) / lag[GATE_PA];
+        slope[GATE_NA]  = lookup(CHAIN_N, OUT, static_na, 1'b1) * speed + (static_na - gate_na) / lag[GATE_NA];
         weight[GATE_PB] = aux_p / gm;
         weight[GATE_NB] = aux_n / gm;
         weight[GATE_PA] = aux_p / gm;
