@@ -356,11 +356,14 @@ run named in section 7; the others name their own run.
        step only, so a chip simulation would show full-swing settling far
        faster than the transistors.
      - serious
-     - Recorded here. The model's fit on the full swing follows in later
-       work; the model was refitted to the new chain (doc/notes/17-model.md).
-     - model bench on the 1 V step (sign-off run): error at most 11.6 % (ff_cold);
-       model_ugb_min at least 35.0 MHz (ss_hot). No full-swing comparison of the
-       model is run.
+     - Closed. The model bench runs the transistors' full swing of
+       benches/swing.sp through the netlist of its corner and the model's own
+       in model/tb_swing.sv in both simulators, and the chain share and time
+       constants are fitted so that the clipped chain holds
+       (doc/notes/32-model-full-swing.md).
+     - row model_swing_error, at most 15 %. ``signoff sim
+       signoff/sample_buffer.toml model --corner C`` at 9702dfb reads 0.81 %
+       (ss_hot) to 5.41 % (ff_cold), transistor side extracted.
    * - E3
      - Offset sigma near the rails is three times the mid-rail figure and the
        output noise near the rails is 1.7 times the mid-rail figure, both from
@@ -558,10 +561,15 @@ F8 are ``signoff sim signoff/sample_buffer.toml swing --corner ss_cold
        model/sample_buffer.sv would pass it. README section 2 said that the
        model rows are run in Icarus Verilog and Verilator.
      - serious
-     - Open, closed by the model work that follows. README section 2 and
-       datasheet section 8 now say that the settling rows come from the model's
-       simulation and model_ugb_min from the fitted parameters.
-     - none yet.
+     - Closed. model/tb_ugb.sv steps the model follower by 2 mV at every
+       level of its gm table in Icarus Verilog and Verilator, and
+       measure/model_fit.py (follower_ugb) reads the loop crossover from each
+       step response (doc/notes/31-model-bandwidth.md). The formula is gone.
+     - row model_ugb_min. ``signoff sim signoff/sample_buffer.toml model
+       --corner C`` at 9702dfb reads 32.50 MHz (ss_hot) to 54.26 MHz. With
+       tests/faults/reference_width.patch applied to a copy of 9702dfb the
+       same run at ss_hot reads 20.29 MHz, so reference_diode_doubled is
+       caught by the simulated figure.
    * - F3
      - The swing measurement takes each edge's final level as the output's own
        mean over the last 25 ns of the 500 ns hold, so a buffer that creeps

@@ -43,6 +43,8 @@ tests/faults/reference_width.patch draws the reference diode XREF of the bias ne
 
 With the bypass capacitors on the follower sources the 1 V step settles well inside 100 ns even at half current, so the model's own settling rows no longer catch this fault. The model follows the slower transistors, and its lowest bandwidth falls below 30 MHz, so the [[fault]] entry reference_diode_doubled in signoff/sample_buffer.toml expects the project row model_ugb_min (the model's lowest unity-gain bandwidth, at least 30 MHz) to fail. The other corners were not run with the patch.
 
+Since commit 9702dfb the figure model.ugb_min_mhz is simulated on the model itself (doc/notes/31-model-bandwidth.md) rather than computed from the fitted parameters. `signoff sim signoff/sample_buffer.toml model --corner ss_hot` on a copy of 9702dfb with the patch applied and `make layout` run there reads 20.29 MHz (lowest at 0.55 V, both simulators) against 32.50 MHz on the clean tree, while model_settling reads 8.44 %, model_swing_error 13.11 % and the model's step settles in 59.13 / 61.40 ns, so only model_ugb_min misses.
+
 ## 4 Runs
 
 The gap figures of section 1 come from `signoff run signoff/input_stage.toml` and its `--only faults` run at commit 25a4e80, in which the faults check applied the patch to a copy of its own. The figures of sections 2 and 3 come from the `signoff sim` runs named there, one bench at one corner, on scratch copies of the run folders (section 2) or of the project with `make layout` run and the patch applied (section 3). Every configured fault is run again by `signoff run --only faults` in CI.

@@ -14,7 +14,7 @@ After the fit, benches/model.py writes the levels of the gm table to ugb_levels.
 | STEP | 2 mV | upward step at each level |
 | UGB_EVERY (benches/model.py) | 1 | gm rows from one level to the next |
 
-The input moves to each level, stays there for SETTLE and then steps up by STEP. The record (time, input, output) holds a row at every change of the input and at every change of out while it records, and nothing else, so it follows the model's own time steps and needs no fixed grid. A row is held until time moves on, and a later change at the same time replaces it, so the time of the record strictly increases. Every input change falls on a whole nanosecond, between the 10 ps ticks of the present model.
+The input moves to each level, stays there for SETTLE and then steps up by STEP. The record (time, input, output) holds a row at every change of the input and at every change of out while it records, and nothing else, so it follows the model's own time steps and needs no fixed grid. A row is held until time moves on, and a later change at the same time replaces it, so the time of the record strictly increases. Every input change falls on a whole nanosecond.
 
 A step of 2 mV keeps the tanh of the slew linear, because gm times 2 mV is about 1.5 uA against a slew current I_up or I_down of 109 to 126 uA over the levels at tt. The steps of 1 mV and 5 mV at ss_hot and ff_hot moved the lowest figure by less than 2e-4 of its value. At single levels where the tables bend they moved it by up to 3 % (2 mV against 1 mV) and 7.5 % (5 mV against 1 mV), because a step samples the tables over its own span.
 
@@ -86,3 +86,19 @@ The first measurement took H from the input source as it is, without the source 
 To save Icarus time, a testbench that held each level for 150 ns and recorded 150 ns was tried first. Against a reference with 1500 ns for both, the lowest figure agreed within 1e-4 at every corner, but at ss_hot the level of 2.8 V read 36.27 MHz against 34.96 MHz. The tail that the 25 mV move from 2.775 V leaves behind was still running at the step, and the output moved by 1.4 % of the step within QUIET ahead of it. SETTLE is now 300 ns, which keeps every level within 2.1e-4 of the reference and the movement ahead of each step below 0.11 % of it, and the measurement refuses a step whose output moves by more than 1 % ahead of it. A record of 150 ns after the step leaves a slow tail of the chains (tau up to 200 ns near the soft clip) unfinished at some levels. That tail lies far below the crossover, and cutting the 1500 ns records of tt at 100 ns after the step moved no level by more than 1.5e-4.
 
 Source: the runs named in sections 3 and 4. The reference runs and the variants of STEP, SETTLE and RECORD of sections 1 and 5 were made in Verilator only, on scratch copies of tb_ugb.sv with the parameter files of section 3, and are not part of the project. The linearization of section 3 and the formula row of section 4 come from scratch scripts that are not part of it either.
+
+## 5 On the event-driven model
+
+The model now steps on events with an adaptive step (doc/notes/30-model-speed.md), whose error is held to a tolerance of 20 uV at the input. On a 2 mV step that tolerance read the lowest crossover at ss_hot 0.5 % low (31.53 MHz against 31.68 MHz with 2 uV, parameter file of section 3, Icarus Verilog), so the model takes the tolerance from `+tolerance=V` and benches/model.py runs tb_ugb.sv with 2 uV (UGB_TOLERANCE). A 10 mV step with the default tolerance read 31.66 MHz. The run of the full set of levels then takes 6 to 18 s in Icarus Verilog and under 1 s in Verilator, against 10 to 14 minutes at the fixed 10 ps step, and the record is about 0.2 MB.
+
+The chain share of doc/notes/32-model-full-swing.md, read at 100 MHz at the static point of the input, moves the small-signal term of section 3. The following table gives the figures of `signoff sim signoff/sample_buffer.toml model --corner C` at commit 9702dfb, which holds both, with input_stage and summing_stage extracted. Icarus Verilog and Verilator print the same figure at every corner.
+
+| Corner | Levels | Lowest UGB (MHz) | Lowest at (V) | Icarus Verilog run (s) |
+|---|---|---|---|---|
+| tt | 117 | 42.68 | 0.2 | 18 |
+| ss_cold | 105 | 43.73 | 0.6 | 13 |
+| ss_hot | 105 | 32.50 | 0.2 | 8 |
+| ff_cold | 129 | 54.26 | 3.4 | 12 |
+| ff_hot | 129 | 35.73 | 3.4 | 10 |
+
+With tests/faults/reference_width.patch the same run at ss_hot reads 20.29 MHz (doc/notes/18-circuit-faults.md, section 3).

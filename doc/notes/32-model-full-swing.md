@@ -65,3 +65,17 @@ with each share k taken at the static gate of its input. The shift that the kick
 ## 5 What the model leaves out
 
 In the first 3 ns of every full-swing edge the slew boost moves the transistors' output by 1.3 to 2.1 V, after which the output falls back by 0.2 to 0.33 V and then ramps at 55 to 65 V/us (tt and ff_hot). The model's boost acts on the Miller node, so its output ramps on without the fall-back and shapes the end of the slew differently. On the rising edge at tt it overshoots by 34 mV at 28 ns against 20 mV at 35 ns. The tail after the overshoot, set by the chain time constants, brings the settling within the figures of section 1. The model also gives each chain one time constant, which the fit takes from where the steps hold, and it does not saturate the auxiliary pairs apart from the main pairs.
+
+## 6 On the event-driven model
+
+The fit of section 4 was merged with the event-driven model of doc/notes/30-model-speed.md at commit 9702dfb. The following table gives `signoff sim signoff/sample_buffer.toml model --corner C` at that commit, with the transistor side on the extracted input and summing stages. Icarus Verilog and Verilator print the same figures.
+
+| Corner | Transistor rise / fall (ns) | Model rise / fall (ns) | Full-swing error (%) | 1 V step error (%) | Bench in all (s) |
+|---|---|---|---|---|---|
+| tt | 70.64 / 63.18 | 69.83 / 62.82 | 1.15 | 8.49 | 347 |
+| ss_cold | 83.98 / 75.04 | 82.81 / 76.59 | 2.07 | 4.22 | 339 |
+| ss_hot | 81.77 / 72.02 | 82.43 / 71.67 | 0.81 | 1.38 | 329 |
+| ff_cold | 59.55 / 54.07 | 56.33 / 53.96 | 5.41 | 11.38 | 356 |
+| ff_hot | 51.41 / 45.52 | 49.85 / 46.64 | 3.04 | 13.62 | 354 |
+
+The aim of 5 % on the full swing is missed at ff_cold (5.41 %, rising edge), and the aim of 5 % on the 1 V step at tt, ff_cold and ff_hot. The five runs ran side by side on 8 cores, with three ngspice decks at a time in each.
