@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import concurrent.futures
+import math
 import os
 import shutil
 import subprocess
@@ -24,7 +25,8 @@ from measure.waves import check_scale                    # noqa: E402
 from bench_run import TIMEOUT, environment, run_main, simulate   # noqa: E402
 
 SOURCE_OHM   = 1e3
-CHAIN_AT     = 10e6
+LOW_AT       = 1e3
+CHAIN_AT     = 10e6                                       # Hz, decades above LOW_AT, as SHARE_AT
 SHARE_AT     = 100e6                                      # Hz, well above every chain pole
 INPUT_AT     = 1e6
 INPUT_SPAN   = 1.0                                        # V differential, each way
@@ -123,6 +125,8 @@ op
 set filetype=ascii
 write op.raw"""
 
+# One sweep of a point a decade from LOW_AT gives the three frequencies of
+# each level, because every ac analysis solves its own operating point first.
 GM = """\
 echo "vcm gm_n gm_p gate_p gate_n slope_p slope_n chain_p_re chain_p_im chain_n_re chain_n_im share_p share_n" > gm.dat
 let k = 0
@@ -139,26 +143,30 @@ while k < {points}
   let gate_n = v(xi.gate_nb)
   set values = "$&gate_p $&gate_n"
 
-  ac lin 1 1k 1k
-  let drive = real(v(inp) - v(inn))
-  let gm_n = real(i(vpb) - i(vpa))/drive
-  let gm_p = real(i(vna) - i(vnb))/drive
-  let slope_p = real(v(xi.gate_pb)/v(inp))
-  let slope_n = real(v(xi.gate_nb)/v(inp))
+  ac dec 1 {low_at} {share_at}
+  let chain_at = frequency[{chain_index}]
+  let share_at = frequency[{share_index}]
+  if abs(chain_at - {chain_at}) > 1 or abs(share_at - {share_at}) > 1
+    echo Error: the ac sweep does not hold {chain_at} Hz and {share_at} Hz
+    quit 1
+  end
+  let drive = real(v(inp)[0] - v(inn)[0])
+  let gm_n = real(i(vpb)[0] - i(vpa)[0])/drive
+  let gm_p = real(i(vna)[0] - i(vnb)[0])/drive
+  let slope_p = real(v(xi.gate_pb)[0]/v(inp)[0])
+  let slope_n = real(v(xi.gate_nb)[0]/v(inp)[0])
   set values = "$&gm_n $&gm_p $values $&slope_p $&slope_n"
 
-  ac lin 1 {chain_at} {chain_at}
-  let chain_p = v(xi.gate_pb)/v(inp)
-  let chain_n = v(xi.gate_nb)/v(inp)
+  let chain_p = v(xi.gate_pb)[{chain_index}]/v(inp)[{chain_index}]
+  let chain_n = v(xi.gate_nb)[{chain_index}]/v(inp)[{chain_index}]
   let chain_p_re = real(chain_p)
   let chain_p_im = imag(chain_p)
   let chain_n_re = real(chain_n)
   let chain_n_im = imag(chain_n)
   set values = "$values $&chain_p_re $&chain_p_im $&chain_n_re $&chain_n_im"
 
-  ac lin 1 {share_at} {share_at}
-  let share_p = real(v(xi.gate_pb)/v(inp))
-  let share_n = real(v(xi.gate_nb)/v(inp))
+  let share_p = real(v(xi.gate_pb)[{share_index}]/v(inp)[{share_index}])
+  let share_n = real(v(xi.gate_nb)[{share_index}]/v(inp)[{share_index}])
   echo "$&level $values $&share_p $&share_n" >> gm.dat
   destroy all
   let k = k + 1
@@ -400,6 +408,14 @@ def boost_held_off(text):
 def deck(label, setting, source, feedback, control, nodesets=""):
     return CIRCUIT.format(label=label, source=f"{SOURCE_OHM:g}", feedback=feedback + "\n" + source,
                           control=control, nodesets=nodesets, **setting)
+
+
+def decade(frequency):
+    # index of a frequency in an ac sweep of one point a decade from LOW_AT
+    index = round(math.log10(frequency / LOW_AT))
+    if abs(frequency - LOW_AT * 10 ** index) > 1e-6 * frequency:
+        raise MeasureError(f"{frequency:g} Hz is not a decade above {LOW_AT:g} Hz")
+    return index
 
 
 def level_text(value):
@@ -658,8 +674,9 @@ def main():
                       FOLLOWER, TRANSIENT.format(stop="4.002u", name="step"), known),
         "gm":    deck("gm and shift chains", setting, f"vsig    vsrc    0       dc {half} ac 1",
                       "lbreak  out     inn     1g\ncground inn     0       1",
-                      GM.format(points=points, first=first, step=GM_STEP, gap=FOLLOW_GAP, chain_at=f"{CHAIN_AT:g}",
-                                share_at=f"{SHARE_AT:g}"),
+                      GM.format(points=points, first=first, step=GM_STEP, gap=FOLLOW_GAP, low_at=f"{LOW_AT:g}",
+                                chain_at=f"{CHAIN_AT:g}", share_at=f"{SHARE_AT:g}",
+                                chain_index=decade(CHAIN_AT), share_index=decade(SHARE_AT)),
                       known),
         "big":   boost_held_off(deck("large step", setting,
                       f"vsig    vsrc    0       pwl(0 {low}  0.2u {low}  0.201u {high}  0.701u {high}  "
