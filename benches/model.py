@@ -36,7 +36,8 @@ CHAIN_ENDS   = (-0.15, 0.15, 0.45, 0.75)                  # V from mid-rail, awa
 CHAIN_HOLD   = 200                                        # ns a level
 LOOP_LEVELS  = (0.2, 0.6, 1.0, 1.5, 2.0, -0.6, -0.2)     # negative: below VDD
 BOOST_STEP   = 0.02
-BOOST_JUMP   = 0.75                                       # of the large step, each way
+BOOST_JUMPS  = (0.3, 0.4, 0.5, 0.75)                     # of the large step, each way
+BOOST_HOLD   = 60                                         # ns a boost step
 SOURCES      = ("model/sample_buffer.sv", "model/tb_sample_buffer.sv")
 UGB_SOURCES  = ("model/sample_buffer.sv", "model/tb_ugb.sv")
 UGB_EVERY    = 1                                          # gm rows from one step level to the next
@@ -293,8 +294,9 @@ wrdata drive_down.dat vin vout gate_p gate_n tails_n tails_p"""
 # The slew boost alone, with inp and out about mid-rail and apart by the
 # swept drive, out to the levels of the large step. The nets that it shares
 # with the buffer are held at their mid-rail operating point, and its pull on
-# the gates is the current that the sources of gate_p and gate_n return. Two
-# steps of the drive from balance, one each way, give its turn-on charge.
+# the gates is the current that the sources of gate_p and gate_n return.
+# Steps of the drive from balance, each way at several heights, give its
+# turn-on charge.
 BOOST = """\
 * sample_buffer model fit, slew boost
 .include {header}
@@ -309,8 +311,7 @@ vgn     gate_n  0       {gate_n}
 
 * inp and out apart by the drive
 vhalf   half    0       {half}
-vdrive  drive   0       dc 0 pwl(0 0  10n 0  10.1n {jump}  50n {jump}  50.1n 0  90n 0  90.1n -{jump}
-+                               130n -{jump}  130.1n 0  140n 0)
+vdrive  drive   0       dc 0 pwl({steps})
 einp    inp     half    drive   0       0.5
 eout    out     half    drive   0       -0.5
 
@@ -324,7 +325,7 @@ dc vdrive -{span} {span} {step}
 let drive = v(inp) - v(out)
 let boost = -(i(vgp) + i(vgn))
 wrdata boost.dat drive boost
-tran 0.02n 140n
+tran 0.02n {stop}n
 let drive = v(inp) - v(out)
 let boost = -(i(vgp) + i(vgn))
 wrdata boost_step.dat drive boost
@@ -371,6 +372,20 @@ def swing_source(vdd):
     low, high = level_text(SWING_GAP), level_text(vdd - SWING_GAP)
     return (f"vsig    vsrc    0       pwl(0 {low}  1.5u {low}  1.501u {high}  2.0u {high}  2.001u {low}\n"
             f"+                           2.5u {low}  2.501u {high}  3.0u {high}  3.001u {low}  3.501u {low})")
+
+
+def boost_source(vdd):
+    """Drive steps of the boost deck, from balance to each height and back,
+    each way, 10 ns apart; returns the points and the stop time in ns."""
+    points, start = ["0 0"], 10
+    for fraction in BOOST_JUMPS:
+        for sign in (1, -1):
+            level = level_text(sign * fraction * (vdd - 2 * BIG_GAP))
+            points += [f"{start}n 0", f"{start + 0.1:g}n {level}", f"{start + BOOST_HOLD}n {level}",
+                       f"{start + BOOST_HOLD + 0.1:g}n 0"]
+            start += BOOST_HOLD + 10
+    rows = ["  ".join(points[k:k + 4]) for k in range(0, len(points), 4)]
+    return ("\n+" + " " * 31).join(rows), start
 
 
 def chain_source(vdd):
@@ -604,8 +619,7 @@ def fit(folder, vdd):
     sweep = read_table(os.path.join(folder, "boost.dat"), 10)
     tables["boost"] = model_fit.boost_table(sweep.column("drive"), sweep.column("boost"))
     steps = read_table(os.path.join(folder, "boost_step.dat"), 100)
-    scalars["boost_charge"] = model_fit.boost_charge(check_scale(steps), steps.column("drive"),
-                                                     steps.column("boost"))
+    tables["charge"] = model_fit.boost_charge(check_scale(steps), steps.column("drive"), steps.column("boost"))
 
     # Large step, boost held off: tail capacitance on the rise, fold limit on
     # the fall. The boost table adds to both in the model.
@@ -651,6 +665,7 @@ def main():
                      for k, level in enumerate(loop_levels(vdd)))
     low, high = level_text(BIG_GAP), level_text(vdd - BIG_GAP)
     chain, chain_stop = chain_source(vdd)
+    boost_steps, boost_stop = boost_source(vdd)
     decks = {
         "chain": deck("chain steps", setting, chain, FOLLOWER, CHAIN.format(stop=chain_stop), known),
         "step":  deck("transistor step", setting,
@@ -676,7 +691,7 @@ def main():
                       SWING.format(low=level_text(SWING_GAP), high=level_text(vdd - SWING_GAP),
                                    span=level_text(vdd - 2 * SWING_GAP)), known),
         "boost": BOOST.format(half=half, span=level_text(vdd - 2 * BIG_GAP), step=BOOST_STEP,
-                              jump=level_text(BOOST_JUMP * (vdd - 2 * BIG_GAP)), **held, **setting),
+                              steps=boost_steps, stop=boost_stop, **held, **setting),
     }
     in_parallel([lambda label=label, text=text: simulate(folder, label, text) for label, text in decks.items()])
     spice_seconds = time.monotonic() - started

@@ -14,10 +14,9 @@ from measure.gm import auxiliary_current
 
 # scalar parameters, in the order of model/sample_buffer.sv
 SCALARS = ("supply", "source_ohm", "offset", "c_miller", "dc_gain",
-           "c_tail", "fold_limit", "in_gap_low", "in_gap_high", "out_gap_low", "out_gap_high",
-           "boost_charge")
+           "c_tail", "fold_limit", "in_gap_low", "in_gap_high", "out_gap_low", "out_gap_high")
 TABLES  = {"gm": 2, "aux": 3, "pair": 3, "tail": 3, "static": 3, "chain_p": 3, "chain_n": 3, "input": 2,
-           "boost": 2}
+           "boost": 2, "charge": 2}
 
 SLEW_FROM   = 0.3
 SLEW_TO     = 0.7
@@ -42,6 +41,7 @@ AUX_SLOPE   = 0.2
 BOOST_REST  = 0.1e-6
 BOOST_ONSET = 0.1
 BOOST_HOLD  = 5e-9
+BOOST_AWAY  = 0.1       # V of drive, a step away from balance
 UGB_FROM    = 1e6       # Hz, crossover search
 UGB_TO      = 1e9       # Hz
 UGB_DECADE  = 40        # points a decade
@@ -373,13 +373,14 @@ def boost_table(drive, current):
 
 
 def boost_charge(t, drive, current):
-    """Charge that the slew boost passes before it turns on, from steps of the
-    drive away from balance.
+    """Rows of inp - out and the charge that the slew boost passes before it
+    turns on, from steps of the drive away from balance, sorted by the drive.
 
     Each step starts from balance with the boost off. The boost's current
     reaches BOOST_ONSET of its final value only once its sense device has
     charged the mirror's diode node from the rail, so the time to that point
-    times the final current is a charge, the mean over the steps.
+    times the final current is a charge. It grows with the drive, so every
+    step gives its own row. A step below the boost's threshold gives none.
     """
     t, drive, current = (np.asarray(values, dtype=float) for values in (t, drive, current))
     if not (len(t) == len(drive) == len(current)) or len(t) < 10:
@@ -388,7 +389,7 @@ def boost_charge(t, drive, current):
         raise MeasureError("boost steps: the record holds NaN or infinity")
     if np.any(np.diff(t) <= 0):
         raise MeasureError("boost steps: time does not increase")
-    away = np.abs(drive) > 0.5 * np.max(np.abs(drive))
+    away = np.abs(drive) > BOOST_AWAY
     starts = np.flatnonzero(away[1:] & ~away[:-1]) + 1
     ends = np.flatnonzero(~away[1:] & away[:-1]) + 1
     ends = ends[ends > starts[0]] if len(starts) else ends
@@ -398,7 +399,7 @@ def boost_charge(t, drive, current):
     if signs != {-1.0, 1.0}:
         raise MeasureError("boost steps: the record does not step both ways")
 
-    charges = []
+    rows = []
     for k, start in enumerate(starts):
         stop = ends[k] if k < len(ends) else len(t) - 1
         begin = t[start]
@@ -406,20 +407,25 @@ def boost_charge(t, drive, current):
             raise MeasureError(f"boost steps: the step at {begin:.6g} s is held less than {2e9 * BOOST_HOLD:g} ns")
         settled = (t >= t[stop] - BOOST_HOLD) & (t <= t[stop])
         final = float(np.mean(current[settled]))
-        if final * np.sign(drive[start]) <= BOOST_REST:
-            raise MeasureError(f"boost steps: the boost does not turn on for the step at {begin:.6g} s")
+        level = float(np.median(drive[settled]))
+        if final * np.sign(level) <= BOOST_REST:
+            continue
         inside = np.arange(start, stop + 1)
         share = current[inside] / final
-        onset = np.flatnonzero(share >= BOOST_ONSET)
-        first = onset[0]
+        first = np.flatnonzero(share >= BOOST_ONSET)[0]
         if first == 0:
             moment = t[inside[0]]
         else:
             before, after = share[first - 1], share[first]
             moment = t[inside[first - 1]] + (BOOST_ONSET - before) / (after - before) * \
                 (t[inside[first]] - t[inside[first - 1]])
-        charges.append((moment - begin) * abs(final))
-    return float(np.mean(charges))
+        rows.append((level, (moment - begin) * abs(final)))
+    if {float(np.sign(row[0])) for row in rows} != {-1.0, 1.0}:
+        raise MeasureError("boost steps: the boost does not turn on both ways")
+    rows.sort()
+    if np.any(np.diff([row[0] for row in rows]) <= 0):
+        raise MeasureError("boost steps: two steps drive to the same level")
+    return rows
 
 
 def _mean(t, values, window):

@@ -25,9 +25,10 @@ module sample_buffer (
     localparam int CHAIN_N = 6;    // N-side gate, time constant, fast share
     localparam int INPUT   = 7;    // vin - out, input capacitance
     localparam int BOOST   = 8;    // vin - out, boost current out of both gates
-    localparam int TABLES  = 9;
+    localparam int CHARGE  = 9;    // vin - out, charge the boost passes before it turns on
+    localparam int TABLES  = 10;
 
-    localparam int  SCALARS    = 12;
+    localparam int  SCALARS    = 11;
     localparam bit  PIN        = 1'b0;     // lookup slot of the input side
     localparam bit  OUT        = 1'b1;     // lookup slot of the output side
     localparam real BOOST_REST = 0.1e-6;   // A, largest boost current at balance
@@ -47,7 +48,6 @@ module sample_buffer (
             8 : return "in_gap_high";  // V, input range below vdd
             9 : return "out_gap_low";  // V, output swing above vss
             10: return "out_gap_high"; // V, output swing below vdd
-            11: return "boost_charge"; // C, charge the slew boost passes before it turns on
             default: return "";
         endcase
     endfunction
@@ -64,7 +64,7 @@ module sample_buffer (
     bit  loaded = 1'b0;
 
     real supply, source_ohm, offset, c_miller, dc_gain, c_tail, fold_limit;
-    real in_gap_low, in_gap_high, out_gap_low, out_gap_high, c_balance, boost_charge;
+    real in_gap_low, in_gap_high, out_gap_low, out_gap_high, c_balance;
     real tolerance;
 
     function automatic int table_index(input string name);
@@ -77,6 +77,7 @@ module sample_buffer (
         if (name == "chain_n") return CHAIN_N;
         if (name == "input")   return INPUT;
         if (name == "boost")   return BOOST;
+        if (name == "charge")  return CHARGE;
         return -1;
     endfunction
 
@@ -111,7 +112,7 @@ module sample_buffer (
                 continue;
             end
             which = table_index(key);
-            if (which == GM || which == INPUT || which == BOOST) begin
+            if (which == GM || which == INPUT || which == BOOST || which == CHARGE) begin
                 code = $fscanf(fd, "%f %f", x, y);
                 if (code != 2) $fatal(1, "sample_buffer: %s: row of %s does not read as two numbers", path, key);
                 z = 0.0;
@@ -165,6 +166,11 @@ module sample_buffer (
             if ((table_x[BOOST][i] > 0.0 && table_y[BOOST][i] < -BOOST_REST) ||
                 (table_x[BOOST][i] < 0.0 && table_y[BOOST][i] > BOOST_REST))
                 $fatal(1, "sample_buffer: %s: slew boost at %g V opposes the drive", path, table_x[BOOST][i]);
+        if (table_x[CHARGE][0] >= 0.0 || table_x[CHARGE][rows[CHARGE] - 1] <= 0.0)
+            $fatal(1, "sample_buffer: %s: boost charge table does not span balance", path);
+        for (int i = 0; i < rows[CHARGE]; i++)
+            if (table_y[CHARGE][i] <= 0.0)
+                $fatal(1, "sample_buffer: %s: boost charge at %g V is not positive", path, table_x[CHARGE][i]);
     endtask
 
     initial begin
@@ -186,9 +192,8 @@ module sample_buffer (
         in_gap_high  = scalar[8];
         out_gap_low  = scalar[9];
         out_gap_high = scalar[10];
-        boost_charge = scalar[11];
         if (source_ohm <= 0.0 || c_miller <= 0.0 || dc_gain <= 0.0 ||
-            c_tail <= 0.0 || fold_limit <= 0.0 || boost_charge <= 0.0)
+            c_tail <= 0.0 || fold_limit <= 0.0)
             $fatal(1, "sample_buffer: %s: a resistance, capacitance, gain or current is not positive", path);
         if (lookup(BOOST, PIN, 0.0, 1'b0) > BOOST_REST || lookup(BOOST, PIN, 0.0, 1'b0) < -BOOST_REST)
             $fatal(1, "sample_buffer: %s: slew boost is not off at balance", path);
@@ -315,9 +320,10 @@ module sample_buffer (
         // The slew boost pulls both gates down while the input runs a
         // threshold above the output and pushes them up while it runs below.
         // It acts only once it has passed its turn-on charge, which its
-        // sense device spends on the mirror's diode node.
+        // sense device spends on the mirror's diode node and which grows
+        // with the drive.
         boost = lookup(BOOST, PIN, vin - level, 1'b0);
-        if (primed >= boost_charge) begin
+        if (primed >= lookup(CHARGE, PIN, vin - level, 1'b0)) begin
             if (boost > 0.0) up   = up + boost;
             else             down = down - boost;
         end

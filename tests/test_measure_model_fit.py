@@ -74,7 +74,8 @@ def tables():
             "chain_p": [(2.0, 1.5e-8, 0.8), (3.1, 7e-9, 0.6)],
             "chain_n": [(0.15, 7e-9, 0.7), (1.3, 1.3e-8, 0.8)],
             "input": [(-1.0, 2.6e-13), (0.0, 4.6e-13), (1.0, 5.3e-13)],
-            "boost": [(-2.3, -1e-3), (0.0, 0.0), (2.3, 1.2e-3)]}
+            "boost": [(-2.3, -1e-3), (0.0, 0.0), (2.3, 1.2e-3)],
+            "charge": [(-1.7, 6.6e-13), (-0.9, 4.9e-13), (0.9, 4.0e-13), (1.7, 5.9e-13)]}
 
 
 OFF = [(-2.5, 0.0), (2.5, 0.0)]
@@ -520,16 +521,16 @@ class SlewBoost(unittest.TestCase):
             model_fit.boost_table([0.5], [0.0])
 
 
-def boost_steps(delays, finals, jump=1.7, hold=40e-9, rise=0.5e-9, step=0.02e-9):
-    # drive steps from balance to +jump and to -jump; the current stays at
-    # zero for the delay of each step and then rises linearly over rise
-    t = np.arange(0, 2 * hold + 20e-9, step)
+def boost_steps(delays, finals, jumps=(1.7, -1.7), hold=40e-9, rise=0.5e-9, step=0.02e-9):
+    # drive steps from balance to each jump; the current stays at zero for
+    # the delay of each step and then rises linearly over rise
+    t = np.arange(0, len(jumps) * hold + 20e-9, step)
     drive = np.zeros_like(t)
     current = np.zeros_like(t)
-    for k, (delay, final) in enumerate(zip(delays, finals)):
+    for k, (delay, final, jump) in enumerate(zip(delays, finals, jumps)):
         begin = 10e-9 + k * hold
         inside = (t >= begin) & (t < begin + hold - 10e-9)
-        drive[inside] = jump if k == 0 else -jump
+        drive[inside] = jump
         ramp = np.clip((t[inside] - begin - delay) / rise, 0.0, 1.0)
         current[inside] = final * ramp
     return t, drive, current
@@ -543,21 +544,40 @@ class BoostCharge(unittest.TestCase):
 
     def test_known_charge(self):
         t, drive, current = boost_steps((2e-9, 3e-9), (600e-6, -400e-6))
-        expected = 0.5 * (self.charge(2e-9, 600e-6) + self.charge(3e-9, -400e-6))
-        self.assertAlmostEqual(model_fit.boost_charge(t, drive, current), expected, delta=0.01 * expected)
+        rows = model_fit.boost_charge(t, drive, current)
+        self.assertEqual([row[0] for row in rows], [-1.7, 1.7])
+        for (_, found), expected in zip(rows, (self.charge(3e-9, -400e-6), self.charge(2e-9, 600e-6))):
+            self.assertAlmostEqual(found, expected, delta=0.01 * expected)
+
+    def test_row_for_every_height(self):
+        jumps = (0.9, -0.9, 1.7, -1.7)
+        t, drive, current = boost_steps((5e-9, 8e-9, 1e-9, 2e-9), (150e-6, -120e-6, 700e-6, -600e-6), jumps)
+        rows = model_fit.boost_charge(t, drive, current)
+        self.assertEqual([row[0] for row in rows], [-1.7, -0.9, 0.9, 1.7])
+        expected = [self.charge(2e-9, 600e-6), self.charge(8e-9, 120e-6),
+                    self.charge(5e-9, 150e-6), self.charge(1e-9, 700e-6)]
+        # one sample of 20 ps at the start of a step is 1 % of the shortest delay
+        for (_, found), charge in zip(rows, expected):
+            self.assertAlmostEqual(found, charge, delta=0.02 * charge)
+
+    def test_step_below_threshold_gives_no_row(self):
+        jumps = (0.5, -0.5, 1.7, -1.7)
+        t, drive, current = boost_steps((2e-9, 2e-9, 1e-9, 2e-9), (0.0, 0.0, 700e-6, -600e-6), jumps)
+        rows = model_fit.boost_charge(t, drive, current)
+        self.assertEqual([row[0] for row in rows], [-1.7, 1.7])
 
     def test_steps_in_either_order(self):
         t, drive, current = boost_steps((1e-9, 4e-9), (300e-6, -800e-6))
         first = model_fit.boost_charge(t, drive, current)
         t, drive, current = boost_steps((4e-9, 1e-9), (800e-6, -300e-6))
         second = model_fit.boost_charge(t, -drive, -current)
-        self.assertAlmostEqual(first, second, delta=0.01 * first)
-        expected = 0.5 * (self.charge(1e-9, 300e-6) + self.charge(4e-9, -800e-6))
-        self.assertAlmostEqual(first, expected, delta=0.01 * expected)
+        for (level, found), (other_level, other) in zip(first, second):
+            self.assertEqual(level, other_level)
+            self.assertAlmostEqual(found, other, delta=0.01 * found)
 
     def test_current_against_the_drive_fails(self):
         t, drive, current = boost_steps((2e-9, 2e-9), (600e-6, 400e-6))
-        with self.assertRaisesRegex(MeasureError, "does not turn on"):
+        with self.assertRaisesRegex(MeasureError, "does not turn on both ways"):
             model_fit.boost_charge(t, drive, current)
 
     def test_one_way_fails(self):
