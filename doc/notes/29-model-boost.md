@@ -70,6 +70,6 @@ A step of v_d from balance turns the boost on only after a delay that shrinks as
 
     I_b,model = I_b(v_in - out)   once   integral of |I_b(v_in - out)| dt >= q_b,   else 0
 
-measure/model_fit.py (boost_charge) takes q_b as the mean over a step each way to 0.75 times the large step of the time to 10 % of the final current times that current, and stops the fit on a step that is missing, held too briefly or turned the wrong way. It reads 565 to 707 fC over the corners. The 1 V step of the settling rows then gets almost none of the boost, as the transistors do.
+measure/model_fit.py (boost_charge) takes q_b as the mean over a step each way to 0.75 times the large step of the time to 10 % of the final current times that current, and stops the fit on a step that is missing, held too briefly or turned the wrong way. It reads 565 to 707 fC over the corners. The 1 V step of the settling rows then gets almost none of the boost, as the transistors do. The single charge has since been replaced by a table over the drive (doc/notes/33-model-step-agreement.md section 2).
 
 The input-admittance sweep drives inp open loop with inn held at mid-rail, while out sits at a rail. The boost senses inp - out, so there it saw the railed output, turned on and loaded inp with a sense device in conduction, which moved the input-capacitance table by up to 54 % at ff_cold and lengthened the model's 1 V rise there from 25.3 to 30.5 ns with every other parameter of the older fit kept. That sweep now also runs with the boost held off.
