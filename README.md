@@ -1,6 +1,6 @@
 # triad-follower
 
-A rail-to-rail unity-gain sample buffer for the column readout of a CMOS image sensor, in IHP SG13G2 sg13_hv MOS at 3.3 V. It drives a 2 pF sampling capacitor with a unity-gain bandwidth above 30 MHz that stays flat while the pixel level walks from one rail to the other, with an input offset sigma under 3 mV from 0.3 V to VDD - 0.3 V. A full-swing pixel step from 0.2 V to VDD - 0.2 V and back, driven from 1 kohm into 2 pF, settles within 1 mV in at most 84.0 ns at the five corners with 10 uA into ibias and in at most 87.5 ns from 8.5 to 11.5 uA (rising at ss_cold, in the sign-off run of sample_buffer at d3196d8 with extracted input and summing stages). The input stage has four pairs: main N and P pairs, and auxiliary P and N pairs whose gates are shifted up and down by a source follower and an rppd resistor. The resistor current is mirrored from a supply replica branch, so each switch-over tracks supply, threshold and temperature, and each shift resistor is bypassed from its follower source, so that the input pin carries no bypass current. All four pairs feed a folded-cascode summing stage that drives a class-AB output stage, with Miller compensation through nulling resistors. A slew boost that conducts only while the output lags its input by more than a threshold pulls both output gates, so the full swing slews at 90 to 250 V/us without standing current.
+A rail-to-rail unity-gain sample buffer for the column readout of a CMOS image sensor, in IHP SG13G2 sg13_hv MOS at 3.3 V. It drives a 2 pF sampling capacitor with a unity-gain bandwidth above 30 MHz that stays flat while the pixel level walks from one rail to the other, with an input offset sigma under 3 mV from 0.3 V to VDD - 0.3 V. A full-swing pixel step from 0.2 V to VDD - 0.2 V and back, driven from 1 kohm into 2 pF, settles within 1 mV in at most 84.0 ns at the five corners with 10 uA into ibias and in at most 87.5 ns from 8.5 to 11.5 uA (rising at ss_cold, in the sign-off run of sample_buffer at d3196d8 with extracted input and summing stages). The input stage has four pairs: main N and P pairs, and auxiliary P and N pairs whose gates are shifted up and down by a source follower and an rppd resistor. The resistor current is mirrored from a supply replica branch, so each switch-over tracks supply, threshold and temperature, and each shift resistor is bypassed from its follower source, so that the input pin carries no bypass current. All four pairs feed a folded-cascode summing stage that drives a class-AB output stage, with Miller compensation through nulling resistors. A slew boost that conducts only while the output lags its input by more than a threshold pulls both output gates, so the full swing slews at 90 to 250 V/us without standing current. A real-number SystemVerilog model, fitted at each corner from runs of the same netlist, can stand in for the buffer in a chip simulation. In the signoff run of CI at e0ba7b3 its 1 mV settling lies within 11.5 % of the transistors' on a 1 V step and within 5.4 % on the full swing at every corner, and `make model-speed` at that commit runs a 4 us step 282 times faster than ngspice in Icarus Verilog and 6830 times faster in Verilator.
 
 The datasheet, doc/datasheet.md, gives the pins, operating conditions, electrical characteristics with their sources, typical curves, noise, power-down and enable timing, layout and limitations.
 
@@ -45,7 +45,7 @@ The follower is made outside the cell by tying inn to out. Ports of the top leve
 
 ## 2 Results
 
-The table below is build/signoff/sample_buffer/spec/table.md of `signoff run signoff/sample_buffer.toml` at commit d3196d8 in the project tree (five corners, both supply ends of the slow and fast corners for the flatness, both ends of the reference range for the full swing, and 40 mismatch samples for each offset). Every row is met except the output noise at 0.3 V and at VDD - 0.3 V, which signoff/pending lists with three attempts (doc/notes/24-rail-offset-and-noise.md), so the verdict with that list is SIGNOFF OPEN. input_stage and summing_stage are simulated from their extracted layouts (Magic, capacitance only) and the other four blocks from their schematics, which the status column calls "on the schematic" because not every block is drawn. The model rows come from the real-number model (model/sample_buffer.sv), fitted at each corner by benches/model.py from runs of the same netlist in the same run. Its settling rows (model_settling, model_settle_rise and model_settle_fall) come from its step simulated in Icarus Verilog and Verilator, the worse of the two. model_ugb_min is not simulated. It is computed from the fitted parameters as the lowest crossover, over the gm table, of a loop gain with its dominant pole at gm over 2 pi C_m A_0 and the fitted pole pair (model_ugb in measure/model_fit.py), and C_m and A_0 are themselves fitted from the transistors' loop gain, so the row follows the fit and does not exercise the model (doc/design_review.rst, finding F2).
+The table below is build/signoff/sample_buffer/spec/table.md of the `signoff run signoff/sample_buffer.toml` that CI made on a clean clone of commit e0ba7b3 (five corners, both supply ends of the slow and fast corners for the flatness, both ends of the reference range for the full swing, and 40 mismatch samples for each offset). Its transistor rows repeat those of the run at commit d3196d8 in the project tree exactly, since the circuit has not changed. Every row is met except the output noise at 0.3 V and at VDD - 0.3 V, which signoff/pending lists with three attempts (doc/notes/24-rail-offset-and-noise.md), so the verdict with that list is SIGNOFF OPEN. input_stage and summing_stage are simulated from their extracted layouts (Magic, capacitance only) and the other four blocks from their schematics, which the status column calls "on the schematic" because not every block is drawn. The model rows come from the real-number model (model/sample_buffer.sv), fitted at each corner by benches/model.py from runs of the same netlist in the same run, and every one of them is a figure of the model's own simulation in Icarus Verilog and Verilator, the worse of the two. model_settling, model_settle_rise and model_settle_fall come from its 1 V step, model_swing_error from its full swing against the transistors' full swing run in the same bench, and model_ugb_min from 2 mV steps at every level of its gm table, read as the crossover of the loop gain (doc/notes/31-model-bandwidth.md).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -62,7 +62,7 @@ The table below is build/signoff/sample_buffer/spec/table.md of `signoff run sig
 | Sampled-level error of the whole buffer over rail-to-rail pixel levels, 200 ns after each edge | at most 2 | 0.2725 | mV | tt | 0.2725 | 0.2725 | met on the schematic |
 | Sampled-level error of the whole buffer over rail-to-rail pixel levels, 200 ns after each edge | at most 5 | 0.37479 | mV | ss_hot | 0.19721 | 0.37479 | met on the schematic |
 | Time from supply ramp end or enable edge to output within 1 mV of the input | at most 2 | 1.3701 | us | ss_cold | 1.0262 | 1.3701 | met on the schematic |
-| Model 0.1% settling time against the transistors, relative error | at most 15 | 13.544 | % | ff_hot | 1.3987 | 13.544 | met on the schematic |
+| Model 0.1% settling time against the transistors, relative error | at most 15 | 11.512 | % | ff_cold | 1.3786 | 11.512 | met on the schematic |
 | Input gm never falls below half its mid-rail value | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Auxiliary P turn-off against main N turn-on | at least -30, at most 30 | 22.39 | mV | ff_cold | -12.791 | 22.39 | met on the schematic |
 | Auxiliary N turn-on against main P turn-off | at least -30, at most 30 | -12.972 | mV | ff_cold | -12.972 | 10.45 | met on the schematic |
@@ -79,11 +79,12 @@ The table below is build/signoff/sample_buffer/spec/table.md of `signoff run sig
 | Output noise, 1 kHz to 100 MHz, input at 0.3 V | at most 150 | 235.1 | uV | tt | 235.1 | 235.1 | missed on the schematic |
 | Output noise, 1 kHz to 100 MHz, input at mid-rail | at most 150 | 124.17 | uV | tt | 124.17 | 124.17 | met on the schematic |
 | Output noise, 1 kHz to 100 MHz, input at VDD - 0.3 V | at most 150 | 196.26 | uV | tt | 196.26 | 196.26 | missed on the schematic |
-| Unity-gain bandwidth, lowest over the common-mode table, real-number model | at least 30 | 35.074 | MHz | ss_hot | 35.074 | 62.395 | met on the schematic |
-| Settling within 1 mV after the rising step, real-number model | at most 100 | 39.801 | ns | ss_hot | 25.351 | 39.801 | met on the schematic |
-| Settling within 1 mV after the falling step, real-number model | at most 100 | 41.711 | ns | ss_hot | 27.351 | 41.711 | met on the schematic |
+| Unity-gain bandwidth, lowest over the common-mode table, real-number model | at least 30 | 32.504 | MHz | ss_hot | 32.504 | 54.263 | met on the schematic |
+| Settling within 1 mV after the rising step, real-number model | at most 100 | 39.774 | ns | ss_hot | 25.343 | 39.774 | met on the schematic |
+| Settling within 1 mV after the falling step, real-number model | at most 100 | 41.703 | ns | ss_hot | 27.323 | 41.703 | met on the schematic |
+| Model full-swing 1 mV settling against the transistors, relative error, worse edge | at most 15 | 5.3957 | % | ff_cold | 0.80033 | 5.3957 | met on the schematic |
 
-The last rows are the project's own: the gm dip flag, the switch-over gaps of the auxiliary pairs (30 mV tolerance), the saturation margin of the summing stage, the margin of the internal loops, the power-down current, the full-swing settling at 10 uA and at 8.5 and 11.5 uA into ibias and the kick of the master bias lines (benches/swing.sp, 0.2 V <-> VDD - 0.2 V with 1 ns edges, judged against the buffer's DC output at each level), the offset near both rails (the offset bench at 0.3 V and VDD - 0.3 V, 40 samples each), the output noise at three levels (benches/noise.sp, `.noise`), the model's bandwidth, which is computed from its fitted parameters and not simulated (finding F2, open), and the model's settling from its own simulation. doc/design_review.rst records the review findings and the runs that cover them, doc/crossings.md the crossing corners (`make crossings`), and doc/notes/ keeps each design failure met on the way with its cause and fix.
+The last rows are the project's own: the gm dip flag, the switch-over gaps of the auxiliary pairs (30 mV tolerance), the saturation margin of the summing stage, the margin of the internal loops, the power-down current, the full-swing settling at 10 uA and at 8.5 and 11.5 uA into ibias and the kick of the master bias lines (benches/swing.sp, 0.2 V <-> VDD - 0.2 V with 1 ns edges, judged against the buffer's DC output at each level), the offset near both rails (the offset bench at 0.3 V and VDD - 0.3 V, 40 samples each), the output noise at three levels (benches/noise.sp, `.noise`), and the model's lowest bandwidth, 1 V step settling and full-swing agreement, each from its own simulation. doc/design_review.rst records the review findings and the runs that cover them, doc/crossings.md the crossing corners (`make crossings`), and doc/notes/ keeps each design failure met on the way with its cause and fix.
 
 The drawn blocks have their own configurations, each with DRC, LVS, extraction and one row on that block at tt and two extreme corners, listed in the following table from `signoff run` of each configuration at commit 81701c7 (input_stage, follower_n) and 6a1394c (summing_stage).
 
@@ -98,7 +99,7 @@ Each of the three configurations ends in SIGNOFF PASS. The planted faults, each 
 | Fault | Slip | Caught by |
 |---|---|---|
 | p_shift_return_doubled (input_stage) | the two P-side shift return sources drawn at the N-side width, in schematic and layout | row switch_low_gap |
-| reference_diode_doubled (sample_buffer) | the bias reference diode drawn at twice its width, so every bias current halves | row model_ugb_min, the model's bandwidth from its fitted parameters |
+| reference_diode_doubled (sample_buffer) | the bias reference diode drawn at twice its width, so every bias current halves | row model_ugb_min, the model's lowest bandwidth simulated on the model, whose parameters the model bench fits from the patched netlist |
 | miller_capacitors_doubled (sample_buffer) | each Miller capacitor drawn at the 2.2 pF of both together | row swing_rise, the rising full swing |
 | mirror_tie_left_out (summing_stage) | a substrate tie strip of the bottom mirror left out of the layout | the project's rule check, layout/rules.py, which also runs on every drawn block in `make check` |
 
@@ -117,7 +118,7 @@ make bench     # main function: readout bench at the typical corner
 make check     # tests, layouts and their own rule check, then signoff run on every configuration
 ```
 
-CI (.ci/run) runs `make bench` and then `make check`. On a clean clone of commit 9746238 with an empty HOME it passed its 313 tests and took 39 min on 8 cores, shared with other simulations for most of the run, and 168 min of CPU (`/usr/bin/time`: 9917 s user, 174 s system). It repeated the table of section 2 exactly, with SIGNOFF OPEN for sample_buffer and SIGNOFF PASS for the three drawn-block configurations. The sample_buffer rows took 1406 s and its two faults 763 s of that run. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make check` prints. While designing, one bench at one corner runs with `signoff sim signoff/sample_buffer.toml BENCH --corner tt`. `make gm` and `make headroom` run the design benches at tt, and `make supply-blocks` gives the supply current of each block; `make crossings` and `make records` run the crossing corners and the offset records once, outside sign-off, and `make sensitivity` lists every device's share of the offset at three input levels. `make model` runs the model's step testbench in both simulators with the committed tt parameters, and `make model-speed` times that step in ngspice on the transistors, in Icarus Verilog and in Verilator (doc/notes/30-model-speed.md). `make noise` and `make ibias` run the noise benches (with every device's share of the noise) and the bias-current sweep at tt, also outside sign-off, and `make plots RUN=build/signoff RUN_NAME="..."` draws the datasheet curves from the run folders of one run.
+CI (.ci/run) runs `make bench` and then `make check`. On a clean clone of commit e0ba7b3 with an empty HOME, alone on the machine, it passed its 352 tests and took 28 min on 8 cores and 177 min of CPU (`/usr/bin/time`: 10362 s user, 245 s system), close to the 3 hours that a later machine with 2 cores would allow. Its sign-off run is the one of section 2, with SIGNOFF OPEN for sample_buffer and SIGNOFF PASS for the three drawn-block configurations. The sample_buffer rows took 972 s and its two faults 556 s of that run; the fault reference_diode_doubled reruns the whole model bench at every corner, because the model needs every fitted table to run. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make check` prints. While designing, one bench at one corner runs with `signoff sim signoff/sample_buffer.toml BENCH --corner tt`. `make gm` and `make headroom` run the design benches at tt, and `make supply-blocks` gives the supply current of each block; `make crossings` and `make records` run the crossing corners and the offset records once, outside sign-off, and `make sensitivity` lists every device's share of the offset at three input levels. `make model` runs the model's step testbench in both simulators with the committed tt parameters, and `make model-speed` times that step in ngspice on the transistors, in Icarus Verilog and in Verilator (doc/notes/30-model-speed.md). `make noise` and `make ibias` run the noise benches (with every device's share of the noise) and the bias-current sweep at tt, also outside sign-off, and `make plots RUN=build/signoff RUN_NAME="..."` draws the datasheet curves from the run folders of one run.
 
 ## 4 Layout of the repository
 

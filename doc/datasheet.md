@@ -91,7 +91,7 @@ Above 11.5 uA the flatness comes within 0.5 point of its limit at tt and the str
 
 ## 4 Electrical characteristics
 
-The figures come from the run folders of `signoff run signoff/sample_buffer.toml` at commit d3196d8 in the project tree (40 mismatch samples for each offset). In that run input_stage and summing_stage are simulated from their extracted layouts (Magic, wiring capacitance only) and bias_network, output_stage, compensation and slew_boost from their schematics, which the tag "extracted" stands for below. The sign-off tool reports these rows as "on the schematic" because not every block is drawn. The tag "extracted (block)" marks a row of a drawn block's own configuration, in which that block alone is extracted, and "model" marks a figure of the real-number model, fitted at the same corner in the same run. Minimum and maximum are taken over the five corners, with the corner in parentheses, and typical is the figure at tt.
+The figures come from the run folders of `signoff run signoff/sample_buffer.toml` at commit d3196d8 in the project tree (40 mismatch samples for each offset), and those of the model rows from the signoff run that CI made on a clean clone of commit e0ba7b3, whose transistor rows repeat the earlier run exactly. In that run input_stage and summing_stage are simulated from their extracted layouts (Magic, wiring capacitance only) and bias_network, output_stage, compensation and slew_boost from their schematics, which the tag "extracted" stands for below. The sign-off tool reports these rows as "on the schematic" because not every block is drawn. The tag "extracted (block)" marks a row of a drawn block's own configuration, in which that block alone is extracted, and "model" marks a figure of the real-number model, fitted at the same corner in the same run. Minimum and maximum are taken over the five corners, with the corner in parentheses, and typical is the figure at tt.
 
 The rows of the specification (signoff/sample_buffer.limits.toml) are listed in the following table.
 
@@ -110,7 +110,7 @@ The rows of the specification (signoff/sample_buffer.limits.toml) are listed in 
 | readout_typical | Sampled-level error over rail-to-rail pixel levels, 200 ns after each edge (tt only) | at most 2 |  | 0.2725 |  | mV | extracted |
 | readout | Sampled-level error over rail-to-rail pixel levels, 200 ns after each edge | at most 5 | 0.1972 (ff_cold) | 0.2725 | 0.3748 (ss_hot) | mV | extracted |
 | startup | Time from supply ramp end or enable edge to output within 1 mV of the input | at most 2 | 1.026 (ff_cold) | 1.172 | 1.370 (ss_cold) | us | extracted |
-| model_settling | Model 0.1 % settling time against the transistors, relative error | at most 15 | 1.399 (ss_hot) | 8.548 | 13.54 (ff_hot) | % | model against extracted |
+| model_settling | Model 0.1 % settling time against the transistors, relative error | at most 15 | 1.379 (ss_hot) | 8.487 | 11.51 (ff_cold) | % | model against extracted |
 
 The project's own rows (signoff/sample_buffer.toml and the configurations of the drawn blocks) are listed in the following table.
 
@@ -132,9 +132,10 @@ The project's own rows (signoff/sample_buffer.toml and the configurations of the
 | noise_low | Output noise, 1 kHz to 100 MHz, input at 0.3 V (tt only, section 6) | at most 150 |  | 235.1 (missed) |  | uV | extracted |
 | noise_mid | Output noise, 1 kHz to 100 MHz, input at mid-rail (tt only) | at most 150 |  | 124.2 |  | uV | extracted |
 | noise_high | Output noise, 1 kHz to 100 MHz, input at VDD - 0.3 V (tt only) | at most 150 |  | 196.3 (missed) |  | uV | extracted |
-| model_ugb_min | Unity-gain bandwidth, lowest over the common-mode table, real-number model | at least 30 | 35.07 (ss_hot) | 47.25 | 62.40 (ff_cold) | MHz | model |
-| model_settle_rise | Settling within 1 mV after the rising 1 V step, real-number model | at most 100 | 25.35 (ff_cold) | 29.93 | 39.80 (ss_hot) | ns | model |
-| model_settle_fall | Settling within 1 mV after the falling 1 V step, real-number model | at most 100 | 27.35 (ff_cold) | 32.15 | 41.71 (ss_hot) | ns | model |
+| model_ugb_min | Unity-gain bandwidth, lowest over the common-mode table, real-number model | at least 30 | 32.50 (ss_hot) | 42.68 | 54.26 (ff_cold) | MHz | model |
+| model_settle_rise | Settling within 1 mV after the rising 1 V step, real-number model | at most 100 | 25.34 (ff_cold) | 29.95 | 39.77 (ss_hot) | ns | model |
+| model_settle_fall | Settling within 1 mV after the falling 1 V step, real-number model | at most 100 | 27.32 (ff_cold) | 32.20 | 41.70 (ss_hot) | ns | model |
+| model_swing_error | Model full-swing 1 mV settling against the transistors, relative error, worse edge | at most 15 | 0.800 (ss_hot) | 1.143 | 5.396 (ff_cold) | % | model against extracted |
 | follower_vgs | Isolated N follower V_GS at 15 uA, input at mid-rail (follower_n, at tt, ss_hot and ff_cold) | 550 to 720 | 623.8 (ff_cold) | 637.5 | 637.5 (tt) | mV | extracted (block) |
 
 The drawn blocks' own configurations repeat three rows at tt and two extreme corners with only that block extracted. signoff/input_stage.toml gives the same switch-over gaps as the buffer run at tt, ss_hot and ff_cold, and signoff/summing_stage.toml gives a summing headroom of 22.21 mV at tt, 15.88 mV at ss_cold and 28.17 mV at ff_hot (commit 6a1394c, section 9).
@@ -253,7 +254,7 @@ The supply current with en low counts the vdd pin only. While disabled, XRDV kee
 
 ## 8 Model
 
-model/sample_buffer.sv is a real-number SystemVerilog model of the buffer in unity-gain feedback, driven through the source resistance of the benches and loaded by its 2 pF. It reads its parameters at time 0 from the file named by the plusarg `+params=FILE`, one file a corner, and stops with `$fatal` on a missing, unreadable or garbled parameter. Its equations and fit are given in doc/notes/17-model.md, and those of the slew boost in doc/notes/29-model-boost.md. It steps on events and sleeps while it has settled, so the 4 us step at tt runs in 0.16 s in Icarus Verilog and 7 ms in Verilator, against 46 s in ngspice on the transistors (doc/notes/30-model-speed.md, `make model-speed` at commit f7e466d). The ports are listed in the following table.
+model/sample_buffer.sv is a real-number SystemVerilog model of the buffer in unity-gain feedback, driven through the source resistance of the benches and loaded by its 2 pF. It reads its parameters at time 0 from the file named by the plusarg `+params=FILE`, one file a corner, and stops with `$fatal` on a missing, unreadable or garbled parameter. Its equations and fit are given in doc/notes/17-model.md, and those of the slew boost in doc/notes/29-model-boost.md. It steps on events with a step that its own error sets, and sleeps once it has settled until inp, en or vdd moves (doc/notes/30-model-speed.md). The plusarg `+tolerance=V` sets the error of a step at the input, 20 uV unless given. The ports are listed in the following table.
 
 | Port | Type | Function |
 |---|---|---|
@@ -262,7 +263,7 @@ model/sample_buffer.sv is a real-number SystemVerilog model of the buffer in uni
 | en | input logic | the state advances only while en is 1; otherwise out holds its last value |
 | out | output real | follower output, V |
 
-The model is instantiated as `sample_buffer dut (.vdd(vdd), .inp(vsrc), .en(en), .out(out));`, as model/tb_sample_buffer.sv does. `make model` builds and runs that testbench with the committed tt parameters (model/params/tt.txt, written by `make model-params` from the tt model run folder of the signoff run of commit d3196d8) in both simulators:
+The model is instantiated as `sample_buffer dut (.vdd(vdd), .inp(vsrc), .en(en), .out(out));`, as model/tb_sample_buffer.sv does. `make model` builds and runs that testbench with the committed tt parameters (model/params/tt.txt, written by `make model-params` from the run folder of `signoff sim signoff/sample_buffer.toml model --corner tt` at commit 1477263, which the same run at 9702dfb repeats to the last digit) in both simulators:
 
 ```
 iverilog -g2012 -o tb.vvp model/sample_buffer.sv model/tb_sample_buffer.sv
@@ -271,27 +272,29 @@ verilator --binary --timing --top-module tb_sample_buffer -Mdir obj model/sample
 obj/Vtb_sample_buffer +params=model/params/tt.txt
 ```
 
-The command bench benches/model.py (bench model of signoff/sample_buffer.toml) fits the parameters at each corner from block and buffer runs of that corner (gm sweep with the chain responses, open-loop gain at seven common modes, the input admittance over differential input, a large step, a slow rail-to-rail drive with the tail currents, the steps of the shift chains, and a DC sweep and two steps of the slew boost alone), writes the parameter file into its run folder, runs the model in both simulators and compares the 0.1 % settling with the transistor step of benches/step.sp, which feeds no parameter. The large step and the input-admittance sweep run with the boost's sense gates tied to out, so they measure the pairs and the fold alone. The model adds the boost's static current at vin - out once the boost has passed its turn-on charge, the charge its sense device spends on the mirror's diode node (doc/notes/29-model-boost.md). The main scalar parameters of the signoff run of commit d3196d8 are listed in the following table; the gm, chain, tail, input-capacitance, pole-pair and boost tables are in each run folder's model_params.txt.
+The command bench benches/model.py (bench model of signoff/sample_buffer.toml) fits the parameters at each corner from block and buffer runs of that corner (gm sweep with the chain responses, open-loop gain at seven common modes, the input admittance over differential input, a large step, a slow rail-to-rail drive with the tail currents, the steps of the shift chains, and a DC sweep and two steps of the slew boost alone), writes the parameter file into its run folder, and runs three testbenches of the model in both simulators. model/tb_sample_buffer.sv is the 1 V step of benches/step.sp, whose 1 mV settling is compared with that of the transistors' step. model/tb_swing.sv is the full swing of benches/swing.sp, compared with the transistors' full swing run in the same bench on the netlist of the corner, each against its own static output (doc/notes/32-model-full-swing.md). model/tb_ugb.sv steps the model by 2 mV at every level of its gm table, and the crossover of the loop gain read from each step gives the model's lowest unity-gain bandwidth (doc/notes/31-model-bandwidth.md). Neither transistor comparison feeds a parameter. The large step and the input-admittance sweep run with the boost's sense gates tied to out, so they measure the pairs and the fold alone. The model adds the boost's static current at vin - out once the boost has passed its turn-on charge, the charge its sense device spends on the mirror's diode node (doc/notes/29-model-boost.md), which the fit takes as a table over the drive from steps of the boost alone at four heights each way (doc/notes/33-model-step-agreement.md). The main scalar parameters of the signoff run that CI made on a clean clone of commit e0ba7b3 are listed in the following table; the gm, chain, tail, input-capacitance, pole-pair and boost tables are in each run folder's model_params.txt.
 
-| Corner | Miller C (pF) | DC gain | Pole pair (MHz) | Pole-pair Q | Tail C (fF) | Fold limit (uA) | Boost turn-on charge (fC) | Boost at the ends of the sweep, pull / push (uA) | Offset (uV) |
+| Corner | Miller C (pF) | DC gain | Pole pair (MHz) | Pole-pair Q | Tail C (fF) | Fold limit (uA) | Boost turn-on charge over the drive (fC) | Boost at the ends of the sweep, pull / push (uA) | Offset (uV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2.373 | 274300 | 139 to 162 | 0.71 to 1.25 | 269 | 136 | 645 | 1195 / 989 | -69 |
-| ss_cold | 2.605 | 308000 | 136 to 147 | 1.01 to 1.64 | 91 | 134 | 565 | 804 / 666 | -62 |
-| ss_hot | 2.599 | 173600 | 119 to 145 | 0.66 to 1.27 | 363 | 139 | 605 | 795 / 660 | -100 |
-| ff_cold | 2.139 | 637800 | 159 to 180 | 0.71 to 1.17 | 316 | 135 | 691 | 1701 / 1415 | -32 |
-| ff_hot | 2.145 | 200800 | 128 to 166 | 0.52 to 0.92 | 368 | 135 | 707 | 1572 / 1317 | -50 |
+| tt | 2.373 | 274300 | 139 to 162 | 0.71 to 1.25 | 269 | 136 | 357 to 693 | 1195 / 989 | -69 |
+| ss_cold | 2.605 | 308000 | 136 to 147 | 1.01 to 1.64 | 91 | 134 | 318 to 624 | 804 / 666 | -62 |
+| ss_hot | 2.599 | 173600 | 119 to 145 | 0.66 to 1.27 | 363 | 139 | 248 to 611 | 795 / 660 | -100 |
+| ff_cold | 2.139 | 637800 | 159 to 180 | 0.71 to 1.17 | 316 | 135 | 222 to 759 | 1701 / 1415 | -32 |
+| ff_hot | 2.145 | 200800 | 128 to 166 | 0.52 to 0.92 | 368 | 135 | 344 to 753 | 1572 / 1317 | -50 |
 
-The model's agreement with the transistors in the same run is listed in the following table. The model's settling comes from its step in Icarus Verilog and Verilator, which agree to the printed digit. Its lowest UGB is not simulated. benches/model.py computes it from the fitted parameters as the first crossover of A_0 / ((1 + j f / f_1)(1 - (f / f_p)^2 + j f / (Q f_p))) with f_1 = gm / (2 pi C_m A_0), lowest over the gm table (model_ugb in measure/model_fit.py). C_m and A_0 are fitted from the transistors' loop gain at seven common modes, so that column and the row model_ugb_min follow the fit and do not exercise model/sample_buffer.sv (doc/design_review.rst, finding F2).
+The model's agreement with the transistors in that run is listed in the following table. Every model figure is simulated in Icarus Verilog and Verilator, which print the same figures at every corner, and the rows take the worse of the two. The settling errors are model minus transistor over transistor, on the worse edge.
 
-| Corner | Transistor rise / fall (ns) | Model rise / fall (ns) | Settling error (%) | Lowest UGB, model (MHz) | Lowest UGB, transistors (MHz) |
-|---|---|---|---|---|---|
-| tt | 32.73 / 34.98 | 29.93 / 32.15 | 8.55 (rise) | 47.25 | 44.03 |
-| ss_cold | 34.82 / 38.01 | 36.26 / 37.31 | 4.15 (rise) | 46.96 | 46.62 |
-| ss_hot | 40.19 / 41.14 | 39.80 / 41.71 | 1.40 (fall) | 35.07 | 33.42 |
-| ff_cold | 25.20 / 30.88 | 25.35 / 27.35 | 11.42 (fall) | 62.40 | 57.11 |
-| ff_hot | 26.47 / 26.99 | 28.68 / 30.64 | 13.54 (fall) | 39.08 | 41.19 |
+| Corner | 1 V step, transistor rise / fall (ns) | 1 V step, model (ns) | Step error (%) | Full swing, transistor rise / fall (ns) | Full swing, model (ns) | Full-swing error (%) | Lowest UGB, model (MHz) | Lowest UGB, transistors (MHz) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 32.73 / 34.98 | 29.95 / 32.20 | 8.49 | 70.64 / 63.18 | 69.84 / 62.85 | 1.14 | 42.68 | 44.03 |
+| ss_cold | 34.82 / 38.01 | 36.28 / 37.33 | 4.22 | 83.98 / 75.04 | 82.76 / 76.69 | 2.20 | 43.73 | 46.62 |
+| ss_hot | 40.19 / 41.14 | 39.77 / 41.70 | 1.38 | 81.77 / 72.02 | 82.42 / 71.68 | 0.80 | 32.50 | 33.42 |
+| ff_cold | 25.20 / 30.88 | 25.34 / 27.32 | 11.51 | 59.55 / 54.07 | 56.34 / 54.01 | 5.40 | 54.26 | 57.11 |
+| ff_hot | 26.47 / 26.99 | 27.63 / 29.18 | 8.12 | 51.41 / 45.52 | 49.87 / 46.66 | 2.99 | 35.73 | 41.19 |
 
-The agreement is worst at ff_hot and ff_cold, on the falling edge, where the model settles 3.7 ns later (ff_hot) and 3.5 ns earlier (ff_cold) than the transistors. The model is judged on the 1 V step only. Its full-swing settling has not been run against the transistors since the refit for the bypass on the follower sources (doc/notes/17-model.md, section 6), so no figure is given for it. Before the slew boost (commit 6fce0bb against ddf73a3), a lone `signoff sim` of the bench at tt took 273 s (443 s of CPU) once the input-capacitance sweep handed each operating point to the next, against 519 s before.
+The model's lowest bandwidth lies 2.7 % (ss_hot) to 13.2 % (ff_hot) under that of the transistors' loop bench, because above the chain poles the auxiliary pairs add less gm in the model (doc/notes/31-model-bandwidth.md, section 3). The design aim of 5 % is met by the full swing at four corners (5.40 % at ff_cold) and by the 1 V step at ss_cold and ss_hot only, where tt, ff_cold and ff_hot read 8.1 to 11.5 %. On the 1 V step the model's falling ramp is slower than the transistors' and it lacks their last 1 to 2 mV of slow tail (doc/notes/33-model-step-agreement.md).
+
+`make model-speed` runs the 4 us step at tt in ngspice on the transistors, in Icarus Verilog and in Verilator, three times each, and prints the medians and the ratios. At commit e0ba7b3, on 8 cores with a load average of about 1, it read 46.39 s in ngspice, 0.165 s in Icarus Verilog and 6.79 ms in Verilator, so the model runs 282 times faster in Icarus Verilog and 6830 times faster in Verilator. Building the Verilator binary takes 19 s, not counted.
 
 ## 9 Layout
 
@@ -322,6 +325,6 @@ Every open row of signoff/pending is listed in the following table with its best
 | noise_low | output noise 235.1 uV at 0.3 V against 150 uV | extracted, signoff run of d3196d8 | the lift sources and the P shift chains, with 134 uV left without any chain; three attempts in doc/notes/24, section 3 |
 | noise_high | output noise 196.3 uV at VDD - 0.3 V against 150 uV | extracted, signoff run of d3196d8 | the drop sinks with their degeneration and the N shift chains, with 122 uV left without any chain; three attempts in doc/notes/24, section 3 |
 
-The full-swing settling stays above the 70 ns design aim of the slew boost at the slow corners (84.0 ns rising at ss_cold and 81.8 ns at ss_hot at 10 uA), below its 100 ns limit, and three more aims of that work are missed: the supply current (1.1265 mA against 1.10 mA), the phase margin at 3.0 V at ff_hot (59.84 deg against 60 deg) and the flatness (27.60 % against 25 %). doc/notes/28-slew-boost.md, section 6, gives the attempts. The model is fitted and judged on the 1 V step, and its full swing has not been run against the transistors (section 8).
+The full-swing settling stays above the 70 ns design aim of the slew boost at the slow corners (84.0 ns rising at ss_cold and 81.8 ns at ss_hot at 10 uA), below its 100 ns limit, and three more aims of that work are missed: the supply current (1.1265 mA against 1.10 mA), the phase margin at 3.0 V at ff_hot (59.84 deg against 60 deg) and the flatness (27.60 % against 25 %). doc/notes/28-slew-boost.md, section 6, gives the attempts. The model's 1 V step settles within 8.5 to 13.6 % of the transistors at tt, ff_cold and ff_hot, inside the 15 % of the row model_settling but above the 5 % aim, and its full swing within 5.41 % at ff_cold (section 8).
 
 The offset is specified at mid-rail only, and the project's rows hold it near the rails as well: 2.74 mV at 0.3 V and 2.33 mV at VDD - 0.3 V against 1.44 mV at mid-rail (section 4), under the 4 mV of the rows but above the 2.5 mV aim at 0.3 V. `make records` (schematic, 40 samples at tt, records/offset_rails.toml) reads 2.96 and 2.77 mV on the circuit of commit 2a1db40, and `make sensitivity` gives each device's share (doc/notes/24-rail-offset-and-noise.md). The output noise near the rails is 1.6 to 1.9 times the mid-rail figure (section 6).
