@@ -8,9 +8,8 @@ module tb_ugb;
     //--------------------------------------------------------------------------
     // Steps
     //--------------------------------------------------------------------------
-    // Input changes fall on whole ns, between the model's 10 ps ticks, so
-    // that none races a tick. The last QUIET ns at each level are recorded
-    // to show that the output stands still ahead of the step.
+    // The last QUIET ns at each level are recorded to show that the output
+    // stands still ahead of the step.
     localparam int  LEVELS = 256;       // most levels a run
     localparam real SETTLE = 300.0;     // ns at each level ahead of its step
     localparam real QUIET  = 20.0;      // ns of it recorded
