@@ -240,28 +240,10 @@ let iy_im = imag(iy)
 wrdata loop_{index}.dat vx_re vx_im vy_re vy_im ix_re ix_im iy_re iy_im
 destroy all"""
 
-TRANSIENT = """\
-save v(vsrc) v(inp) v(out) v(xi.gate_pb) v(xi.gate_nb)
-tran 0.1n {stop} 0 0.5n
-strcmp idle $curplot const
-if $idle = 0
-  echo Error: the transient did not run
-  quit 1
-end
-if time[length(time) - 1] < {stop}
-  echo Error: the transient stopped before {stop}
-  quit 1
-end
-let vin = v(inp)
-let vout = v(out)
-let gate_p = v(xi.gate_pb)
-let gate_n = v(xi.gate_nb)
-wrdata {name}.dat vsrc vin vout gate_p gate_n"""
-
-# The chain steps record both chains of each side, so that the fit can take
-# the difference of the gates.
-CHAIN = """\
-save v(vsrc) v(inp) v(out) v(xi.gate_pb) v(xi.gate_nb) v(xi.gate_pa) v(xi.gate_na)
+# The chain steps also record the a-side gates, so that the fit can take the
+# difference of both chains of a side. The end of the chain steps can fall a
+# little short of a stop time in ns, so 0.1 ns is allowed there.
+TRAN_RUN = """\
 tran 0.1n {stop} 0 0.5n
 strcmp idle $curplot const
 if $idle = 0
@@ -275,10 +257,14 @@ end
 let vin = v(inp)
 let vout = v(out)
 let gate_p = v(xi.gate_pb)
-let gate_n = v(xi.gate_nb)
-let gate_pa = v(xi.gate_pa)
-let gate_na = v(xi.gate_na)
-wrdata chain.dat vsrc vin vout gate_p gate_n gate_pa gate_na"""
+let gate_n = v(xi.gate_nb)"""
+
+TRANSIENT = ("save v(vsrc) v(inp) v(out) v(xi.gate_pb) v(xi.gate_nb)\n" + TRAN_RUN
+             + "\nwrdata {name}.dat vsrc vin vout gate_p gate_n")
+
+CHAIN = ("save v(vsrc) v(inp) v(out) v(xi.gate_pb) v(xi.gate_nb) v(xi.gate_pa) v(xi.gate_na)\n" + TRAN_RUN
+         + "\nlet gate_pa = v(xi.gate_pa)\nlet gate_na = v(xi.gate_na)"
+         + "\nwrdata chain.dat vsrc vin vout gate_p gate_n gate_pa gate_na")
 
 DRIVE = """\
 dc vsig {half} {vdd} {step}

@@ -657,8 +657,15 @@ F8 are ``signoff sim signoff/sample_buffer.toml swing --corner ss_cold
      - serious
      - Made at commit f6b133f: the Makefile has ``bench: deps layout``, and
        .ci/run runs ``make bench`` and then ``make check`` (both read at
-       09bd4cb).
+       09bd4cb). ``make ibias`` then stopped the same way on a tree without
+       build/gds, so at commit 6ecb129 every target that runs sign-off on
+       the drawn blocks (signoff, gm, headroom, supply-blocks, crossings,
+       sensitivity, noise, ibias) depends on ``layout``.
      - clean-clone CI run of 575fc04 (.ci/run, empty HOME): exit 0, 26 min.
+       ``make ibias`` with the layout dependency ran through and wrote
+       doc/ibias.md with no missing cell, on a tree where build/gds had been
+       drawn by hand just before; it was not rerun on a tree without
+       build/gds.
 
 The covering runs of F1, F5 and F8 were made on the circuit of commit
 d3196d8, which adds the slew boost of doc/notes/28, and the bench and tests

@@ -87,6 +87,13 @@ module sample_buffer (
         return -1;
     endfunction
 
+    // second column of a table, positive at every row
+    task automatic positive(input int which, input string what, input string path);
+        for (int i = 0; i < rows[which]; i++)
+            if (table_y[which][i] <= 0.0)
+                $fatal(1, "sample_buffer: %s: %s at %g V is not positive", path, what, table_x[which][i]);
+    endtask
+
     task automatic load(input string path);
         int    fd, code, which, row;
         string key, rest;
@@ -145,18 +152,10 @@ module sample_buffer (
         for (int i = 0; i < rows[PAIR]; i++)
             if (table_y[PAIR][i] <= 0.0 || table_z[PAIR][i] <= 0.0)
                 $fatal(1, "sample_buffer: %s: pole pair at %g V is not positive", path, table_x[PAIR][i]);
-        for (int i = 0; i < rows[INPUT]; i++)
-            if (table_y[INPUT][i] <= 0.0)
-                $fatal(1, "sample_buffer: %s: input capacitance at %g V is not positive", path, table_x[INPUT][i]);
-        for (int i = 0; i < rows[GM]; i++)
-            if (table_y[GM][i] <= 0.0)
-                $fatal(1, "sample_buffer: %s: gm at %g V is not positive", path, table_x[GM][i]);
-        for (int i = 0; i < rows[CHAIN_P]; i++)
-            if (table_y[CHAIN_P][i] <= 0.0)
-                $fatal(1, "sample_buffer: %s: P-side chain time constant at %g V is not positive", path, table_x[CHAIN_P][i]);
-        for (int i = 0; i < rows[CHAIN_N]; i++)
-            if (table_y[CHAIN_N][i] <= 0.0)
-                $fatal(1, "sample_buffer: %s: N-side chain time constant at %g V is not positive", path, table_x[CHAIN_N][i]);
+        positive(INPUT, "input capacitance", path);
+        positive(GM, "gm", path);
+        positive(CHAIN_P, "P-side chain time constant", path);
+        positive(CHAIN_N, "N-side chain time constant", path);
         for (int i = 0; i < rows[TAIL]; i++)
             if (table_y[TAIL][i] < 0.0 || table_z[TAIL][i] < 0.0)
                 $fatal(1, "sample_buffer: %s: tail current at %g V is negative", path, table_x[TAIL][i]);

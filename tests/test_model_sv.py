@@ -31,32 +31,28 @@ def tool(name):
     return path
 
 
+def build(work, top, sources):
+    """Builds one testbench in both simulators; returns the command of each."""
+    image = os.path.join(work, f"{top}.vvp")
+    commands = (
+        [tool("iverilog"), "-g2012", "-s", top, "-o", image, *sources],
+        [tool("verilator"), "--binary", "--timing", "--top-module", top,
+         "-Mdir", os.path.join(work, f"{top}_verilator"), "-o", top, *sources],
+    )
+    for command in commands:
+        done = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT)
+        if done.returncode != 0:
+            raise AssertionError(f"{os.path.basename(command[0])} failed:\n{done.stdout}{done.stderr}")
+    return {"icarus": [tool("vvp"), "-n", image], "verilator": [os.path.join(work, f"{top}_verilator", top)]}
+
+
 class ModelTestbench(unittest.TestCase):
 
     @classmethod
     def setUpClass(cls):
         cls.folder = tempfile.TemporaryDirectory()
-        work = cls.folder.name
-        cls.images = {
-            "icarus":    [tool("vvp"), "-n", os.path.join(work, "tb.vvp")],
-            "verilator": [os.path.join(work, "verilator", "tb_sample_buffer")],
-        }
-        cls.ugb_images = {
-            "icarus":    [tool("vvp"), "-n", os.path.join(work, "ugb.vvp")],
-            "verilator": [os.path.join(work, "ugb_verilator", "tb_ugb")],
-        }
-        builds = (
-            [tool("iverilog"), "-g2012", "-o", os.path.join(work, "tb.vvp"), *SOURCES],
-            [tool("verilator"), "--binary", "--timing", "--top-module", "tb_sample_buffer",
-             "-Mdir", os.path.join(work, "verilator"), "-o", "tb_sample_buffer", *SOURCES],
-            [tool("iverilog"), "-g2012", "-o", os.path.join(work, "ugb.vvp"), *UGB],
-            [tool("verilator"), "--binary", "--timing", "--top-module", "tb_ugb",
-             "-Mdir", os.path.join(work, "ugb_verilator"), "-o", "tb_ugb", *UGB],
-        )
-        for command in builds:
-            done = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT)
-            if done.returncode != 0:
-                raise AssertionError(f"{os.path.basename(command[0])} failed:\n{done.stdout}{done.stderr}")
+        cls.images = build(cls.folder.name, "tb_sample_buffer", SOURCES)
+        cls.ugb_images = build(cls.folder.name, "tb_ugb", UGB)
 
     @classmethod
     def tearDownClass(cls):
@@ -178,6 +174,23 @@ class ModelTestbench(unittest.TestCase):
             self.assertNotEqual(done.returncode, 0, simulator)
             self.assertIn("pole pair", done.stdout + done.stderr)
 
+    def test_table_not_positive_fails(self):
+        cases = (("gm", "gm at"), ("chain_n", "N-side chain time constant at"),
+                 ("chain_p", "P-side chain time constant at"), ("input", "input capacitance at"))
+        for table, message in cases:
+            def zeroed(lines, table=table):
+                rows = [line.split() for line in lines]
+                first = next(k for k, row in enumerate(rows) if row and row[0] == table)
+                rows[first][2] = "0"
+                return [" ".join(row) + "\n" if k == first else line for k, (row, line) in enumerate(zip(rows, lines))]
+            path = self.edited(f"zero_{table}.txt", zeroed)
+            for simulator in self.images:
+                with self.subTest(table=table, simulator=simulator):
+                    done = self.run_bench(simulator, f"+params={path}")
+                    self.assertNotEqual(done.returncode, 0)
+                    self.assertIn(message, done.stdout + done.stderr)
+                    self.assertIn("is not positive", done.stdout + done.stderr)
+
     def boost_edited(self, name, change):
         def edit(lines):
             rows = [line.split() for line in lines]
@@ -267,20 +280,7 @@ class SwingTestbench(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
         cls.folder = tempfile.TemporaryDirectory()
-        work = cls.folder.name
-        cls.images = {
-            "icarus":    [tool("vvp"), "-n", os.path.join(work, "tb_swing.vvp")],
-            "verilator": [os.path.join(work, "verilator", "tb_swing")],
-        }
-        builds = (
-            [tool("iverilog"), "-g2012", "-s", "tb_swing", "-o", os.path.join(work, "tb_swing.vvp"), *cls.SOURCES],
-            [tool("verilator"), "--binary", "--timing", "--top-module", "tb_swing",
-             "-Mdir", os.path.join(work, "verilator"), "-o", "tb_swing", *cls.SOURCES],
-        )
-        for command in builds:
-            done = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT)
-            if done.returncode != 0:
-                raise AssertionError(f"{os.path.basename(command[0])} failed:\n{done.stdout}{done.stderr}")
+        cls.images = build(cls.folder.name, "tb_swing", cls.SOURCES)
 
     @classmethod
     def tearDownClass(cls):
@@ -293,21 +293,24 @@ class SwingTestbench(unittest.TestCase):
     def files(self, simulator):
         return [os.path.join(self.folder.name, f"{name}_{simulator}.dat") for name in ("swing", "swing_dc")]
 
-    # The swing is long for Icarus at a fixed step, so only Verilator runs it
-    # here; the model bench runs it in both.
-    def test_swing_in_verilator(self):
-        wave, static = self.files("verilator")
-        done = self.run_bench("verilator", f"+params={PARAMS}", f"+wave={wave}", f"+reference={static}")
-        self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
-        with open(static) as stream:
-            self.assertEqual(stream.readline().split(), ["level", "vout"])
-            rows = [[float(value) for value in line.split()] for line in stream]
-        self.assertEqual([row[0] for row in rows], [0.2, 3.1])
-        for level, output in rows:
-            self.assertAlmostEqual(output, level, delta=1e-3)
-        rise, fall, settled = swing.record_settling(wave, static)
-        self.assertTrue(settled)
-        self.assertTrue(30 < rise < 150 and 30 < fall < 150, (rise, fall))
+    def test_swing_in_both(self):
+        found = {}
+        for simulator in self.images:
+            wave, static = self.files(simulator)
+            done = self.run_bench(simulator, f"+params={PARAMS}", f"+wave={wave}", f"+reference={static}")
+            self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
+            with open(static) as stream:
+                self.assertEqual(stream.readline().split(), ["level", "vout"])
+                rows = [[float(value) for value in line.split()] for line in stream]
+            self.assertEqual([row[0] for row in rows], [0.2, 3.1])
+            for level, output in rows:
+                self.assertAlmostEqual(output, level, delta=1e-3)
+            rise, fall, settled = swing.record_settling(wave, static)
+            self.assertTrue(settled, simulator)
+            self.assertTrue(30 < rise < 150 and 30 < fall < 150, (simulator, rise, fall))
+            found[simulator] = (rise, fall)
+        self.assertAlmostEqual(found["icarus"][0], found["verilator"][0], delta=0.02)
+        self.assertAlmostEqual(found["icarus"][1], found["verilator"][1], delta=0.02)
 
     def test_missing_files_fail(self):
         wave, static = self.files("none")

@@ -78,4 +78,4 @@ The fit of section 4 was merged with the event-driven model of doc/notes/30-mode
 | ff_cold | 59.55 / 54.07 | 56.33 / 53.96 | 5.41 | 11.38 | 356 |
 | ff_hot | 51.41 / 45.52 | 49.85 / 46.64 | 3.04 | 13.62 | 354 |
 
-The aim of 5 % on the full swing is missed at ff_cold (5.41 %, rising edge), and the aim of 5 % on the 1 V step at tt, ff_cold and ff_hot. The five runs ran side by side on 8 cores, with three ngspice decks at a time in each.
+The aim of 5 % on the full swing is missed at ff_cold (5.41 %, rising edge), and the aim of 5 % on the 1 V step at tt, ff_cold and ff_hot. The five runs ran side by side on 8 cores, with three ngspice decks at a time in each. At commit 7dcb0bb the gm sweep of the bench takes its 1 kHz, 10 MHz and 100 MHz points from one ac sweep a level instead of three, because every ac analysis solves its own operating point first. Run alone on the deck of the tt run above, it wrote the same gm.dat to the last digit in 79 s of CPU against 157 s.
