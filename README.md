@@ -1,6 +1,6 @@
 # triad-follower
 
-A rail-to-rail unity-gain sample buffer for the column readout of a CMOS image sensor, in IHP SG13G2 sg13_hv MOS at 3.3 V. It drives a 2 pF sampling capacitor with a unity-gain bandwidth above 30 MHz that stays flat while the pixel level walks from one rail to the other, with an input offset sigma under 3 mV from 0.3 V to VDD - 0.3 V. A full-swing pixel step from 0.2 V to VDD - 0.2 V and back, driven from 1 kohm into 2 pF, settles within 1 mV in at most 84.0 ns at the five corners with 10 uA into ibias and in at most 87.5 ns from 8.5 to 11.5 uA (rising at ss_cold, in the sign-off run of sample_buffer at d3196d8 with extracted input and summing stages). The input stage has four pairs: main N and P pairs, and auxiliary P and N pairs whose gates are shifted up and down by a source follower and an rppd resistor. The resistor current is mirrored from a supply replica branch, so each switch-over tracks supply, threshold and temperature, and each shift resistor is bypassed from its follower source, so that the input pin carries no bypass current. All four pairs feed a folded-cascode summing stage that drives a class-AB output stage, with Miller compensation through nulling resistors. A slew boost that conducts only while the output lags its input by more than a threshold pulls both output gates, so the full swing slews at 90 to 250 V/us without standing current. A real-number SystemVerilog model, fitted at each corner from runs of the same netlist, can stand in for the buffer in a chip simulation. In the signoff run of CI at e0ba7b3 its 1 mV settling lies within 11.5 % of the transistors' on a 1 V step and within 5.4 % on the full swing at every corner, and `make model-speed` at that commit runs a 4 us step 282 times faster than ngspice in Icarus Verilog and 6830 times faster in Verilator.
+A rail-to-rail unity-gain sample buffer for the column readout of a CMOS image sensor, in IHP SG13G2 sg13_hv MOS at 3.3 V. It drives a 2 pF sampling capacitor with a unity-gain bandwidth above 30 MHz that stays flat while the pixel level walks from one rail to the other, with an input offset sigma under 3 mV from 0.3 V to VDD - 0.3 V. A full-swing pixel step from 0.2 V to VDD - 0.2 V and back, driven from 1 kohm into 2 pF, settles within 1 mV in at most 84.0 ns at the five corners with 10 uA into ibias and in at most 87.5 ns from 8.5 to 11.5 uA (rising at ss_cold, in the sign-off run of sample_buffer at d3196d8 with extracted input and summing stages). The input stage has four pairs: main N and P pairs, and auxiliary P and N pairs whose gates are shifted up and down by a source follower and an rppd resistor. The resistor current is mirrored from a supply replica branch, so each switch-over tracks supply, threshold and temperature, and each shift resistor is bypassed from its follower source, so that the input pin carries no bypass current. All four pairs feed a folded-cascode summing stage that drives a class-AB output stage, with Miller compensation through nulling resistors. A slew boost that conducts only while the output lags its input by more than a threshold pulls both output gates, so the full swing slews at 94 to 247 V/us (20 to 80 % of the edge, same run) without standing current. A real-number SystemVerilog model, fitted at each corner from runs of the same netlist, can stand in for the buffer in a chip simulation. In the signoff run of CI at e0ba7b3 its 1 mV settling lies within 11.5 % of the transistors' on a 1 V step and within 5.4 % on the full swing at every corner, and `make model-speed` at that commit runs a 4 us step 282 times faster than ngspice in Icarus Verilog and 6830 times faster in Verilator.
 
 The datasheet, doc/datasheet.md, gives the pins, operating conditions, electrical characteristics with their sources, typical curves, noise, power-down and enable timing, layout and limitations.
 
@@ -118,7 +118,7 @@ make bench     # main function: readout bench at the typical corner
 make check     # tests, layouts and their own rule check, then signoff run on every configuration
 ```
 
-CI (.ci/run) runs `make bench` and then `make check`. On a clean clone of commit e0ba7b3 with an empty HOME, alone on the machine, it passed its 352 tests and took 28 min on 8 cores and 177 min of CPU (`/usr/bin/time`: 10362 s user, 245 s system), close to the 3 hours that a later machine with 2 cores would allow. Its sign-off run is the one of section 2, with SIGNOFF OPEN for sample_buffer and SIGNOFF PASS for the three drawn-block configurations. The sample_buffer rows took 972 s and its two faults 556 s of that run; the fault reference_diode_doubled reruns the whole model bench at every corner, because the model needs every fitted table to run. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make check` prints. While designing, one bench at one corner runs with `signoff sim signoff/sample_buffer.toml BENCH --corner tt`. `make gm` and `make headroom` run the design benches at tt, and `make supply-blocks` gives the supply current of each block; `make crossings` and `make records` run the crossing corners and the offset records once, outside sign-off, and `make sensitivity` lists every device's share of the offset at three input levels. `make model` runs the model's step testbench in both simulators with the committed tt parameters, and `make model-speed` times that step in ngspice on the transistors, in Icarus Verilog and in Verilator (doc/notes/30-model-speed.md). `make noise` and `make ibias` run the noise benches (with every device's share of the noise) and the bias-current sweep at tt, also outside sign-off, and `make plots RUN=build/signoff RUN_NAME="..."` draws the datasheet curves from the run folders of one run.
+CI (.ci/run) runs `make bench` and then `make check`. On a clean clone of commit e0ba7b3 with an empty HOME, alone on the machine, it passed its 352 tests and took 28 min on 8 cores and 177 min of CPU (`/usr/bin/time`: 10362 s user, 245 s system), close to the 3 hours that a later machine with 2 cores would allow. Its sign-off run is the one of section 2, with SIGNOFF OPEN for sample_buffer and SIGNOFF PASS for the three drawn-block configurations. The sample_buffer rows took 972 s and its two faults 556 s of that run. A second clean-clone run at commit 3804690 passed its 355 tests in 27 min and 173 min of CPU (10125 s user, 239 s system) and repeated the table of section 2 exactly; the fault reference_diode_doubled reruns the whole model bench at every corner, because the model needs every fitted table to run. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make check` prints. While designing, one bench at one corner runs with `signoff sim signoff/sample_buffer.toml BENCH --corner tt`. `make gm` and `make headroom` run the design benches at tt, and `make supply-blocks` gives the supply current of each block; `make crossings` and `make records` run the crossing corners and the offset records once, outside sign-off, and `make sensitivity` lists every device's share of the offset at three input levels. `make model` runs the model's step testbench in both simulators with the committed tt parameters, and `make model-speed` times that step in ngspice on the transistors, in Icarus Verilog and in Verilator (doc/notes/30-model-speed.md). `make noise` and `make ibias` run the noise benches (with every device's share of the noise) and the bias-current sweep at tt, also outside sign-off, and `make plots RUN=build/signoff RUN_NAME="..."` draws the datasheet curves from the run folders of one run.
 
 ## 4 Layout of the repository
 

@@ -282,7 +282,7 @@ The command bench benches/model.py (bench model of signoff/sample_buffer.toml) f
 | ff_cold | 2.139 | 637800 | 159 to 180 | 0.71 to 1.17 | 316 | 135 | 222 to 759 | 1701 / 1415 | -32 |
 | ff_hot | 2.145 | 200800 | 128 to 166 | 0.52 to 0.92 | 368 | 135 | 344 to 753 | 1572 / 1317 | -50 |
 
-The model's agreement with the transistors in that run is listed in the following table. Every model figure is simulated in Icarus Verilog and Verilator, which print the same figures at every corner, and the rows take the worse of the two. The settling errors are model minus transistor over transistor, on the worse edge.
+The model's agreement with the transistors in that run, whose transistor side simulates the extracted input and summing stages, is listed in the following table. Every model figure is simulated in Icarus Verilog and Verilator, which print the same figures at every corner, and the rows take the worse of the two. The settling errors are model minus transistor over transistor, on the worse edge.
 
 | Corner | 1 V step, transistor rise / fall (ns) | 1 V step, model (ns) | Step error (%) | Full swing, transistor rise / fall (ns) | Full swing, model (ns) | Full-swing error (%) | Lowest UGB, model (MHz) | Lowest UGB, transistors (MHz) |
 |---|---|---|---|---|---|---|---|---|
