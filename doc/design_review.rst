@@ -666,6 +666,12 @@ F8 are ``signoff sim signoff/sample_buffer.toml swing --corner ss_cold
        doc/ibias.md with no missing cell, on a tree where build/gds had been
        drawn by hand just before; it was not rerun on a tree without
        build/gds.
+   * - F10
+     - README and datasheet claimed every row from 8.5 to 11.5 uA, a rail
+       offset under 3 mV at every corner, and a pin dip of an older circuit.
+     - minor
+     - Narrowed to the conditions run; dip withdrawn.
+     - documents only
 
 The covering runs of F1, F5 and F8 were made on the circuit of commit
 d3196d8, which adds the slew boost of doc/notes/28, and the bench and tests
