@@ -1,6 +1,6 @@
 # triad-follower
 
-A rail-to-rail unity-gain sample buffer for the column readout of a CMOS image sensor, in IHP SG13G2 sg13_hv MOS at 3.3 V. It drives a 2 pF sampling capacitor with a unity-gain bandwidth above 30 MHz that stays flat while the pixel level walks from one rail to the other, with an input offset sigma under 3 mV at tt, where it is run at 0.3 V, mid-rail and VDD - 0.3 V. At the fast corners it exceeds 3 mV near 0.3 V. A full-swing pixel step from 0.2 V to VDD - 0.2 V and back, driven from 1 kohm into 2 pF, settles within 1 mV in at most 84.0 ns at the five corners with 10 uA into ibias and in at most 87.5 ns from 8.5 to 11.5 uA (rising at ss_cold, in the sign-off run of sample_buffer at d3196d8 with extracted input and summing stages). The input stage has four pairs: main N and P pairs, and auxiliary P and N pairs whose gates are shifted up and down by a source follower and an rppd resistor. The resistor current is mirrored from a supply replica branch, so each switch-over tracks supply, threshold and temperature, and each shift resistor is bypassed from its follower source, so that the input pin carries no bypass current. All four pairs feed a folded-cascode summing stage that drives a class-AB output stage, with Miller compensation through nulling resistors. A slew boost that conducts only while the output lags its input by more than a threshold pulls both output gates, so the full swing slews at 94 to 247 V/us (20 to 80 % of the edge, same run) without standing current. A real-number SystemVerilog model, fitted at each corner from runs of the same netlist, can stand in for the buffer in a chip simulation. In the signoff run of CI at e0ba7b3 its 1 mV settling lies within 11.5 % of the transistors' on a 1 V step and within 5.4 % on the full swing at every corner, and `make model-speed` at that commit runs a 4 us step 282 times faster than ngspice in Icarus Verilog and 6830 times faster in Verilator.
+A rail-to-rail unity-gain sample buffer for the column readout of a CMOS image sensor, in IHP SG13G2 sg13_hv MOS at 3.3 V. It drives a 2 pF sampling capacitor with a unity-gain bandwidth above 30 MHz that stays flat while the pixel level walks from one rail to the other, with an input offset sigma under 3 mV at tt, where it is run at 0.3 V, mid-rail and VDD - 0.3 V. At the fast corners it exceeds 3 mV near 0.3 V (datasheet section 10, extracted). A full-swing pixel step from 0.2 V to VDD - 0.2 V and back, driven from 1 kohm into 2 pF, settles within 1 mV in at most 84.0 ns at the five corners with 10 uA into ibias and in at most 87.5 ns from 8.5 to 11.5 uA (rising at ss_cold, in the sign-off run of sample_buffer at d3196d8 with extracted input and summing stages). The input stage has four pairs: main N and P pairs, and auxiliary P and N pairs whose gates are shifted up and down by a source follower and an rppd resistor. The resistor current is mirrored from a supply replica branch, so each switch-over tracks supply, threshold and temperature, and each shift resistor is bypassed from its follower source, so that the input pin carries no bypass current. All four pairs feed a folded-cascode summing stage that drives a class-AB output stage, with Miller compensation through nulling resistors. A slew boost that conducts only while the output lags its input by more than a threshold pulls both output gates, so the full swing slews at 94 to 247 V/us (20 to 80 % of the edge, same run) without standing current. A real-number SystemVerilog model, fitted at each corner from runs of the same netlist, can stand in for the buffer in a chip simulation. In the signoff run of CI at e0ba7b3 its 1 mV settling lies within 11.5 % of the transistors' on a 1 V step and within 5.4 % on the full swing at every corner, and `make model-speed` at that commit runs a 4 us step 282 times faster than ngspice in Icarus Verilog and 6830 times faster in Verilator.
 
 The datasheet, doc/datasheet.md, gives the pins, operating conditions, electrical characteristics with their sources, typical curves, noise, power-down and enable timing, layout and limitations.
 
